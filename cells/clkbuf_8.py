@@ -1,0 +1,6 @@
+"""Clock buffer: two stages with a 2:1 p/n ratio for equal rise and fall, drive 8."""
+from vukka.families import static_buf
+
+
+def build():
+    return static_buf('clkbuf_8', s1=(1, 1.00, 1.95), s2=(4, 1.00, 1.95))

@@ -1,0 +1,6 @@
+"""Fill, 1 site(s): rails and nwell only."""
+from vukka.physical import fill
+
+
+def build():
+    return fill("fill_1", 1)

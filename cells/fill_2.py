@@ -1,0 +1,6 @@
+"""Fill, 2 site(s): rails and nwell only."""
+from vukka.physical import fill
+
+
+def build():
+    return fill("fill_2", 2)

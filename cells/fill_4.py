@@ -1,0 +1,6 @@
+"""Fill, 4 site(s): rails and nwell only."""
+from vukka.physical import fill
+
+
+def build():
+    return fill("fill_4", 4)

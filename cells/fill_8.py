@@ -1,0 +1,6 @@
+"""Fill, 8 site(s): rails and nwell only."""
+from vukka.physical import fill
+
+
+def build():
+    return fill("fill_8", 8)

@@ -1,0 +1,6 @@
+"""Well tap: p+ tap to VGND, n+ tap to VPWR; placed by OpenROAD tapcell."""
+from vukka.physical import tap
+
+
+def build():
+    return tap("tap_1")

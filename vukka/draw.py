@@ -1,0 +1,297 @@
+"""Drawing helpers: every shape a cell has is drawn here, from the rule table.
+
+A cell script calls these with its devices, sizes and wiring only:
+  c = Cell("inv_1", sites=4); c.frame()
+  stage(c, col=0, nf=1, wn=0.65, wp=1.0, a="A", y="Y")
+Horizontal positions are given as contact columns (site centres, counted from the
+first usable column); vertical positions come from the template.
+"""
+import klayout.db as kdb
+
+from .rules import r, layer, device, snap, DEVICE_POLARITY, DEVICE_VT, DBU
+
+
+def _dbu(v):
+    return int(round(v / DBU))
+
+
+class Cell:
+    """One row cell being drawn: a klayout.db Layout with one top cell."""
+
+    def __init__(self, name, sites):
+        self.name = name
+        self.sites = sites
+        self.W = snap(sites * r("site.width"))
+        self.H = r("height")
+        self.layout = kdb.Layout()
+        self.layout.dbu = DBU
+        self.top = self.layout.create_cell(name)
+        self.devices = []        # (kind, w, l) as drawn, for reports
+        self.pins = {}           # net -> list of (x0,y0,x1,y1) li1 pin boxes
+        self._li = []            # (net, box) of li1 drawn, for pin extraction
+
+    # ---- primitives ------------------------------------------------------
+    def box(self, lname, x0, y0, x1, y1):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        li = self.layout.layer(*layer(lname))
+        self.top.shapes(li).insert(kdb.Box(_dbu(x0), _dbu(y0), _dbu(x1), _dbu(y1)))
+        return (x0, y0, x1, y1)
+
+    def text(self, lname, s, x, y):
+        li = self.layout.layer(*layer(lname))
+        self.top.shapes(li).insert(kdb.Text(s, kdb.Trans(_dbu(x), _dbu(y))))
+
+    def cut(self, lname, x, y):
+        """A contact square (licon1 or mcon) centred at x, y."""
+        h = r("licon.size" if lname == "licon1" else "mcon.size") / 2
+        return self.box(lname, x - h, y - h, x + h, y + h)
+
+    def li(self, x0, y0, x1, y1, net=None):
+        b = self.box("li1", x0, y0, x1, y1)
+        self._li.append((net, b))
+        return b
+
+    def li_wire(self, x0, y0, x1, y1, net=None):
+        """li1 wire of minimum width along a horizontal or vertical centreline."""
+        h = r("li.width") / 2
+        return self.li(min(x0, x1) - h, min(y0, y1) - h, max(x0, x1) + h, max(y0, y1) + h, net)
+
+    def poly_wire(self, x0, y0, x1, y1):
+        h = r("poly.width") / 2
+        return self.box("poly", min(x0, x1) - h, min(y0, y1) - h, max(x0, x1) + h, max(y0, y1) + h)
+
+    def pin(self, net, b, use_label=True):
+        """Mark an li1 box as the pin of net (pin purpose + label)."""
+        self.box("li1.pin", *b)
+        if use_label:
+            self.text("li1.label", net, (b[0] + b[2]) / 2, (b[1] + b[3]) / 2)
+        self.pins.setdefault(net, []).append(b)
+
+    # ---- template --------------------------------------------------------
+    def frame(self, implants=True, nwell=True):
+        """prBoundary, areaid.standardc, rails (met1 over li1, one mcon per site),
+        nwell from nwell.bottom to the top edge, n/psdm strips, body labels."""
+        W, H = self.W, self.H
+        self.box("prBoundary", 0, 0, W, H)
+        self.box("areaid.standardc", 0, 0, W, H)
+        hm, hl = r("rail.m1_width") / 2, r("rail.li_width") / 2
+        for net, y in (("VGND", 0.0), ("VPWR", H)):
+            self.box("met1", 0, y - hm, W, y + hm)
+            self.li(0, y - hl, W, y + hl, net)
+            for k in range(self.sites):
+                self.cut("mcon", r("pin.x0") + k * r("site.width"), y)
+            self.box("met1.pin", 0, y - hm, W, y + hm)
+            self.text("met1.label", net, W / 2, y)
+        if nwell:
+            o = r("nwell.overhang")
+            self.box("nwell", -o, r("nwell.bottom"), W + o, H)
+            yb = (r("nwell.bottom") + H) / 2
+            self.text("nwell.pin", "VPB", W / 2, yb)
+        self.text("pwell.pin", "VNB", W / 2, r("nwell.bottom") / 2)
+        if implants:
+            self.box("nsdm", 0, 0, W, r("sdm.split"))
+            self.box("psdm", 0, r("sdm.split"), W, H)
+
+    def save(self, path):
+        self.layout.write(str(path))
+
+
+# ---- columns ---------------------------------------------------------------
+def col_x(col):
+    """x of contact column `col` (0 = first usable column, 1.5 sites in)."""
+    return snap(r("diff.margin_sites") * r("site.width") + col * r("gate.pitch"))
+
+
+def diff_span(pol, w):
+    """(y0, y1) of a diffusion of width w: nmos hangs from ndiff.top, pmos stands on pdiff.bottom."""
+    if pol == "n":
+        y1 = r("ndiff.top")
+        y0 = snap(y1 - w)
+        if y0 < r("ndiff.bottom") - 1e-9:
+            raise ValueError(f"nmos width {w} does not fit the template")
+    else:
+        y0 = r("pdiff.bottom")
+        y1 = snap(y0 + w)
+        if y1 > r("pdiff.top") + 1e-9:
+            raise ValueError(f"pmos width {w} does not fit the template")
+    return y0, y1
+
+
+def contact_column(c, x, y0, y1, enc=None):
+    """licon1 stack along a diffusion column [y0,y1] at x, with its li1 strap.
+    Returns the strap box."""
+    s, sp = r("licon.size"), r("licon.space")
+    enc = r("licon.diff_enc1") if enc is None else enc
+    # keep the strap clear of the li1 rails (a drain strap must not touch them)
+    clear = r("rail.li_width") / 2 + r("li.space") + r("li.enc1") - enc
+    y0, y1 = max(y0, clear), min(y1, c.H - clear)
+    n = int((y1 - y0 - 2 * enc - s) // (s + sp) + 1 + 1e-9)
+    if n < 1:
+        raise ValueError("diffusion too narrow for a contact")
+    span = n * s + (n - 1) * sp
+    yb = snap((y0 + y1 - span) / 2)
+    for i in range(n):
+        c.cut("licon1", x, yb + s / 2 + i * (s + sp))
+    e = r("li.enc1")
+    return (snap(x - s / 2), snap(yb - e), snap(x + s / 2), snap(yb + span + e))
+
+
+def stack(c, kind, items, w):
+    """A row of devices sharing one diffusion.
+
+    items: sequence of ("c", net) contact columns and ("g", net[, L]) gates; contacts
+    fall on site centres, min-length gates on site edges between them. Returns
+    {"contacts": [(x, net, strapbox)], "gates": [(x, net, L)], "diff": box}.
+    """
+    pol = DEVICE_POLARITY[kind]
+    y0, y1 = diff_span(pol, w)
+    pitch, half = r("gate.pitch"), r("gate.pitch") / 2
+    ccl = r("licon.size") / 2 + r("licon.gate_space")   # contact centre to gate edge
+    xs, x = [], None
+    for i, it in enumerate(items):
+        if it[0] == "c":
+            if x is None:
+                x = col_x(it[2]) if len(it) > 2 else col_x(0)
+            else:
+                prev = xs[-1]
+                need = prev[0] + prev[2] / 2 + ccl
+                x = xs[-1][0] + half
+                while x < need - 1e-9:
+                    x += half
+                # contacts stay on site centres
+                x0 = col_x(0)
+                k = round((x - x0) / pitch, 6)
+                if k != int(k):
+                    x += half
+            xs.append((snap(x), "c", 0))
+        else:
+            L = it[2] if len(it) > 2 else r("poly.width")
+            if x is None:
+                raise ValueError("a stack starts with a contact")
+            prev = xs[-1]
+            if prev[1] == "c":
+                x = max(prev[0] + half, prev[0] + ccl + L / 2)
+            else:   # series gates share uncontacted diffusion
+                x = prev[0] + prev[2] / 2 + r("poly.space") + L / 2
+                x = max(x, prev[0] + half)
+            xs.append((snap(x), "g", L))
+    # diffusion box
+    enc1 = r("licon.diff_enc1")
+    first, last = xs[0], xs[-1]
+    dx0 = first[0] - r("licon.size") / 2 - enc1 if first[1] == "c" else first[0] - first[2] / 2 - r("poly.diff_ext")
+    dx1 = last[0] + r("licon.size") / 2 + enc1 if last[1] == "c" else last[0] + last[2] / 2 + r("poly.diff_ext")
+    diff = c.box("diff", snap(dx0), y0, snap(dx1), y1)
+    out = {"contacts": [], "gates": [], "diff": diff, "pol": pol, "kind": kind, "w": w}
+    for (x, t, L), it in zip(xs, items):
+        if t == "c":
+            out["contacts"].append((x, it[1], contact_column(c, x, y0, y1)))
+        else:
+            ec = r("poly.endcap")
+            c.box("poly", x - L / 2, y0 - ec, x + L / 2, y1 + ec)
+            out["gates"].append((x, it[1], L))
+            c.devices.append((kind, w, L))
+            vt = DEVICE_VT[kind]
+            if vt:
+                e = r("vt.enc_gate")
+                c.box(vt, x - L / 2 - e, y0 - e, x + L / 2 + e, y1 + e)
+    return out
+
+
+# ---- wiring ------------------------------------------------------------------
+def to_rail(c, strap, net):
+    """Extend a contact strap to the VGND (bottom) or VPWR (top) rail."""
+    x0, y0, x1, y1 = strap
+    if net == "VGND":
+        return c.li(x0, 0, x1, y1, net)
+    return c.li(x0, y0, x1, c.H, net)
+
+
+def strap_to(c, strap, y, net):
+    """Extend a contact strap vertically so that it covers channel centre y."""
+    x0, y0, x1, y1 = strap
+    h = r("li.width") / 2
+    return c.li(x0, min(y0, y - h), x1, max(y1, y + h), net)
+
+
+def poly_pad(c, x, y, net):
+    """Poly contact: licon1 on a poly pad with npc, covered by an li1 pad (x-oriented
+    enclosures, so the li1 pad is one channel tall). Returns the li1 pad box."""
+    s = r("licon.size") / 2
+    pe1, pe = r("licon.poly_enc1"), r("licon.poly_enc")
+    c.box("poly", x - s - pe1, y - s - pe, x + s + pe1, y + s + pe)
+    c.cut("licon1", x, y)
+    n = r("licon.npc_enc")
+    c.box("npc", x - s - n, y - s - n, x + s + n, y + s + n)
+    le = r("li.enc1")
+    return c.li(x - s - le, y - s, x + s + le, y + s, net)
+
+
+def wire_rails(c, st):
+    """Source contacts on VGND/VPWR go to their rail."""
+    for x, net, strap in st["contacts"]:
+        if net in ("VGND", "VPWR"):
+            to_rail(c, strap, net)
+
+
+def join_gates(c, n, p):
+    """Gates at the same x in an nmos and a pmos stack with the same net become one poly."""
+    pg = {round(x, 3): (net, L) for x, net, L in p["gates"]}
+    for x, net, L in n["gates"]:
+        if pg.get(round(x, 3)) == (net, L):
+            c.box("poly", x - L / 2, n["diff"][3], x + L / 2, p["diff"][1])
+
+
+def inverter(c, col, nf, wn, wp, a, y, kn="nfet", kp="pfet"):
+    """A static inverter stage of nf fingers starting at contact column col.
+
+    Contacts alternate rail (even) and output (odd); the input pad sits on the first
+    (rail) column in the upper channel, the output joins its drains in the lower one.
+    Returns (input pad box, output pin box, x of the last contact).
+    """
+    nitems, pitems = [], []
+    for i in range(nf + 1):
+        nn, pn = ("VGND", "VPWR") if i % 2 == 0 else (y, y)
+        nitems.append(("c", nn) if i else ("c", nn, col))
+        pitems.append(("c", pn) if i else ("c", pn, col))
+        if i < nf:
+            nitems.append(("g", a))
+            pitems.append(("g", a))
+    n, p = stack(c, kn, nitems, wn), stack(c, kp, pitems, wp)
+    wire_rails(c, n)
+    wire_rails(c, p)
+    join_gates(c, n, p)
+    lo, hi = r("chan.low"), r("chan.high")
+    drains = [(xn, sn, sp) for (xn, nn, sn), (_, _, sp) in zip(n["contacts"], p["contacts"]) if nn == y]
+    hw = r("li.width") / 2
+    for x, sn, sp in drains:
+        c.li(sn[0], sn[1], sn[2], sp[3], y)
+    if len(drains) > 1:
+        out = c.li_wire(drains[0][0], lo, drains[-1][0], lo, y)
+    else:
+        x = drains[0][0]
+        out = (x - hw, n["diff"][3], x + hw, p["diff"][1])
+    gx = [g[0] for g in n["gates"]]
+    x0 = n["contacts"][0][0]
+    c.poly_wire(x0, hi, gx[-1], hi)
+    pad = poly_pad(c, x0, hi, a)
+    return pad, out, n["contacts"][-1][0]
+
+
+def tap_column(c, x, net):
+    """A substrate (VGND, p+ tap) or nwell (VPWR, n+ tap) contact strip at x, with its
+    li1 strap to the rail and its implant. The implant spans the cell width (taps side
+    by side merge) and stays half an implant spacing inside the row edge (taps in the
+    mirrored row, straight or diagonal, keep the full spacing)."""
+    s, e1 = r("licon.size"), r("licon.tap_enc1")
+    e, inset = r("sdm.enc_diff"), r("sdm.width") / 2
+    h = 2 * s + r("licon.space") + 2 * e1
+    if net == "VGND":
+        y0, imp = snap(inset + e), "psdm"
+    else:
+        y0, imp = snap(c.H - inset - e - h), "nsdm"
+    y1 = snap(y0 + h)
+    c.box("tap", x - s / 2, y0, x + s / 2, y1)
+    c.box(imp, 0, y0 - e, c.W, y1 + e)
+    strap = contact_column(c, x, y0, y1, enc=e1)
+    to_rail(c, strap, net)

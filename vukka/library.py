@@ -1,0 +1,58 @@
+"""The cell registry: every cells/X.py is a cell; `build()` draws it."""
+import importlib.util
+import os
+import tempfile
+
+from .tools import CELLS, BUILD, VukkaError
+
+
+def names():
+    return sorted(p.stem for p in CELLS.glob("*.py") if not p.stem.startswith("_"))
+
+
+def check(name):
+    if name not in names():
+        raise VukkaError(f"unknown cell '{name}' (no cells/{name}.py)")
+
+
+def load(name):
+    check(name)
+    spec = importlib.util.spec_from_file_location(f"vukka_cell_{name}", CELLS / f"{name}.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def build(name):
+    c = load(name).build()
+    if c.name != name:
+        raise VukkaError(f"cells/{name}.py draws a cell named '{c.name}'")
+    return c
+
+
+def gds(name):
+    return BUILD / f"{name}.gds"
+
+
+def draw(name):
+    """Write build/<name>.gds (whole or not at all)."""
+    c = build(name)
+    out = gds(name)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=out.parent, prefix=f".{name}.", suffix=".gds")
+    os.close(fd)
+    try:
+        c.save(tmp)
+        os.replace(tmp, out)
+    except BaseException:
+        if os.path.exists(tmp):
+            os.unlink(tmp)
+        raise
+    return c, out
+
+
+def cdl(name):
+    p = CELLS / f"{name}.cdl"
+    if not p.exists():
+        raise VukkaError(f"cell '{name}' has no hand-written schematic cells/{name}.cdl")
+    return p

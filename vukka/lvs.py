@@ -1,0 +1,82 @@
+"""Extraction (Magic) and LVS (netgen) against the hand-written CDL.
+
+A pass needs all of: netgen's "Circuits match uniquely", no property errors, no
+pin-matching failure, and empty badnets/badelements/properties in its JSON."""
+import json
+import re
+from pathlib import Path
+
+from .tools import tech, tool, run, VukkaError
+
+EXTRACT = """
+{readspice}
+gds readonly true
+gds read {gds}
+load {top}
+select top cell
+extract path {wd}
+extract all
+{ext2spice}
+ext2spice -o {out}
+quit -noprompt
+"""
+
+
+def extract(gds, top, workdir, mode="lvs", cdl=None):
+    """Magic extraction of top. mode: 'lvs' (no parasitics) or 'c' (all capacitance).
+    With cdl, ports follow the schematic's order."""
+    wd = Path(workdir).resolve()
+    wd.mkdir(parents=True, exist_ok=True)
+    suffix = {"lvs": "spice", "c": "c.spice"}[mode]
+    out = wd / f"{top}.{suffix}"
+    e2s = "ext2spice lvs" if mode == "lvs" else "ext2spice lvs\next2spice cthresh 0"
+    script = wd / f"extract_{top}_{mode}.tcl"
+    script.write_text(EXTRACT.format(
+        readspice=f"readspice {Path(cdl).resolve()}" if cdl else "",
+        gds=Path(gds).resolve(), top=top, wd=wd, ext2spice=e2s, out=out))
+    if out.exists():
+        out.unlink()
+    p = run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(tech("magic", "sky130A.magicrc")),
+             str(script)], cwd=wd, timeout=900)
+    (wd / f"extract_{top}_{mode}.log").write_text(p.stdout)
+    if not out.exists():
+        raise VukkaError(f"Magic extraction of {top} wrote no netlist (see {wd})")
+    return out
+
+
+def netgen_lvs(layout_spice, top, cdl, workdir, cdl_top=None):
+    """netgen LVS; returns (ok, summary line, details)."""
+    wd = Path(workdir).resolve()
+    rep = wd / f"lvs_{top}.out"
+    js = wd / f"lvs_{top}.json"
+    for f in (rep, js):
+        if f.exists():
+            f.unlink()
+    layout_spice, cdl = Path(layout_spice).resolve(), Path(cdl).resolve()
+    p = run([tool("netgen"), "-batch", "lvs", f"{layout_spice} {top}", f"{cdl} {cdl_top or top}",
+             str(tech("netgen", "sky130A_setup.tcl")), str(rep), "-json"], cwd=wd, timeout=900)
+    (wd / f"lvs_{top}.log").write_text(p.stdout)
+    if not rep.exists():
+        raise VukkaError(f"netgen wrote no report for {top} (see {wd})")
+    text = rep.read_text()
+    problems = []
+    if "Circuits match uniquely" not in text:
+        problems.append("circuits do not match uniquely")
+    if "Property errors were found" in text:
+        problems.append("property errors")
+    if re.search(r"(?i)pin matching failed|Top level cell failed pin matching", text):
+        problems.append("pin matching failed")
+    if js.exists():
+        try:
+            data = json.loads(js.read_text())
+        except json.JSONDecodeError:
+            data = []
+        for circ in data if isinstance(data, list) else [data]:
+            for key in ("badnets", "badelements", "properties"):
+                if circ.get(key):
+                    problems.append(f"{key} not empty")
+                    break
+    else:
+        problems.append("no JSON report")
+    ok = not problems
+    return ok, ("match" if ok else "; ".join(sorted(set(problems)))), rep
