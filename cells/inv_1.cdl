@@ -1,5 +1,6 @@
-* inv_1: static inverter, Y = !A. Hand-written schematic (not derived from layout).
+* inv_1: static inverter, Y = !A, 1 finger(s) of n 0.65 / p 1.0 um.
+* Hand-written schematic (not derived from the layout).
 .subckt inv_1 A VGND VNB VPB VPWR Y
-XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 m=1
 .ends

@@ -69,7 +69,7 @@ class Cell:
         self.pins.setdefault(net, []).append(b)
 
     # ---- template --------------------------------------------------------
-    def frame(self, implants=True, nwell=True):
+    def frame(self, implants=True, nwell=True, body_pins=True):
         """prBoundary, areaid.standardc, rails (met1 over li1, one mcon per site),
         nwell from nwell.bottom to the top edge, n/psdm strips, body labels."""
         W, H = self.W, self.H
@@ -86,9 +86,10 @@ class Cell:
         if nwell:
             o = r("nwell.overhang")
             self.box("nwell", -o, r("nwell.bottom"), W + o, H)
-            yb = (r("nwell.bottom") + H) / 2
-            self.text("nwell.pin", "VPB", W / 2, yb)
-        self.text("pwell.pin", "VNB", W / 2, r("nwell.bottom") / 2)
+        if nwell and body_pins:
+            self.text("nwell.pin", "VPB", W / 2, (r("nwell.bottom") + H) / 2)
+        if body_pins:
+            self.text("pwell.pin", "VNB", W / 2, r("nwell.bottom") / 2)
         if implants:
             self.box("nsdm", 0, 0, W, r("sdm.split"))
             self.box("psdm", 0, r("sdm.split"), W, H)
@@ -247,7 +248,7 @@ def inverter(c, col, nf, wn, wp, a, y, kn="nfet", kp="pfet"):
 
     Contacts alternate rail (even) and output (odd); the input pad sits on the first
     (rail) column in the upper channel, the output joins its drains in the lower one.
-    Returns (input pad box, output pin box, x of the last contact).
+    Returns (input pad box, output pin box, x of the last contact, x of the last drain).
     """
     nitems, pitems = [], []
     for i in range(nf + 1):
@@ -275,7 +276,7 @@ def inverter(c, col, nf, wn, wp, a, y, kn="nfet", kp="pfet"):
     x0 = n["contacts"][0][0]
     c.poly_wire(x0, hi, gx[-1], hi)
     pad = poly_pad(c, x0, hi, a)
-    return pad, out, n["contacts"][-1][0]
+    return pad, out, n["contacts"][-1][0], drains[-1][0]
 
 
 def tap_column(c, x, net):

@@ -44,9 +44,35 @@ def extract(gds, top, workdir, mode="lvs", cdl=None):
     return out
 
 
+def _subckt(path, top):
+    """(ports, device count) of subckt top in a SPICE/CDL file."""
+    ports, ndev, inside = None, 0, False
+    lines = Path(path).read_text().replace("\n+", " ").splitlines()
+    for ln in lines:
+        t = ln.split()
+        if not t or t[0].startswith("*"):
+            continue
+        if t[0].lower() == ".subckt" and t[1] == top:
+            ports, inside = [p for p in t[2:] if "=" not in p], True
+        elif inside and t[0].lower() == ".ends":
+            break
+        elif inside and t[0][0].upper() in "XMRCDQ":
+            ndev += 1
+    if ports is None:
+        raise VukkaError(f"{path} has no subckt {top}")
+    return ports, ndev
+
+
 def netgen_lvs(layout_spice, top, cdl, workdir, cdl_top=None):
     """netgen LVS; returns (ok, summary line, details)."""
     wd = Path(workdir).resolve()
+    # netgen does not check a cell without devices ("Not checked"); for those the
+    # check is that the layout's ports, after Magic merges connected labels, are
+    # exactly the schematic's.
+    (lp, ln), (sp, sn) = _subckt(layout_spice, top), _subckt(cdl, cdl_top or top)
+    if ln == 0 and sn == 0:
+        ok = sorted(lp) == sorted(sp)
+        return ok, "match (no devices; ports equal)" if ok else f"ports differ: layout {sorted(lp)} schematic {sorted(sp)}", None
     rep = wd / f"lvs_{top}.out"
     js = wd / f"lvs_{top}.json"
     for f in (rep, js):

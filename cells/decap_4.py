@@ -1,0 +1,6 @@
+"""Decoupling capacitor, 4 sites."""
+from vukka.physical import decap
+
+
+def build():
+    return decap("decap_4", 4)

@@ -1,0 +1,4 @@
+* fill_1: filler, rails and nwell only (no devices).
+* Hand-written schematic (not derived from the layout).
+.subckt fill_1 VGND VNB VPB VPWR
+.ends

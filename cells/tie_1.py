@@ -1,0 +1,6 @@
+"""Tie cell: HI (to VPWR through a pmos) and LO (to VGND through an nmos)."""
+from vukka.physical import tie
+
+
+def build():
+    return tie("tie_1", wn=0.42, wp=0.42)

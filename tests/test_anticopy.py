@@ -1,0 +1,50 @@
+"""No Vukka cell may be a copy of a kit cell; and the check must be able to fail."""
+import klayout.db as kdb
+import pytest
+
+from vukka import anticopy, library
+from vukka.tools import VukkaError
+
+try:
+    KIT = anticopy.kit_gds()
+except VukkaError as e:  # no kit on this machine: nothing to compare against
+    pytest.skip(str(e), allow_module_level=True)
+
+
+def test_no_vukka_cell_equals_a_kit_cell():
+    paths = [library.draw(n)[1] for n in library.names()]
+    res = anticopy.compare_all(paths)
+    assert len(res) == len(paths)
+    copies = {r["cell"]: r["equal_to"] for r in res if r["equal_to"]}
+    assert not copies, f"Vukka cells equal to kit cells: {copies}"
+    for r in res:
+        assert r["nearest"] and r["nearest_ratio"] > 0
+
+
+def _kit_copy(tmp_path, kit_name, new_name, trans=kdb.Trans.R0):
+    # Kit geometry read at run time and written only under tmp_path, never the repo.
+    ly = kdb.Layout()
+    ly.read(str(KIT))
+    src = ly.cell(kit_name)
+    out = kdb.Layout()
+    out.dbu = ly.dbu
+    top = out.create_cell(new_name)
+    top.copy_tree(src)
+    top.transform(kdb.Trans(trans, 5000, -7000))  # an offset the alignment must undo
+    p = tmp_path / f"{new_name}.gds"
+    out.write(str(p))
+    return p
+
+
+def test_must_catch_a_copied_kit_cell(tmp_path):
+    p = _kit_copy(tmp_path, "sky130_fd_sc_hd__inv_1", "stolen_inv")
+    (r,) = anticopy.compare_all([p])
+    assert r["cell"] == "stolen_inv"
+    assert "sky130_fd_sc_hd__inv_1" in r["equal_to"]
+    assert r["nearest_ratio"] == 0.0
+
+
+def test_must_catch_a_mirrored_kit_cell(tmp_path):
+    p = _kit_copy(tmp_path, "sky130_fd_sc_hd__nand2_1", "flipped_nand", kdb.Trans.M90)
+    (r,) = anticopy.compare_all([p])
+    assert "sky130_fd_sc_hd__nand2_1" in r["equal_to"]
