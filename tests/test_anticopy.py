@@ -21,7 +21,7 @@ def test_no_vukka_cell_equals_a_kit_cell():
         assert r["nearest"] and r["nearest_ratio"] > 0
 
 
-def _kit_copy(tmp_path, kit_name, new_name, trans=kdb.Trans.R0):
+def _kit_copy(tmp_path, kit_name, new_name, trans=kdb.Trans.R0, as_vukka=False):
     # Kit geometry read at run time and written only under tmp_path, never the repo.
     ly = kdb.Layout()
     ly.read(str(KIT))
@@ -29,7 +29,14 @@ def _kit_copy(tmp_path, kit_name, new_name, trans=kdb.Trans.R0):
     out = kdb.Layout()
     out.dbu = ly.dbu
     top = out.create_cell(new_name)
-    top.copy_tree(src)
+    if as_vukka:
+        # Copy as a Vukka cell would hold it: the four layers plus a 235/4 outline
+        # taken from the kit's own 236/0 outline.
+        for l in anticopy.LAYERS:
+            top.shapes(out.layer(*l)).insert(kdb.Region(src.begin_shapes_rec(ly.layer(*l))))
+        top.shapes(out.layer(235, 4)).insert(src.bbox_per_layer(ly.layer(236, 0)))
+    else:
+        top.copy_tree(src)
     top.transform(kdb.Trans(trans, 5000, -7000))  # an offset the alignment must undo
     p = tmp_path / f"{new_name}.gds"
     out.write(str(p))
@@ -42,6 +49,12 @@ def test_must_catch_a_copied_kit_cell(tmp_path):
     assert r["cell"] == "stolen_inv"
     assert "sky130_fd_sc_hd__inv_1" in r["equal_to"]
     assert r["nearest_ratio"] == 0.0
+
+
+def test_must_catch_a_kit_cell_redrawn_with_prboundary(tmp_path):
+    p = _kit_copy(tmp_path, "sky130_fd_sc_hd__inv_1", "inv_like", as_vukka=True)
+    (r,) = anticopy.compare_all([p])
+    assert "sky130_fd_sc_hd__inv_1" in r["equal_to"]
 
 
 def test_must_catch_a_mirrored_kit_cell(tmp_path):

@@ -12,7 +12,10 @@ import klayout.db as kdb
 from .tools import VukkaError, pdk
 
 LAYERS = [(65, 20), (66, 20), (67, 20), (68, 20)]  # diff, poly, li1, met1
-BOUNDARY = (235, 4)  # prBoundary
+# Cell outline: prBoundary 235/4 as Vukka draws it; the kit's GDS carries its
+# outline on 236/0 instead, so try that before the bbox (which includes the
+# nwell overhang and would misalign every kit cell by 0.19/0.24 um).
+BOUNDARY = [(235, 4), (236, 0)]
 TOL_UM = 0.001
 KIT = ("libs.ref", "sky130_fd_sc_hd", "gds", "sky130_fd_sc_hd.gds")
 # Orientations tried for the kit cell: as drawn, mirrored in x (x -> -x), and in y.
@@ -35,9 +38,11 @@ def _kit_layout(path):
 
 
 def _boundary(ly, cell):
-    li = ly.find_layer(*BOUNDARY)
-    box = cell.bbox_per_layer(li) if li is not None else kdb.Box()
-    return cell.bbox() if box.empty() else box
+    for ln, dt in BOUNDARY:
+        li = ly.find_layer(kdb.LayerInfo(ln, dt))
+        if li is not None and not cell.bbox_per_layer(li).empty():
+            return cell.bbox_per_layer(li)
+    return cell.bbox()
 
 
 def _regions(ly, cell, mirror=kdb.Trans.R0, dbu=None):
@@ -48,7 +53,7 @@ def _regions(ly, cell, mirror=kdb.Trans.R0, dbu=None):
         t = kdb.ICplxTrans(ly.dbu / dbu) * t  # bring to the kit's grid
     out = []
     for ln, dt in LAYERS:
-        li = ly.find_layer(ln, dt)
+        li = ly.find_layer(kdb.LayerInfo(ln, dt))
         r = kdb.Region(cell.begin_shapes_rec(li)) if li is not None else kdb.Region()
         out.append(r.merged().transformed(t))
     return out
@@ -69,8 +74,8 @@ def _kit_cells(path):
 def _compare(a, b):
     """(xor area, union area) summed over the layers, in dbu^2."""
     xor = sum((ra ^ rb).area() for ra, rb in zip(a, b))
-    union = sum((ra | rb).area() for ra, rb in zip(a, b))
-    return xor, union
+    # Merged regions: |A u B| = (|A| + |B| + |A ^ B|) / 2, saves a boolean per layer.
+    return xor, (sum(r.area() for r in a) + sum(r.area() for r in b) + xor) / 2
 
 
 def _top(ly, stem):

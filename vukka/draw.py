@@ -71,7 +71,7 @@ class Cell:
     # ---- template --------------------------------------------------------
     def frame(self, implants=True, nwell=True, body_pins=True):
         """prBoundary, areaid.standardc, rails (met1 over li1, one mcon per site),
-        nwell from nwell.bottom to the top edge, n/psdm strips, body labels."""
+        nwell from nwell.bottom to the top edge, n/psdm strips, body pins."""
         W, H = self.W, self.H
         self.box("prBoundary", 0, 0, W, H)
         self.box("areaid.standardc", 0, 0, W, H)
@@ -91,8 +91,11 @@ class Cell:
         if body_pins:
             self.text("pwell.pin", "VNB", W / 2, r("nwell.bottom") / 2)
         if implants:
-            self.box("nsdm", 0, 0, W, r("sdm.split"))
-            self.box("psdm", 0, r("sdm.split"), W, H)
+            # past the row edge by half an implant width: the same implant of the
+            # mirrored row overlaps it, and diagonal neighbours merge with a full-width neck
+            e = r("sdm.width") / 2
+            self.box("nsdm", 0, -e, W, r("sdm.split"))
+            self.box("psdm", 0, r("sdm.split"), W, H + e)
 
     def save(self, path):
         self.layout.write(str(path))

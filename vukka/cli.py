@@ -1,0 +1,69 @@
+"""vukka draw|verify ... : the command line."""
+import argparse
+import os
+import sys
+
+from . import library
+from .rules import RuleError
+from .tools import VukkaError, pdk
+
+
+def _names(args):
+    if args.all:
+        return library.names()
+    if not args.cells:
+        raise VukkaError("name a cell or give --all")
+    for n in args.cells:
+        library.check(n)
+    return args.cells
+
+
+def cmd_draw(args):
+    for n in _names(args):
+        c, out = library.draw(n)
+        print(f"{n}: {out} ({c.sites} sites)")
+    return 0
+
+
+def cmd_verify(args):
+    from . import verify, report
+    pdk()
+    names = _names(args)
+    jobs = args.jobs or os.cpu_count() or 2
+    results, secs = verify.verify(names, jobs=jobs)
+    bad = 0
+    print(f"{'cell':<12} {'magic':>6} {'klayout':>8}  lvs")
+    for res in results:
+        print(f"{res['cell']:<12} {res['magic']:>6} {res['klayout']:>8}  {res['lvs']}")
+        for f in verify.failures(res):
+            print(f"FAIL {res['cell']}: {f}", file=sys.stderr)
+            bad += 1
+    print(f"verified {len(results)} cell(s) in {secs:.0f} s: "
+          f"{sum(verify.passed(x) for x in results)} pass, {len(results) - sum(verify.passed(x) for x in results)} fail")
+    if args.report:
+        report.cells_md(results, secs, jobs)
+    return 1 if bad else 0
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="vukka", description="Vukka domino cell library on SKY130")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    for name, fn, helptext in (("draw", cmd_draw, "write build/X.gds from cells/X.py"),
+                               ("verify", cmd_verify, "Magic + KLayout DRC in context, netgen LVS")):
+        p = sub.add_parser(name, help=helptext)
+        p.add_argument("cells", nargs="*")
+        p.add_argument("--all", action="store_true", help="every cell in cells/")
+        p.set_defaults(fn=fn)
+        if name == "verify":
+            p.add_argument("-j", "--jobs", type=int, help="parallel jobs (default: all cores)")
+            p.add_argument("--report", action="store_true", help="write reports/cells.md")
+    args = ap.parse_args(argv)
+    try:
+        return args.fn(args)
+    except (VukkaError, RuleError) as e:
+        print(f"vukka: error: {e}".replace("\n", " "), file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
