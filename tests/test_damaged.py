@@ -1,0 +1,95 @@
+"""Damaged copies, made at test time, that the checks must catch."""
+import shutil
+
+import klayout.db as kdb
+
+from vukka import library, drc, lvs, context
+from vukka.rules import layer, r
+from vukka.tools import workdir
+
+
+def _damaged_gds(name, tag, damage):
+    """Draw name, apply damage(cell) in memory, write build/damaged/<tag>/<name>.gds."""
+    c = library.build(name)
+    damage(c)
+    wd = workdir("damaged", tag)
+    out = wd / f"{name}.gds"
+    c.save(out)
+    return wd, out
+
+
+def _shapes(c, lname):
+    return c.top.shapes(c.layout.layer(*layer(lname)))
+
+
+def test_spacing_cut_below_rule_is_caught():
+    """A second poly gate 0.05 um under poly.2 beside inv_1's gate: both decks fire."""
+    def damage(c):
+        g = [b for b in _shapes(c, "poly").each() if b.box.height() > 1000][0].box
+        d = int(round((r("poly.space") - 0.05) / c.layout.dbu))
+        _shapes(c, "poly").insert(kdb.Box(g.right + d, g.bottom, g.right + d + g.width(), g.top))
+    wd, gds = _damaged_gds("inv_1", "spacing", damage)
+    n, errs = drc.magic_drc(gds, "inv_1", wd)
+    assert any("poly.2" in w for w, _ in errs)
+    k, by = drc.klayout_drc(gds, "inv_1", wd)
+    assert by.get("poly.2", 0) > 0
+
+
+def test_only_contact_removed_is_caught():
+    """inv_1's input pad licon is the only contact of A: without it LVS fails."""
+    def damage(c):
+        sh = _shapes(c, "licon1")
+        pad = [s for s in sh.each() if s.box.center().y > 2600 and s.box.center().y < 3200]
+        assert len(pad) == 1
+        sh.erase(pad[0])
+    wd, gds = _damaged_gds("inv_1", "contact", damage)
+    sp = lvs.extract(gds, "inv_1", wd, cdl=library.cdl("inv_1"))
+    ok, msg, _ = lvs.netgen_lvs(sp, "inv_1", library.cdl("inv_1"), wd)
+    assert not ok, msg
+
+
+def _cdl_variant(name, tag, edit):
+    wd = workdir("damaged", tag)
+    src = library.cdl(name).read_text()
+    bad = edit(src)
+    assert bad != src
+    p = wd / f"{name}.cdl"
+    p.write_text(bad)
+    return wd, p
+
+
+def test_inner_node_cut_in_cdl_is_caught():
+    """buf_4 with its inner node X cut between the stages in the schematic."""
+    library.draw("buf_4")
+    wd, bad = _cdl_variant("buf_4", "innercut", lambda s: s.replace("XMN2 Y X", "XMN2 Y XCUT")
+                           .replace("XMP2 Y X", "XMP2 Y XCUT"))
+    sp = lvs.extract(library.gds("buf_4"), "buf_4", wd, cdl=library.cdl("buf_4"))
+    ok, msg, _ = lvs.netgen_lvs(sp, "buf_4", bad, wd)
+    assert not ok, msg
+
+
+def test_swapped_pins_in_cdl_are_caught():
+    """tie_1 is asymmetric: HI and LO swapped in the schematic must fail."""
+    library.draw("tie_1")
+    def edit(s):
+        return (s.replace("XMN LO HI", "XMN HI LO").replace("XMP HI LO", "XMP LO HI"))
+    wd, bad = _cdl_variant("tie_1", "swap", edit)
+    sp = lvs.extract(library.gds("tie_1"), "tie_1", wd, cdl=library.cdl("tie_1"))
+    ok, msg, _ = lvs.netgen_lvs(sp, "tie_1", bad, wd)
+    assert not ok, msg
+
+
+def test_layout_inner_node_cut_is_caught():
+    """buf_4 with the li1 run of X between the stages removed from the layout."""
+    def damage(c):
+        sh = _shapes(c, "li1")
+        hi = int(round(r("chan.high") / c.layout.dbu))
+        runs = [s for s in sh.each() if s.box.bottom < hi < s.box.top and s.box.width() > 800
+                and s.box.height() < 200]
+        assert runs
+        for s in runs:
+            sh.erase(s)
+    wd, gds = _damaged_gds("buf_4", "layoutcut", damage)
+    sp = lvs.extract(gds, "buf_4", wd, cdl=library.cdl("buf_4"))
+    ok, msg, _ = lvs.netgen_lvs(sp, "buf_4", library.cdl("buf_4"), wd)
+    assert not ok, msg

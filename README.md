@@ -1,0 +1,58 @@
+# Vukka
+
+A footed-domino arithmetic cell library for SKY130 (sky130A), with the static, clock and
+physical cells it stands on. Every cell is a klayout.db script in `cells/` that draws each shape
+from one rule table, `vukka/rules.py` (kit rule IDs and values, kit layers and device names,
+and the 16-track template: SITE `vukka` 0.46 x 5.44 um, 0.70 um met1 rails centred on the row
+edges, nwell from 3.06 um to the top rail, pins on li1 on the site/track grid). No PCells, no
+kit cell is read into a cell.
+
+## Use it
+
+On a fresh machine with the EDA tools and the kit (`PDK_ROOT`, sky130A) in place:
+
+    make all      # set up (pip install -e .) and draw + verify every cell
+
+Run the tests (this is what `.ci/run` runs):
+
+    make test     # set up (pip install -e '.[test]') and run pytest on the real tools
+
+Commands:
+
+    vukka draw inv_1          # build/inv_1.gds from cells/inv_1.py and vukka/rules.py
+    vukka verify inv_1        # Magic drc(full) + kit KLayout deck in context, netgen LVS vs cells/inv_1.cdl
+    vukka verify --all        # every cell, in parallel (-j N); --report writes reports/cells.md
+
+`vukka sim`, `margin`, `lib` and `ts` are not written yet (issues 3, 6, 7).
+
+## Flow and layout of the repository
+
+    vukka/rules.py      the one rule table (rules, layers, devices, template)
+    vukka/draw.py       drawing helpers: frame, device stacks, contacts, pads, straps, pins
+    vukka/families.py   static inverter/buffer families; vukka/physical.py: tap, fill, tie, decap
+    cells/X.py, X.cdl   one cell: its devices, sizes and wiring; its hand-written schematic
+    vukka/context.py    a cell between taps and in a mirrored abutment array
+    vukka/drc.py        Magic full DRC, KLayout sky130A_mr.drc (feol, beol)
+    vukka/lvs.py        Magic extraction, netgen LVS
+    vukka/verify.py     the verify command; vukka/anticopy.py: XOR against sky130_fd_sc_hd
+    reports/            generated reports (`make report`)
+    tests/              pytest on the real tools; tests/cases: inputs we write; tests/fixtures: taken
+
+Generated files (GDS, extraction, logs) go to `build/` and are never committed.
+
+## Checks and what a pass means
+- DRC: each cell is placed as OpenROAD tapcell would place it (tap, cell, tap) and in an
+  abutment array (beside itself, its mirror and inv_1) in three mirrored rows that share both
+  rails. Magic (drc(full), counted from `drc listall why`) and the kit's KLayout deck (one run on
+  one array of all contexts, counted from the .lyrdb) must both report 0.
+- LVS: netgen must say "match uniquely" with no property errors, no pin-matching failure and
+  empty bad-net/element/property lists. netgen does not check cells without devices (tap, fill);
+  for those the extracted ports (after Magic merges connected labels) must equal the CDL's.
+- Damaged copies the tests make and must catch: a poly spacing cut below poly.2, the only
+  contact of a node removed, an inner node cut (in a CDL and in a layout), two pins swapped.
+- Anti-copy: an XOR of diff, poly, li1 and met1 finds no cell equal to any sky130_fd_sc_hd cell.
+
+## Notes
+- Python packages: `klayout` (PyPI) and `pytest`. Everything else is the machine's own tools.
+- Decaps are nmos-only (gate on VPWR): with full-span gates a pmos twin's gate pad cannot share
+  the middle channel under poly.2.
