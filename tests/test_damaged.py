@@ -93,3 +93,36 @@ def test_layout_inner_node_cut_is_caught():
     sp = lvs.extract(gds, "buf_4", wd, cdl=library.cdl("buf_4"))
     ok, msg, _ = lvs.netgen_lvs(sp, "buf_4", library.cdl("buf_4"), wd)
     assert not ok, msg
+
+
+def test_keeper_gate_contact_removed_is_caught():
+    """dbuf_2's keeper gate pad licon is the keeper's only gate contact."""
+    from vukka.rules import r as rule
+    def damage(c):
+        sh = _shapes(c, "licon1")
+        lo = int(round(rule("chan.low") / c.layout.dbu))
+        pads = sorted((s for s in sh.each() if s.box.center().y == lo), key=lambda s: s.box.center().x)
+        sh.erase(pads[0])          # the leftmost lower-channel contact: the keeper's
+    wd, gds = _damaged_gds("dbuf_2", "keeper", damage)
+    sp = lvs.extract(gds, "dbuf_2", wd, cdl=library.cdl("dbuf_2"))
+    ok, msg, _ = lvs.netgen_lvs(sp, "dbuf_2", library.cdl("dbuf_2"), wd)
+    assert not ok, msg
+
+
+def test_clock_data_swapped_is_caught():
+    """A footed gate with CLK and A swapped, in the layout's labels and in the CDL."""
+    def damage(c):
+        for s in _shapes(c, "li1.label").each():
+            t = s.text
+            if t.string in ("A", "CLK"):
+                s.text = kdb.Text("CLK" if t.string == "A" else "A", t.trans)
+    wd, gds = _damaged_gds("dbuf_2", "clkswap", damage)
+    sp = lvs.extract(gds, "dbuf_2", wd, cdl=library.cdl("dbuf_2"))
+    ok, msg, _ = lvs.netgen_lvs(sp, "dbuf_2", library.cdl("dbuf_2"), wd)
+    assert not ok, msg
+    library.draw("dbuf_2")
+    wd, bad = _cdl_variant("dbuf_2", "clkswap_cdl", lambda s: s.replace("XMEV DYN A N1", "XMEV DYN CLK N1")
+                           .replace("XMFT N1 CLK VGND", "XMFT N1 A VGND"))
+    sp = lvs.extract(library.gds("dbuf_2"), "dbuf_2", wd, cdl=library.cdl("dbuf_2"))
+    ok, msg, _ = lvs.netgen_lvs(sp, "dbuf_2", bad, wd)
+    assert not ok, msg

@@ -299,3 +299,62 @@ def tap_column(c, x, net):
     c.box(imp, 0, y0 - e, c.W, y1 + e)
     strap = contact_column(c, x, y0, y1, enc=e1)
     to_rail(c, strap, net)
+
+
+def devrow(c, pol, x0, items):
+    """A diffusion row with explicit placement, for cells whose nmos and pmos rows do
+    not line up one to one (domino). x positions are offsets from x0 in um.
+    items: ("c", net, dx) contact columns, in order, and ("g", net, dx, w, L, kind)
+    gates between them. A segment between two contacts has the width of its gates
+    (series gates in one segment share it), a gateless segment the smaller of its
+    neighbours'. Returns the same dict as stack()."""
+    cont = [(i, it) for i, it in enumerate(items) if it[0] == "c"]
+    segs = []
+    for (i, a), (j, b) in zip(cont, cont[1:]):
+        gates = [it for it in items[i + 1:j]]
+        ws = {g[3] for g in gates}
+        if len(ws) > 1:
+            raise ValueError("series gates in one segment must share a width")
+        segs.append((a, b, gates, ws.pop() if ws else None))
+    for k, s in enumerate(segs):
+        if s[3] is None:
+            nb = [t[3] for t in (segs[k - 1] if k else None, segs[k + 1] if k + 1 < len(segs) else None)
+                  if t and t[3]]
+            segs[k] = (*s[:3], min(nb))
+    # along the row a contact needs only licon.5a (its column gives licon.5c): a wider
+    # neighbour segment then stops short of a gate at licon.11 and bends no transistor
+    e = r("licon.size") / 2 + r("licon.diff_enc")
+    out = {"contacts": [], "gates": [], "pol": pol, "segs": []}
+    for a, b, gates, w in segs:
+        y0, y1 = diff_span(pol, w)
+        d = c.box("diff", x0 + a[2] - e, y0, x0 + b[2] + e, y1)
+        out["segs"].append(d)
+        for g in gates:
+            net, dx, _, L, kind = g[1:]
+            x = snap(x0 + dx)
+            ec = r("poly.endcap")
+            c.box("poly", x - L / 2, y0 - ec, x + L / 2, y1 + ec)
+            c.devices.append((kind, w, L))
+            out["gates"].append((x, net, L, (y0, y1)))
+            vt = DEVICE_VT[kind]
+            if vt:
+                ev = r("vt.enc_gate")
+                c.box(vt, x - L / 2 - ev, y0 - ev, x + L / 2 + ev, y1 + ev)
+    for k, (i, a) in enumerate(cont):
+        ws = [s[3] for s in segs if s[0] is a or s[1] is a]
+        y0, y1 = diff_span(pol, max(ws))
+        x = snap(x0 + a[2])
+        out["contacts"].append((x, a[1], contact_column(c, x, y0, y1)))
+    return out
+
+
+def m1_via(c, x, y):
+    """mcon at x, y with its met1 landing (li1 must already cover it)."""
+    c.cut("mcon", x, y)
+    h, e, e1 = r("mcon.size") / 2, r("m1.mcon_enc"), r("m1.mcon_enc1")
+    return c.box("met1", x - h - e, y - h - e1, x + h + e, y + h + e1)
+
+
+def m1_wire(c, x0, y0, x1, y1):
+    h = r("mcon.size") / 2 + r("m1.mcon_enc")
+    return c.box("met1", min(x0, x1) - h, min(y0, y1) - h, max(x0, x1) + h, max(y0, y1) + h)
