@@ -84,8 +84,8 @@ def dbuf(name, footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
             m1_via(c, x, yp)
             m1_wire(c, x, yn, x, yp)
         m1_wire(c, gk[0], lo, ys[-1][0], lo)
-        x, sn, _ = ys[0]
-        return a_pin, clk_pin, sn, max(t[0] for t in n["contacts"] + p["contacts"])
+        x, sn, sp = ys[0]
+        return a_pin, clk_pin, (sn, sp), max(t[0] for t in n["contacts"] + p["contacts"])
 
     xk = -kc + r("diff.margin_sites") * r("site.width")   # x0 so the keeper column is column 0
     c = Cell(name, sites_for(draw(Cell(name, 1), xk)[3]))
@@ -93,5 +93,6 @@ def dbuf(name, footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
     a, clk, y, _ = draw(c, xk)
     c.pin("A", a)
     c.pin("CLK", clk)
-    c.pin("Y", y)
+    for b in y:                                     # both drain straps carry the pin
+        c.pin("Y", b)
     return c
