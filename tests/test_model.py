@@ -1,0 +1,66 @@
+"""Verilog models (cells/X.v) run in Icarus through vukka.model."""
+import subprocess
+
+import pytest
+
+from vukka import library, model
+from vukka.tools import CELLS, VukkaError, tool
+
+
+def test_every_cell_has_a_model_and_all_compile_together(tmp_path):
+    assert all((CELLS / f"{c}.v").exists() for c in library.names())
+    r = subprocess.run([tool("iverilog"), "-g2012", "-gspecify", "-Wall", "-o",
+                        str(tmp_path / "all.vvp"), *sorted(map(str, CELLS.glob("*.v")))],
+                       capture_output=True, text=True)
+    assert r.returncode == 0 and not r.stderr.strip(), r.stderr
+
+
+@pytest.mark.parametrize("cell", library.names())
+def test_ports_match_cdl(cell):
+    """Same names, same order as the hand-written subckt, supplies included."""
+    sub = next(l for l in library.cdl(cell).read_text().splitlines() if l.startswith(".subckt"))
+    assert [n for _, n in model.ports(cell)] == sub.split()[2:]
+
+
+def test_pins():
+    assert model.pins("inv_1") == (["A"], ["Y"], None)
+    assert model.pins("tie_1") == ([], ["HI", "LO"], None)
+    assert model.pins("dbuf_2") == (["A"], ["Y"], "CLK")
+
+
+def test_truth_static():
+    assert model.truth("inv_1") == [{"A": 0, "Y": 1}, {"A": 1, "Y": 0}]
+    assert model.truth("buf_4") == [{"A": 0, "Y": 0}, {"A": 1, "Y": 1}]
+    assert model.truth("tie_1") == [{"HI": 1, "LO": 0}]
+
+
+@pytest.mark.parametrize("cell", ["dbuf_2", "dbufnf_2"])
+def test_truth_domino(cell):
+    assert model.truth(cell) == [
+        {"A": 0, "CLK": 0, "phase": "pre", "Y": 0}, {"A": 0, "CLK": 1, "phase": "eval", "Y": 0},
+        {"A": 0, "CLK": 0, "phase": "pre", "Y": 0}, {"A": 1, "CLK": 1, "phase": "eval", "Y": 1}]
+
+
+def test_domino_monotonic():
+    """A pulses high then low in evaluate: Y rises once and holds until CLK falls."""
+    steps = [{"CLK": 0, "A": 0}, {"CLK": 1}, {"A": 1}, {"A": 0}, {"CLK": 0}, {"CLK": 1}]
+    assert [r["Y"] for r in model.evaluate("dbuf_2", steps)] == [0, 0, 1, 1, 0, 0]
+
+
+def test_footed_ignores_a_in_precharge():
+    assert model.evaluate("dbuf_2", [{"CLK": 0, "A": 1}]) == [{"Y": 0}]
+
+
+def test_footless_a_high_in_precharge_is_x():
+    steps = [{"CLK": 0, "A": 1}, {"A": 0}, [{"CLK": 1}, {"A": 1}]]
+    assert [r["Y"] for r in model.evaluate("dbufnf_2", steps)] == ["x", 0, 1]
+
+
+def test_errors(monkeypatch):
+    with pytest.raises(VukkaError, match="unknown cell"):
+        model.truth("nand_9")
+    with pytest.raises(VukkaError, match="not an input"):
+        model.evaluate("inv_1", [{"Y": 1}])
+    monkeypatch.setenv("PATH", "/nonexistent")
+    with pytest.raises(VukkaError, match="iverilog"):
+        model.truth("inv_1")

@@ -1,0 +1,135 @@
+"""Run a cell's Verilog model (cells/X.v) in Icarus and read back its outputs.
+
+The model is the reference a SPICE bench is checked against: `truth(cell)` simulates it
+over every input combination, so there is no second, hand-typed truth table.
+
+A run is a list of steps. Each step is a dict {pin: 0/1/"x"} applied at the start of the
+step (pins not named keep their value; every input starts at 0), or a list of such dicts
+applied one after another (a staggered phase); the outputs are sampled at the end of each
+step. Outputs come back as 0, 1, "x" or "z".
+"""
+import itertools
+import re
+import shutil
+import tempfile
+
+from . import library
+from .tools import CELLS, VukkaError, run, tool, workdir
+
+SUPPLIES = {"VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}
+CLOCK = "CLK"
+PERIOD = 10.0  # ns per step: far beyond the model's specify delays, so outputs have settled
+STAGGER = 1.0  # ns between the changes of a staggered step
+
+
+def source(cell):
+    library.check(cell)
+    p = CELLS / f"{cell}.v"
+    if not p.exists():
+        raise VukkaError(f"cell '{cell}' has no Verilog model cells/{cell}.v")
+    return p
+
+
+def ports(cell):
+    """[(direction, name)] in header order, supplies included (ANSI header of cells/X.v)."""
+    text = re.sub(r"//.*", "", source(cell).read_text())
+    m = re.search(rf"\bmodule\s+{cell}\s*\((.*?)\)\s*;", text, re.S)
+    if not m:
+        raise VukkaError(f"cells/{cell}.v: no ANSI header for module {cell}")
+    out, d = [], None
+    for item in m.group(1).split(","):
+        w = item.split()
+        if w and w[0] in ("input", "output", "inout"):
+            d = w[0]
+        if not w or d is None:
+            raise VukkaError(f"cells/{cell}.v: cannot read port '{item.strip()}'")
+        out.append((d, w[-1]))
+    return out
+
+
+def pins(cell):
+    """(inputs, outputs, clock or None); supplies left out, the clock not among inputs."""
+    ps = ports(cell)
+    ins = [n for d, n in ps if d == "input"]
+    outs = [n for d, n in ps if d == "output"]
+    clk = CLOCK if CLOCK in ins else None
+    return [n for n in ins if n != clk], outs, clk
+
+
+def _bit(v):
+    if v in (0, 1, "x", "z"):
+        return f"1'b{v}"
+    raise VukkaError(f"pin value {v!r}: use 0, 1, 'x' or 'z'")
+
+
+def _bench(cell, steps):
+    ps = ports(cell)
+    ins, outs, clk = pins(cell)
+    drive = ins + ([clk] if clk else [])
+    L = ["`timescale 1ns / 1ps", "module tb;"]
+    L += [f"    reg {n} = 1'b0;" for n in drive]
+    L += [f"    wire {n};" for n in outs]
+    L += [f"    {'supply1' if SUPPLIES[n] else 'supply0'} {n};" for d, n in ps if d == "inout"]
+    L += [f"    {cell} dut ({', '.join(f'.{n}({n})' for _, n in ps)});", "    initial begin"]
+    for step in steps:
+        subs = [step] if isinstance(step, dict) else list(step)
+        for i, sub in enumerate(subs):
+            if i:
+                L.append(f"        #{STAGGER};")
+            for n, v in sub.items():
+                if n not in drive:
+                    raise VukkaError(f"{cell}: '{n}' is not an input (inputs: {drive})")
+                L.append(f"        {n} = {_bit(v)};")
+        rest = PERIOD - STAGGER * (len(subs) - 1)
+        if rest <= 0:
+            raise VukkaError(f"a staggered step holds more changes than fit in {PERIOD} ns")
+        L.append(f"        #{rest};")
+        L.append(f'        $display("S{" %b" * len(outs)}"{"".join(", " + n for n in outs)});')
+    L += ["        $finish;", "    end", "endmodule", ""]
+    return "\n".join(L), outs
+
+
+def evaluate(cell, steps):
+    """Simulate cells/<cell>.v over `steps`; one dict {output: value} per step."""
+    steps = list(steps)
+    iverilog, vvp = tool("iverilog"), tool("vvp")
+    tb, outs = _bench(cell, steps)
+    d = tempfile.mkdtemp(dir=workdir("model"), prefix=f"{cell}.")  # parallel runs never collide
+    with open(f"{d}/tb.v", "w") as f:
+        f.write(tb)
+    r = run([iverilog, "-g2012", "-gspecify", "-o", f"{d}/tb.vvp", f"{d}/tb.v",
+             str(source(cell))], cwd=d)
+    if r.returncode:
+        raise VukkaError(f"iverilog failed on cells/{cell}.v (bench kept in {d}): {r.stdout.strip()}")
+    r = run([vvp, "-n", f"{d}/tb.vvp"], cwd=d)
+    lines = [l.split()[1:] for l in r.stdout.splitlines() if l.startswith("S")]
+    if r.returncode or len(lines) != len(steps):
+        raise VukkaError(f"vvp failed on {cell} (bench kept in {d}): {r.stdout.strip()}")
+    shutil.rmtree(d)
+    conv = {"0": 0, "1": 1}
+    return [{n: conv.get(v, v.lower()) for n, v in zip(outs, l)} for l in lines]
+
+
+def truth(cell):
+    """Every input combination, as simulated by the model.
+
+    Static cells: one row per combination, {inputs..., outputs...}.
+    Domino cells: per combination a "pre" row (CLK 0, inputs low) then an "eval" row
+    (CLK 1, inputs applied), {inputs..., CLK, phase, outputs...}, each sampled at the end
+    of its phase."""
+    ins, outs, clk = pins(cell)
+    combos = [dict(zip(ins, bits)) for bits in itertools.product((0, 1), repeat=len(ins))]
+    if clk is None:
+        return [{**c, **o} for c, o in zip(combos, evaluate(cell, combos))]
+    low = {n: 0 for n in ins}
+    # Inputs drop before the clock (footless cells must see them low through precharge);
+    # in evaluate the clock rises first, then the inputs: the data arc, as in a domino chain.
+    steps = []
+    for c in combos:
+        steps += [[{**low}, {clk: 0}], [{clk: 1}, c]]
+    res = evaluate(cell, steps)
+    rows = []
+    for i, c in enumerate(combos):
+        rows.append({**low, clk: 0, "phase": "pre", **res[2 * i]})
+        rows.append({**c, clk: 1, "phase": "eval", **res[2 * i + 1]})
+    return rows
