@@ -45,6 +45,22 @@ def cmd_verify(args):
     return 1 if bad else 0
 
 
+def cmd_sim(args):
+    from . import sim, spice
+    pdk()
+    corners = spice.parse_corners(args.corners)
+    names = _names(args)
+    bad = 0
+    for n in names:
+        rep = sim.run(n, corners, mode="rc" if args.rc else "c")
+        print(sim.table(rep))
+        if n.startswith("d") and not args.no_margin:
+            from . import margin
+            print(margin.summary_line(n))
+        bad += sum(r["function"] != "pass" for r in rep["corners"].values())
+    return 1 if bad else 0
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="vukka", description="Vukka domino cell library on SKY130")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -57,6 +73,13 @@ def main(argv=None):
         if name == "verify":
             p.add_argument("-j", "--jobs", type=int, help="parallel jobs (default: all cores)")
             p.add_argument("--report", action="store_true", help="write reports/cells.md")
+    p = sub.add_parser("sim", help="ngspice on the extracted cell: function, delays, energy")
+    p.add_argument("cells", nargs="*")
+    p.add_argument("--all", action="store_true")
+    p.add_argument("-c", "--corners", default="tt,ss", help="e.g. tt,ss,ff")
+    p.add_argument("--rc", action="store_true", help="extract R as well as C")
+    p.add_argument("--no-margin", action="store_true", help="skip the margin summary line")
+    p.set_defaults(fn=cmd_sim)
     args = ap.parse_args(argv)
     try:
         return args.fn(args)

@@ -23,13 +23,18 @@ quit -noprompt
 
 
 def extract(gds, top, workdir, mode="lvs", cdl=None):
-    """Magic extraction of top. mode: 'lvs' (no parasitics) or 'c' (all capacitance).
+    """Magic extraction of top. mode: 'lvs' (no parasitics), 'c' (all capacitance) or
+    'rc' (capacitance and extracted resistance).
     With cdl, ports follow the schematic's order."""
     wd = Path(workdir).resolve()
     wd.mkdir(parents=True, exist_ok=True)
-    suffix = {"lvs": "spice", "c": "c.spice"}[mode]
+    suffix = {"lvs": "spice", "c": "c.spice", "rc": "rc.spice"}[mode]
     out = wd / f"{top}.{suffix}"
-    e2s = "ext2spice lvs" if mode == "lvs" else "ext2spice lvs\next2spice cthresh 0"
+    e2s = {"lvs": "ext2spice lvs",
+           "c": "ext2spice lvs\next2spice cthresh 0",
+           # R+C: extresist on the extracted cell, then a netlist with both
+           "rc": "ext2sim labels on\next2sim\nextresist tolerance 10\nextresist all\n"
+                 "ext2spice lvs\next2spice cthresh 0\next2spice extresist on"}[mode]
     script = wd / f"extract_{top}_{mode}.tcl"
     script.write_text(EXTRACT.format(
         readspice=f"readspice {Path(cdl).resolve()}" if cdl else "",

@@ -1,0 +1,205 @@
+"""`vukka sim X -c tt,ss`: the cell's Magic-extracted netlist (with parasitic C) in ONE
+ngspice session for all corners: function against the Verilog model, delays, energy
+per cycle, input pin capacitance."""
+import json
+import time
+
+from . import library, lvs, model, spice
+from .spec import SIM
+from .tools import VukkaError, workdir, atomic_write, progress
+
+SUPPLY_V = {"VPWR": "{vdd}", "VPB": "{vdd}", "VGND": "0", "VNB": "0"}
+
+
+class Wave:
+    """Piecewise-linear input waveforms built edge by edge (times in s, levels 0/1)."""
+
+    def __init__(self, names):
+        self.pts = {n: [(0.0, 0)] for n in names}
+
+    def set(self, name, t, level):
+        pts = self.pts[name]
+        if pts[-1][1] != level:
+            t = max(t, pts[-1][0] + SIM["slew"] * 1.01)
+            pts.append((t, pts[-1][1]))
+            pts.append((t + SIM["slew"], level))
+        return t
+
+    def edge_time(self, name, t):
+        """The 50 % time of the edge that set() started at t."""
+        return t + SIM["slew"] / 2
+
+    def sources(self):
+        lines = []
+        for n, pts in self.pts.items():
+            pwl = " ".join(f"{t:.4e} {{vdd*{v}}}" for t, v in pts)
+            lines.append(f"V{n} {n} 0 PWL({pwl})")
+        return lines
+
+
+def netlist(cell, mode="c"):
+    """Draw and extract the cell; returns (netlist path, subckt ports)."""
+    library.draw(cell)
+    wd = workdir("sim", cell)
+    sp = lvs.extract(library.gds(cell), cell, wd, mode=mode, cdl=library.cdl(cell))
+    ports, _ = lvs._subckt(sp, cell)
+    return sp, ports
+
+
+def bench_lines(cell, ports, wave, outs):
+    lines = [f"Vs{n} {n} 0 {v}" for n, v in SUPPLY_V.items() if n in ports]
+    lines += wave.sources()
+    lines.append(f"X1 {' '.join(ports)} {cell}")
+    lines += [f"CL{o} {o} 0 {SIM['load']:.3e}" for o in outs]
+    return lines
+
+
+def plan(cell):
+    """The stimulus: the model's truth table as timed phases, then one arc cycle.
+
+    Returns (wave, samples [(t, {out: expected})], arcs {name: meas line}, t_end, energy window)."""
+    ins, outs, clk = model.pins(cell)
+    rows = model.truth(cell)
+    ph, lag = SIM["phase"], SIM["data_lag"]
+    wave = Wave(ins + ([clk] if clk else []))
+    samples, t = [], 0.0
+    hl = "{hl}"     # filled per corner: SIM["delay_at"] * VDD
+    for row in rows:
+        if clk:
+            if row["phase"] == "pre":
+                for n in ins:
+                    wave.set(n, t, 0)
+                wave.set(clk, t + lag, 0)
+            else:
+                wave.set(clk, t, 1)
+                for n in ins:
+                    wave.set(n, t + lag, row[n])
+        else:
+            for n in ins:
+                wave.set(n, t, row[n])
+        t += ph
+        samples.append((t - lag / 2, {o: row[o] for o in outs}))
+    arcs, energy = {}, None
+    if not ins:
+        return wave, samples, arcs, t + ph, energy
+    a, y = ins[0], outs[0]
+    others = ins[1:]
+    # the arc cycles start from a low (precharge) phase
+    for n in ins:
+        wave.set(n, t, 0)
+    if clk:
+        wave.set(clk, t + lag, 0)
+    t += ph
+    if clk:
+        footed = not cell.startswith("dbufnf")
+        # cycle 1 (footed only): inputs high during precharge, CLK rise evaluates
+        if footed:
+            for n in ins:
+                wave.set(n, t + ph / 2, 1)
+            t1 = wave.set(clk, t + ph, 1)
+            arcs["clk_y"] = (f"trig v({clk}) val={hl} rise=1 td={t1:.4e} "
+                             f"targ v({y}) val={hl} rise=1 td={t1:.4e}")
+            t += 2 * ph
+            for n in ins:
+                wave.set(n, t, 0)
+            wave.set(clk, t + lag, 0)
+            t += ph
+        # cycle 2: CLK high, other inputs high, then the first input rises: data arc;
+        # CLK fall: precharge arc; supply energy over the whole cycle
+        t0 = t - ph
+        wave.set(clk, t, 1)
+        for n in others:
+            wave.set(n, t + lag, 1)
+        ta = wave.set(a, t + ph / 2, 1)
+        arcs["a_y"] = (f"trig v({a}) val={hl} rise=1 td={ta:.4e} "
+                       f"targ v({y}) val={hl} rise=1 td={ta:.4e}")
+        arcs["cin_q"] = f"integ i(V{a}) from={ta - SIM['slew']:.4e} to={ta + ph / 4:.4e}"
+        tp = wave.set(clk, t + ph, 0)
+        arcs["pre_y"] = (f"trig v({clk}) val={hl} fall=1 td={tp:.4e} "
+                         f"targ v({y}) val={hl} fall=1 td={tp:.4e}")
+        for n in ins:
+            wave.set(n, t + ph, 0)
+        arcs["clk_q"] = f"integ i(V{clk}) from={t - SIM['slew']:.4e} to={t + ph / 2 - SIM['slew']:.4e}"
+        energy = (t0, t + 2 * ph)
+        t += 2 * ph
+    else:
+        # static: first input rises then falls, the others at their non-controlling level
+        for n in others:
+            wave.set(n, t, 1)
+        t0 = t
+        t += ph
+        ta = wave.set(a, t, 1)
+        arcs["a_y_r"] = (f"trig v({a}) val={hl} rise=1 td={ta:.4e} "
+                         f"targ v({y}) val={hl} cross=1 td={ta:.4e}")
+        arcs["cin_q"] = f"integ i(V{a}) from={ta - SIM['slew']:.4e} to={ta + ph / 4:.4e}"
+        t += ph
+        tf = wave.set(a, t, 0)
+        arcs["a_y_f"] = (f"trig v({a}) val={hl} fall=1 td={tf:.4e} "
+                         f"targ v({y}) val={hl} cross=1 td={tf:.4e}")
+        energy = (t0 + ph / 2, t + ph)
+        t += ph
+    return wave, samples, arcs, t + ph / 2, energy
+
+
+def run(cell, corners, mode="c"):
+    """Simulate cell at corners; returns {corner: result dict}. Writes build/sim/X/sim.json."""
+    library.check(cell)
+    corners = spice.parse_corners(corners)
+    t_start = time.time()
+    sp, ports = netlist(cell, mode)
+    ins, outs, clk = model.pins(cell)
+    wave, samples, arcs, t_end, energy = plan(cell)
+    body = bench_lines(cell, ports, wave, outs)
+    ctl = [f"tran {SIM['slew'] / 10:.3e} {t_end:.4e}"]
+    for k, (ts, exp) in enumerate(samples):
+        for o in exp:
+            ctl.append(f"meas tran s{k}_{o} find v({o}) at={ts:.4e}")
+    for name, m in arcs.items():
+        ctl.append(f"meas tran {name} {m}")
+    if energy:
+        ctl.append(f"meas tran q_vdd integ i(VsVPWR) from={energy[0]:.4e} to={energy[1]:.4e}")
+    ctl = "\n".join(ctl)
+    res = spice.run_corners("\n".join(body), corners,
+                            lambda c, vdd, temp: ctl.replace("{hl}", f"{vdd * SIM['delay_at']:g}"),
+                            workdir("sim", cell), includes=[sp])
+    out = {}
+    for c in corners:
+        vdd = spice.corner(c)[1]
+        m = res[c]
+        bad = []
+        for k, (ts, exp) in enumerate(samples):
+            for o, e in exp.items():
+                v = m.get(f"s{k}_{o}")
+                got = None if v is None else (1 if v > SIM["high"] * vdd else 0 if v < SIM["low"] * vdd else "x")
+                if got != e:
+                    bad.append(f"t={ts * 1e9:.1f}ns {o}={v if v is None else round(v, 3)} expected {e}")
+        r = {"function": "pass" if not bad else "FAIL", "mismatches": bad[:5], "vectors": len(samples)}
+        for name in arcs:
+            if name.endswith("_q"):
+                continue
+            r[name + "_ps"] = None if m.get(name) is None else round(m[name] * 1e12, 1)
+        if "cin_q" in m and m["cin_q"] is not None:
+            r["cin_fF"] = round(-m["cin_q"] / vdd * 1e15, 2)
+        if energy and m.get("q_vdd") is not None:
+            r["energy_fJ"] = round(-m["q_vdd"] * vdd * 1e15, 2)
+        if m.get("clk_q") is not None:
+            r["clk_energy_fJ"] = round(-m["clk_q"] * vdd * 1e15, 2)
+            r["cclk_fF"] = round(-m["clk_q"] / vdd * 1e15, 2)
+        out[c] = r
+    report = {"cell": cell, "extraction": mode, "bench": SIM, "corners": out,
+              "seconds": round(time.time() - t_start, 1)}
+    atomic_write(workdir("sim", cell) / "sim.json", json.dumps(report, indent=1))
+    return report
+
+
+def table(report):
+    rows = report["corners"]
+    keys = [k for k in ("function", "clk_y_ps", "a_y_ps", "pre_y_ps", "a_y_r_ps", "a_y_f_ps",
+                        "cin_fF", "cclk_fF", "energy_fJ") if any(k in r for r in rows.values())]
+    lines = [f"{report['cell']} ({report['extraction']} extraction, slew {SIM['slew'] * 1e12:.0f} ps, "
+             f"load {SIM['load'] * 1e15:.0f} fF)", "corner  " + "  ".join(f"{k:>10}" for k in keys)]
+    for c, r in rows.items():
+        lines.append(f"{c:<7} " + "  ".join(f"{str(r.get(k)):>10}" for k in keys))
+        for mm in r["mismatches"]:
+            lines.append(f"        mismatch: {mm}")
+    return "\n".join(lines)

@@ -1,0 +1,32 @@
+"""Bench conditions and pass criteria: the one place they are written.
+
+Tests and commands read these; none of them hard-codes a threshold of its own."""
+
+# --- vukka sim: the stated bench -------------------------------------------------
+SIM = {
+    "slew": 50e-12,        # s, 0-100 % ramp of every input edge
+    "load": 10e-15,        # F on every output
+    "phase": 2.0e-9,       # s, length of a precharge or evaluate phase (of a static step)
+    "data_lag": 0.2e-9,    # s, inputs follow the clock edge by this in the function run
+    "high": 0.8,           # a sampled output is 1 above high*VDD ...
+    "low": 0.2,            # ... and 0 below low*VDD
+    "delay_at": 0.5,       # delays measured between 50 % crossings
+}
+
+# --- vukka margin: pass criteria ---------------------------------------------------
+MARGIN = {
+    # keeper fight: DYN with the pull-down on against the keeper on (Y held low), at
+    # the slow corner, must fall below this fraction of VDD (the inverter trips well above)
+    "fight_dyn_max": 0.25,
+    # charge sharing and input noise: the output may not rise above this fraction of VDD
+    "glitch_max": 0.1,
+    # input noise: a low input at this fraction of VDD (DC, in evaluate) must not glitch Y
+    "noise_dc_min": 0.2,
+    # dynamic-node hold with the keeper: DYN must hold above this fraction of VDD ...
+    "hold_dyn_min": 0.8,
+    # ... for at least this long, at the hot fast corner
+    "hold_time_min": 1e-6,
+    "hold_corner": "ff",
+    "hold_temp": 125,
+    "slow_corner": "ss",
+}
