@@ -61,6 +61,7 @@ def dseries(name, inputs, footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
         # DYN: one strap through the middle at x0, the second pmos contact down to the
         # upper channel, which carries DYN to the inverter's gate pad
         c.li(sdn[0], sdn[1], sdn[2], pc[0][1][3], "DYN")
+        c.text("li1.label", "DYN", xd, hi)          # names the node (not a pin) for margin benches
         strap_to(c, pc[1][1], hi, "DYN")
         ginv = [g[0] for g in nrow["gates"] if g[1] == "DYN"]
         for g in ginv:

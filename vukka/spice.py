@@ -24,6 +24,8 @@ CORNERS = {
     "tt": ("tt", 1.80, 25),
     "ss": ("ss", 1.60, 100),
     "ff": ("ff", 1.95, -40),
+    # not a Liberty corner: the hot fast corner at which margins check leakage (hold)
+    "ff_hot": ("ff", 1.95, 125),
 }
 # Model sections in the wrapper; cornersel is the index here.
 SECTIONS = ("tt", "ss", "ff", "sf", "fs")

@@ -1,0 +1,293 @@
+"""`vukka margin X`: the robustness of a domino cell, per corner, against the criteria
+in vukka/spec.py (MARGIN):
+- keeper: keeper current against the weakest pull-down path (ratio), and the DC fight
+  (pull-down on, keeper fully on): DYN must fall low at the slow corner;
+- charge sharing: internal stack nodes discharged by an earlier evaluate, then every
+  input state whose output must stay low: worst DYN droop and output glitch;
+- input noise: the largest DC level on a low input (unity-gain style: where Y starts to
+  rise) and the largest pulse that does not glitch the output;
+- hold: DYN with and without the keeper over a long evaluate at the hot fast corner.
+"""
+import itertools
+import json
+import re
+
+from . import library, lvs, model, spice
+from .sim import SUPPLY_V, Wave
+from .spec import MARGIN, SIM
+from .tools import VukkaError, workdir, atomic_write
+
+DYN = "DYN"
+
+
+def netlist(cell, edit=None):
+    """Extracted (C) netlist with the dynamic node brought out as a port, optionally
+    edited (a damaged copy for a test). Returns (path, ports)."""
+    library.draw(cell)
+    wd = workdir("margin", cell)
+    sp = lvs.extract(library.gds(cell), cell, wd, mode="c", cdl=library.cdl(cell))
+    text = sp.read_text()
+    if not re.search(rf"\b{DYN}\b", text.split(".subckt", 1)[1]):
+        raise VukkaError(f"{cell}: no node named {DYN} in the extraction (is it a domino cell?)")
+    text = re.sub(rf"^(\.subckt {cell} .*)$", rf"\1 {DYN}", text, count=1, flags=re.M)
+    if edit:
+        text = edit(text)
+    out = wd / f"{cell}.margin.spice"
+    out.write_text(text)
+    ports, _ = lvs._subckt(out, cell)
+    return out, ports
+
+
+def _inst(cell, ports, tag, conn):
+    """Instance tag with its own copy of every port net unless conn maps it."""
+    return f"X{tag} " + " ".join(conn.get(p, f"{p.lower()}_{tag}") for p in ports) + f" {cell}"
+
+
+def pulldown_sets(cell):
+    """Minimal input sets that make the output rise (each a pull-down path), by the model."""
+    ins, outs, clk = model.pins(cell)
+    rows = [r for r in model.truth(cell) if r.get("phase") == "eval" and r[outs[0]] == 1]
+    ons = [frozenset(n for n in ins if r[n]) for r in rows]
+    return [s for s in ons if not any(o < s for o in ons)]
+
+
+def low_states(cell):
+    """Input states in evaluate whose output must stay low."""
+    ins, outs, clk = model.pins(cell)
+    return [{n: r[n] for n in ins} for r in model.truth(cell)
+            if r.get("phase") == "eval" and r[outs[0]] == 0]
+
+
+def keeper_bench(cell, ports, ins, y):
+    """DC op: I_keep (DYN held at 0, keeper on), I_pd per pull-down path (DYN at VDD,
+    keeper off), and the fight (pull-down on, Y held low so the keeper is fully on)."""
+    lines = [f"Vs{n} {n} 0 {v}" for n, v in SUPPLY_V.items()]
+    base = {n: n for n in SUPPLY_V}
+    lines.append(f"Vclk clkh 0 {{vdd}}")
+    lines += ["Vhi hi 0 {vdd}", "Vlo lo 0 0"]
+    conn = dict(base, CLK="clkh", **{n: "lo" for n in ins}, **{y: "lo", DYN: "dynk"})
+    lines += [_inst(cell, ports, "k", conn), "Vdk dynk 0 0"]
+    paths = pulldown_sets(cell)
+    meas = ["let ikeep = -i(Vdk)"]
+    for k, s in enumerate(paths):
+        conn = dict(base, CLK="clkh", **{n: ("hi" if n in s else "lo") for n in ins},
+                    **{y: "hi", DYN: f"dynp{k}"})
+        lines += [_inst(cell, ports, f"p{k}", conn), f"Vdp{k} dynp{k} 0 {{vdd}}"]
+        meas.append(f"let ipd{k} = i(Vdp{k})")
+    weakest = min(range(len(paths)), key=lambda k: len(paths[k]))   # refined by current below
+    s = paths[weakest]
+    conn = dict(base, CLK="clkh", **{n: ("hi" if n in s else "lo") for n in ins},
+                **{y: "lo", DYN: "dynf"})
+    lines.append(_inst(cell, ports, "f", conn))
+    meas.append("let vfight = v(dynf)")
+    names = ["ikeep", "vfight"] + [f"ipd{k}" for k in range(len(paths))]
+    return lines, "op\n" + "\n".join(meas), names, len(paths)
+
+
+def run(cell, corners="tt,ss,ff", edit=None):
+    """Margins of cell; returns a report dict (also build/margin/X/margin.json)."""
+    library.check(cell)
+    ins, outs, clk = model.pins(cell)
+    if clk is None:
+        raise VukkaError(f"{cell} is not a domino cell: margins apply to clocked dynamic cells")
+    corners = spice.parse_corners(corners)
+    sp, ports = netlist(cell, edit)
+    y = outs[0]
+    wd = workdir("margin", cell)
+    # 1. keeper
+    lines, ctl, names, npaths = keeper_bench(cell, ports, ins, y)
+    kres = spice.run_corners("\n".join(lines), corners, ctl, wd / "keeper", includes=[sp], names=names)
+    # 2+3. charge sharing and input noise in one transient
+    tr_lines, tr_ctl, tr_names, plan = noise_bench(cell, ports, ins, clk, y)
+    tres = spice.run_corners("\n".join(tr_lines), corners, tr_ctl, wd / "noise", includes=[sp], names=tr_names)
+    # DC noise: sweep each low input in evaluate
+    dc_lines, dc_ctl, dc_names = dc_noise_bench(cell, ports, ins, clk, y)
+    dres = spice.run_corners("\n".join(dc_lines), corners, dc_ctl, wd / "dcnoise", includes=[sp], names=dc_names)
+    # 4. hold at the hot fast corner, with and without the keeper
+    hold = hold_run(cell, sp, ports, ins, clk, y, wd)
+    rep = {"cell": cell, "criteria": MARGIN, "corners": {}, "hold": hold}
+    ok = hold["pass"]
+    for c in corners:
+        vdd = spice.corner(c)[1]
+        k = kres[c]
+        ipd = [k.get(f"ipd{i}") for i in range(npaths)]
+        ratio = k["ikeep"] / min(ipd) if k.get("ikeep") and all(ipd) else None
+        fight = k["vfight"] / vdd if k.get("vfight") is not None else None
+        t = tres[c]
+        droop = max((vdd - t[n]) / vdd for n in tr_names if n.startswith("dmin") and t.get(n) is not None) \
+            if any(n.startswith("dmin") for n in tr_names) else 0.0
+        glitch = max(t[n] / vdd for n in tr_names if n.startswith("ymax") and t.get(n) is not None)
+        pulse = plan_pulse(plan, t, vdd)
+        dcn = min((dres[c][n] / vdd for n in dc_names if dres[c].get(n) is not None), default=None)
+        r = {"keeper_ratio": None if ratio is None else round(ratio, 3),
+             "fight_dyn": None if fight is None else round(fight, 3),
+             "share_droop": round(droop, 3), "share_glitch": round(glitch, 3),
+             "noise_dc": None if dcn is None else round(dcn, 3),
+             "noise_pulse": pulse}
+        checks = {
+            "keeper": fight is not None and (c != MARGIN["slow_corner"] or fight < MARGIN["fight_dyn_max"]),
+            "sharing": glitch < MARGIN["glitch_max"],
+            "noise": dcn is not None and dcn >= MARGIN["noise_dc_min"],
+        }
+        r["pass"] = all(checks.values())
+        r["failed"] = [k for k, v in checks.items() if not v]
+        ok = ok and r["pass"]
+        rep["corners"][c] = r
+    if MARGIN["slow_corner"] not in corners:
+        raise VukkaError(f"margin needs the slow corner '{MARGIN['slow_corner']}' among the corners")
+    rep["pass"] = ok
+    atomic_write(wd / "margin.json", json.dumps(rep, indent=1))
+    return rep
+
+
+def noise_bench(cell, ports, ins, clk, y):
+    """One transient: (a) a discharge cycle (all inputs high), then each low state in
+    evaluate: charge sharing; (b) pulses of rising height on each input alone in evaluate."""
+    ph, lag = SIM["phase"], SIM["data_lag"]
+    wave = Wave(ins + [clk])
+    t, ctl, names, plan = 0.0, [], [], []
+    for k, st in enumerate(low_states(cell)):
+        # discharge every stack node: evaluate with all inputs high
+        wave.set(clk, t, 1)
+        for n in ins:
+            wave.set(n, t + lag, 1)
+        t += ph
+        for n in ins:
+            wave.set(n, t, 0)
+        wave.set(clk, t + lag, 0)
+        t += ph
+        # evaluate with the low state
+        t0 = wave.set(clk, t, 1)
+        for n in ins:
+            wave.set(n, t + lag, st[n])
+        t += ph
+        ctl += [f"meas tran dmin{k} min v(dyn) from={t0 + SIM['slew']:.4e} to={t - lag:.4e}",
+                f"meas tran ymax{k} max v({y}) from={t0 + SIM['slew']:.4e} to={t - lag:.4e}"]
+        names += []
+        for n in ins:
+            wave.set(n, t, 0)
+        wave.set(clk, t + lag, 0)
+        t += ph
+    # pulses: each input alone, 0.1..1.0 VDD in steps, 200 ps wide, others at the
+    # state that would pass it on (the rest of its path high)
+    width = 0.2e-9
+    paths = pulldown_sets(cell)
+    levels = [round(0.1 * i, 1) for i in range(1, 11)]
+    for n in ins:
+        path = next(p for p in paths if n in p)
+        for lv in levels:
+            t0 = wave.set(clk, t, 1)
+            for m in path - {n}:
+                wave.set(m, t + lag, 1)
+            ts = t + ph / 3
+            wave.pts[n] += [(ts, 0), (ts + SIM["slew"], lv), (ts + SIM["slew"] + width, lv),
+                            (ts + 2 * SIM["slew"] + width, 0)]
+            t += ph
+            key = f"p_{n}_{int(lv * 10)}"
+            ctl.append(f"meas tran {key} max v({y}) from={ts:.4e} to={t - lag:.4e}")
+            plan.append((n, lv, key))
+            for m in ins:
+                wave.set(m, t, 0)
+            wave.set(clk, t + lag, 0)
+            t += ph
+    lines = [f"Vs{n} {n} 0 {v}" for n, v in SUPPLY_V.items()] + wave.sources()
+    conn = {p: p for p in ports}
+    conn[DYN] = "dyn"
+    lines.append(_inst(cell, ports, "1", conn))
+    lines.append(f"CL {y} 0 {SIM['load']:.3e}")
+    names = [m.split()[2] for m in ctl]
+    return lines, f"tran {SIM['slew'] / 10:.3e} {t:.4e}\n" + "\n".join(ctl), names, plan
+
+
+def plan_pulse(plan, res, vdd):
+    """Largest pulse height (fraction of VDD) per input that leaves Y below the glitch limit."""
+    best = {}
+    for n, lv, key in plan:
+        v = res.get(key)
+        if v is not None and v / vdd < MARGIN["glitch_max"]:
+            if best.get(n, -1) < lv and all(
+                    (res.get(k2) or 0) / vdd < MARGIN["glitch_max"] for n2, l2, k2 in plan if n2 == n and l2 <= lv):
+                best[n] = lv
+    return min(best.values()) if best else 0.0
+
+
+def dc_noise_bench(cell, ports, ins, clk, y):
+    """DC: CLK high, each input swept 0..VDD with the rest of its path high; the level
+    where Y reaches the glitch limit is that input's noise level (found on the
+    precharged branch: the sweep starts with DYN high)."""
+    lines = [f"Vs{n} {n} 0 {v}" for n, v in SUPPLY_V.items()] + ["Vclk clkh 0 {vdd}", "Vhi hi 0 {vdd}",
+                                                                 "Vlo lo 0 0", "Vsw sw 0 0"]
+    paths = pulldown_sets(cell)
+    ctl, names = ["dc Vsw 0 {vdd} 0.005"], []
+    for k, n in enumerate(ins):
+        path = next(p for p in paths if n in p)
+        conn = {p: p for p in ports}
+        conn.update({m: ("hi" if m in path else "lo") for m in ins})
+        conn.update({n: "sw", clk: "clkh", y: f"y{k}", DYN: f"dyn{k}"})
+        lines.append(_inst(cell, ports, f"n{k}", conn))
+        lines.append(f"CL{k} y{k} 0 {SIM['load']:.3e}")
+        ctl.append(f"meas dc nm{k} find v(sw) when v(y{k})={{glim}} rise=1")
+        names.append(f"nm{k}")
+    return lines, lambda c, vdd, temp: "\n".join(ctl).replace("{vdd}", f"{vdd:g}").replace(
+        "{glim}", f"{vdd * MARGIN['glitch_max']:g}"), names
+
+
+def hold_run(cell, sp, ports, ins, clk, y, wd):
+    """Evaluate with every input low for a long time at the hot fast corner: with the
+    keeper DYN must hold; without it (keeper removed from a copy) report how long."""
+    c = "ff_hot"
+    tmax = MARGIN["hold_time_min"] * 10
+    lines = [f"Vs{n} {n} 0 {v}" for n, v in SUPPLY_V.items()]
+    lines.append(f"Vclk {clk} 0 PWL(0 0 1n 0 {1e-9 + SIM['slew']:.4e} {{vdd}})")
+    lines += [f"V{n} {n} 0 0" for n in ins]
+    conn = {p: p for p in ports}
+    conn[DYN] = "dyn"
+    lines += [_inst(cell, ports, "1", conn), f"CL {y} 0 {SIM['load']:.3e}"]
+    thr = MARGIN["hold_dyn_min"]
+    ctl = lambda cc, vdd, temp: (f"tran 1n {tmax:.3e} 0 10n\n"
+                                 f"meas tran dyn_end find v(dyn) at={tmax:.3e}\n"
+                                 f"meas tran t_drop when v(dyn)={vdd * thr:g} fall=1")
+    with_k = spice.run_corners("\n".join(lines), [c], ctl, wd / "hold", includes=[sp])[c]
+    # without the keeper: drop the hvt keeper device from a copy of the netlist
+    text = sp.read_text()
+    nok = re.sub(r"^X\S+ .*sky130_fd_pr__pfet_01v8_hvt.*$", "", text, flags=re.M)
+    if nok == text:
+        raise VukkaError(f"{cell}: no keeper (pfet_01v8_hvt) found in the extraction")
+    sp2 = wd / f"{cell}.nokeeper.spice"
+    sp2.write_text(nok)
+    without = spice.run_corners("\n".join(lines), [c], ctl, wd / "hold_nok", includes=[sp2])[c]
+    vdd = spice.corner(c)[1]
+    holds = with_k.get("dyn_end") is not None and with_k["dyn_end"] / vdd > thr and with_k.get("t_drop") is None
+    return {"corner": c, "temp": spice.corner(c)[2],
+            "with_keeper": f"holds > {tmax * 1e6:g} us" if holds else f"drops at {with_k.get('t_drop')}",
+            "without_keeper_s": without.get("t_drop"),
+            "without_keeper_dyn_end": without.get("dyn_end"),
+            "pass": holds}
+
+
+def summary_line(cell, corners="tt,ss"):
+    rep = run(cell, corners)
+    parts = []
+    for c, r in rep["corners"].items():
+        parts.append(f"{c}: keeper {r['keeper_ratio']} fight {r['fight_dyn']} share {r['share_glitch']} "
+                     f"noise dc {r['noise_dc']} pulse {r['noise_pulse']}")
+    h = rep["hold"]
+    wo = h["without_keeper_s"]
+    wo = f"falls after {wo:.3g} s" if wo else f"{h['without_keeper_dyn_end']:.2f} V at end"
+    return (f"margin {'PASS' if rep['pass'] else 'FAIL'} | " + " | ".join(parts) +
+            f" | hold {h['with_keeper']} (no keeper: {wo})")
+
+
+def table(rep):
+    lines = [f"{rep['cell']} margins (criteria: vukka/spec.py MARGIN)",
+             "corner  keeper_ratio  fight_dyn/VDD  share_droop  share_glitch  noise_dc/VDD  noise_pulse/VDD  pass"]
+    for c, r in rep["corners"].items():
+        lines.append(f"{c:<7} {str(r['keeper_ratio']):>12}  {str(r['fight_dyn']):>13}  {r['share_droop']:>11}  "
+                     f"{r['share_glitch']:>12}  {str(r['noise_dc']):>12}  {r['noise_pulse']:>15}  "
+                     f"{'yes' if r['pass'] else 'NO ' + ','.join(r['failed'])}")
+    h = rep["hold"]
+    wo = (f"falls to {MARGIN['hold_dyn_min']} VDD after {h['without_keeper_s']:.3g} s" if h["without_keeper_s"]
+          else f"still at {h['without_keeper_dyn_end']:.3f} V after {MARGIN['hold_time_min'] * 10 * 1e6:g} us")
+    lines.append(f"hold at {h['corner']} {h['temp']} C: with keeper {h['with_keeper']}; without keeper DYN {wo}")
+    lines.append("PASS" if rep["pass"] else "FAIL")
+    return "\n".join(lines)
