@@ -10,7 +10,11 @@ from .tools import VukkaError, pdk
 
 def _names(args):
     if args.all:
-        return library.names()
+        names = library.names()
+        if args.fn is cmd_margin:      # margins are for the clocked dynamic cells
+            from . import model
+            names = [n for n in names if model.pins(n)[2]]
+        return names
     if not args.cells:
         raise VukkaError("name a cell or give --all")
     for n in args.cells:
@@ -61,6 +65,17 @@ def cmd_sim(args):
     return 1 if bad else 0
 
 
+def cmd_margin(args):
+    from . import margin
+    pdk()
+    bad = 0
+    for n in _names(args):
+        rep = margin.run(n, args.corners)
+        print(margin.table(rep))
+        bad += not rep["pass"]
+    return 1 if bad else 0
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="vukka", description="Vukka domino cell library on SKY130")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -80,6 +95,11 @@ def main(argv=None):
     p.add_argument("--rc", action="store_true", help="extract R as well as C")
     p.add_argument("--no-margin", action="store_true", help="skip the margin summary line")
     p.set_defaults(fn=cmd_sim)
+    p = sub.add_parser("margin", help="keeper, charge sharing, input noise, hold of a domino cell")
+    p.add_argument("cells", nargs="*")
+    p.add_argument("--all", action="store_true")
+    p.add_argument("-c", "--corners", default="tt,ss,ff")
+    p.set_defaults(fn=cmd_margin)
     args = ap.parse_args(argv)
     try:
         return args.fn(args)

@@ -20,12 +20,13 @@ from .tools import VukkaError, workdir, atomic_write
 DYN = "DYN"
 
 
-def netlist(cell, edit=None):
+def netlist(cell, edit=None, gds=None):
     """Extracted (C) netlist with the dynamic node brought out as a port, optionally
-    edited (a damaged copy for a test). Returns (path, ports)."""
-    library.draw(cell)
+    edited or from another GDS (damaged copies for tests). Returns (path, ports)."""
+    if gds is None:
+        library.draw(cell)
     wd = workdir("margin", cell)
-    sp = lvs.extract(library.gds(cell), cell, wd, mode="c", cdl=library.cdl(cell))
+    sp = lvs.extract(gds or library.gds(cell), cell, wd, mode="c", cdl=library.cdl(cell))
     text = sp.read_text()
     if not re.search(rf"\b{DYN}\b", text.split(".subckt", 1)[1]):
         raise VukkaError(f"{cell}: no node named {DYN} in the extraction (is it a domino cell?)")
@@ -84,14 +85,14 @@ def keeper_bench(cell, ports, ins, y):
     return lines, "op\n" + "\n".join(meas), names, len(paths)
 
 
-def run(cell, corners="tt,ss,ff", edit=None):
+def run(cell, corners="tt,ss,ff", edit=None, gds=None):
     """Margins of cell; returns a report dict (also build/margin/X/margin.json)."""
     library.check(cell)
     ins, outs, clk = model.pins(cell)
     if clk is None:
         raise VukkaError(f"{cell} is not a domino cell: margins apply to clocked dynamic cells")
     corners = spice.parse_corners(corners)
-    sp, ports = netlist(cell, edit)
+    sp, ports = netlist(cell, edit, gds)
     y = outs[0]
     wd = workdir("margin", cell)
     # 1. keeper
@@ -125,7 +126,8 @@ def run(cell, corners="tt,ss,ff", edit=None):
              "noise_dc": None if dcn is None else round(dcn, 3),
              "noise_pulse": pulse}
         checks = {
-            "keeper": fight is not None and (c != MARGIN["slow_corner"] or fight < MARGIN["fight_dyn_max"]),
+            "keeper": fight is not None and ratio is not None and ratio >= MARGIN["keeper_ratio_min"]
+                      and (c != MARGIN["slow_corner"] or fight < MARGIN["fight_dyn_max"]),
             "sharing": glitch < MARGIN["glitch_max"],
             "noise": dcn is not None and dcn >= MARGIN["noise_dc_min"],
         }

@@ -37,11 +37,13 @@ class Wave:
         return lines
 
 
-def netlist(cell, mode="c"):
-    """Draw and extract the cell; returns (netlist path, subckt ports)."""
-    library.draw(cell)
+def netlist(cell, mode="c", gds=None):
+    """Draw and extract the cell (or extract a given GDS of it, e.g. a damaged copy);
+    returns (netlist path, subckt ports)."""
+    if gds is None:
+        library.draw(cell)
     wd = workdir("sim", cell)
-    sp = lvs.extract(library.gds(cell), cell, wd, mode=mode, cdl=library.cdl(cell))
+    sp = lvs.extract(gds or library.gds(cell), cell, wd, mode=mode, cdl=library.cdl(cell))
     ports, _ = lvs._subckt(sp, cell)
     return sp, ports
 
@@ -141,12 +143,12 @@ def plan(cell):
     return wave, samples, arcs, t + ph / 2, energy
 
 
-def run(cell, corners, mode="c"):
+def run(cell, corners, mode="c", gds=None):
     """Simulate cell at corners; returns {corner: result dict}. Writes build/sim/X/sim.json."""
     library.check(cell)
     corners = spice.parse_corners(corners)
     t_start = time.time()
-    sp, ports = netlist(cell, mode)
+    sp, ports = netlist(cell, mode, gds)
     ins, outs, clk = model.pins(cell)
     wave, samples, arcs, t_end, energy = plan(cell)
     body = bench_lines(cell, ports, wave, outs)
@@ -203,3 +205,65 @@ def table(report):
         for mm in r["mismatches"]:
             lines.append(f"        mismatch: {mm}")
     return "\n".join(lines)
+
+
+def trip_points(cells, corner="tt"):
+    """DC input level at which each cell's output crosses VDD/2 as its first input rises
+    (other inputs high, CLK high for domino cells; the sweep starts from the precharged
+    state). One ngspice session for all the cells."""
+    lines, ctl, names, incl = ["Vsw sw 0 0", "Vhi hi 0 {vdd}"], ["dc Vsw 0 {vdd} 0.002"], [], []
+    lines += [f"Vs{n} {n} 0 {v}" for n, v in SUPPLY_V.items()]
+    for k, cell in enumerate(cells):
+        sp, ports = netlist(cell)
+        incl.append(sp)
+        ins, outs, clk = model.pins(cell)
+        conn = {p: p for p in ports}
+        conn.update({n: "hi" for n in ins[1:]})
+        conn.update({ins[0]: "sw", outs[0]: f"y{k}"})
+        if clk:
+            conn[clk] = "hi"
+        lines.append(f"X{k} " + " ".join(conn[p] for p in ports) + f" {cell}")
+        lines.append(f"CL{k} y{k} 0 {SIM['load']:.3e}")
+        ctl.append(f"meas dc trip{k} find v(sw) when v(y{k})={{half}} cross=1")
+        names.append(f"trip{k}")
+    ctl = "\n".join(ctl)
+    res = spice.run_corners("\n".join(lines), [corner],
+                            lambda c, vdd, t: ctl.replace("{vdd}", f"{vdd:g}").replace("{half}", f"{vdd / 2:g}"),
+                            workdir("sim", "trip"), includes=incl)[corner]
+    return {cell: res[f"trip{k}"] for k, cell in enumerate(cells)}
+
+
+def rises_per_evaluate(cell, corner="tt", cycles=3):
+    """Transient with staggered, glitching inputs: in each evaluate phase every input
+    pulses high, falls, and rises again at staggered times. Returns the number of
+    output rises (through VDD/2) seen in each evaluate phase. A static cell gets the same
+    input pulses (no clock), which shows the count can see more than one rise."""
+    ins, outs, clk = model.pins(cell)
+    sp, ports = netlist(cell)
+    ph = SIM["phase"]
+    wave = Wave(ins + ([clk] if clk else []))
+    t, windows = ph, []
+    for c in range(cycles):
+        if clk:
+            wave.set(clk, t, 1)
+        for i, n in enumerate(ins):
+            s = t + (i + 1) * ph / (3 * len(ins) + 3)
+            wave.set(n, s, 1)
+            wave.set(n, s + ph / 8, 0)
+            wave.set(n, s + ph / 4 + (c + 1) * 0.05e-9, 1)
+        windows.append((t, t + ph))
+        t += ph
+        for n in ins:
+            wave.set(n, t, 0)
+        if clk:
+            wave.set(clk, t + SIM["data_lag"], 0)
+        t += ph
+    body = bench_lines(cell, ports, wave, outs)
+    ctl = [f"tran {SIM['slew'] / 10:.3e} {t:.4e}"]
+    for k, (a, b) in enumerate(windows):
+        for r in (1, 2, 3):
+            ctl.append(f"meas tran w{k}r{r} when v({outs[0]})={{half}} rise={r} from={a:.4e} to={b:.4e}")
+    ctl = "\n".join(ctl)
+    res = spice.run_corners("\n".join(body), [corner], lambda c, vdd, tt: ctl.replace("{half}", f"{vdd / 2:g}"),
+                            workdir("sim", cell, "rises"), includes=[sp])[corner]
+    return [sum(res.get(f"w{k}r{r}") is not None for r in (1, 2, 3)) for k in range(len(windows))]

@@ -18,6 +18,9 @@ MARGIN = {
     # keeper fight: DYN with the pull-down on against the keeper on (Y held low), at
     # the slow corner, must fall below this fraction of VDD (the inverter trips well above)
     "fight_dyn_max": 0.25,
+    # ... and the keeper must exist electrically: its current at least this fraction of
+    # the weakest pull-down's (a keeper whose gate floats or is cut reads ~0)
+    "keeper_ratio_min": 0.01,
     # charge sharing and input noise: the output may not rise above this fraction of VDD
     "glitch_max": 0.1,
     # input noise: a low input at this fraction of VDD (DC, in evaluate) must not glitch Y

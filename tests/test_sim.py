@@ -1,0 +1,79 @@
+"""ngspice on the Magic-extracted netlists: function against the Verilog models at a
+typical and a slow corner, and the behaviours the domino circuits must show."""
+import re
+
+import pytest
+
+from vukka import library, model, sim, spice, margin
+from vukka.tools import VukkaError
+
+CELLS = library.names()
+DOMINO = [n for n in CELLS if model.pins(n)[2]]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_function_tt_ss(cell):
+    rep = sim.run(cell, "tt,ss")
+    for c, r in rep["corners"].items():
+        assert r["function"] == "pass", (c, r["mismatches"])
+
+
+@pytest.mark.parametrize("cell", DOMINO)
+def test_domino_arcs_measured(cell):
+    rep = sim.run(cell, "tt,ss")
+    for c, r in rep["corners"].items():
+        assert r["a_y_ps"] and r["pre_y_ps"] and r["energy_fJ"] > 0 and r["cin_fF"] > 0
+        if not cell.startswith("dbufnf"):
+            assert r["clk_y_ps"]
+    assert rep["corners"]["ss"]["a_y_ps"] > rep["corners"]["tt"]["a_y_ps"]
+
+
+def test_domino_trips_lower_than_static():
+    trips = sim.trip_points(["dbuf_2", "dbuf_4", "dbuf_8", "buf_4", "buf_8", "buf_16"])
+    assert max(trips[d] for d in ("dbuf_2", "dbuf_4", "dbuf_8")) < min(trips[s] for s in ("buf_4", "buf_8", "buf_16"))
+
+
+@pytest.mark.parametrize("cell", DOMINO)
+def test_one_rise_per_evaluate(cell):
+    assert sim.rises_per_evaluate(cell) == [1, 1, 1]
+
+
+def test_rise_count_sees_glitches():
+    """The same pulses through a static buffer rise twice per window: the count can fail."""
+    assert all(n >= 2 for n in sim.rises_per_evaluate("buf_4"))
+
+
+def test_bad_corner():
+    with pytest.raises(VukkaError, match="unknown corner 'xx'"):
+        sim.run("inv_1", "tt,xx")
+
+
+@pytest.mark.parametrize("cell", DOMINO)
+def test_margins_pass(cell):
+    rep = margin.run(cell, "tt,ss,ff")
+    assert rep["pass"], margin.table(rep)
+
+
+def test_widened_keeper_is_rejected():
+    """Planted fault: the keeper widened (and shortened) until it beats the slow-corner
+    pull-down."""
+    wide = lambda t: re.sub(r"(sky130_fd_pr__pfet_01v8_hvt .*?)w=[\d.]+ l=[\d.]+", r"\1w=4.2 l=0.15", t)
+    rep = margin.run("dbuf_2", "tt,ss", edit=wide)
+    assert not rep["pass"]
+    assert "keeper" in rep["corners"]["ss"]["failed"]
+
+
+def test_keeper_gate_contact_removed_fails_margin():
+    """Planted fault: the keeper's only gate contact removed (LVS catches it too, see
+    test_damaged): the keeper is dead and the margin check says so."""
+    from test_damaged import _damaged_gds, _shapes
+    from vukka.rules import r as rule
+
+    def damage(c):
+        sh = _shapes(c, "licon1")
+        lo = int(round(rule("chan.low") / c.layout.dbu))
+        pads = sorted((s for s in sh.each() if s.box.center().y == lo), key=lambda s: s.box.center().x)
+        sh.erase(pads[0])
+    _, gds = _damaged_gds("dbuf_2", "keeper_margin", damage)
+    rep = margin.run("dbuf_2", "tt,ss", gds=gds)
+    assert not rep["pass"] and "keeper" in rep["corners"]["tt"]["failed"]
