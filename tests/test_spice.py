@@ -60,7 +60,7 @@ def test_corners_equal_full_library(tmp_path):
 
 
 def test_unknown_corner():
-    with pytest.raises(VukkaError, match=r"unknown corner 'xx' \(known: ff, ss, tt\)"):
+    with pytest.raises(VukkaError, match=r"unknown corner 'xx' \(known: ff, ff_hot, ss, tt\)"):
         spice.corner("xx")
     with pytest.raises(VukkaError, match="unknown corner 'xx'"):
         spice.parse_corners("tt,xx")
