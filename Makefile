@@ -17,6 +17,7 @@ verify:
 
 report:
 	vukka verify --all -j $(JOBS) --report
+	vukka compare -c tt,ss
 
 test: setup
 	$(PY) -m pytest -q

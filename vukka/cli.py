@@ -76,6 +76,13 @@ def cmd_margin(args):
     return 1 if bad else 0
 
 
+def cmd_compare(args):
+    from . import compare, spice
+    pdk()
+    print(compare.write(spice.parse_corners(args.corners)))
+    return 0
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="vukka", description="Vukka domino cell library on SKY130")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -100,6 +107,9 @@ def main(argv=None):
     p.add_argument("--all", action="store_true")
     p.add_argument("-c", "--corners", default="tt,ss,ff")
     p.set_defaults(fn=cmd_margin)
+    p = sub.add_parser("compare", help="write reports/compare.md (against sky130_fd_sc_hd)")
+    p.add_argument("-c", "--corners", default="tt,ss")
+    p.set_defaults(fn=cmd_compare)
     args = ap.parse_args(argv)
     try:
         return args.fn(args)

@@ -1,0 +1,147 @@
+"""reports/compare.md: Vukka's domino buffers against the kit's sky130_fd_sc_hd buffers
+and Vukka's own static buffers, all extracted with Magic (parasitic C) and simulated on
+the same bench (vukka/spec.py SIM). The kit cells are extracted from the kit's own Magic
+views at run time; nothing of them is copied. Seed claims are recomputed, never used as
+pass marks."""
+import datetime
+import re
+
+from . import library, lvs, sim, spice, margin
+from .families import static_inv
+from .rules import r
+from .spec import SIM
+from .tools import ROOT, pdk, tool, run as run_tool, tech, workdir, atomic_write, VukkaError
+
+KIT = "sky130_fd_sc_hd"
+PAIRS = [("dbuf_2", "buf_1"), ("dbuf_4", "buf_2"), ("dbuf_8", "buf_4")]
+STATIC = ["buf_4", "buf_8", "buf_16"]
+
+
+def kit_netlist(cell):
+    """Magic extraction (with C) of a kit cell from its own .mag, into build/compare/."""
+    name = f"{KIT}__{cell}"
+    mag = pdk() / "libs.ref" / KIT / "mag" / f"{name}.mag"
+    if not mag.exists():
+        raise VukkaError(f"kit cell {name} has no Magic view at {mag}")
+    wd = workdir("compare", "kit")
+    out = wd / f"{name}.c.spice"
+    script = wd / f"extract_{name}.tcl"
+    script.write_text(f"load {mag}\nselect top cell\nextract path {wd}\nextract all\n"
+                      f"ext2spice lvs\next2spice cthresh 0\next2spice -o {out}\nquit -noprompt\n")
+    run_tool([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(tech("magic", "sky130A.magicrc")),
+              str(script)], cwd=wd)
+    if not out.exists():
+        raise VukkaError(f"Magic did not extract {name}")
+    return out, name
+
+
+def kit_area(cell):
+    lef = (pdk() / "libs.ref" / KIT / "lef" / f"{KIT}.lef").read_text()
+    m = re.search(rf"MACRO {KIT}__{cell}\n(?:.*\n)*?\s*SIZE ([\d.]+) BY ([\d.]+)", lef)
+    return float(m.group(1)) * float(m.group(2))
+
+
+def kit_sim(cell, corners):
+    """The kit buffer on the static bench of vukka sim: A rise and fall, 10 fF, 50 ps."""
+    sp, name = kit_netlist(cell)
+    ports, _ = lvs._subckt(sp, name)
+    wave = sim.Wave(["A"])
+    ph, t = SIM["phase"], SIM["phase"]
+    ta = wave.set("A", t, 1)
+    tf = wave.set("A", t + ph, 0)
+    end = t + 2 * ph
+    lines = [f"Vs{n} {n} 0 {v}" for n, v in sim.SUPPLY_V.items()] + wave.sources()
+    lines += [f"X1 {' '.join(ports)} {name}", f"CLX X 0 {SIM['load']:.3e}"]
+    ctl = (f"tran {SIM['slew'] / 10:.3e} {end:.4e}\n"
+           f"meas tran a_y_r trig v(A) val={{hl}} rise=1 targ v(X) val={{hl}} rise=1\n"
+           f"meas tran a_y_f trig v(A) val={{hl}} fall=1 targ v(X) val={{hl}} fall=1\n"
+           f"meas tran cin_q integ i(VA) from={ta - SIM['slew']:.4e} to={ta + ph / 4:.4e}\n"
+           f"meas tran q_vdd integ i(VsVPWR) from={t - ph / 2:.4e} to={end:.4e}")
+    res = spice.run_corners("\n".join(lines), corners,
+                            lambda c, vdd, tt: ctl.replace("{hl}", f"{vdd * SIM['delay_at']:g}"),
+                            workdir("compare", cell), includes=[sp])
+    out = {}
+    for c in corners:
+        vdd, m = spice.corner(c)[1], res[c]
+        out[c] = {"a_y_r_ps": m["a_y_r"] * 1e12, "a_y_f_ps": m["a_y_f"] * 1e12,
+                  "cin_fF": -m["cin_q"] / vdd * 1e15, "energy_fJ": -m["q_vdd"] * vdd * 1e15}
+    return out
+
+
+def drive_claim(corner="tt"):
+    """Seed claim: at equal input capacitance a footed domino buffer's pull-down drives
+    50% more than a static buffer's 2:1 input stage. Recomputed on extracted netlists:
+    dbuf_8's DYN pull-down (lvt evaluate + footer, W each) against the nmos of a static
+    input inverter drawn now (not a library cell) with p:n = 2:1 and the same total gate
+    width W, each pulling its node from VDD with the input at VDD."""
+    d = "dbuf_8"
+    w = 1.46                                        # dbuf_8's evaluate width (cells/dbuf_8.py)
+    c = static_inv("cmp_inv", 1, round(w / 3, 2), round(2 * w / 3, 2))
+    gds = workdir("compare") / "cmp_inv.gds"
+    c.save(gds)
+    cdl = workdir("compare") / "cmp_inv.cdl"
+    cdl.write_text(".subckt cmp_inv A VGND VNB VPB VPWR Y\n.ends\n")
+    sp_s = lvs.extract(gds, "cmp_inv", workdir("compare"), mode="c")
+    ps, _ = lvs._subckt(sp_s, "cmp_inv")
+    sp_d, pd = margin.netlist(d)
+    lines = [f"Vs{n} {n} 0 {v}" for n, v in sim.SUPPLY_V.items()] + ["Vhi hi 0 {vdd}"]
+    conn = {p: p for p in pd}
+    conn.update({"A": "hi", "CLK": "hi", "Y": "hi", "DYN": "dynd"})
+    lines += ["X1 " + " ".join(conn[p] for p in pd) + f" {d}", "Vdd1 dynd 0 {vdd}"]
+    conn = {p: p for p in ps}
+    conn.update({"A": "hi", "Y": "ys"})
+    lines += ["X2 " + " ".join(conn[p] for p in ps) + " cmp_inv", "Vys ys 0 {vdd}"]
+    res = spice.run_corners("\n".join(lines), [corner], "op\nlet idom = i(Vdd1)\nlet istat = i(Vys)",
+                            workdir("compare", "drive"), includes=[sp_d, sp_s], names=["idom", "istat"])[corner]
+    idom, istat = abs(res["idom"]), abs(res["istat"])
+    return {"w": w, "idom_uA": idom * 1e6, "istat_uA": istat * 1e6, "gain": idom / istat - 1}
+
+
+def write(corners=("tt", "ss")):
+    corners = list(corners)
+    ours = {n: sim.run(n, corners) for n, _ in PAIRS}
+    stat = {n: sim.run(n, corners) for n in STATIC}
+    kit = {k: kit_sim(k, corners) for _, k in PAIRS}
+    H = r("height")
+    L = ["# Vukka against the kit", "",
+         f"Generated by `vukka compare` ({datetime.date.today()}). Every netlist is a Magic extraction "
+         "with parasitic C (kit cells from the kit's own Magic views, read at run time); one bench: "
+         f"input slew {SIM['slew'] * 1e12:.0f} ps (0-100 %), load {SIM['load'] * 1e15:.0f} fF, delays "
+         "between 50 % points, energy per cycle from the VPWR supply (domino: plus the clock pin's "
+         "share, listed apart). Models: the kit's combined/continuous library. Nothing here is a pass mark.",
+         "", "## Footed domino buffers against sky130_fd_sc_hd buffers", ""]
+    for c in corners:
+        L += [f"### {c} ({spice.corner(c)[1]} V, {spice.corner(c)[2]} C)", "",
+              "| cell | area um^2 | Cin A fF | CLK-rise->Y ps | A-rise->Y ps | precharge CLK-fall->Y ps | "
+              "kit A->X rise ps | kit A->X fall ps | energy fJ/cycle (+clock) | speed-up (kit rise / A->Y) |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+        for d, k in PAIRS:
+            o, kk = ours[d]["corners"][c], kit[k][c]
+            ad = library.build(d).W * H
+            L.append(f"| {d} | {ad:.1f} | {o['cin_fF']} | {o['clk_y_ps']} | {o['a_y_ps']} | {o['pre_y_ps']} | | | "
+                     f"{o['energy_fJ']} (+{o['clk_energy_fJ']}) | {kk['a_y_r_ps'] / o['a_y_ps']:.2f}x |")
+            L.append(f"| {KIT}__{k} | {kit_area(k):.1f} | {kk['cin_fF']:.2f} | | | | {kk['a_y_r_ps']:.1f} | "
+                     f"{kk['a_y_f_ps']:.1f} | {kk['energy_fJ']:.2f} | |")
+        L.append("")
+        L += ["Vukka's own static buffers on the same bench:", "",
+              "| cell | area um^2 | Cin fF | A->Y rise ps | A->Y fall ps | energy fJ/cycle |", "|---|---|---|---|---|---|"]
+        for n in STATIC:
+            o = stat[n]["corners"][c]
+            L.append(f"| {n} | {library.build(n).W * H:.1f} | {o['cin_fF']} | {o['a_y_r_ps']} | {o['a_y_f_ps']} | "
+                     f"{o['energy_fJ']} |")
+        L.append("")
+    dc = drive_claim("tt")
+    sp = [kit[k]["tt"]["a_y_r_ps"] / ours[d]["corners"]["tt"]["a_y_ps"] for d, k in PAIRS]
+    trips = sim.trip_points(["dbuf_8", "buf_8"])
+    L += ["## Seed claims, recomputed", "",
+          f"- Domino 1.5x to 2.5x faster than static: the data arc (A rise to Y) of dbuf_2/4/8 against the "
+          f"rising delay of buf_1/2/4 at tt gives {', '.join(f'{s:.2f}x' for s in sp)} "
+          f"(at equal load; the kit cells are smaller, so this is not at equal area or input capacitance).",
+          f"- Drive at equal input capacitance: dbuf_8's pull-down (lvt evaluate + lvt footer, {dc['w']} um "
+          f"each) sinks {dc['idom_uA']:.0f} uA from DYN at VDD; the nmos of a static 2:1 input stage with the "
+          f"same {dc['w']} um of gate ({dc['w'] / 3:.2f} n / {2 * dc['w'] / 3:.2f} p) sinks {dc['istat_uA']:.0f} uA: "
+          f"{dc['gain'] * 100:+.0f} % (the seed says +50 % for equal device types; here the evaluate stack is lvt).",
+          f"- Switching point: dbuf_8 switches at A = {trips['dbuf_8']:.3f} V, Vukka's static buf_8 at "
+          f"{trips['buf_8']:.3f} V (tt, DC, extracted).", ""]
+    atomic_write(ROOT / "reports" / "compare.md", "\n".join(L))
+    return "\n".join(L)
