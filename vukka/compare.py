@@ -75,7 +75,7 @@ def drive_claim(corner="tt"):
     input inverter drawn now (not a library cell) with p:n = 2:1 and the same total gate
     width W, each pulling its node from VDD with the input at VDD."""
     d = "dbuf_8"
-    w = 1.46                                        # dbuf_8's evaluate width (cells/dbuf_8.py)
+    w = max(dw for kind, dw, _ in library.build(d).devices if kind == "nfet_lvt")   # its evaluate width
     c = static_inv("cmp_inv", 1, round(w / 3, 2), round(2 * w / 3, 2))
     gds = workdir("compare") / "cmp_inv.gds"
     c.save(gds)

@@ -22,8 +22,14 @@ Commands:
     vukka draw inv_1          # build/inv_1.gds from cells/inv_1.py and vukka/rules.py
     vukka verify inv_1        # Magic drc(full) + kit KLayout deck in context, netgen LVS vs cells/inv_1.cdl
     vukka verify --all        # every cell, in parallel (-j N); --report writes reports/cells.md
+    vukka sim dbuf_2 -c tt,ss # extracted (C; --rc for R+C) netlist, ONE ngspice session for all corners:
+                              # function against cells/dbuf_2.v (run in iverilog), arcs, energy, pin C
+    vukka margin dbuf_2       # keeper ratio and fight, charge sharing, input noise, hold (criteria: vukka/spec.py)
+    vukka compare             # reports/compare.md: domino buffers vs sky130_fd_sc_hd, seed claims recomputed
+    make report               # regenerate reports/cells.md and reports/compare.md
 
-`vukka sim`, `margin`, `lib` and `ts` are not written yet (issues 3, 6, 7).
+Corners: tt (1.80 V, 25 C), ss (1.60 V, 100 C), ff (1.95 V, -40 C), and ff_hot (1.95 V, 125 C)
+for the hold margin. `vukka lib` and `vukka ts` are not written yet (issues 6, 7).
 
 ## Flow and layout of the repository
 
@@ -35,6 +41,11 @@ Commands:
     vukka/drc.py        Magic full DRC, KLayout sky130A_mr.drc (feol, beol)
     vukka/lvs.py        Magic extraction, netgen LVS
     vukka/verify.py     the verify command; vukka/anticopy.py: XOR against sky130_fd_sc_hd
+    vukka/domino.py     domino cells (series pull-down builder; buffers are one-input ANDs)
+    cells/X.v           Verilog model with specify; vukka/model.py runs it in iverilog
+    vukka/spice.py      ngspice 45: one session, all corners (cornersel wrapper of the kit models)
+    vukka/sim.py        vukka sim; vukka/margin.py: vukka margin; vukka/spec.py: bench and criteria
+    vukka/compare.py    the comparison with the kit's cells
     reports/            generated reports (`make report`)
     tests/              pytest on the real tools; tests/cases: inputs we write; tests/fixtures: taken
 
@@ -54,5 +65,9 @@ Generated files (GDS, extraction, logs) go to `build/` and are never committed.
 
 ## Notes
 - Python packages: `klayout` (PyPI) and `pytest`. Everything else is the machine's own tools.
+- Simulation uses the kit's `combined/continuous` models (loads in ~0.1 s; the full
+  `combined/sky130.lib.spice` takes ~4 s) and gives the same currents (tests/test_spice.py).
+- Domino cells are much larger than the kit's 2.72 um-tall cells: the template is 16 tracks
+  (5.44 um) and each domino cell has a keeper, precharge, stack and output inverter in one row.
 - Decaps are nmos-only (gate on VPWR): with full-span gates a pmos twin's gate pad cannot share
   the middle channel under poly.2.
