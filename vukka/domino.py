@@ -120,3 +120,8 @@ def dseries(name, inputs, footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
 def dbuf(name, footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
     """Domino buffer: a one-input domino AND."""
     return dseries(name, ["A"], footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p)
+
+
+def dand(name, n, w_eval, w_pre, n_inv, w_inv_n, w_inv_p, footed=True):
+    """Domino AND of inputs A, B, C, D (first n)."""
+    return dseries(name, list("ABCD"[:n]), footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p)

@@ -4,8 +4,7 @@ in vukka/spec.py (MARGIN):
   (pull-down on, keeper fully on): DYN must fall low at the slow corner;
 - charge sharing: internal stack nodes discharged by an earlier evaluate, then every
   input state whose output must stay low: worst DYN droop and output glitch;
-- input noise: the largest DC level on a low input (unity-gain style: where Y starts to
-  rise) and the largest pulse that does not glitch the output;
+- input noise: the largest quasi-static level on a low input (where Y starts to rise) and the largest pulse that does not glitch the output;
 - hold: DYN with and without the keeper over a long evaluate at the hot fast corner.
 """
 import itertools
@@ -128,7 +127,7 @@ def run(cell, corners="tt,ss,ff", edit=None, gds=None):
         checks = {
             "keeper": fight is not None and ratio is not None and ratio >= MARGIN["keeper_ratio_min"]
                       and (c != MARGIN["slow_corner"] or fight < MARGIN["fight_dyn_max"]),
-            "sharing": glitch < MARGIN["glitch_max"],
+            "sharing": glitch < MARGIN["glitch_max"] and droop < MARGIN["share_droop_max"],
             "noise": dcn is not None and dcn >= MARGIN["noise_dc_min"],
         }
         r["pass"] = all(checks.values())
@@ -214,23 +213,28 @@ def plan_pulse(plan, res, vdd):
 
 
 def dc_noise_bench(cell, ports, ins, clk, y):
-    """DC: CLK high, each input swept 0..VDD with the rest of its path high; the level
-    where Y reaches the glitch limit is that input's noise level (found on the
-    precharged branch: the sweep starts with DYN high)."""
-    lines = [f"Vs{n} {n} 0 {v}" for n, v in SUPPLY_V.items()] + ["Vclk clkh 0 {vdd}", "Vhi hi 0 {vdd}",
-                                                                 "Vlo lo 0 0", "Vsw sw 0 0"]
+    """Quasi-static input noise: precharge, CLK high, the rest of the path high, then the
+    input ramps slowly (RAMP) from 0 to VDD; the level where Y reaches the glitch limit is
+    that input's DC noise level. A ramp, not a .dc sweep: the keeper makes the cell
+    bistable and a DC solver need not start on the precharged branch."""
+    ph, lag, ramp = SIM["phase"], SIM["data_lag"], 50 * SIM["phase"]
     paths = pulldown_sets(cell)
-    ctl, names = ["dc Vsw 0 {vdd} 0.005"], []
+    t_clk, t_path, t_ramp = ph, ph + lag, ph + 2 * lag
+    lines = [f"Vs{n} {n} 0 {v}" for n, v in SUPPLY_V.items()]
+    lines += [f"Vclk clkr 0 PWL(0 0 {t_clk:.4e} 0 {t_clk + SIM['slew']:.4e} {{vdd}})",
+              f"Vpath pth 0 PWL(0 0 {t_path:.4e} 0 {t_path + SIM['slew']:.4e} {{vdd}})",
+              f"Vsw sw 0 PWL(0 0 {t_ramp:.4e} 0 {t_ramp + ramp:.4e} {{vdd}})", "Vlo lo 0 0"]
+    ctl, names = [f"tran {SIM['slew']:.3e} {t_ramp + ramp:.4e}"], []
     for k, n in enumerate(ins):
         path = next(p for p in paths if n in p)
         conn = {p: p for p in ports}
-        conn.update({m: ("hi" if m in path else "lo") for m in ins})
-        conn.update({n: "sw", clk: "clkh", y: f"y{k}", DYN: f"dyn{k}"})
+        conn.update({m: ("pth" if m in path else "lo") for m in ins})
+        conn.update({n: "sw", clk: "clkr", y: f"y{k}", DYN: f"dyn{k}"})
         lines.append(_inst(cell, ports, f"n{k}", conn))
         lines.append(f"CL{k} y{k} 0 {SIM['load']:.3e}")
-        ctl.append(f"meas dc nm{k} find v(sw) when v(y{k})={{glim}} rise=1")
+        ctl.append(f"meas tran nm{k} find v(sw) when v(y{k})={{glim}} rise=1 from={t_ramp:.4e}")
         names.append(f"nm{k}")
-    return lines, lambda c, vdd, temp: "\n".join(ctl).replace("{vdd}", f"{vdd:g}").replace(
+    return lines, lambda c, vdd, temp: "\n".join(ctl).replace(
         "{glim}", f"{vdd * MARGIN['glitch_max']:g}"), names
 
 

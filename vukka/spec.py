@@ -23,6 +23,8 @@ MARGIN = {
     "keeper_ratio_min": 0.01,
     # charge sharing and input noise: the output may not rise above this fraction of VDD
     "glitch_max": 0.1,
+    # charge sharing: the dynamic node may not droop by more than this fraction of VDD
+    "share_droop_max": 0.3,
     # input noise: a low input at this fraction of VDD (DC, in evaluate) must not glitch Y
     "noise_dc_min": 0.2,
     # dynamic-node hold with the keeper: DYN must hold above this fraction of VDD ...

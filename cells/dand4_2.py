@@ -1,0 +1,6 @@
+"""Footed domino AND4, drive 2."""
+from vukka.domino import dand
+
+
+def build():
+    return dand("dand4_2", 4, w_eval=1.46, w_pre=0.42, n_inv=1, w_inv_n=0.42, w_inv_p=1.26)
