@@ -1,5 +1,21 @@
 """Domino cells: precharge pmos, nfet_01v8_lvt evaluation (and footer), HI-skew output
-inverter, long-channel pfet_01v8_hvt keeper fed back from the output."""
+inverter, long-channel pfet_01v8_hvt keeper fed back from the output.
+
+Every domino cell shares one frame (`domino`): x0 is the first dynamic-node (DYN)
+column; left of it the keeper (VPWR | keeper(Y) | DYN), right of the pull-down network
+the output inverter (rail | DYN gate | Y ...). A builder says only what sits between:
+the nmos pull-down and pmos precharge items, and where each input's pad goes.
+Wiring rules:
+- DYN: columns present in both rows get one strap through the middle; the others run
+  to the upper channel, which carries DYN to the inverter's gate pad.
+- CLK: nmos and pmos CLK gates in one column join through the middle; all pmos CLK
+  gates join on a poly bar above the pmos, with the pad over a given site centre.
+- Inputs: a pad under the nmos ("below") or in the lower channel ("lo"); the pin runs
+  on li1 to a given site centre.
+- Y: the drain straps and the keeper gate join on met1.
+The keeper shares the precharge device's width (a wider neighbour would come within
+poly.4 of the keeper's endcap); its length sets its strength.
+"""
 from .draw import Cell, devrow, wire_rails, poly_pad, strap_to, m1_via, m1_wire
 from .families import sites_for
 from .rules import r, snap
@@ -7,87 +23,75 @@ from .rules import r, snap
 KEEPER_L = 1.0
 
 
-def dseries(name, inputs, footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
-    """Domino AND of `inputs` (one input: a buffer): Y rises in evaluate (CLK high) when
-    every input is high; Y is low in precharge.
+def _track_above(y):
+    """Centre of the first track whose contact clears y by licon.14."""
+    tp, k = r("track.pitch"), 0
+    while r("pin.y0") + k * tp - r("licon.size") / 2 < y + r("licon.poly_diff") - 1e-9:
+        k += 1
+    return snap(r("pin.y0") + k * tp)
 
-    Columns, x0 = the dynamic node DYN, P = site pitch, n inputs:
-      pmos  VPWR | keeper(Y) | DYN(0) . . DYN(nP) | CLK | VPWR | VPWR | inverter(DYN) | Y ..
-      nmos               DYN(0) | I0 | I1 .. | CLK | VGND | VGND | inverter(DYN) | Y ..
-    (footless: no CLK in the nmos stack; VGND half a pitch further, clear of the last pad).
-    Input pads alternate under the nmos and in the lower channel; CLK's pad sits above
-    the precharge device; the inverter's gate pad and DYN's run use the upper channel;
-    Y joins its drain straps and the keeper gate on met1. The keeper shares the precharge
-    device's width (a wider neighbour would come within poly.4 of the keeper's endcap);
-    its length sets its strength."""
-    w_keep = w_pre
-    n = len(inputs)
-    P, H2 = r("gate.pitch"), r("gate.pitch") / 2
-    lo, hi, tp = r("chan.low"), r("chan.high"), r("track.pitch")
-    L0 = r("poly.width")
+
+def domino(name, n_items, p_items, pads, clk_pad, inv0, w_pre, n_inv, w_inv_n, w_inv_p):
+    """Draw a domino cell.
+
+    n_items / p_items: devrow items of the pull-down / precharge between the keeper and
+      the inverter, x offsets from x0 (the first DYN column, which both rows start with).
+    pads: {input: ("below" | "lo", pin x offset)}; clk_pad: x offset of the CLK pad.
+    inv0: x offset of the inverter's first rail column.
+    """
+    P, H2, L0 = r("gate.pitch"), r("gate.pitch") / 2, r("poly.width")
+    lo, hi = r("chan.low"), r("chan.high")
     kx = -(r("licon.size") / 2 + r("licon.gate_space") + KEEPER_L / 2)
     kc = -3 * P                                    # keeper's VPWR column
-    xc = H2 + n * P                                # precharge (and footer) column
-    inv0 = (n + 2) * P                             # inverter's first rail column
 
     def inv_items(rail, w, kind):
-        its = [("c", rail, inv0)]
+        # the inverter's rail column joins a rail-ended network, else a break separates them
+        its = [("c", rail, inv0)] if n_items[-1][1] in ("VGND", "VPWR") else [("b",), ("c", rail, inv0)]
         for i in range(n_inv):
             its += [("g", "DYN", inv0 + H2 + i * P, w, L0, kind),
                     ("c", "Y" if i % 2 == 0 else rail, inv0 + (i + 1) * P)]
         return its
 
-    def track_above(y):
-        """Centre of the first track whose contact clears y by licon.14."""
-        k = 0
-        while r("pin.y0") + k * tp - r("licon.size") / 2 < y + r("licon.poly_diff") - 1e-9:
-            k += 1
-        return snap(r("pin.y0") + k * tp)
-
     def draw(c, x0):
-        p = devrow(c, "p", x0, [("c", "VPWR", kc), ("g", "Y", kx, w_keep, KEEPER_L, "pfet_hvt"),
-                                ("c", "DYN", 0), ("c", "DYN", n * P), ("g", "CLK", xc, w_pre, L0, "pfet"),
-                                ("c", "VPWR", (n + 1) * P), *inv_items("VPWR", w_inv_p, "pfet")])
-        nev = [("c", "DYN", 0)] + [("g", a, H2 + k * P, w_eval, L0, "nfet_lvt") for k, a in enumerate(inputs)]
-        if footed:
-            nev += [("g", "CLK", xc, w_eval, L0, "nfet_lvt"), ("c", "VGND", (n + 1) * P)]
-        else:
-            nev += [("c", "VGND", xc)]
-        nrow = devrow(c, "n", x0, nev + inv_items("VGND", w_inv_n, "nfet"))
+        pitems = [("c", "VPWR", kc), ("g", "Y", kx, w_pre, KEEPER_L, "pfet_hvt")] + p_items
+        p = devrow(c, "p", x0, pitems + inv_items("VPWR", w_inv_p, "pfet"))
+        nrow = devrow(c, "n", x0, n_items + inv_items("VGND", w_inv_n, "nfet"))
         wire_rails(c, nrow)
         wire_rails(c, p)
-        pc = [(x, s) for x, net, s in p["contacts"] if net == "DYN"]
-        (xd, sdn) = [(x, s) for x, net, s in nrow["contacts"] if net == "DYN"][0]
-        # DYN: one strap through the middle at x0, the second pmos contact down to the
-        # upper channel, which carries DYN to the inverter's gate pad
-        c.li(sdn[0], sdn[1], sdn[2], pc[0][1][3], "DYN")
-        c.text("li1.label", "DYN", xd, hi)          # names the node (not a pin) for margin benches
-        strap_to(c, pc[1][1], hi, "DYN")
+        # DYN
+        nd = {round(x, 3): s for x, net, s in nrow["contacts"] if net == "DYN"}
+        pd = {round(x, 3): s for x, net, s in p["contacts"] if net == "DYN"}
+        for x in sorted(set(nd) | set(pd)):
+            if x in nd and x in pd:
+                c.li(nd[x][0], nd[x][1], nd[x][2], pd[x][3], "DYN")
+            else:
+                strap_to(c, nd.get(x) or pd[x], hi, "DYN")
+        c.text("li1.label", "DYN", x0, hi)          # names the node (not a pin) for margin benches
         ginv = [g[0] for g in nrow["gates"] if g[1] == "DYN"]
         for g in ginv:
             c.box("poly", g - L0 / 2, nrow["segs"][-1][3], g + L0 / 2, p["segs"][-1][1])
         c.poly_wire(ginv[0], hi, ginv[-1], hi)
         poly_pad(c, ginv[0], hi, "DYN")
-        c.li_wire(xd, hi, ginv[0], hi, "DYN")
-        # CLK: footer and precharge gates join through the middle; the pad sits above
-        # the precharge device over the DYN column (a site centre)
-        gclk = [g for g in p["gates"] if g[1] == "CLK"][0]
-        if footed:
-            c.poly_wire(gclk[0], nrow["segs"][0][3], gclk[0], gclk[3][0])
-        yc = track_above(gclk[3][1])
-        xpad = x0 + n * P
-        c.poly_wire(gclk[0], gclk[3][1], gclk[0], yc)
-        c.poly_wire(xpad, yc, gclk[0], yc)
-        pins = {"CLK": [poly_pad(c, xpad, yc, "CLK")]}
-        # inputs: pads alternate under the nmos and in the lower channel; each pin
-        # reaches back to the site centre on its left
-        ya = r("pin.y0") + tp
-        for k, a in enumerate(inputs):
-            g = [t for t in nrow["gates"] if t[1] == a][0]
-            y = ya if k % 2 == 0 else lo
-            c.poly_wire(g[0], g[3][0] if k % 2 == 0 else g[3][1], g[0], y)
-            poly_pad(c, g[0], y, a)
-            pins[a] = [c.li_wire(x0 + k * P, y, g[0], y, a)]
+        c.li_wire(x0, hi, ginv[0], hi, "DYN")
+        # CLK
+        pclk = [g for g in p["gates"] if g[1] == "CLK"]
+        nclk = {round(g[0], 3): g for g in nrow["gates"] if g[1] == "CLK"}
+        yc = _track_above(max(g[3][1] for g in pclk))
+        for g in pclk:
+            if round(g[0], 3) in nclk:
+                c.poly_wire(g[0], nclk[round(g[0], 3)][3][1], g[0], g[3][0])
+            c.poly_wire(g[0], g[3][1], g[0], yc)
+        xs = [g[0] for g in pclk] + [x0 + clk_pad]
+        c.poly_wire(min(xs), yc, max(xs), yc)
+        pins = {"CLK": [poly_pad(c, x0 + clk_pad, yc, "CLK")]}
+        # inputs
+        ya = r("pin.y0") + r("track.pitch")
+        for a, (where, xpin) in pads.items():
+            for g in [t for t in nrow["gates"] if t[1] == a]:
+                y = ya if where == "below" else lo
+                c.poly_wire(g[0], g[3][0] if where == "below" else g[3][1], g[0], y)
+                poly_pad(c, g[0], y, a)
+                pins[a] = [c.li_wire(x0 + xpin, y, g[0], y, a)]
         # Y: nmos and pmos drains and the keeper gate, on met1
         ys = [(x, sn, sp) for (x, net, sn), (_, _, sp) in zip(
             [t for t in nrow["contacts"] if t[1] == "Y"], [t for t in p["contacts"] if t[1] == "Y"])]
@@ -117,6 +121,50 @@ def dseries(name, inputs, footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
     return c
 
 
+def dseries(name, inputs, footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
+    """Domino AND of `inputs` (one input: a buffer): Y rises in evaluate when every
+    input is high.
+      nmos  DYN(0) | I0 | I1 .. | CLK | VGND         (footless: no CLK, VGND half a pitch on)
+      pmos  DYN(0) . . DYN(nP) | CLK | VPWR
+    Input pads alternate under the nmos and in the lower channel."""
+    n = len(inputs)
+    P, H2, L0 = r("gate.pitch"), r("gate.pitch") / 2, r("poly.width")
+    xc = H2 + n * P                                # precharge (and footer) column
+    nev = [("c", "DYN", 0)] + [("g", a, H2 + k * P, w_eval, L0, "nfet_lvt") for k, a in enumerate(inputs)]
+    if footed:
+        nev += [("g", "CLK", xc, w_eval, L0, "nfet_lvt"), ("c", "VGND", (n + 1) * P)]
+    else:
+        nev += [("c", "VGND", xc)]                 # clear of the last input's pad
+    pre = [("c", "DYN", 0), ("c", "DYN", n * P), ("g", "CLK", xc, w_pre, L0, "pfet"), ("c", "VPWR", (n + 1) * P)]
+    pads = {a: ("below" if k % 2 == 0 else "lo", k * P) for k, a in enumerate(inputs)}
+    return domino(name, nev, pre, pads, n * P, (n + 2) * P, w_pre, n_inv, w_inv_n, w_inv_p)
+
+
+def dparallel(name, inputs, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
+    """Footed domino OR of `inputs` (an even number): mirrored pairs, each input with
+    its own footer, the pair sharing VGND; pairs on separate diffusions.
+      nmos  DYN | I0 | CLK | VGND | CLK | I1 | DYN   (break)   DYN | I2 | CLK ...
+      pmos  DYN . . | CLK | VPWR | CLK | . . DYN     (break)   ...
+    Input pads sit under the nmos; CLK's pad over the first pair's drain."""
+    if len(inputs) % 2:
+        raise ValueError("dparallel takes inputs in pairs")
+    P, H2, L0 = r("gate.pitch"), r("gate.pitch") / 2, r("poly.width")
+    nev, pre, pads = [], [], {}
+    for k in range(len(inputs) // 2):
+        b = 6 * P * k
+        a0, a1 = inputs[2 * k], inputs[2 * k + 1]
+        brk = [("b",)] if k else []
+        nev += brk + [("c", "DYN", b), ("g", a0, b + H2, w_eval, L0, "nfet_lvt"),
+                      ("g", "CLK", b + 3 * H2, w_eval, L0, "nfet_lvt"), ("c", "VGND", b + 2 * P),
+                      ("g", "CLK", b + 5 * H2, w_eval, L0, "nfet_lvt"), ("g", a1, b + 7 * H2, w_eval, L0, "nfet_lvt"),
+                      ("c", "DYN", b + 4 * P)]
+        pre += brk + [("c", "DYN", b), ("g", "CLK", b + 3 * H2, w_pre / 2, L0, "pfet"), ("c", "VPWR", b + 2 * P),
+                      ("g", "CLK", b + 5 * H2, w_pre / 2, L0, "pfet"), ("c", "DYN", b + 4 * P)]
+        pads[a0], pads[a1] = ("below", b), ("below", b + 3 * P)
+    last = 6 * P * (len(inputs) // 2 - 1) + 4 * P
+    return domino(name, nev, pre, pads, P, last + 2 * P, w_pre / 2, n_inv, w_inv_n, w_inv_p)
+
+
 def dbuf(name, footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
     """Domino buffer: a one-input domino AND."""
     return dseries(name, ["A"], footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p)
@@ -125,3 +173,8 @@ def dbuf(name, footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
 def dand(name, n, w_eval, w_pre, n_inv, w_inv_n, w_inv_p, footed=True):
     """Domino AND of inputs A, B, C, D (first n)."""
     return dseries(name, list("ABCD"[:n]), footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p)
+
+
+def dor(name, n, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
+    """Footed domino OR of inputs A, B, C, D (first n, even)."""
+    return dparallel(name, list("ABCD"[:n]), w_eval, w_pre, n_inv, w_inv_n, w_inv_p)

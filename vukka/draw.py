@@ -304,13 +304,15 @@ def tap_column(c, x, net):
 def devrow(c, pol, x0, items):
     """A diffusion row with explicit placement, for cells whose nmos and pmos rows do
     not line up one to one (domino). x positions are offsets from x0 in um.
-    items: ("c", net, dx) contact columns, in order, and ("g", net, dx, w, L, kind)
-    gates between them. A segment between two contacts has the width of its gates
-    (series gates in one segment share it), a gateless segment the smaller of its
-    neighbours'. Returns the same dict as stack()."""
+    items: ("c", net, dx) contact columns, in order, ("g", net, dx, w, L, kind) gates
+    between them, and ("b",) for a break in the diffusion. A segment between two
+    contacts has the width of its gates (series gates in one segment share it), a
+    gateless segment the smaller of its neighbours'. Returns the same dict as stack()."""
     cont = [(i, it) for i, it in enumerate(items) if it[0] == "c"]
     segs = []
     for (i, a), (j, b) in zip(cont, cont[1:]):
+        if ("b",) in items[i + 1:j]:
+            continue
         gates = [it for it in items[i + 1:j]]
         ws = {g[3] for g in gates}
         if len(ws) > 1:
@@ -318,8 +320,7 @@ def devrow(c, pol, x0, items):
         segs.append((a, b, gates, ws.pop() if ws else None))
     for k, s in enumerate(segs):
         if s[3] is None:
-            nb = [t[3] for t in (segs[k - 1] if k else None, segs[k + 1] if k + 1 < len(segs) else None)
-                  if t and t[3]]
+            nb = [t[3] for t in segs if (t[1] is s[0] or t[0] is s[1]) and t[3]]
             segs[k] = (*s[:3], min(nb))
     # along the row a contact needs only licon.5a (its column gives licon.5c): a wider
     # neighbour segment then stops short of a gate at licon.11 and bends no transistor

@@ -44,11 +44,9 @@ def _inst(cell, ports, tag, conn):
 
 
 def pulldown_sets(cell):
-    """Minimal input sets that make the output rise (each a pull-down path), by the model."""
-    ins, outs, clk = model.pins(cell)
-    rows = [r for r in model.truth(cell) if r.get("phase") == "eval" and r[outs[0]] == 1]
-    ons = [frozenset(n for n in ins if r[n]) for r in rows]
-    return [s for s in ons if not any(o < s for o in ons)]
+    """Minimal input sets that make the output rise (each a pull-down path), by the
+    model; sorted so benches come out the same every run."""
+    return sorted(model.paths(cell), key=lambda s: (len(s), sorted(s)))
 
 
 def low_states(cell):

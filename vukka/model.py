@@ -133,3 +133,32 @@ def truth(cell):
         rows.append({**low, clk: 0, "phase": "pre", **res[2 * i]})
         rows.append({**c, clk: 1, "phase": "eval", **res[2 * i + 1]})
     return rows
+
+
+def paths(cell):
+    """Minimal input sets that make the first output 1 (for a domino cell: each a
+    pull-down path), found from the model's truth table."""
+    ins, outs, clk = pins(cell)
+    rows = [r for r in truth(cell) if r.get("phase", "eval") == "eval" and r[outs[0]] == 1]
+    ons = [frozenset(n for n in ins if r[n]) for r in rows]
+    return [s for s in set(ons) if not any(o < s for o in ons)]
+
+
+def sensitize(cell, a):
+    """Levels of the other inputs under which the first output follows input a (the
+    model's truth table; the fewest other inputs high)."""
+    ins, outs, clk = pins(cell)
+    rows = [r for r in truth(cell) if r.get("phase", "eval") == "eval"]
+    y = outs[0]
+    best = None
+    for r0 in rows:
+        if r0[a] != 0:
+            continue
+        r1 = next(r for r in rows if r[a] == 1 and all(r[n] == r0[n] for n in ins if n != a))
+        if r0[y] != r1[y] and r0[y] in (0, 1) and r1[y] in (0, 1):
+            cand = {n: r0[n] for n in ins if n != a}
+            if best is None or sum(cand.values()) < sum(best.values()):
+                best = cand
+    if best is None:
+        raise VukkaError(f"{cell}: input {a} does not control the output")
+    return best

@@ -85,7 +85,8 @@ def plan(cell):
     if not ins:
         return wave, samples, arcs, t + ph, energy
     a, y = ins[0], outs[0]
-    others = ins[1:]
+    sens = model.sensitize(cell, a)
+    others = [n for n in ins[1:] if sens[n]]
     # the arc cycles start from a low (precharge) phase
     for n in ins:
         wave.set(n, t, 0)

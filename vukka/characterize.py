@@ -1,0 +1,451 @@
+"""`vukka lib`: characterise every cell on its Magic-extracted (C) netlist in ngspice.
+
+One ngspice session per cell for all corners (spice.run_corners). The 7 x 7 NLDM grid
+is simulated in ONE transient per corner: the deck holds 49 copies of the cell, copy
+(i, j) driven with input slew SLEWS[i] and loaded with loads[j], each with its own VPWR
+source (its supply energy) and its own input sources (its pin charge). All copies see
+the same schedule of edges, so each arc is one `meas` per copy.
+
+Conventions (stated in the Liberty header too, the kit's hd values):
+- delays between 50 % crossings of input and output;
+- slews (index and transition tables) are 20-80 % times; an input ramp of slew s runs
+  0-100 % in s / 0.6;
+- internal energy (pJ) = supply energy drawn over the edge's window, minus C_load*VDD^2
+  on a rising output (the load's share, which the tool adds as switching power); the
+  rise + fall sum equals the kit's convention (E - C V^2 / 2 on each edge).
+
+Domino arcs (output Y): data (input rise -> Y rise, CLK high), evaluate (CLK rise ->
+Y rise with the inputs high since precharge; footed cells only: a footless cell with a
+high input in precharge fights its precharge device, so that arc is invalid and
+omitted), precharge (CLK fall -> Y fall). The schedule drops the inputs before CLK falls,
+as a footless cell requires.
+"""
+import json
+import os
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+from . import library, lvs, model, spice
+from .tools import VukkaError, workdir, atomic_write, progress
+
+# index_1: input slews (ns), geometric from 10 ps to 1.5 ns like the kit's hd tables
+SLEWS = tuple(round(0.01 * 150 ** (k / 6), 7) for k in range(7))
+C_MIN = 0.0005            # pF, first load index (the kit's)
+C_PER_UM = 0.15           # pF of max load per um of pmos width driving the output
+MAX_TRANSITION = 1.5      # ns, input max_transition
+PHASE = 10.0              # ns, one precharge/evaluate phase (or static step)
+OFF = 1.5                 # ns, first edge of a phase after its start (> the slowest half ramp)
+LATE = 0.6                # edges late in a phase at LATE * PHASE
+RAMP = 1 / 0.6            # 0-100 % ramp per 20-80 % slew
+SETTLE_HI, SETTLE_LO = 0.9, 0.1   # an output must have settled by its window's end
+TSTEP = 0.02              # ns, ngspice max step
+
+
+# ---- what a cell is ------------------------------------------------------------
+def cdl_devices(cell):
+    """[(name, d, g, s, b, model, {w, l, m})] of the hand-written CDL."""
+    out = []
+    for ln in library.cdl(cell).read_text().replace("\n+", " ").splitlines():
+        t = ln.split()
+        if t and t[0][0] in "Xx" and len(t) >= 6 and "sky130_fd_pr__" in t[5]:
+            p = {k: float(v) for k, v in (x.split("=") for x in t[6:] if "=" in x)}
+            p.setdefault("m", 1.0)
+            out.append((t[0], *t[1:6], p))
+    return out
+
+
+def supplies(cell):
+    return [n for d, n in model.ports(cell) if d == "inout"]
+
+
+def footless(cell):
+    """The one rule: a domino cell is footless when no nfet in its CDL has CLK on its gate."""
+    clk = model.pins(cell)[2]
+    return bool(clk) and not any("nfet" in m and g == clk for _, _, g, _, _, m, _ in cdl_devices(cell))
+
+
+def kind(cell):
+    ins, outs, clk = model.pins(cell)
+    if clk:
+        return "domino"
+    if ins and outs:
+        return "static"
+    return "tie" if outs else "physical"
+
+
+def loads(cell):
+    """index_2 (pF): geometric from C_MIN to C_PER_UM x the pmos width on the outputs, so
+    the largest load gives a transition near the kit's 1.5 ns."""
+    outs = model.pins(cell)[1]
+    wp = sum(p["w"] * p["m"] for _, d, g, s, b, m, p in cdl_devices(cell)
+             if "pfet" in m and (d in outs or s in outs))
+    cmax = max(C_PER_UM * wp, 10 * C_MIN)
+    return tuple(round(C_MIN * (cmax / C_MIN) ** (k / 6), 7) for k in range(7))
+
+
+def corner_name(c):
+    """Liberty corner name, as the kit names its hd corners: tt_025C_1v80."""
+    section, vdd, temp = spice.corner(c)
+    t = f"n{-temp:02d}" if temp < 0 else f"{temp:03d}"
+    return f"{section}_{t}C_{int(vdd)}v{round(vdd * 100) % 100:02d}"
+
+
+def truth_eval(cell):
+    """Truth rows of the logic function: static rows, or a domino cell's evaluate rows."""
+    rows = model.truth(cell)
+    return [r for r in rows if r.get("phase", "eval") == "eval"]
+
+
+def sensitize(cell, i, o):
+    """Side-input values under which output o follows input i, and the sense
+    ('positive_unate'/'negative_unate'); None if o never follows i."""
+    ins = model.pins(cell)[0]
+    rows = {tuple(r[n] for n in ins): r for r in truth_eval(cell)}
+    senses, first = set(), None
+    for key, r in sorted(rows.items()):
+        if r[i] != 0:
+            continue
+        hi = rows[tuple(1 if n == i else r[n] for n in ins)]
+        if r[o] != hi[o]:
+            senses.add("positive_unate" if hi[o] == 1 else "negative_unate")
+            if first is None:
+                first = {n: r[n] for n in ins if n != i}
+    if first is None:
+        return None
+    if len(senses) > 1:
+        raise VukkaError(f"{cell}: {o} is not unate in {i} (binate arcs are not characterised)")
+    return first, senses.pop()
+
+
+# ---- the stimulus --------------------------------------------------------------
+class Plan:
+    """Edges (pin, t50 in ns, level) shared by all copies, and the arcs to measure."""
+
+    def __init__(self, pins):
+        self.edges = {p: [] for p in pins}
+        self.arcs = []        # dicts: frm, to, kind, in_edge, out_edge, t50, end
+        self.caps = []        # (pin, edge, t50, end)
+        self.clk_energy = []  # (edge, t50, end): CLK toggles, output quiet
+        self.leak = []        # (from, to): quiet windows
+        self.t = 0.0
+
+    def edge(self, pin, t, level):
+        self.edges[pin].append((t, level))
+
+
+def plan(cell):
+    ins, outs, clk = model.pins(cell)
+    P, late = PHASE, LATE * PHASE
+    pl = Plan(ins + ([clk] if clk else []))
+    if kind(cell) == "static":
+        # per input: every other input to its sensitising value, then the input rises
+        # and falls (one phase each); the next input's step resets the others
+        for i in ins:
+            o, s = next(((o, sensitize(cell, i, o)) for o in outs if sensitize(cell, i, o)), (None, None))
+            if not s:
+                continue
+            side, sense = s
+            t0 = pl.t
+            for n, v in side.items():
+                pl.edge(n, t0 + OFF, v)
+            pl.edge(i, t0 + OFF, 0)
+            rise = "rise" if sense == "positive_unate" else "fall"
+            fall = "fall" if rise == "rise" else "rise"
+            for k, (lvl, oe) in enumerate(((1, rise), (0, fall))):
+                t = t0 + k * P
+                pl.edge(i, t + late, lvl)
+                pl.arcs.append(dict(frm=i, to=o, kind="comb", sense=sense, in_edge=("rise", "fall")[k],
+                                    out_edge=oe, t50=t + late, end=t + P + OFF))
+                pl.caps.append((i, ("rise", "fall")[k], t + late, t + P + OFF))
+                pl.leak.append((t + P - 0.5, t + P))
+            pl.t = t0 + 2 * P
+        return pl
+    y = outs[0]
+    # idle cycle, inputs low: CLK energy without an output edge, CLK pin charge
+    pl.edge(clk, OFF, 1)
+    pl.clk_energy.append(("rise", OFF, P + OFF))
+    pl.caps.append((clk, "rise", OFF, P + OFF))
+    pl.edge(clk, P + OFF, 0)
+    pl.clk_energy.append(("fall", P + OFF, P + late - RAMP * SLEWS[-1]))
+    pl.caps.append((clk, "fall", P + OFF, P + late - RAMP * SLEWS[-1]))
+    pl.leak.append((P + late - RAMP * SLEWS[-1] - 0.5, P + late - RAMP * SLEWS[-1]))
+    t = 2 * P
+    if not footless(cell):
+        # evaluate: inputs (a rising assignment) rise in precharge, then CLK rises
+        high, _ = sensitize(cell, ins[0], y)
+        high = {**high, ins[0]: 1}
+        for n, v in high.items():
+            if v:
+                pl.edge(n, P + late, 1)
+        pl.edge(clk, t + OFF, 1)
+        pl.arcs.append(dict(frm=clk, to=y, kind="evaluate", in_edge="rise", out_edge="rise",
+                            t50=t + OFF, end=t + P + OFF))
+        pl.leak.append((t + P - 0.5, t + P))
+        for n, v in high.items():
+            if v:
+                pl.edge(n, t + P + OFF, 0)
+        pl.edge(clk, t + P + late, 0)
+        t += 2 * P
+    for k, i in enumerate(ins):
+        s = sensitize(cell, i, y)
+        if not s:
+            continue
+        side, sense = s
+        if sense != "positive_unate":
+            raise VukkaError(f"{cell}: domino output {y} falls with {i} (a domino output only rises in evaluate)")
+        pl.edge(clk, t + OFF, 1)
+        for n, v in side.items():
+            if v:
+                pl.edge(n, t + OFF + 1.0, 1)
+        pl.edge(i, t + late, 1)
+        pl.arcs.append(dict(frm=i, to=y, kind="data", sense=sense, in_edge="rise", out_edge="rise",
+                            t50=t + late, end=t + P + OFF))
+        pl.caps.append((i, "rise", t + late, t + P + OFF))
+        pl.leak.append((t + P - 0.5, t + P))
+        for n, v in {**side, i: 1}.items():
+            if v:
+                pl.edge(n, t + P + OFF, 0)
+        pl.caps.append((i, "fall", t + P + OFF, t + P + late))
+        pl.edge(clk, t + P + late, 0)
+        if k == 0:
+            pl.arcs.append(dict(frm=clk, to=y, kind="precharge", in_edge="fall", out_edge="fall",
+                                t50=t + P + late, end=t + 2 * P + OFF))
+            pl.leak.append((t + 2 * P - 0.5, t + 2 * P))
+        t += 2 * P
+    pl.t = t
+    return pl
+
+
+# ---- the deck ------------------------------------------------------------------
+def _pwl(edges, slew):
+    """PWL text of a pin's edges for a copy with this 20-80 % slew (ns)."""
+    r = RAMP * slew
+    pts, lvl = ["0 0"], 0
+    for t50, v in sorted(edges):
+        if v == lvl:
+            continue
+        pts += [f"{t50 - r / 2:.5f}n {{vdd*{lvl}}}", f"{t50 + r / 2:.5f}n {{vdd*{v}}}"]
+        lvl = v
+    return " ".join(pts)
+
+
+def deck(cell, ports, pl, ld):
+    """Bench body and control text (with {v50} {v20} {v80} {vdd} to fill per corner)."""
+    ins, outs, clk = model.pins(cell)
+    body, ctl = ["Vpb vpb 0 {vdd}"], []
+    last = max([pl.t] + [a["end"] for a in pl.arcs]) + 0.5
+    for i, s in enumerate(SLEWS):
+        for j, c in enumerate(ld):
+            k = 7 * i + j
+            conn = {"VPWR": f"vp{k}", "VPB": "vpb", "VGND": "0", "VNB": "0"}
+            body.append(f"Vp{k} vp{k} 0 {{vdd}}")
+            for p, edges in pl.edges.items():
+                body.append(f"V{p.lower()}{k} {p.lower()}{k} 0 PWL({_pwl(edges, s)})")
+            body.append(f"X{k} " + " ".join(conn.get(p, f"{p.lower()}{k}") for p in ports) + f" {cell}")
+            for o in outs:
+                body.append(f"C{o.lower()}{k} {o.lower()}{k} 0 {c}p")
+            for a, arc in enumerate(pl.arcs):
+                fi, to = arc["frm"].lower() + str(k), arc["to"].lower() + str(k)
+                e, oe = arc["in_edge"], arc["out_edge"]
+                t0 = arc["t50"] - RAMP * s / 2 - 1e-3
+                lo, hi = ("{v20}", "{v80}") if oe == "rise" else ("{v80}", "{v20}")
+                ctl += [f"meas tran d{a}_{k} trig v({fi}) val={{v50}} {e}=1 td={t0:.5f}n "
+                        f"targ v({to}) val={{v50}} {oe}=1 td={t0:.5f}n",
+                        f"meas tran t{a}_{k} trig v({to}) val={lo} {oe}=1 td={t0:.5f}n "
+                        f"targ v({to}) val={hi} {oe}=1 td={t0:.5f}n",
+                        f"meas tran e{a}_{k} integ i(Vp{k}) from={t0:.5f}n to={arc['end'] - RAMP * SLEWS[-1] / 2:.5f}n"]
+                if k == 48:   # slowest edge, largest load: settled before the window ends
+                    ctl.append(f"meas tran s{a} find v({to}) at={arc['end'] - RAMP * SLEWS[-1] / 2:.5f}n")
+            if j == 0:
+                for e, t50, end in pl.clk_energy:
+                    t0 = t50 - RAMP * s / 2 - 1e-3
+                    ctl.append(f"meas tran ck{e}{i} integ i(Vp{k}) from={t0:.5f}n to={end - RAMP * SLEWS[-1] / 2:.5f}n")
+            if (i, j) == (3, 0):     # pin charge at a mid slew, smallest load
+                for p, e, t50, end in pl.caps:
+                    t0 = t50 - RAMP * s / 2 - 1e-3
+                    ctl.append(f"meas tran q{p.lower()}{e} integ i(V{p.lower()}{k}) from={t0:.5f}n "
+                               f"to={end - RAMP * SLEWS[-1] / 2:.5f}n")
+            if k == 0:
+                for n, (a, b) in enumerate(pl.leak):
+                    ctl.append(f"meas tran lk{n} avg i(Vp{k}) from={a:.5f}n to={b:.5f}n")
+    # enough plain Newton iterations for the 49-copy operating point: gmin stepping would
+    # print a note on stderr, which lands inside the measured values on stdout
+    return body, ["option itl1=1000", f"tran {TSTEP}n {last:.5f}n"] + ctl
+
+
+def _quiet_deck(cell, ports):
+    """Cells without inputs (tie, decap): supply current only."""
+    conn = {"VPWR": "vp0", "VPB": "vpb", "VGND": "0", "VNB": "0"}
+    body = ["Vpb vpb 0 {vdd}", "Vp0 vp0 0 {vdd}",
+            "X0 " + " ".join(conn.get(p, f"{p.lower()}0") for p in ports) + f" {cell}"]
+    return body, ["tran 0.1n 20n", "meas tran lk0 avg i(Vp0) from=10n to=20n"]
+
+
+# ---- one cell ------------------------------------------------------------------
+def extract(cell):
+    """Draw, pass LVS, extract with C. Returns (netlist, ports)."""
+    library.draw(cell)
+    wd = workdir("lib", cell)
+    cdl = library.cdl(cell)
+    sp = lvs.extract(library.gds(cell), cell, wd, mode="lvs", cdl=cdl)
+    ok, msg, _ = lvs.netgen_lvs(sp, cell, cdl, wd)
+    if not ok:
+        raise VukkaError(f"cell {cell}: LVS fails ({msg}); not characterised")
+    spc = lvs.extract(library.gds(cell), cell, wd, mode="c", cdl=cdl)
+    return spc, lvs._subckt(spc, cell)[0]
+
+
+def _table(m, key, scale, cell, corner, what):
+    rows = []
+    for i in range(7):
+        row = []
+        for j in range(7):
+            v = m.get(f"{key}_{7 * i + j}")
+            if v is None:
+                raise VukkaError(f"cell {cell}, corner {corner}: {what} not measured at slew index {i}, "
+                                 f"load index {j} (output did not switch; see {workdir('lib', cell)})")
+            row.append(scale(v, i, j))
+        rows.append(row)
+    return rows
+
+
+def characterise(cell, corners):
+    """Simulate one cell at all corners in one ngspice session; returns the data dict and
+    writes build/lib/<cell>/<cell>.json."""
+    corners = spice.parse_corners(corners)
+    ins, outs, clk = model.pins(cell)
+    k, ld = kind(cell), loads(cell)
+    c = library.build(cell)
+    data = {"cell": cell, "kind": k, "footless": footless(cell), "width": round(c.W, 3),
+            "height": round(c.H, 3), "inputs": ins, "outputs": outs, "clock": clk,
+            "supplies": supplies(cell), "slews": list(SLEWS), "loads": list(ld), "corners": {}}
+    if not cdl_devices(cell):        # tap, fill: nothing to simulate
+        for cn in corners:
+            data["corners"][cn] = {"leakage_nW": 0.0, "cap": {}, "arcs": [], "clk_energy": {}}
+        return data
+    sp, ports = extract(cell)
+    pl = plan(cell) if ins else None
+    body, ctl = deck(cell, ports, pl, ld) if pl else _quiet_deck(cell, ports)
+    ctl = "\n".join(ctl)
+
+    def fill(cn, vdd, temp):
+        return (ctl.replace("{v50}", f"{vdd * 0.5:g}").replace("{v20}", f"{vdd * 0.2:g}")
+                .replace("{v80}", f"{vdd * 0.8:g}"))
+    try:
+        res = spice.run_corners("\n".join(body), corners, fill, workdir("lib", cell),
+                                timeout=1800, includes=[sp])
+    except VukkaError as e:
+        raise VukkaError(f"cell {cell}: {e}") from None
+    for cn in corners:
+        vdd = spice.corner(cn)[1]
+        m = res[cn]
+        lk = [m.get(f"lk{n}") for n in range(len(pl.leak) if pl else 1)]
+        if any(v is None for v in lk):
+            raise VukkaError(f"cell {cell}, corner {cn}: leakage not measured")
+        r = {"leakage_nW": max(0.0, -sum(lk) / len(lk) * vdd * 1e9), "cap": {}, "arcs": [], "clk_energy": {}}
+        for a, arc in enumerate(pl.arcs if pl else []):
+            what = f"arc {arc['frm']} {arc['in_edge']} -> {arc['to']} {arc['out_edge']} ({arc['kind']})"
+            s = m.get(f"s{a}")
+            if s is None or (s < SETTLE_HI * vdd if arc["out_edge"] == "rise" else s > SETTLE_LO * vdd):
+                raise VukkaError(f"cell {cell}, corner {cn}: {what} has not settled within its window "
+                                 f"({s} V at the slowest slew and largest load)")
+            cv2 = (lambda i, j: ld[j] * 1e-12 * vdd ** 2) if arc["out_edge"] == "rise" else (lambda i, j: 0.0)
+            r["arcs"].append({**{x: arc[x] for x in ("frm", "to", "kind", "in_edge", "out_edge")},
+                              "sense": arc.get("sense", "positive_unate"),
+                              "delay": _table(m, f"d{a}", lambda v, i, j: v * 1e9, cell, cn, what + " delay"),
+                              "transition": _table(m, f"t{a}", lambda v, i, j: v * 1e9, cell, cn, what + " transition"),
+                              "energy": _table(m, f"e{a}", lambda v, i, j: (-v * vdd - cv2(i, j)) * 1e12,
+                                               cell, cn, what + " energy")})
+        for p, e, _, _ in (pl.caps if pl else []):
+            q = m.get(f"q{p.lower()}{e}")
+            if q is None:
+                raise VukkaError(f"cell {cell}, corner {cn}: pin charge of {p} ({e}) not measured")
+            r["cap"].setdefault(p, {})[e] = abs(q) / vdd * 1e12
+        for e, _, _ in (pl.clk_energy if pl else []):
+            vals = [m.get(f"ck{e}{i}") for i in range(7)]
+            if any(v is None for v in vals):
+                raise VukkaError(f"cell {cell}, corner {cn}: CLK {e} energy not measured")
+            r["clk_energy"][e] = [-v * vdd * 1e12 for v in vals]
+        data["corners"][cn] = r
+    return data
+
+
+def cell_dir(cell):
+    return workdir("lib", cell)
+
+
+def run_cell(cell, corners):
+    """Characterise, then write the cell's JSON, per-corner Liberty and LEF under build/lib/."""
+    from . import liberty, lef
+    t0 = time.time()
+    data = characterise(cell, corners)
+    d = cell_dir(cell)
+    for cn in data["corners"]:
+        atomic_write(d / f"{cell}__{corner_name(cn)}.lib", liberty.cell_group(data, cn))
+    atomic_write(d / f"{cell}.lef", lef.macro(cell))
+    atomic_write(d / f"{cell}.json", json.dumps(data, indent=1, sort_keys=True))
+    return data, time.time() - t0
+
+
+def jobs_default():
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 2
+
+
+def run(cells, corners, jobs=None):
+    """Characterise cells in parallel. Returns {cell: data}; raises VukkaError naming the
+    first failing cell (after all have run) and leaves the merged files alone."""
+    corners = spice.parse_corners(corners)
+    for cn in corners:
+        if cn not in LIB_CORNERS:
+            raise VukkaError(f"corner '{cn}' is not a Liberty corner (use {', '.join(LIB_CORNERS)})")
+    for c in cells:
+        library.check(c)
+    jobs = jobs or jobs_default()
+    progress(f"lib: {len(cells)} cell(s) at {','.join(corners)}, {jobs} job(s)")
+    t0 = time.time()
+    out, errors = {}, []
+
+    def one(c):
+        try:
+            data, secs = run_cell(c, corners)
+            progress(f"  {c}: {sum(len(r['arcs']) for r in data['corners'].values())} arc(s) ({secs:.0f} s)")
+            return c, data
+        except VukkaError as e:
+            progress(f"  {c}: FAILED: {e}")
+            errors.append(str(e))
+            return c, None
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        for c, data in ex.map(one, cells):
+            if data:
+                out[c] = data
+    progress(f"lib: {len(out)}/{len(cells)} cell(s) in {time.time() - t0:.0f} s")
+    if errors:
+        raise VukkaError(errors[0] + (f" (and {len(errors) - 1} more failure(s))" if len(errors) > 1 else ""))
+    return out
+
+
+LIB_CORNERS = ("tt", "ss", "ff")
+
+
+def load(cell):
+    """The cell's characterisation data from build/lib/<cell>/<cell>.json."""
+    p = cell_dir(cell) / f"{cell}.json"
+    if not p.exists():
+        raise VukkaError(f"cell {cell} is not characterised (no {p}; run vukka lib)")
+    return json.loads(p.read_text())
+
+
+def interp(table, xs, ys, x, y):
+    """Bilinear interpolation (extrapolation at the edges) of a 7 x 7 table."""
+    def seg(v, grid):
+        k = max(0, min(len(grid) - 2, next((n for n in range(len(grid) - 1) if v <= grid[n + 1]), len(grid) - 2)))
+        return k, (v - grid[k]) / (grid[k + 1] - grid[k])
+    i, fx = seg(x, xs)
+    j, fy = seg(y, ys)
+    a = table[i][j] + (table[i][j + 1] - table[i][j]) * fy
+    b = table[i + 1][j] + (table[i + 1][j + 1] - table[i + 1][j]) * fy
+    return a + (b - a) * fx
+
