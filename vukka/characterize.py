@@ -21,6 +21,7 @@ omitted), precharge (CLK fall -> Y fall). The schedule drops the inputs before C
 as a footless cell requires.
 """
 import json
+import re
 import os
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -232,6 +233,7 @@ def _pwl(edges, slew):
 def deck(cell, ports, pl, ld):
     """Bench body and control text (with {v50} {v20} {v80} {vdd} to fill per corner)."""
     ins, outs, clk = model.pins(cell)
+    init = next(r for r in model.truth(cell) if not any(r[n] for n in ins + ([clk] if clk else [])))
     body, ctl = ["Vpb vpb 0 {vdd}"], []
     last = max([pl.t] + [a["end"] for a in pl.arcs]) + 0.5
     for i, s in enumerate(SLEWS):
@@ -244,6 +246,10 @@ def deck(cell, ports, pl, ld):
             body.append(f"X{k} " + " ".join(conn.get(p, f"{p.lower()}{k}") for p in ports) + f" {cell}")
             for o in outs:
                 body.append(f"C{o.lower()}{k} {o.lower()}{k} 0 {c}p")
+                # the output's level at t=0 as a nodeset: without it the cold (-40 C)
+                # operating point of a domino cell needs gmin stepping, whose note on
+                # stderr can land inside the measured values on stdout
+                body.append(f".nodeset v({o.lower()}{k})={{vdd*{init[o]}}}")
             for a, arc in enumerate(pl.arcs):
                 fi, to = arc["frm"].lower() + str(k), arc["to"].lower() + str(k)
                 e, oe = arc["in_edge"], arc["out_edge"]
@@ -268,9 +274,7 @@ def deck(cell, ports, pl, ld):
             if k == 0:
                 for n, (a, b) in enumerate(pl.leak):
                     ctl.append(f"meas tran lk{n} avg i(Vp{k}) from={a:.5f}n to={b:.5f}n")
-    # enough plain Newton iterations for the 49-copy operating point: gmin stepping would
-    # print a note on stderr, which lands inside the measured values on stdout
-    return body, ["option itl1=1000", f"tran {TSTEP}n {last:.5f}n"] + ctl
+    return body, [f"tran {TSTEP}n {last:.5f}n"] + ctl
 
 
 def _quiet_deck(cell, ports):
@@ -292,7 +296,21 @@ def extract(cell):
     if not ok:
         raise VukkaError(f"cell {cell}: LVS fails ({msg}); not characterised")
     spc = lvs.extract(library.gds(cell), cell, wd, mode="c", cdl=cdl)
-    return spc, lvs._subckt(spc, cell)[0]
+    # Magic writes the parasitic capacitors in a different order from run to run; the
+    # matrix order moves the last digits of a result, so the deck gets them sorted
+    out, body = [], []
+    for ln in spc.read_text().replace("\n+", " ").splitlines():
+        if re.match(r"(?i)\s*[xcrmd]\w*\s", ln) and out and not out[-1].lower().startswith(".ends"):
+            t = ln.split()
+            body.append((t[0][0].upper(), " ".join(t[1:])))
+            continue
+        if ln.lower().startswith(".ends"):
+            out += [f"{t}{k} {b}" for k, (t, b) in enumerate(sorted(body))]
+            body = []
+        out.append(ln)
+    canon = wd / f"{cell}.c.sorted.spice"
+    canon.write_text("\n".join(out) + "\n")
+    return canon, lvs._subckt(canon, cell)[0]
 
 
 def _table(m, key, scale, cell, corner, what):

@@ -3,7 +3,10 @@
 A pass needs all of: netgen's "Circuits match uniquely", no property errors, no
 pin-matching failure, and empty badnets/badelements/properties in its JSON."""
 import json
+import os
 import re
+import shutil
+import tempfile
 from pathlib import Path
 
 from .tools import tech, tool, run, VukkaError
@@ -24,8 +27,9 @@ quit -noprompt
 
 def extract(gds, top, workdir, mode="lvs", cdl=None):
     """Magic extraction of top. mode: 'lvs' (no parasitics), 'c' (all capacitance) or
-    'rc' (capacitance and extracted resistance).
-    With cdl, ports follow the schematic's order."""
+    'rc' (capacitance and extracted resistance). With cdl, ports follow the schematic's
+    order. Magic works in a private folder and the netlist lands by rename, so two runs
+    on the same cell never see each other's half-written files."""
     wd = Path(workdir).resolve()
     wd.mkdir(parents=True, exist_ok=True)
     suffix = {"lvs": "spice", "c": "c.spice", "rc": "rc.spice"}[mode]
@@ -35,17 +39,19 @@ def extract(gds, top, workdir, mode="lvs", cdl=None):
            # R+C: extresist on the extracted cell, then a netlist with both
            "rc": "ext2sim labels on\next2sim\nextresist tolerance 10\nextresist all\n"
                  "ext2spice lvs\next2spice cthresh 0\next2spice extresist on"}[mode]
-    script = wd / f"extract_{top}_{mode}.tcl"
+    priv = Path(tempfile.mkdtemp(dir=wd, prefix=f".x_{top}_{mode}."))
+    tmp = priv / out.name
+    script = priv / "extract.tcl"
     script.write_text(EXTRACT.format(
         readspice=f"readspice {Path(cdl).resolve()}" if cdl else "",
-        gds=Path(gds).resolve(), top=top, wd=wd, ext2spice=e2s, out=out))
-    if out.exists():
-        out.unlink()
+        gds=Path(gds).resolve(), top=top, wd=priv, ext2spice=e2s, out=tmp))
     p = run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(tech("magic", "sky130A.magicrc")),
-             str(script)], cwd=wd, timeout=900)
+             str(script)], cwd=priv, timeout=900)
     (wd / f"extract_{top}_{mode}.log").write_text(p.stdout)
-    if not out.exists():
-        raise VukkaError(f"Magic extraction of {top} wrote no netlist (see {wd})")
+    if not tmp.exists():
+        raise VukkaError(f"Magic extraction of {top} wrote no netlist (see {wd}/extract_{top}_{mode}.log)")
+    os.replace(tmp, out)
+    shutil.rmtree(priv, ignore_errors=True)
     return out
 
 
