@@ -8,7 +8,7 @@ from vukka import library, model, sim, spice, margin
 from vukka.tools import VukkaError
 
 CELLS = library.names()
-DOMINO = [n for n in CELLS if model.pins(n)[2]]
+DOMINO = [n for n in CELLS if library.is_domino(n)]
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -23,7 +23,7 @@ def test_domino_arcs_measured(cell):
     rep = sim.run(cell, "tt,ss")
     for c, r in rep["corners"].items():
         assert r["a_y_ps"] and r["pre_y_ps"] and r["energy_fJ"] > 0 and r["cin_fF"] > 0
-        if not cell.startswith("dbufnf"):
+        if library.is_footed(cell):
             assert r["clk_y_ps"]
     assert rep["corners"]["ss"]["a_y_ps"] > rep["corners"]["tt"]["a_y_ps"]
 

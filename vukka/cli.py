@@ -11,9 +11,8 @@ from .tools import VukkaError, pdk
 def _names(args):
     if args.all:
         names = library.names()
-        if args.fn is cmd_margin:      # margins are for the clocked dynamic cells
-            from . import model
-            names = [n for n in names if model.pins(n)[2]]
+        if args.fn is cmd_margin:      # margins are for the dynamic cells
+            names = [n for n in names if library.is_domino(n)]
         return names
     if not args.cells:
         raise VukkaError("name a cell or give --all")
@@ -58,7 +57,7 @@ def cmd_sim(args):
     for n in names:
         rep = sim.run(n, corners, mode="rc" if args.rc else "c")
         print(sim.table(rep))
-        if n.startswith("d") and not args.no_margin:
+        if library.is_domino(n) and not args.no_margin:
             from . import margin
             print(margin.summary_line(n))
         bad += sum(r["function"] != "pass" for r in rep["corners"].values())

@@ -40,3 +40,65 @@ def static_buf(name, s1, s2):
     c.pin("A", a)
     c.pin("Y", y)
     return c
+
+
+def launch(name, wn, wp):
+    """Launch gate Y = Q & CLK (static NAND2 + inverter), so that a domino input is low
+    whenever the clock is (precharge). One width per row: a wider neighbour segment would
+    come within poly.4 of the next gate's endcap.
+      nmos  X | Q | CLK | VGND | VGND | X | Y        pmos  VPWR | Q | X | CLK | VPWR | VPWR | X | Y
+    Q's pad sits under the nmos, CLK's in the lower channel; X runs in the upper channel
+    to the inverter's pad (a column further on, clear of CLK's pad); Y's straps join on met1."""
+    from .draw import devrow, join_gates, poly_pad, strap_to, m1_via, m1_wire, wire_rails
+    from .rules import snap
+    P, H2, L0 = r("gate.pitch"), r("gate.pitch") / 2, r("poly.width")
+    lo, hi = r("chan.low"), r("chan.high")
+
+    def draw(c):
+        x0 = col_x(0)
+        n = devrow(c, "n", x0, [("c", "X", 0), ("g", "Q", H2, wn, L0, "nfet"), ("g", "CLK", 3 * H2, wn, L0, "nfet"),
+                                ("c", "VGND", 2 * P), ("c", "VGND", 3 * P), ("g", "X", 7 * H2, wn, L0, "nfet"),
+                                ("c", "Y", 4 * P)])
+        p = devrow(c, "p", x0, [("c", "VPWR", 0), ("g", "Q", H2, wp, L0, "pfet"), ("c", "X", P),
+                                ("g", "CLK", 3 * H2, wp, L0, "pfet"), ("c", "VPWR", 2 * P), ("c", "VPWR", 3 * P),
+                                ("g", "X", 7 * H2, wp, L0, "pfet"), ("c", "Y", 4 * P)])
+        wire_rails(c, n)
+        wire_rails(c, p)
+        for g in n["gates"]:
+            c.box("poly", g[0] - L0 / 2, g[3][1], g[0] + L0 / 2, p["segs"][0][1])
+        nx = [s for x, net, s in n["contacts"] if net == "X"][0]
+        px = [s for x, net, s in p["contacts"] if net == "X"][0]
+        strap_to(c, nx, hi, "X")
+        strap_to(c, px, hi, "X")
+        gx = x0 + 7 * H2
+        poly_pad(c, gx, hi, "X")
+        c.li_wire(x0, hi, gx, hi, "X")
+        # Q under the nmos, pin back to x0; CLK in the lower channel, pin back to x0 + P
+        ya = r("pin.y0") + r("track.pitch")
+        gq = x0 + H2
+        c.poly_wire(gq, n["segs"][0][1], gq, ya)
+        poly_pad(c, gq, ya, "Q")
+        pins = {"Q": [c.li_wire(x0, ya, gq, ya, "Q")]}
+        gc = x0 + 3 * H2
+        poly_pad(c, gc, lo, "CLK")
+        pins["CLK"] = [c.li_wire(x0 + P, lo, gc, lo, "CLK")]
+        sn = [s for x, net, s in n["contacts"] if net == "Y"][0]
+        sp = [s for x, net, s in p["contacts"] if net == "Y"][0]
+        h = r("mcon.size") / 2
+        xy = x0 + 4 * P
+        c.li(*sn, "Y")
+        c.li(*sp, "Y")
+        yn, yp = snap(sn[3] - h), snap(sp[1] + h)
+        m1_via(c, xy, yn)
+        m1_via(c, xy, yp)
+        m1_wire(c, xy, yn, xy, yp)
+        pins["Y"] = [sn, sp]
+        return pins, xy
+
+    c = Cell(name, sites_for(draw(Cell(name, 1))[1]))
+    c.frame()
+    pins, _ = draw(c)
+    for net, boxes in pins.items():
+        for b in boxes:
+            c.pin(net, b)
+    return c

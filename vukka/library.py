@@ -56,3 +56,23 @@ def cdl(name):
     if not p.exists():
         raise VukkaError(f"cell '{name}' has no hand-written schematic cells/{name}.cdl")
     return p
+
+
+def _cdl_devices(name):
+    """(model, gate net) of every device line in the cell's CDL."""
+    out = []
+    for ln in cdl(name).read_text().splitlines():
+        t = ln.split()
+        if t and t[0][0] in "Xx" and len(t) > 5:
+            out.append((t[5], t[2]))
+    return out
+
+
+def is_domino(name):
+    """A dynamic cell: its schematic has a keeper (the long-channel hvt pmos)."""
+    return any(m.endswith("pfet_01v8_hvt") for m, _ in _cdl_devices(name))
+
+
+def is_footed(name):
+    """A domino cell whose pull-down has a clocked footer (an nmos gated by CLK)."""
+    return any("nfet" in m and g == "CLK" for m, g in _cdl_devices(name))

@@ -86,7 +86,7 @@ def run(cell, corners="tt,ss,ff", edit=None, gds=None):
     """Margins of cell; returns a report dict (also build/margin/X/margin.json)."""
     library.check(cell)
     ins, outs, clk = model.pins(cell)
-    if clk is None:
+    if clk is None or not library.is_domino(cell):
         raise VukkaError(f"{cell} is not a domino cell: margins apply to clocked dynamic cells")
     corners = spice.parse_corners(corners)
     sp, ports = netlist(cell, edit, gds)

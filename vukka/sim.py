@@ -94,7 +94,8 @@ def plan(cell):
         wave.set(clk, t + lag, 0)
     t += ph
     if clk:
-        footed = not cell.startswith("dbufnf")
+        # a clocked input may be high in precharge unless the cell is a footless domino
+        footed = library.is_footed(cell) or not library.is_domino(cell)
         # cycle 1 (footed only): inputs high during precharge, CLK rise evaluates
         if footed:
             for n in ins:

@@ -1,0 +1,6 @@
+"""Launch gate: Y = Q & CLK, so the domino inputs it drives are low in precharge."""
+from vukka.families import launch
+
+
+def build():
+    return launch("dlaunch_2", wn=0.84, wp=1.0)
