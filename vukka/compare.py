@@ -14,6 +14,10 @@ from .tools import ROOT, pdk, tool, run as run_tool, tech, workdir, atomic_write
 
 KIT = "sky130_fd_sc_hd"
 PAIRS = [("dbuf_2", "buf_1"), ("dbuf_4", "buf_2"), ("dbuf_8", "buf_4")]
+# domino gates against the kit's static gates: (ours, kit, kit inputs, level of the
+# other inputs that lets one input through: 1 for AND, 0 for OR)
+GATES = [("dand2_2", "and2_1", "AB", 1), ("dand4_2", "and4_1", "ABCD", 1),
+         ("dor2_2", "or2_1", "AB", 0), ("dor4_2", "or4_1", "ABCD", 0)]
 STATIC = ["buf_4", "buf_8", "buf_16"]
 
 
@@ -41,30 +45,39 @@ def kit_area(cell):
     return float(m.group(1)) * float(m.group(2))
 
 
-def kit_sim(cell, corners):
-    """The kit buffer on the static bench of vukka sim: A rise and fall, 10 fF, 50 ps."""
+def kit_sim(cell, corners, inputs="A", other=1):
+    """A kit cell on the static bench of vukka sim (10 fF, 50 ps): each input in turn
+    rises and falls with the others at `other`; the worst arc over the inputs."""
     sp, name = kit_netlist(cell)
     ports, _ = lvs._subckt(sp, name)
-    wave = sim.Wave(["A"])
+    wave = sim.Wave(list(inputs))
     ph, t = SIM["phase"], SIM["phase"]
-    ta = wave.set("A", t, 1)
-    tf = wave.set("A", t + ph, 0)
-    end = t + 2 * ph
+    ctl = [None]
+    for i, a in enumerate(inputs):
+        for n in inputs:
+            wave.set(n, t, other if n != a else 0)
+        t += ph
+        ta = wave.set(a, t, 1)
+        tf = wave.set(a, t + ph, 0)
+        ctl += [f"meas tran r{i} trig v({a}) val={{hl}} rise=1 td={ta:.4e} targ v(X) val={{hl}} cross=1 td={ta:.4e}",
+                f"meas tran f{i} trig v({a}) val={{hl}} fall=1 td={tf:.4e} targ v(X) val={{hl}} cross=1 td={tf:.4e}",
+                f"meas tran c{i} integ i(V{a}) from={ta - SIM['slew']:.4e} to={ta + ph / 4:.4e}"]
+        if i == 0:
+            ctl.append(f"meas tran q_vdd integ i(VsVPWR) from={t - ph / 2:.4e} to={t + 2 * ph:.4e}")
+        t += 2 * ph
+    ctl[0] = f"tran {SIM['slew'] / 10:.3e} {t:.4e}"
+    ctl = "\n".join(ctl)
     lines = [f"Vs{n} {n} 0 {v}" for n, v in sim.SUPPLY_V.items()] + wave.sources()
     lines += [f"X1 {' '.join(ports)} {name}", f"CLX X 0 {SIM['load']:.3e}"]
-    ctl = (f"tran {SIM['slew'] / 10:.3e} {end:.4e}\n"
-           f"meas tran a_y_r trig v(A) val={{hl}} rise=1 targ v(X) val={{hl}} rise=1\n"
-           f"meas tran a_y_f trig v(A) val={{hl}} fall=1 targ v(X) val={{hl}} fall=1\n"
-           f"meas tran cin_q integ i(VA) from={ta - SIM['slew']:.4e} to={ta + ph / 4:.4e}\n"
-           f"meas tran q_vdd integ i(VsVPWR) from={t - ph / 2:.4e} to={end:.4e}")
     res = spice.run_corners("\n".join(lines), corners,
                             lambda c, vdd, tt: ctl.replace("{hl}", f"{vdd * SIM['delay_at']:g}"),
                             workdir("compare", cell), includes=[sp])
     out = {}
     for c in corners:
         vdd, m = spice.corner(c)[1], res[c]
-        out[c] = {"a_y_r_ps": m["a_y_r"] * 1e12, "a_y_f_ps": m["a_y_f"] * 1e12,
-                  "cin_fF": -m["cin_q"] / vdd * 1e15, "energy_fJ": -m["q_vdd"] * vdd * 1e15}
+        n = range(len(inputs))
+        out[c] = {"a_y_r_ps": max(m[f"r{i}"] for i in n) * 1e12, "a_y_f_ps": max(m[f"f{i}"] for i in n) * 1e12,
+                  "cin_fF": max(-m[f"c{i}"] for i in n) / vdd * 1e15, "energy_fJ": -m["q_vdd"] * vdd * 1e15}
     return out
 
 
@@ -129,6 +142,25 @@ def write(corners=("tt", "ss")):
             o = stat[n]["corners"][c]
             L.append(f"| {n} | {library.build(n).W * H:.1f} | {o['cin_fF']} | {o['a_y_r_ps']} | {o['a_y_f_ps']} | "
                      f"{o['energy_fJ']} |")
+        L.append("")
+    L += ["## Domino gates against sky130_fd_sc_hd gates", "",
+          "Static kit cells: the worst arc over their inputs (the others at the level that lets "
+          "the input through). Domino: CLK rise to Y with the inputs already high, and input A's "
+          "rise to Y in evaluate; energy per cycle with the clock pin's share added.", ""]
+    gates = {d: sim.run(d, corners) for d, *_ in GATES}
+    kitg = {k: kit_sim(k, corners, ins, lv) for _, k, ins, lv in GATES}
+    for c in corners:
+        L += [f"### {c}", "", "| cell | area um^2 | Cin fF | delay ps | energy fJ/op | vs kit: delay | vs kit: area |",
+              "|---|---|---|---|---|---|---|"]
+        for d, k, _, _ in GATES:
+            o, kk = gates[d]["corners"][c], kitg[k][c]
+            ad, ak = library.build(d).W * H, kit_area(k)
+            kd = max(kk["a_y_r_ps"], kk["a_y_f_ps"])
+            L.append(f"| {d} | {ad:.1f} | {o['cin_fF']} | CLK {o['clk_y_ps']} / A {o['a_y_ps']} | "
+                     f"{o['energy_fJ'] + o['clk_energy_fJ']:.1f} | {kd / max(o['clk_y_ps'], o['a_y_ps']):.2f}x faster | "
+                     f"{ad / ak:.1f}x |")
+            L.append(f"| {KIT}__{k} | {ak:.1f} | {kk['cin_fF']:.2f} | rise {kk['a_y_r_ps']:.1f} / fall "
+                     f"{kk['a_y_f_ps']:.1f} | {kk['energy_fJ']:.1f} | | |")
         L.append("")
     dc = drive_claim("tt")
     sp = [kit[k]["tt"]["a_y_r_ps"] / ours[d]["corners"]["tt"]["a_y_ps"] for d, k in PAIRS]

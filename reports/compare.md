@@ -42,6 +42,36 @@ Vukka's own static buffers on the same bench:
 | buf_8 | 25.0 | 4.54 | 103.9 | 136.3 | 106.26 |
 | buf_16 | 37.5 | 8.93 | 94.4 | 125.4 | 180.71 |
 
+## Domino gates against sky130_fd_sc_hd gates
+
+Static kit cells: the worst arc over their inputs (the others at the level that lets the input through). Domino: CLK rise to Y with the inputs already high, and input A's rise to Y in evaluate; energy per cycle with the clock pin's share added.
+
+### tt
+
+| cell | area um^2 | Cin fF | delay ps | energy fJ/op | vs kit: delay | vs kit: area |
+|---|---|---|---|---|---|---|
+| dand2_2 | 27.5 | 2.12 | CLK 117.5 / A 110.1 | 101.0 | 1.56x faster | 4.4x |
+| sky130_fd_sc_hd__and2_1 | 6.3 | 1.63 | rise 168.7 / fall 182.9 | 52.8 | | |
+| dand4_2 | 32.5 | 2.42 | CLK 150.8 / A 127.0 | 115.1 | 1.70x faster | 3.7x |
+| sky130_fd_sc_hd__and4_1 | 8.8 | 1.81 | rise 256.4 / fall 231.3 | 54.3 | | |
+| dor2_2 | 32.5 | 1.53 | CLK 103.0 / A 116.6 | 108.5 | 2.41x faster | 5.2x |
+| sky130_fd_sc_hd__or2_1 | 6.3 | 1.62 | rise 143.5 / fall 281.2 | 54.0 | | |
+| dor4_2 | 47.5 | 1.53 | CLK 100.8 / A 133.6 | 144.0 | 4.57x faster | 6.3x |
+| sky130_fd_sc_hd__or4_1 | 7.5 | 1.95 | rise 154.0 / fall 611.0 | 58.9 | | |
+
+### ss
+
+| cell | area um^2 | Cin fF | delay ps | energy fJ/op | vs kit: delay | vs kit: area |
+|---|---|---|---|---|---|---|
+| dand2_2 | 27.5 | 2.07 | CLK 165.3 / A 152.2 | 80.6 | 1.76x faster | 4.4x |
+| sky130_fd_sc_hd__and2_1 | 6.3 | 1.58 | rise 264.2 / fall 290.8 | 42.1 | | |
+| dand4_2 | 32.5 | 2.36 | CLK 221.8 / A 181.4 | 91.0 | 1.97x faster | 3.7x |
+| sky130_fd_sc_hd__and4_1 | 8.8 | 1.75 | rise 438.0 / fall 367.9 | 43.3 | | |
+| dor2_2 | 32.5 | 1.49 | CLK 140.5 / A 162.9 | 86.8 | 2.91x faster | 5.2x |
+| sky130_fd_sc_hd__or2_1 | 6.3 | 1.57 | rise 210.9 / fall 474.5 | 43.0 | | |
+| dor4_2 | 47.5 | 1.49 | CLK 136.3 / A 192.7 | 116.2 | 5.59x faster | 6.3x |
+| sky130_fd_sc_hd__or4_1 | 7.5 | 1.90 | rise 230.5 / fall 1077.5 | 46.3 | | |
+
 ## Seed claims, recomputed
 
 - Domino 1.5x to 2.5x faster than static: the data arc (A rise to Y) of dbuf_2/4/8 against the rising delay of buf_1/2/4 at tt gives 1.41x, 1.28x, 1.32x (at equal load; the kit cells are smaller, so this is not at equal area or input capacitance).
