@@ -3,4 +3,4 @@ from vukka.domino import dand
 
 
 def build():
-    return dand("dand2_2", 2, w_eval=1.26, w_pre=0.42, n_inv=1, w_inv_n=0.42, w_inv_p=1.26)
+    return dand("dand2_2", 2, w_eval=1.12, w_pre=0.42, n_inv=1, w_inv_n=0.42, w_inv_p=1.26)

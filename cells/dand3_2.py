@@ -3,4 +3,4 @@ from vukka.domino import dand
 
 
 def build():
-    return dand("dand3_2", 3, w_eval=1.46, w_pre=0.42, n_inv=1, w_inv_n=0.42, w_inv_p=1.26)
+    return dand("dand3_2", 3, w_eval=1.12, w_pre=0.42, n_inv=1, w_inv_n=0.42, w_inv_p=1.26)

@@ -3,8 +3,8 @@
 * rising during evaluate). Keeper: long-channel hvt pmos from Y back to DYN.
 .subckt dbuf_4 A CLK VGND VNB VPB VPWR Y
 XMPRE DYN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
-XMEV DYN A N1 VNB sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15
-XMFT N1 CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15
+XMEV DYN A N1 VNB sky130_fd_pr__nfet_01v8_lvt w=1.12 l=0.15
+XMFT N1 CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1.12 l=0.15
 XMK DYN Y VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=1.0
 XMN Y DYN VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=1
 XMP Y DYN VPWR VPB sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 m=1

@@ -34,9 +34,13 @@ def test_lvs(verified, cell):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_pins_on_grid(cell):
-    """Every signal pin holds an mcon-sized square centred on a site/track crossing."""
+    """Every signal pin holds an mcon-sized square centred on a site/track crossing
+    whose met1 landing clears both rails (else the router has no access to it)."""
     from vukka.rules import r
+    from vukka.draw import track_clear_of_rail
     c = library.build(cell)
+    ylo = track_clear_of_rail()
+    yhi = r("height") - ylo
     h = r("mcon.size") / 2
     for net, boxes in c.pins.items():
         ok = False
@@ -45,6 +49,8 @@ def test_pins_on_grid(cell):
                 x = r("pin.x0") + k * r("site.width")
                 for j in range(r("tracks")):
                     y = r("pin.y0") + j * r("track.pitch")
+                    if not ylo - 1e-9 <= y <= yhi + 1e-9:
+                        continue
                     if x0 <= x - h + 1e-9 and x + h <= x1 + 1e-9 and y0 <= y - h + 1e-9 and y + h <= y1 + 1e-9:
                         ok = True
         assert ok, f"{cell}.{net} has no grid point"

@@ -16,7 +16,7 @@ Wiring rules:
 The keeper shares the precharge device's width (a wider neighbour would come within
 poly.4 of the keeper's endcap); its length sets its strength.
 """
-from .draw import Cell, devrow, wire_rails, poly_pad, strap_to, m1_via, m1_wire
+from .draw import Cell, devrow, wire_rails, poly_pad, strap_to, m1_via, m1_wire, track_clear_of_rail
 from .families import sites_for
 from .rules import r, snap
 
@@ -85,7 +85,7 @@ def domino(name, n_items, p_items, pads, clk_pad, inv0, w_pre, n_inv, w_inv_n, w
         c.poly_wire(min(xs), yc, max(xs), yc)
         pins = {"CLK": [poly_pad(c, x0 + clk_pad, yc, "CLK")]}
         # inputs
-        ya = r("pin.y0") + r("track.pitch")
+        ya = track_clear_of_rail()
         for a, (where, xpin) in pads.items():
             for g in [t for t in nrow["gates"] if t[1] == a]:
                 y = ya if where == "below" else lo

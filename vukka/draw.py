@@ -101,6 +101,16 @@ class Cell:
         self.layout.write(str(path))
 
 
+def track_clear_of_rail():
+    """Lowest track on which a pin can take an mcon whose met1 landing keeps m1.space
+    from the VGND rail (a pin on a lower track has no router access)."""
+    tp, k = r("track.pitch"), 0
+    low = r("rail.m1_width") / 2 + r("m1.space") + r("mcon.size") / 2 + r("m1.mcon_enc1")
+    while r("pin.y0") + k * tp < low - 1e-9:
+        k += 1
+    return snap(r("pin.y0") + k * tp)
+
+
 # ---- columns ---------------------------------------------------------------
 def col_x(col):
     """x of contact column `col` (0 = first usable column, 1.5 sites in)."""

@@ -49,7 +49,7 @@ def launch(name, wn, wp):
       nmos  X | Q | CLK | VGND | VGND | X | Y        pmos  VPWR | Q | X | CLK | VPWR | VPWR | X | Y
     Q's pad sits under the nmos, CLK's in the lower channel; X runs in the upper channel
     to the inverter's pad (a column further on, clear of CLK's pad); Y's straps join on met1."""
-    from .draw import devrow, join_gates, poly_pad, strap_to, m1_via, m1_wire, wire_rails
+    from .draw import devrow, poly_pad, strap_to, m1_via, m1_wire, wire_rails, track_clear_of_rail
     from .rules import snap
     P, H2, L0 = r("gate.pitch"), r("gate.pitch") / 2, r("poly.width")
     lo, hi = r("chan.low"), r("chan.high")
@@ -74,7 +74,7 @@ def launch(name, wn, wp):
         poly_pad(c, gx, hi, "X")
         c.li_wire(x0, hi, gx, hi, "X")
         # Q under the nmos, pin back to x0; CLK in the lower channel, pin back to x0 + P
-        ya = r("pin.y0") + r("track.pitch")
+        ya = track_clear_of_rail()
         gq = x0 + H2
         c.poly_wire(gq, n["segs"][0][1], gq, ya)
         poly_pad(c, gq, ya, "Q")
