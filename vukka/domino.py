@@ -12,7 +12,7 @@ Wiring rules:
   gates join on a poly bar above the pmos, with the pad over a given site centre.
 - Inputs: a pad under the nmos ("below") or in the lower channel ("lo"); the pin runs
   on li1 to a given site centre.
-- Y: the drain straps and the keeper gate join on met1.
+- Y: the drain straps and the keeper gate join on met1, across the upper channel.
 The keeper shares the precharge device's width (a wider neighbour would come within
 poly.4 of the keeper's endcap); its length sets its strength.
 """
@@ -107,7 +107,10 @@ def domino(name, n_items, p_items, pads, clk_pad, inv0, w_pre, n_inv, w_inv_n, w
             m1_via(c, x, yn)
             m1_via(c, x, yp)
             m1_wire(c, x, yn, x, yp)
-        m1_wire(c, gk[0], lo, ys[-1][0], lo)
+        # up to the upper channel, then across: no pin lives there, so the run blocks no
+        # router access (the lower channel holds input pins)
+        m1_wire(c, gk[0], lo, gk[0], hi)
+        m1_wire(c, gk[0], hi, ys[-1][0], hi)
         pins["Y"] = [ys[0][1], ys[0][2]]          # both drain straps carry the pin
         return pins, max(t[0] for t in nrow["contacts"] + p["contacts"])
 
