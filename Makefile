@@ -2,7 +2,7 @@
 PY ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: setup all draw verify report test clean
+.PHONY: setup all draw verify report test clean lib datasheet ci-report
 
 setup:
 	$(PY) -m pip install -q -e '.[test]'
@@ -19,8 +19,20 @@ report:
 	vukka verify --all -j $(JOBS) --report
 	vukka compare -c tt,ss
 
+# characterise every cell at tt,ss,ff (build/lib/) and merge into lib/ (committed)
+lib:
+	vukka lib -c tt,ss,ff -j $(JOBS) --merge
+
+# docs/X.md for every cell (committed); pictures under build/datasheet/
+datasheet:
+	vukka datasheet --all
+
 test: setup
 	$(PY) -m pytest -q
+
+# reports/ci.md: each check of the test run with its count and time
+ci-report: test
+	$(PY) -m vukka.report ci
 
 clean:
 	rm -rf build

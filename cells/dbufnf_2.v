@@ -11,7 +11,7 @@
 // Supplies: VPWR VGND VPB VNB are inout ports, always present (the kit's
 // sky130_fd_sc_hd "functional with power pins" style), named and ordered as in the
 // CDL subckt. Outputs are x unless VPWR = 1 and VGND = 0; VPB/VNB are not checked.
-// Timing arcs: tclk_y (CLK rise -> Y rise, A already 1), ta_y (A rise -> Y
+// Timing arcs (footless: no CLK-rise arc, A is low at CLK rise): ta_y (A rise -> Y
 // rise in evaluate), tpre_y (CLK fall -> Y fall, precharge). Placeholder values.
 `timescale 1ns / 1ps
 `default_nettype none
@@ -35,8 +35,7 @@ module dbufnf_2 (
         else if (A !== 1'b0 && y !== 1'b1) y = 1'bx;
 
     specify
-        specparam tclk_y = 0.1, ta_y = 0.1, tpre_y = 0.1;
-        (posedge CLK => (Y +: A)) = tclk_y;
+        specparam ta_y = 0.1, tpre_y = 0.1;
         (posedge A => (Y +: A)) = ta_y;
         (negedge CLK => (Y -: CLK)) = tpre_y;
     endspecify

@@ -20,6 +20,7 @@ high input in precharge fights its precharge device, so that arc is invalid and
 omitted), precharge (CLK fall -> Y fall). The schedule drops the inputs before CLK falls,
 as a footless cell requires.
 """
+import itertools
 import json
 import re
 import os
@@ -29,17 +30,21 @@ from concurrent.futures import ThreadPoolExecutor
 from . import library, lvs, model, spice
 from .tools import VukkaError, workdir, atomic_write, progress
 
+LIB_CORNERS = ("tt", "ss", "ff")   # the Liberty corners (spice.CORNERS also holds ff_hot)
 # index_1: input slews (ns), geometric from 10 ps to 1.5 ns like the kit's hd tables
 SLEWS = tuple(round(0.01 * 150 ** (k / 6), 7) for k in range(7))
 C_MIN = 0.0005            # pF, first load index (the kit's)
 C_PER_UM = 0.15           # pF of max load per um of pmos width driving the output
 MAX_TRANSITION = 1.5      # ns, input max_transition
-PHASE = 10.0              # ns, one precharge/evaluate phase (or static step)
+PHASE = 12.0              # ns, one precharge/evaluate phase (or static step)
 OFF = 1.5                 # ns, first edge of a phase after its start (> the slowest half ramp)
-LATE = 0.6                # edges late in a phase at LATE * PHASE
+LATE = 0.5                # edges late in a phase at LATE * PHASE
 RAMP = 1 / 0.6            # 0-100 % ramp per 20-80 % slew
-SETTLE_HI, SETTLE_LO = 0.9, 0.1   # an output must have settled by its window's end
-TSTEP = 0.02              # ns, ngspice max step
+SETTLE_HI, SETTLE_LO = 0.97, 0.03   # an output must have settled by its window's end
+TSTEP = 0.2               # ns, ngspice max step: the step is set by the tolerances below
+# Tight local-error control (against a 5 ps-step reference on dbuf_8: delays and slews
+# within 2 %; the default reltol/trtol with a 20 ps step were off by up to 18 %)
+TRAN_OPTIONS = "option reltol=1e-4 trtol=1"
 
 
 # ---- what a cell is ------------------------------------------------------------
@@ -60,18 +65,26 @@ def supplies(cell):
 
 
 def footless(cell):
-    """The one rule: a domino cell is footless when no nfet in its CDL has CLK on its gate."""
-    clk = model.pins(cell)[2]
-    return bool(clk) and not any("nfet" in m and g == clk for _, _, g, _, _, m, _ in cdl_devices(cell))
+    """A domino cell without a clocked footer (library.is_footed reads the schematic)."""
+    return library.is_domino(cell) and not library.is_footed(cell)
 
 
 def kind(cell):
     ins, outs, clk = model.pins(cell)
-    if clk:
+    if library.is_domino(cell):
         return "domino"
-    if ins and outs:
+    if ins or (clk and outs):
         return "static"
     return "tie" if outs else "physical"
+
+
+def pins(cell):
+    """(inputs, outputs, clock): the clock of a static cell (a launch gate) is one of its
+    inputs, with ordinary combinational arcs; only a domino cell has a clock pin."""
+    ins, outs, clk = model.pins(cell)
+    if clk and not library.is_domino(cell):
+        return ins + [clk], outs, None
+    return ins, outs, clk
 
 
 def loads(cell):
@@ -92,15 +105,21 @@ def corner_name(c):
 
 
 def truth_eval(cell):
-    """Truth rows of the logic function: static rows, or a domino cell's evaluate rows."""
-    rows = model.truth(cell)
-    return [r for r in rows if r.get("phase", "eval") == "eval"]
+    """Truth rows of the logic function: every input combination of a static cell
+    (its clock included), or a domino cell's evaluate rows."""
+    ins, outs, clk = pins(cell)
+    if clk:
+        return [r for r in model.truth(cell) if r.get("phase") == "eval"]
+    if not ins:      # a tie cell: its constant outputs
+        return [model.evaluate(cell, [{}])[0]]
+    combos = [dict(zip(ins, bits)) for bits in itertools.product((0, 1), repeat=len(ins))]
+    return [{**c, **o} for c, o in zip(combos, model.evaluate(cell, combos))] if ins else []
 
 
 def sensitize(cell, i, o):
     """Side-input values under which output o follows input i, and the sense
     ('positive_unate'/'negative_unate'); None if o never follows i."""
-    ins = model.pins(cell)[0]
+    ins = pins(cell)[0]
     rows = {tuple(r[n] for n in ins): r for r in truth_eval(cell)}
     senses, first = set(), None
     for key, r in sorted(rows.items()):
@@ -135,7 +154,7 @@ class Plan:
 
 
 def plan(cell):
-    ins, outs, clk = model.pins(cell)
+    ins, outs, clk = pins(cell)
     P, late = PHASE, LATE * PHASE
     pl = Plan(ins + ([clk] if clk else []))
     if kind(cell) == "static":
@@ -232,7 +251,7 @@ def _pwl(edges, slew):
 
 def deck(cell, ports, pl, ld):
     """Bench body and control text (with {v50} {v20} {v80} {vdd} to fill per corner)."""
-    ins, outs, clk = model.pins(cell)
+    ins, outs, clk = pins(cell)
     init = next(r for r in model.truth(cell) if not any(r[n] for n in ins + ([clk] if clk else [])))
     body, ctl = ["Vpb vpb 0 {vdd}"], []
     last = max([pl.t] + [a["end"] for a in pl.arcs]) + 0.5
@@ -274,7 +293,7 @@ def deck(cell, ports, pl, ld):
             if k == 0:
                 for n, (a, b) in enumerate(pl.leak):
                     ctl.append(f"meas tran lk{n} avg i(Vp{k}) from={a:.5f}n to={b:.5f}n")
-    return body, [f"tran {TSTEP}n {last:.5f}n"] + ctl
+    return body, [TRAN_OPTIONS, f"tran {TSTEP}n {last:.5f}n"] + ctl
 
 
 def _quiet_deck(cell, ports):
@@ -331,7 +350,7 @@ def characterise(cell, corners):
     """Simulate one cell at all corners in one ngspice session; returns the data dict and
     writes build/lib/<cell>/<cell>.json."""
     corners = spice.parse_corners(corners)
-    ins, outs, clk = model.pins(cell)
+    ins, outs, clk = pins(cell)
     k, ld = kind(cell), loads(cell)
     c = library.build(cell)
     data = {"cell": cell, "kind": k, "footless": footless(cell), "width": round(c.W, 3),
@@ -422,6 +441,9 @@ def run(cells, corners, jobs=None):
     for c in cells:
         library.check(c)
     jobs = jobs or jobs_default()
+    # ngspice's OpenMP threads busy-wait by default: two sessions sharing two cores then
+    # run ~8x slower than one; passive waiting removes that
+    os.environ.setdefault("OMP_WAIT_POLICY", "PASSIVE")
     progress(f"lib: {len(cells)} cell(s) at {','.join(corners)}, {jobs} job(s)")
     t0 = time.time()
     out, errors = {}, []
@@ -444,8 +466,6 @@ def run(cells, corners, jobs=None):
         raise VukkaError(errors[0] + (f" (and {len(errors) - 1} more failure(s))" if len(errors) > 1 else ""))
     return out
 
-
-LIB_CORNERS = ("tt", "ss", "ff")
 
 
 def load(cell):

@@ -109,6 +109,8 @@ def main(argv=None):
     p = sub.add_parser("compare", help="write reports/compare.md (against sky130_fd_sc_hd)")
     p.add_argument("-c", "--corners", default="tt,ss")
     p.set_defaults(fn=cmd_compare)
+    from .views_cli import add_parsers
+    add_parsers(sub)
     args = ap.parse_args(argv)
     try:
         return args.fn(args)

@@ -100,11 +100,12 @@ def run_deck(deck, workdir, name="deck", timeout=300, what="ngspice"):
     except VukkaError as e:
         raise VukkaError(f"{what}: {e}") from None
     try:
-        p = run([exe, "-b", f"{name}.cir"], cwd=wd, timeout=timeout)
+        p = run([exe, "-b", f"{name}.cir"], cwd=wd, timeout=timeout, split_stderr=True)
     except subprocess.TimeoutExpired:
         raise VukkaError(f"{what}: ngspice timed out after {timeout} s (see {wd})") from None
-    (wd / f"{name}.log").write_text(p.stdout)
-    return p.stdout
+    (wd / f"{name}.log").write_text(p.stdout + ("\n* stderr:\n" + p.stderr if p.stderr else ""))
+    # errors ngspice prints on stderr still reach the caller's checks, after the values
+    return p.stdout + "\n" + p.stderr
 
 
 def _fill(control, name, vdd, temp):

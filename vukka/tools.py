@@ -37,13 +37,18 @@ def tool(name):
     return path
 
 
-def run(cmd, cwd=None, timeout=600, env=None, stdin=None):
-    """Run a tool; its verdict is read from its reports, never from its exit code."""
+def run(cmd, cwd=None, timeout=600, env=None, stdin=None, split_stderr=False):
+    """Run a tool; its verdict is read from its reports, never from its exit code.
+    OpenMP threads (ngspice) sleep when idle: busy-waiting ones slow parallel runs on
+    two cores several-fold. With split_stderr the tool's notes on stderr cannot land
+    in the middle of its printed values."""
     e = dict(os.environ)
+    e.setdefault("OMP_WAIT_POLICY", "PASSIVE")
     if env:
         e.update(env)
     return subprocess.run(cmd, cwd=cwd, timeout=timeout, env=e, text=True, input=stdin,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+                          stdout=subprocess.PIPE,
+                          stderr=subprocess.PIPE if split_stderr else subprocess.STDOUT)
 
 
 def atomic_write(path, data):
@@ -54,6 +59,7 @@ def atomic_write(path, data):
     try:
         with os.fdopen(fd, "wb" if isinstance(data, bytes) else "w") as f:
             f.write(data)
+        os.chmod(tmp, 0o644)            # mkstemp makes it owner-only
         os.replace(tmp, path)
     except BaseException:
         if os.path.exists(tmp):

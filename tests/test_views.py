@@ -1,0 +1,207 @@
+"""Views (issue 6): Liberty and LEF regenerated equal the committed ones; OpenSTA and Yosys
+read every Liberty and OpenSTA times a domino chain (evaluate and precharge); one arc per
+cell re-simulated by the independent `vukka sim` bench lands within 10 % of its table;
+damaged copies (a LEF pin moved, a Liberty delay halved) are caught; bad input gives a
+clear error and leaves the merged files alone."""
+import re
+import subprocess
+
+import pytest
+
+from vukka import characterize as ch, datasheet, lef, liberty, library, sim, spice, lvs
+from vukka.spec import SIM
+from vukka.tools import VukkaError, ROOT
+
+CASES = ROOT / "tests" / "cases"
+CELLS = library.names()
+ARC_CELLS = [c for c in CELLS if ch.pins(c)[0]]
+CORNERS = list(ch.LIB_CORNERS)
+TOL = 0.10
+
+
+def committed(corner):
+    return liberty.lib_path(corner)
+
+
+@pytest.fixture(scope="session")
+def regenerated():
+    """The whole library characterised now (build/lib/) and merged in memory."""
+    ch.run(CELLS, CORNERS)
+    out = {liberty.lib_path(c).name: liberty.merged(CELLS, c) for c in CORNERS}
+    out[lef.lef_path().name] = lef.merged(CELLS)
+    return out
+
+
+@pytest.mark.parametrize("name", [liberty.lib_path(c).name for c in CORNERS] + [lef.lef_path().name])
+def test_committed_equals_regenerated(regenerated, name):
+    path = ROOT / "lib" / name
+    assert path.exists(), f"{path} is not committed (make lib)"
+    assert path.read_text() == regenerated[name], f"{path} differs from the regenerated one (make lib)"
+
+
+# ---- the Liberty as other tools read it ----------------------------------------------
+@pytest.mark.parametrize("corner", CORNERS)
+def test_opensta_times_domino_chain(corner):
+    tcl = f"set LIB {committed(corner)}\nsource {CASES / 'domino_chain.tcl'}\n"
+    p = subprocess.run(["sta", "-no_splash", "-exit"], input=tcl, text=True, capture_output=True, timeout=120)
+    out = p.stdout + p.stderr
+    assert not re.search(r"(?m)^(Error|Warning)", out), out
+    # evaluate arc: CLK rise -> Y rise of the first stage, then the data arcs
+    assert re.search(r"\^ u1/CLK \(dbuf_2\)\n.*\^ u1/Y \(dbuf_2\)\n.*\^ u2/Y \(dbuf_4\)", out), out
+    # precharge arc: CLK fall -> Y fall, checked at the next stage's input
+    assert re.search(r"v u1/CLK \(dbuf_2\)\n.*v u1/Y \(dbuf_2\)\n.*v u2/A \(dbuf_4\)", out), out
+    assert "library setup time" in out and "library hold time" in out
+    assert "(VIOLATED)" not in out.split("Required")[0], out          # timing met at 250 MHz
+    # pulse widths are checked (2 ns phases at 250 MHz)
+    assert not re.search(r"CLK \((high|low)\).*VIOLATED", out), out
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_yosys_reads_liberty(corner):
+    for args in (["-lib"], []):
+        p = subprocess.run(["yosys", "-q", "-p", f"read_liberty {' '.join(args)} {committed(corner)}"],
+                           text=True, capture_output=True, timeout=120)
+        assert p.returncode == 0 and "ERROR" not in p.stdout + p.stderr, p.stdout + p.stderr
+
+
+def test_liberty_header_and_pins():
+    lib = liberty.parse(committed("tt").read_text())
+    a = lib.attrs
+    assert (a["time_unit"], a["capacitive_load_unit"], a["leakage_power_unit"]) == ("1ns", ['1, "pf"'], "1nW")
+    for k in ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+              "output_threshold_pct_fall"):
+        assert float(a[k]) == 50
+    assert float(a["slew_lower_threshold_pct_rise"]) == 20 and float(a["slew_upper_threshold_pct_fall"]) == 80
+    assert sorted(c.arg for c in lib.find("cell")) == CELLS
+    funcs = {}
+    for c in lib.find("cell"):
+        pg = {g.arg: g.attrs["pg_type"] for g in c.find("pg_pin")}
+        assert pg.get("VPWR") == "primary_power" and pg.get("VGND") == "primary_ground", c.arg
+        assert {k: pg[k] for k in ("VPB", "VNB") if k in pg} == {k: v for k, v in
+                                                                 (("VPB", "nwell"), ("VNB", "pwell")) if k in pg}
+        for p in c.find("pin"):
+            assert p.attrs.get("related_power_pin") == "VPWR" and p.attrs.get("related_ground_pin") == "VGND", \
+                (c.arg, p.arg)
+            if "function" in p.attrs:
+                funcs[(c.arg, p.arg)] = p.attrs["function"]
+    assert funcs[("inv_1", "Y")] == "!A" and funcs[("buf_4", "Y")] == "A"
+    assert funcs[("tie_1", "HI")] == "1" and funcs[("tie_1", "LO")] == "0"
+    assert funcs[("dbuf_2", "Y")] == "(A)&CLK"
+    # domino: three kinds of arc; footless: no evaluate arc, low-in-precharge checks
+    for cell in CELLS:
+        if not library.is_domino(cell):
+            continue
+        c = lib.find("cell", cell)[0]
+        kinds = {t.attrs["timing_type"] for t in c.find("pin", "Y")[0].find("timing")}
+        checks = {t.attrs["timing_type"] for t in c.find("pin", "A")[0].find("timing")}
+        want = {"combinational_rise", "falling_edge"} | ({"rising_edge"} if library.is_footed(cell) else set())
+        assert kinds == want, (cell, kinds)
+        assert checks == {"setup_falling", "hold_falling"} | (set() if library.is_footed(cell) else {"hold_rising"})
+        clk = c.find("pin", "CLK")[0].attrs
+        assert clk["clock"] == "true" and float(clk["min_pulse_width_high"]) > 0 and float(clk["min_pulse_width_low"]) > 0
+
+
+# ---- an independent bench against the tables -----------------------------------------
+def table_arc(lib_text, cell):
+    """The table value (ps) of the arc `vukka sim` measures: the first input rising, at
+    the sim bench's slew (0-100 % ramp, so x 0.6 for 20-80 %) and load, interpolated."""
+    lib = liberty.parse(lib_text)
+    first = sim.model.pins(cell)[0][0]
+    out = ch.pins(cell)[1][0]
+    t = lib.find("cell", cell)[0].find("pin", out)[0].find("timing", related_pin=first)[0]
+    name = "cell_rise" if t.attrs.get("timing_sense") == "positive_unate" else "cell_fall"
+    i1, i2, rows = liberty.table(t.find(name)[0])
+    return ch.interp(rows, i1, i2, SIM["slew"] * 0.6 * 1e9, SIM["load"] * 1e12) * 1e3
+
+
+@pytest.fixture(scope="session")
+def resim():
+    out = {}
+    for cell in ARC_CELLS:
+        r = sim.run(cell, "tt")["corners"]["tt"]
+        out[cell] = r.get("a_y_ps") or r.get("a_y_r_ps")
+    return out
+
+
+def resim_problems(lib_text, resim, cells):
+    bad = []
+    for cell in cells:
+        tab, got = table_arc(lib_text, cell), resim[cell]
+        if abs(tab - got) > TOL * abs(got):
+            bad.append(f"{cell}: table {tab:.1f} ps, re-simulated {got:.1f} ps")
+    return bad
+
+
+def test_resimulated_arc_within_10pct(resim):
+    assert resim_problems(committed("tt").read_text(), resim, ARC_CELLS) == []
+
+
+def test_halved_delay_is_caught(resim):
+    text = committed("tt").read_text()
+    start = text.index('cell ("dbuf_2")')
+    m = re.compile(r'related_pin : "A";.*?cell_rise \("del_7_7"\) \{.*?values \((.*?)\);', re.S).search(text, start)
+    halved = re.sub(r"-?\d+\.\d+", lambda v: f"{float(v.group(0)) / 2:.4f}", m.group(1))
+    damaged = text[:m.start(1)] + halved + text[m.end(1):]
+    assert resim_problems(damaged, resim, ["dbuf_2"]) and not resim_problems(text, resim, ["dbuf_2"])
+
+
+# ---- LEF against the layout ---------------------------------------------------------
+def test_lef_pins_are_layout_pin_shapes():
+    text = lef.lef_path().read_text()
+    w, h = ch.library.build("inv_1").W, ch.library.build("inv_1").H
+    assert text.split("MACRO")[0].count("SITE vukka") == 1
+    assert re.search(r"SITE vukka\n  CLASS CORE ;\n  SIZE 0.460 BY 5.440 ;\n  SYMMETRY X Y ;", text)
+    assert f"MACRO inv_1\n  CLASS CORE ;\n  FOREIGN inv_1 ;\n  ORIGIN 0.000 0.000 ;\n  SIZE {w:.3f} BY {h:.3f} ;" in text
+    assert "MACRO tap_1\n  CLASS CORE WELLTAP" in text and "MACRO fill_1\n  CLASS CORE SPACER" in text
+    assert lef.check(text, CELLS) == []
+
+
+def test_moved_lef_pin_is_caught():
+    text = lef.lef_path().read_text()
+    m = re.search(r"(PIN A\n(?:.*\n)*?\s+RECT )([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+)", text[text.index("MACRO dbuf_4"):])
+    x0, y0, x1, y1 = (float(v) for v in m.groups()[1:])
+    s = text.index("MACRO dbuf_4") + m.start(2)
+    damaged = text[:s] + f"{x0:.3f} {y0 + 0.34:.3f} {x1:.3f} {y1 + 0.34:.3f}" + text[s + len(" ".join(m.groups()[1:])):]
+    bad = lef.check(damaged, ["dbuf_4"])
+    assert bad and bad[0].startswith("dbuf_4/A"), bad
+
+
+# ---- bad input ----------------------------------------------------------------------
+def test_unknown_corner():
+    with pytest.raises(VukkaError, match="unknown corner 'xx'"):
+        ch.run(["inv_1"], "tt,xx")
+    with pytest.raises(VukkaError, match="not a Liberty corner"):
+        ch.run(["inv_1"], "ff_hot")
+
+
+def test_failing_simulation_names_cell_and_corner(monkeypatch):
+    def fail(*a, **k):
+        raise VukkaError("corner ss: simulation failed (timestep too small; see build)")
+    monkeypatch.setattr(spice, "run_corners", fail)
+    with pytest.raises(VukkaError, match=r"cell inv_2: corner ss: simulation failed"):
+        ch.run(["inv_2"], "tt,ss")
+
+
+def test_lvs_failure_is_reported(monkeypatch):
+    monkeypatch.setattr(lvs, "netgen_lvs", lambda *a, **k: (False, "circuits do not match uniquely", None))
+    with pytest.raises(VukkaError, match=r"cell inv_1: LVS fails"):
+        ch.run(["inv_1"], "tt")
+
+
+def test_merge_is_all_or_nothing(tmp_path, regenerated):
+    (tmp_path / "vukka__tt_025C_1v80.lib").write_text("old\n")
+    # ff_hot was never characterised: the tt library must not be written either
+    with pytest.raises(VukkaError, match="corner ff_hot"):
+        liberty.merge(CELLS, ["tt", "ff_hot"], outdir=tmp_path)
+    assert (tmp_path / "vukka__tt_025C_1v80.lib").read_text() == "old\n"
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["vukka__tt_025C_1v80.lib"]
+
+
+# ---- datasheet ------------------------------------------------------------------------
+def test_datasheet(regenerated):
+    md = datasheet.text("dbuf_2", margins=False)
+    for part in ("# dbuf_2", "## Pins", "## Devices", "XMFT", "nfet_01v8_lvt", "(evaluate)", "(precharge)",
+                 "tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"):
+        assert part in md
+    png = datasheet.picture("dbuf_2")
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

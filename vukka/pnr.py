@@ -1,0 +1,160 @@
+"""Place and route a block of Vukka cells with OpenROAD (vukka/flow/pnr.tcl), merge its
+GDS with klayout.db, and check it: Magic full DRC and the kit's KLayout deck on the
+merged GDS, netgen LVS of the Magic-extracted block against OpenROAD's CDL with the cell
+CDLs in front."""
+import math
+import os
+import re
+import time
+from pathlib import Path
+
+import klayout.db as kdb
+
+from . import library, drc, lvs, lef
+from .rules import r
+from .tools import ROOT, VukkaError, pdk, tool, run, workdir, progress
+
+FLOW = Path(__file__).parent / "flow" / "pnr.tcl"
+TAP = "tap_1"
+FILLERS = ["fill_8", "fill_4", "fill_2", "fill_1"]
+PHYSICAL = {TAP, *FILLERS}
+
+
+def tech_lef():
+    return pdk() / "libs.ref" / "sky130_fd_sc_hd" / "techlef" / "sky130_fd_sc_hd__nom.tlef"
+
+
+def write_lef(path):
+    """The LEF of every cell, from the layout as drawn now."""
+    parts = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""] + lef.site()
+    parts += [lef.macro(c) for c in library.names()]
+    Path(path).write_text("\n".join(parts) + "END LIBRARY\n")
+
+
+def masters(verilog):
+    return sorted(set(re.findall(r"^\s*(\w+)\s+\w+\s*\(", verilog, re.M)) - {"module"})
+
+
+def floorplan(verilog, utilisation):
+    """Die and core for the cells of the netlist at the given utilisation: a square-ish
+    core on the site/row grid (the core origin a multiple of the site and row)."""
+    area = 0.0
+    counts = re.findall(r"^\s*(\w+)\s+\w+\s*\(", verilog, re.M)
+    for m in counts:
+        if m != "module":
+            area += library.build(m).W * r("height")
+    area /= utilisation
+    sw, H = r("site.width"), r("height")
+    rows = max(2, math.ceil(math.sqrt(area) / H))
+    sites = max(40, math.ceil(area / rows / H / sw))
+    m_x, m_y = 10 * sw, 1 * H                     # margin for pins and the PDN ring-free edge
+    core = (m_x, m_y, m_x + sites * sw, m_y + rows * H)
+    die = (0, 0, core[2] + m_x, core[3] + m_y)
+    return " ".join(f"{v:.2f}" for v in die), " ".join(f"{v:.2f}" for v in core)
+
+
+def merge(top, out_dir, lef_path):
+    """DEF + cell GDS -> one GDS (klayout.db; the kit's layer map for LEF/DEF)."""
+    opt = kdb.LoadLayoutOptions()
+    cfg = opt.lefdef_config
+    cfg.lef_files = [str(tech_lef()), str(lef_path)]
+    cfg.map_file = str(pdk() / "libs.tech" / "klayout" / "tech" / "sky130A.map")
+    ly = kdb.Layout()
+    ly.read(str(out_dir / f"{top}.def"), opt)
+    names = [c.name for c in ly.each_cell()]
+    for n in names:
+        if n != top and n in library.names():
+            ly.cell(n).clear()
+            ly.read(str(library.gds(n)))
+    out = out_dir / f"{top}.gds"
+    ly.write(str(out))
+    return out
+
+
+def with_spacers(cdl, deff, top):
+    """OpenROAD's write_cdl leaves out SPACER masters; the decaps among them have devices,
+    so add every placed decap from the DEF to the block's subckt (supplies by name)."""
+    extra = []
+    for inst, m in re.findall(r"^\s*-\s+(\S+)\s+(decap_\d+)\b", deff, re.M):
+        ports = library.cdl(m).read_text().split(".subckt", 1)[1].split("\n")[0].split()[1:]
+        nets = {"VPWR": "VPWR", "VPB": "VPWR", "VGND": "VGND", "VNB": "VGND"}
+        extra.append(f"X{inst} {' '.join(nets[p] for p in ports)} {m}")
+    if not extra:
+        return cdl
+    i = cdl.upper().rindex(".ENDS")
+    return cdl[:i] + "\n".join(extra) + "\n" + cdl[i:]
+
+
+def run_block(top, verilog, name=None, utilisation=0.35, tap_distance=7.0, threads=2):
+    """Place, route, merge and check a block; returns a result dict."""
+    t0 = time.time()
+    out = workdir("pnr", name or top)
+    used = masters(verilog)
+    for m in used:
+        library.check(m)
+    for m in sorted(set(used) | PHYSICAL):
+        library.draw(m)
+    lef_path = out / "vukka.lef"
+    write_lef(lef_path)
+    vpath = out / f"{top}.v"
+    vpath.write_text(verilog)
+    die, core = floorplan(verilog, utilisation)
+    libf = ROOT / "lib" / "vukka__tt_025C_1v80.lib"
+    env = {"VK_THREADS": str(threads), "VK_TECH_LEF": str(tech_lef()), "VK_LEF": str(lef_path),
+           "VK_LIB": str(libf) if libf.exists() else "", "VK_VERILOG": str(vpath), "VK_TOP": top,
+           "VK_DIE": die, "VK_CORE": core, "VK_TAP": TAP, "VK_TAP_DISTANCE": str(tap_distance),
+           "VK_DENSITY": f"{min(0.9, utilisation + 0.15):.2f}", "VK_FILLERS": " ".join(FILLERS),
+           "VK_OUT": str(out), "VK_CDLS": " ".join(str(library.cdl(m)) for m in library.names())}
+    progress(f"pnr {top}: {len(used)} masters, openroad ...")
+    p = run([tool("openroad"), "-exit", "-no_init", str(FLOW)], cwd=out, env=env, timeout=3000)
+    (out / "openroad.log").write_text(p.stdout)
+    if not (out / f"{top}.def").exists() or not (out / f"{top}.cdl").exists():
+        err = next((l for l in p.stdout.splitlines() if "ERROR" in l), "no DEF written")
+        raise VukkaError(f"OpenROAD failed on {top}: {err} (see {out}/openroad.log)")
+    m = re.findall(r"Number of violations = (\d+)", p.stdout)
+    res = {"top": top, "router_violations": int(m[-1]) if m else None, "die": die}
+    gds = merge(top, out, lef_path)
+    progress(f"pnr {top}: DRC and LVS ...")
+    res["magic"], errs = drc.magic_drc(gds, top, out)
+    res["magic_rules"] = sorted({w for w, _ in errs})
+    res["klayout"], by = drc.klayout_drc(gds, top, out)
+    res["klayout_rules"] = sorted(by)
+    full = out / f"{top}.full.cdl"
+    full.write_text("".join(library.cdl(m).read_text() + "\n" for m in library.names())
+                    + with_spacers((out / f"{top}.cdl").read_text(), (out / f"{top}.def").read_text(), top))
+    sp = lvs.extract(gds, top, out)
+    res["lvs_ok"], res["lvs"], _ = lvs.netgen_lvs(sp, top, full, out)
+    cells = re.findall(r"^\s*(\w+)\s+\w+\s*\(", (out / f"{top}.routed.v").read_text(), re.M)
+    res["instances"] = len([c for c in cells if c != "module"])
+    x = [float(v) for v in die.split()]
+    res["area_um2"] = round((x[2] - x[0]) * (x[3] - x[1]), 1)
+    res["seconds"] = round(time.time() - t0, 1)
+    return res
+
+
+def every_cell_block():
+    """A block that uses every row cell at least once: a launch gate, every domino cell in
+    a chain (second inputs tied through the tie cell: AND inputs high, OR inputs low), then
+    every static buffer and inverter, and the decaps."""
+    from . import model
+    cells = library.names()
+    domino = [c for c in cells if library.is_domino(c)]
+    static = [c for c in cells if c.startswith(("buf_", "clkbuf_", "inv_"))]
+    lines = ["module every_cell (clk, d, y);", "  input clk, d;", "  output y;", "  wire hi, lo;",
+             "  tie_1 tie (.HI(hi), .LO(lo));", "  dlaunch_2 launch (.CLK(clk), .Q(d), .Y(n0));"]
+    k, chain = 0, domino + static
+    for c in chain:
+        ins, outs, clk = model.pins(c)
+        sens = model.sensitize(c, ins[0])
+        conn = [f".{ins[0]}(n{k})"] + [f".{p}({'hi' if sens[p] else 'lo'})" for p in ins[1:]]
+        if clk:
+            conn.append(f".{clk}(clk)")
+        conn.append(f".{outs[0]}({'y' if c is chain[-1] else f'n{k + 1}'})")
+        lines.append(f"  {c} u{k} ({', '.join(conn)});")
+        k += 1
+    for c in cells:
+        if c.startswith("decap_"):
+            lines.append(f"  {c} {c}_i ();")
+    lines.insert(4, "  wire " + ", ".join(f"n{i}" for i in range(k)) + ";")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
