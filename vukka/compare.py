@@ -85,15 +85,15 @@ def drive_claim(corner="tt"):
     """Seed claim: at equal input capacitance a footed domino buffer's pull-down drives
     50% more than a static buffer's 2:1 input stage. Recomputed on extracted netlists:
     dbuf_8's DYN pull-down (lvt evaluate + footer, W each) against the nmos of a static
-    input inverter drawn now (not a library cell) with p:n = 2:1 and the same total gate
-    width W, each pulling its node from VDD with the input at VDD."""
+    2:1 input inverter drawn now (not a library cell), each pulling its node from VDD with
+    the input at VDD. The static stage is drawn at n 0.5 / p 1.0 um (its n at W/3 would fall
+    under the 0.42 um model limit) and its current scaled to W of total gate width."""
     d = "dbuf_8"
     w = max(dw for kind, dw, _ in library.build(d).devices if kind == "nfet_lvt")   # its evaluate width
-    c = static_inv("cmp_inv", 1, round(w / 3, 2), round(2 * w / 3, 2))
+    wn, wp = 0.5, 1.0
+    c = static_inv("cmp_inv", 1, wn, wp)
     gds = workdir("compare") / "cmp_inv.gds"
     c.save(gds)
-    cdl = workdir("compare") / "cmp_inv.cdl"
-    cdl.write_text(".subckt cmp_inv A VGND VNB VPB VPWR Y\n.ends\n")
     sp_s = lvs.extract(gds, "cmp_inv", workdir("compare"), mode="c")
     ps, _ = lvs._subckt(sp_s, "cmp_inv")
     sp_d, pd = margin.netlist(d)
@@ -106,8 +106,9 @@ def drive_claim(corner="tt"):
     lines += ["X2 " + " ".join(conn[p] for p in ps) + " cmp_inv", "Vys ys 0 {vdd}"]
     res = spice.run_corners("\n".join(lines), [corner], "op\nlet idom = i(Vdd1)\nlet istat = i(Vys)",
                             workdir("compare", "drive"), includes=[sp_d, sp_s], names=["idom", "istat"])[corner]
-    idom, istat = abs(res["idom"]), abs(res["istat"])
-    return {"w": w, "idom_uA": idom * 1e6, "istat_uA": istat * 1e6, "gain": idom / istat - 1}
+    idom, istat = abs(res["idom"]), abs(res["istat"]) * w / (wn + wp)
+    return {"w": w, "idom_uA": idom * 1e6, "istat_uA": istat * 1e6, "gain": idom / istat - 1,
+            "static": (wn, wp)}
 
 
 def write(corners=("tt", "ss")):
@@ -170,8 +171,9 @@ def write(corners=("tt", "ss")):
           f"rising delay of buf_1/2/4 at tt gives {', '.join(f'{s:.2f}x' for s in sp)} "
           f"(at equal load; the kit cells are smaller, so this is not at equal area or input capacitance).",
           f"- Drive at equal input capacitance: dbuf_8's pull-down (lvt evaluate + lvt footer, {dc['w']} um "
-          f"each) sinks {dc['idom_uA']:.0f} uA from DYN at VDD; the nmos of a static 2:1 input stage with the "
-          f"same {dc['w']} um of gate ({dc['w'] / 3:.2f} n / {2 * dc['w'] / 3:.2f} p) sinks {dc['istat_uA']:.0f} uA: "
+          f"each) sinks {dc['idom_uA']:.0f} uA from DYN at VDD; the nmos of a static 2:1 input stage "
+          f"(drawn {dc['static'][0]} n / {dc['static'][1]} p, current scaled to the same {dc['w']} um of gate) "
+          f"sinks {dc['istat_uA']:.0f} uA: "
           f"{dc['gain'] * 100:+.0f} % (the seed says +50 % for equal device types; here the evaluate stack is lvt).",
           f"- Switching point: dbuf_8 switches at A = {trips['dbuf_8']:.3f} V, Vukka's static buf_8 at "
           f"{trips['buf_8']:.3f} V (tt, DC, extracted).", ""]

@@ -26,10 +26,15 @@ Commands:
                               # function against cells/dbuf_2.v (run in iverilog), arcs, energy, pin C
     vukka margin dbuf_2       # keeper ratio and fight, charge sharing, input noise, hold (criteria: vukka/spec.py)
     vukka compare             # reports/compare.md: domino buffers vs sky130_fd_sc_hd, seed claims recomputed
+    vukka lib -c tt,ss,ff     # characterise every cell (NLDM 7x7; data, evaluate, precharge arcs)
+    make lib                  # ... and merge into lib/vukka__<corner>.lib and lib/vukka.lef (committed)
+    vukka datasheet dbuf_2    # docs/dbuf_2.md (committed) and a layout picture under build/
     make report               # regenerate reports/cells.md and reports/compare.md
+    make ci-report            # run the tests and write reports/ci.md (each check, count, time)
 
 Corners: tt (1.80 V, 25 C), ss (1.60 V, 100 C), ff (1.95 V, -40 C), and ff_hot (1.95 V, 125 C)
-for the hold margin. `vukka lib` and `vukka ts` are not written yet (issues 6, 7).
+for the hold margin. `vukka ts` is not written yet (issue 7); `vukka/pnr.py` already places and
+routes a block of Vukka cells with OpenROAD and checks it (tests/test_pnr.py).
 
 ## Flow and layout of the repository
 
@@ -46,6 +51,8 @@ for the hold margin. `vukka lib` and `vukka ts` are not written yet (issues 6, 7
     vukka/spice.py      ngspice 45: one session, all corners (cornersel wrapper of the kit models)
     vukka/sim.py        vukka sim; vukka/margin.py: vukka margin; vukka/spec.py: bench and criteria
     vukka/compare.py    the comparison with the kit's cells
+    vukka/characterize.py, liberty.py, lef.py, datasheet.py   the views (lib/, docs/)
+    vukka/pnr.py, flow/pnr.tcl   OpenROAD place and route, GDS merge, block DRC and LVS
     reports/            generated reports (`make report`)
     tests/              pytest on the real tools; tests/cases: inputs we write; tests/fixtures: taken
 

@@ -40,4 +40,4 @@ sharing both rails): Magic DRC in drc(full) style and the kit's KLayout deck
 | tap_1 | 1 | 2.50 | 0 | 0 errors | 0 errors | match (no devices; ports equal) |
 | tie_1 | 6 | 15.01 | 2 | 0 errors | 0 errors | match |
 
-`vukka verify --all` wall time: 37 s with 2 parallel jobs.
+`vukka verify --all` wall time: 25 s with 2 parallel jobs.
