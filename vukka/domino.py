@@ -16,7 +16,8 @@ Wiring rules:
 The keeper shares the precharge device's width (a wider neighbour would come within
 poly.4 of the keeper's endcap); its length sets its strength.
 """
-from .draw import Cell, devrow, wire_rails, poly_pad, strap_to, m1_via, m1_wire, track_clear_of_rail
+from .draw import (Cell, devrow, wire_rails, poly_pad, strap_to, m1_via, m1_wire, track_clear_of_rail,
+                   join_straps_m1)
 from .families import sites_for
 from .rules import r, snap
 
@@ -99,14 +100,8 @@ def domino(name, n_items, p_items, pads, clk_pad, inv0, w_pre, n_inv, w_inv_n, w
         c.poly_wire(gk[0], lo, gk[0], gk[3][0])
         poly_pad(c, gk[0], lo, "Y")
         m1_via(c, gk[0], lo)
-        h = r("mcon.size") / 2
         for x, sn, sp in ys:
-            c.li(*sn, "Y")
-            c.li(*sp, "Y")
-            yn, yp = snap(sn[3] - h), snap(sp[1] + h)
-            m1_via(c, x, yn)
-            m1_via(c, x, yp)
-            m1_wire(c, x, yn, x, yp)
+            join_straps_m1(c, x, sn, sp, "Y")
         # up to the upper channel, then across: no pin lives there, so the run blocks no
         # router access (the lower channel holds input pins)
         m1_wire(c, gk[0], lo, gk[0], hi)

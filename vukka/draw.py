@@ -366,6 +366,18 @@ def m1_via(c, x, y):
     return c.box("met1", x - h - e, y - h - e1, x + h + e, y + h + e1)
 
 
+def join_straps_m1(c, x, sn, sp, net):
+    """Join an nmos and a pmos drain strap at column x on met1 (the middle stays free
+    for li1 routes)."""
+    h = r("mcon.size") / 2
+    c.li(*sn, net)
+    c.li(*sp, net)
+    yn, yp = snap(sn[3] - h), snap(sp[1] + h)
+    m1_via(c, x, yn)
+    m1_via(c, x, yp)
+    m1_wire(c, x, yn, x, yp)
+
+
 def m1_wire(c, x0, y0, x1, y1):
     h = r("mcon.size") / 2 + r("m1.mcon_enc")
     return c.box("met1", min(x0, x1) - h, min(y0, y1) - h, max(x0, x1) + h, max(y0, y1) + h)

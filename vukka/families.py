@@ -49,8 +49,7 @@ def launch(name, wn, wp):
       nmos  X | Q | CLK | VGND | VGND | X | Y        pmos  VPWR | Q | X | CLK | VPWR | VPWR | X | Y
     Q's pad sits under the nmos, CLK's in the lower channel; X runs in the upper channel
     to the inverter's pad (a column further on, clear of CLK's pad); Y's straps join on met1."""
-    from .draw import devrow, poly_pad, strap_to, m1_via, m1_wire, wire_rails, track_clear_of_rail
-    from .rules import snap
+    from .draw import devrow, poly_pad, strap_to, wire_rails, track_clear_of_rail, join_straps_m1
     P, H2, L0 = r("gate.pitch"), r("gate.pitch") / 2, r("poly.width")
     lo, hi = r("chan.low"), r("chan.high")
 
@@ -84,14 +83,8 @@ def launch(name, wn, wp):
         pins["CLK"] = [c.li_wire(x0 + P, lo, gc, lo, "CLK")]
         sn = [s for x, net, s in n["contacts"] if net == "Y"][0]
         sp = [s for x, net, s in p["contacts"] if net == "Y"][0]
-        h = r("mcon.size") / 2
         xy = x0 + 4 * P
-        c.li(*sn, "Y")
-        c.li(*sp, "Y")
-        yn, yp = snap(sn[3] - h), snap(sp[1] + h)
-        m1_via(c, xy, yn)
-        m1_via(c, xy, yp)
-        m1_wire(c, xy, yn, xy, yp)
+        join_straps_m1(c, xy, sn, sp, "Y")
         pins["Y"] = [sn, sp]
         return pins, xy
 

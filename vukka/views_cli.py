@@ -1,7 +1,6 @@
 """`vukka lib` and `vukka datasheet`: subcommands the main parser (cli.py) adds with
 add_parsers(sub). Each fn(args) returns an exit code; errors are VukkaError, which the
 main parser reports."""
-import sys
 
 from . import library
 from .tools import VukkaError, pdk
@@ -55,20 +54,3 @@ def add_parsers(sub):
     p.add_argument("--no-margin", action="store_true", help="skip the margin summary of domino cells")
     p.set_defaults(fn=cmd_datasheet)
 
-
-def main(argv=None):
-    """Stand-alone entry for testing before cli.py hooks these in."""
-    import argparse
-    from .rules import RuleError
-    ap = argparse.ArgumentParser(prog="vukka")
-    add_parsers(ap.add_subparsers(dest="cmd", required=True))
-    args = ap.parse_args(argv)
-    try:
-        return args.fn(args)
-    except (VukkaError, RuleError) as e:
-        print(f"vukka: error: {e}".replace("\n", " "), file=sys.stderr)
-        return 2
-
-
-if __name__ == "__main__":
-    sys.exit(main())
