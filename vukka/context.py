@@ -3,7 +3,7 @@ abutment array (beside itself, its mirror and other cells, in mirrored rows that
 share a rail)."""
 import klayout.db as kdb
 
-from .rules import r, DBU
+from .rules import r, layer, DBU
 from . import library
 
 TAP = "tap_1"
@@ -11,7 +11,7 @@ NEIGHBOUR = "inv_1"
 
 
 def cell_width(layout, cell):
-    li = layout.layer(235, 4)
+    li = layout.layer(*layer("prBoundary"))
     return kdb.Region(cell.begin_shapes_rec(li)).bbox().width()
 
 

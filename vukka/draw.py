@@ -8,7 +8,7 @@ first usable column); vertical positions come from the template.
 """
 import klayout.db as kdb
 
-from .rules import r, layer, device, snap, DEVICE_POLARITY, DEVICE_VT, DBU
+from .rules import r, layer, snap, DEVICE_POLARITY, DEVICE_VT, DBU
 
 
 def _dbu(v):

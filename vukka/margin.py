@@ -7,7 +7,6 @@ in vukka/spec.py (MARGIN):
 - input noise: the largest quasi-static level on a low input (where Y starts to rise) and the largest pulse that does not glitch the output;
 - hold: DYN with and without the keeper over a long evaluate at the hot fast corner.
 """
-import itertools
 import json
 import re
 

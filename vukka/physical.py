@@ -1,5 +1,5 @@
 """Physical-only cells: tap, fill, decap, tie."""
-from .draw import Cell, tap_column, stack, to_rail, strap_to, poly_pad, col_x, wire_rails
+from .draw import Cell, tap_column, stack, strap_to, poly_pad, wire_rails
 from .rules import r
 
 

@@ -3,7 +3,6 @@ GDS with klayout.db, and check it: Magic full DRC and the kit's KLayout deck on 
 merged GDS, netgen LVS of the Magic-extracted block against OpenROAD's CDL with the cell
 CDLs in front."""
 import math
-import os
 import re
 import time
 from pathlib import Path

@@ -6,7 +6,7 @@ import time
 
 from . import library, lvs, model, spice
 from .spec import SIM
-from .tools import VukkaError, workdir, atomic_write, progress
+from .tools import workdir, atomic_write
 
 SUPPLY_V = {"VPWR": "{vdd}", "VPB": "{vdd}", "VGND": "0", "VNB": "0"}
 

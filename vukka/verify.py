@@ -10,7 +10,7 @@ import klayout.db as kdb
 
 from . import library, context, drc, lvs
 from .rules import r, DBU
-from .tools import BUILD, workdir, progress, VukkaError
+from .tools import workdir, progress
 
 ARRAY = "vukka_array"
 
