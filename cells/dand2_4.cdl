@@ -1,0 +1,12 @@
+* dand2_4: footed domino AND2, drive 4: Y = A&B in evaluate (CLK high), 0 in precharge.
+* Hand-written schematic (not derived from the layout). Inputs must be monotonic rising
+* during evaluate. Evaluation stack DYN-A-B-CLK-VGND in nfet_01v8_lvt; keeper: long hvt pmos.
+.subckt dand2_4 A B CLK VGND VNB VPB VPWR Y
+XMPRE DYN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
+XMEA DYN A N1 VNB sky130_fd_pr__nfet_01v8_lvt w=1.12 l=0.15
+XMEB N1 B N2 VNB sky130_fd_pr__nfet_01v8_lvt w=1.12 l=0.15
+XMFT N2 CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1.12 l=0.15
+XMK DYN Y VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=1.0
+XMN Y DYN VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XMP Y DYN VPWR VPB sky130_fd_pr__pfet_01v8 w=1.95 l=0.15
+.ends

@@ -14,8 +14,11 @@ sharing both rails): Magic DRC in drc(full) style and the kit's KLayout deck
 | clkbuf_4 | 8 | 20.02 | 6 | 0 errors | 0 errors | match |
 | clkbuf_8 | 10 | 25.02 | 10 | 0 errors | 0 errors | match |
 | dand2_2 | 11 | 27.53 | 7 | 0 errors | 0 errors | match |
+| dand2_4 | 11 | 27.53 | 7 | 0 errors | 0 errors | match |
 | dand3_2 | 12 | 30.03 | 8 | 0 errors | 0 errors | match |
+| dand3_4 | 12 | 30.03 | 8 | 0 errors | 0 errors | match |
 | dand4_2 | 13 | 32.53 | 9 | 0 errors | 0 errors | match |
+| dand4_4 | 13 | 32.53 | 9 | 0 errors | 0 errors | match |
 | dbuf_2 | 10 | 25.02 | 6 | 0 errors | 0 errors | match |
 | dbuf_4 | 10 | 25.02 | 6 | 0 errors | 0 errors | match |
 | dbuf_8 | 11 | 27.53 | 8 | 0 errors | 0 errors | match |
@@ -27,7 +30,9 @@ sharing both rails): Magic DRC in drc(full) style and the kit's KLayout deck
 | decap_8 | 8 | 20.02 | 1 | 0 errors | 0 errors | match |
 | dlaunch_2 | 7 | 17.52 | 6 | 0 errors | 0 errors | match |
 | dor2_2 | 13 | 32.53 | 9 | 0 errors | 0 errors | match |
+| dor2_4 | 13 | 32.53 | 9 | 0 errors | 0 errors | match |
 | dor4_2 | 19 | 47.55 | 15 | 0 errors | 0 errors | match |
+| dor4_4 | 19 | 47.55 | 15 | 0 errors | 0 errors | match |
 | fill_1 | 1 | 2.50 | 0 | 0 errors | 0 errors | match (no devices; ports equal) |
 | fill_2 | 2 | 5.00 | 0 | 0 errors | 0 errors | match (no devices; ports equal) |
 | fill_4 | 4 | 10.01 | 0 | 0 errors | 0 errors | match (no devices; ports equal) |
@@ -40,4 +45,4 @@ sharing both rails): Magic DRC in drc(full) style and the kit's KLayout deck
 | tap_1 | 1 | 2.50 | 0 | 0 errors | 0 errors | match (no devices; ports equal) |
 | tie_1 | 6 | 15.01 | 2 | 0 errors | 0 errors | match |
 
-`vukka verify --all` wall time: 25 s with 2 parallel jobs.
+`vukka verify --all` wall time: 26 s with 2 parallel jobs.
