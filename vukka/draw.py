@@ -1,10 +1,13 @@
 """Drawing helpers: every shape a cell has is drawn here, from the rule table.
 
-A cell script calls these with its devices, sizes and wiring only:
-  c = Cell("inv_1", sites=4); c.frame()
-  stage(c, col=0, nf=1, wn=0.65, wp=1.0, a="A", y="Y")
-Horizontal positions are given as contact columns (site centres, counted from the
-first usable column); vertical positions come from the template.
+Cell scripts reach them through the family builders (families.py, domino.py,
+physical.py) and state only devices, sizes and wiring, e.g.
+  static_inv("inv_1", nf=1, wn=0.65, wp=1.00)
+  dand("dand2_2", 2, w_eval=1.12, w_pre=0.42, n_inv=1, w_inv_n=0.42, w_inv_p=1.26)
+Horizontal positions are contact columns on site centres with gates on site edges
+(stack), or explicit offsets on the same grid (devrow); vertical positions come from
+the template: nmos and pmos rows, two li1 channels between them, pads under the nmos
+on the first track a router can reach, pins on li1.
 """
 import klayout.db as kdb
 

@@ -36,6 +36,15 @@ Corners: tt (1.80 V, 25 C), ss (1.60 V, 100 C), ff (1.95 V, -40 C), and ff_hot (
 for the hold margin. `vukka ts` is not written yet (issue 7); `vukka/pnr.py` already places and
 routes a block of Vukka cells with OpenROAD and checks it (tests/test_pnr.py).
 
+## Cells
+
+- static: inv_1/2/4/8/16, buf_4/8/16, clkbuf_4/8/16, tie_1 (HI/LO)
+- physical: tap_1 (placed by OpenROAD tapcell), fill_1/2/4/8, decap_4/8/12
+- domino (pfet precharge, nfet_01v8_lvt evaluate, hvt long-channel keeper, HI-skew inverter):
+  dbuf_2/4/8 (footed), dbufnf_2/4/8 (footless), dand2/3/4 and dor2/4 at drives 2 and 4,
+  and the launch gate dlaunch_2 (Y = Q & CLK)
+- not yet drawn: dmaj3, the boundary latch, the dual-rail cells, the test-structure support cells
+
 ## Flow and layout of the repository
 
     vukka/rules.py      the one rule table (rules, layers, devices, template)
