@@ -82,6 +82,16 @@ def cmd_compare(args):
     return 0
 
 
+def cmd_ts(args):
+    from . import ts
+    pdk()
+    try:
+        new = ts.ring(args.stages or 11) if args.structure == "ring" else ts.chain(args.stages or 8)
+    except ValueError as e:
+        raise VukkaError(str(e)) from None
+    return ts.main(args, new)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="vukka", description="Vukka domino cell library on SKY130")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -109,6 +119,11 @@ def main(argv=None):
     p = sub.add_parser("compare", help="write reports/compare.md (against sky130_fd_sc_hd)")
     p.add_argument("-c", "--corners", default="tt,ss")
     p.set_defaults(fn=cmd_compare)
+    p = sub.add_parser("ts", help="test structures (ring, chain), composed through a pipe")
+    p.add_argument("structure", choices=["ring", "chain"])
+    p.add_argument("--stages", type=int)
+    p.add_argument("--run", action="store_true", help="run the flow even if stdout is not a terminal")
+    p.set_defaults(fn=cmd_ts)
     from .views_cli import add_parsers
     add_parsers(sub)
     args = ap.parse_args(argv)

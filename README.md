@@ -33,8 +33,16 @@ Commands:
     make ci-report            # run the tests and write reports/ci.md (each check, count, time)
 
 Corners: tt (1.80 V, 25 C), ss (1.60 V, 100 C), ff (1.95 V, -40 C), and ff_hot (1.95 V, 125 C)
-for the hold margin. `vukka ts` is not written yet (issue 7); `vukka/pnr.py` already places and
-routes a block of Vukka cells with OpenROAD and checks it (tests/test_pnr.py).
+for the hold margin.
+
+    vukka ts ring --stages 11 | vukka ts chain --stages 8
+                              # test structures through a pipe; the last one writes the block's
+                              # Verilog, places and routes it (OpenROAD, vukka/pnr.py) and checks
+                              # it (Magic + KLayout DRC, netgen LVS); --run forces that without a tty
+
+Written so far: ring oscillators (inv_1 and each static buffer drive, behind a launch-gate
+enable) and a launch gate driving a domino buffer chain. Not yet: the launch flop, the
+capture checker, the divider and the compressor array (their cells are not drawn).
 
 ## Cells
 
