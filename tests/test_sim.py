@@ -77,3 +77,34 @@ def test_keeper_gate_contact_removed_fails_margin():
     _, gds = _damaged_gds("dbuf_2", "keeper_margin", damage)
     rep = margin.run("dbuf_2", "tt,ss", gds=gds)
     assert not rep["pass"] and "keeper" in rep["corners"]["tt"]["failed"]
+
+
+def test_supply_test_catches_a_short():
+    """The stated test of cells with no logic fails a fill with its rails shorted."""
+    from test_damaged import _damaged_gds, _shapes
+    import klayout.db as kdb
+    from vukka.rules import r as rule
+
+    def damage(c):       # an li1 bar from the VGND rail to the VPWR rail
+        x = int(round(rule("pin.x0") / c.layout.dbu))
+        h = int(round(rule("height") / c.layout.dbu))
+        _shapes(c, "li1").insert(kdb.Box(x - 85, 0, x + 85, h))
+    _, gds = _damaged_gds("fill_2", "short", damage)
+    rep = sim.run("fill_2", "tt", gds=gds)
+    assert rep["corners"]["tt"]["function"] == "FAIL"
+
+
+def test_supply_test_catches_a_dead_decap():
+    """...and a decap whose only gate contact is removed (its capacitance is gone)."""
+    from test_damaged import _damaged_gds, _shapes
+    from vukka.rules import r as rule
+
+    def damage(c):
+        sh = _shapes(c, "licon1")
+        hi = int(round(rule("chan.high") / c.layout.dbu))
+        pads = [s for s in sh.each() if s.box.center().y == hi]
+        assert len(pads) == 1
+        sh.erase(pads[0])
+    _, gds = _damaged_gds("decap_8", "deadcap", damage)
+    rep = sim.run("decap_8", "tt", gds=gds)
+    assert rep["corners"]["tt"]["function"] == "FAIL"

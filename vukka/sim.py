@@ -145,6 +145,34 @@ def plan(cell):
     return wave, samples, arcs, t + ph / 2, energy
 
 
+def supply_test(cell, sp, ports, corners):
+    """The stated test of a cell with no logic: VPWR ramps to VDD; the charge it takes is
+    the cell's supply capacitance, the current it draws at the end its leakage. Pass:
+    leakage under SIM['leak_max']; a decap also needs SIM['decap_min'] of Cox*W*L."""
+    t0, tr, t1 = 0.1e-9, 1e-9, 5e-9
+    lines = [f"VsVPWR VPWR 0 PWL(0 0 {t0:.3e} 0 {t0 + tr:.3e} {{vdd}})", "VsVGND VGND 0 0"]
+    conn = {"VPWR": "VPWR", "VPB": "VPWR", "VGND": "VGND", "VNB": "VGND"}
+    lines.append(f"X1 {' '.join(conn[p] for p in ports)} {cell}")
+    ctl = (f"tran 10p {t1:.3e}\nmeas tran q integ i(VsVPWR) from=0 to={t1 / 2:.3e}\n"
+           f"meas tran ileak find i(VsVPWR) at={t1:.3e}")
+    res = spice.run_corners("\n".join(lines), corners, ctl, workdir("sim", cell), includes=[sp])
+    gate = sum(w * l for kind, w, l in library.build(cell).devices) * 1e-12
+    # supplies merged in the extraction (a short) leave the schematic's ports missing
+    want = set(lvs._subckt(library.cdl(cell), cell)[0])
+    merged = sorted(want - set(ports))
+    out = {}
+    for c in corners:
+        vdd, m = spice.corner(c)[1], res[c]
+        cap, leak = -m["q"] / vdd, abs(m["ileak"])
+        need = SIM["decap_min"] * SIM["cox"] * gate
+        ok = leak < SIM["leak_max"] and cap >= need and not merged
+        out[c] = {"function": "pass" if ok else "FAIL", "vectors": 0, "supply_cap_fF": round(cap * 1e15, 2),
+                  "leak_nA": round(leak * 1e9, 4), "mismatches": [] if ok else
+                  [f"leakage {leak:.3g} A (max {SIM['leak_max']:g}), C {cap * 1e15:.2f} fF (min {need * 1e15:.2f})"
+                   + (f", supplies merged into others: {', '.join(merged)}" if merged else "")]}
+    return out
+
+
 def run(cell, corners, mode="c", gds=None):
     """Simulate cell at corners; returns {corner: result dict}. Writes build/sim/X/sim.json."""
     library.check(cell)
@@ -152,6 +180,11 @@ def run(cell, corners, mode="c", gds=None):
     t_start = time.time()
     sp, ports = netlist(cell, mode, gds)
     ins, outs, clk = model.pins(cell)
+    if not outs:
+        report = {"cell": cell, "extraction": mode, "bench": SIM, "corners": supply_test(cell, sp, ports, corners),
+                  "seconds": round(time.time() - t_start, 1)}
+        atomic_write(workdir("sim", cell) / "sim.json", json.dumps(report, indent=1))
+        return report
     wave, samples, arcs, t_end, energy = plan(cell)
     body = bench_lines(cell, ports, wave, outs)
     ctl = [f"tran {SIM['slew'] / 10:.3e} {t_end:.4e}"]
@@ -199,7 +232,8 @@ def run(cell, corners, mode="c", gds=None):
 def table(report):
     rows = report["corners"]
     keys = [k for k in ("function", "clk_y_ps", "a_y_ps", "pre_y_ps", "a_y_r_ps", "a_y_f_ps",
-                        "cin_fF", "cclk_fF", "energy_fJ") if any(k in r for r in rows.values())]
+                        "cin_fF", "cclk_fF", "energy_fJ", "supply_cap_fF", "leak_nA")
+            if any(k in r for r in rows.values())]
     lines = [f"{report['cell']} ({report['extraction']} extraction, slew {SIM['slew'] * 1e12:.0f} ps, "
              f"load {SIM['load'] * 1e15:.0f} fF)", "corner  " + "  ".join(f"{k:>10}" for k in keys)]
     for c, r in rows.items():

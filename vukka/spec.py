@@ -11,6 +11,11 @@ SIM = {
     "high": 0.8,           # a sampled output is 1 above high*VDD ...
     "low": 0.2,            # ... and 0 below low*VDD
     "delay_at": 0.5,       # delays measured between 50 % crossings
+    # cells with no logic (tap, fill, decap) get a stated supply test instead:
+    "leak_max": 1e-6,      # A: DC current from VPWR at VDD; catches a short or a conducting path
+                           # (device leakage is nA: decap_4 draws 2.4 nA at tt, reported as measured)
+    "cox": 8.3e-3,         # F/m^2: thin-oxide capacitance (tox 4.15 nm in the kit's fet parameters)
+    "decap_min": 0.5,      # a decap's VPWR-VGND capacitance must reach this fraction of Cox*W*L
 }
 
 # --- vukka margin: pass criteria ---------------------------------------------------
