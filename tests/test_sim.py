@@ -9,6 +9,7 @@ from vukka.tools import VukkaError
 
 CELLS = library.names()
 DOMINO = [n for n in CELLS if library.is_domino(n)]
+LATCHES = [n for n in CELLS if library.is_latch(n)]
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -108,3 +109,13 @@ def test_supply_test_catches_a_dead_decap():
     _, gds = _damaged_gds("decap_8", "deadcap", damage)
     rep = sim.run("decap_8", "tt", gds=gds)
     assert rep["corners"]["tt"]["function"] == "FAIL"
+
+
+@pytest.mark.parametrize("cell", LATCHES)
+def test_latch_holds_against_domino_precharge(cell):
+    """Setup and hold are found, and the latch has closed before a domino D's precharge
+    fall arrives (dbuf_2's CLK-fall -> Y-fall on the same bench), at every corner run."""
+    lat, dom = sim.run(cell, "tt,ss,ff")["corners"], sim.run("dbuf_2", "tt,ss,ff")["corners"]
+    for c, r in lat.items():
+        assert r["setup_ps"] is not None and r["hold_ps"] is not None, (c, r)
+        assert r["hold_ps"] < dom[c]["pre_y_ps"], (c, r["hold_ps"], dom[c]["pre_y_ps"])

@@ -99,6 +99,15 @@ def test_liberty_header_and_pins():
         assert checks == {"setup_falling", "hold_falling"} | (set() if library.is_footed(cell) else {"hold_rising"})
         clk = c.find("pin", "CLK")[0].attrs
         assert clk["clock"] == "true" and float(clk["min_pulse_width_high"]) > 0 and float(clk["min_pulse_width_low"]) > 0
+    # the boundary latch: a latch group, D -> Q while open, CLK rise -> Q, checks on CLK fall
+    for cell in [n for n in CELLS if library.is_latch(n)]:
+        c = lib.find("cell", cell)[0]
+        assert c.find("latch")[0].attrs == {"enable": "CLK", "data_in": "D"}, cell
+        q = c.find("pin", "Q")[0]
+        assert q.attrs["function"] == "IQ"
+        assert {t.attrs["related_pin"]: t.attrs["timing_type"] for t in q.find("timing")} == \
+            {"D": "combinational", "CLK": "rising_edge"}
+        assert {t.attrs["timing_type"] for t in c.find("pin", "D")[0].find("timing")} == {"setup_falling", "hold_falling"}
 
 
 # ---- an independent bench against the tables -----------------------------------------
@@ -119,7 +128,7 @@ def resim():
     out = {}
     for cell in ARC_CELLS:
         r = sim.run(cell, "tt")["corners"]["tt"]
-        out[cell] = r.get("a_y_ps") or r.get("a_y_r_ps")
+        out[cell] = r.get("a_y_ps") or r.get("a_y_r_ps") or r.get("dq_ps")
     return out
 
 

@@ -73,6 +73,8 @@ def kind(cell):
     ins, outs, clk = model.pins(cell)
     if library.is_domino(cell):
         return "domino"
+    if library.is_latch(cell):
+        return "latch"
     if ins or (clk and outs):
         return "static"
     return "tie" if outs else "physical"
@@ -82,7 +84,7 @@ def pins(cell):
     """(inputs, outputs, clock): the clock of a static cell (a launch gate) is one of its
     inputs, with ordinary combinational arcs; only a domino cell has a clock pin."""
     ins, outs, clk = model.pins(cell)
-    if clk and not library.is_domino(cell):
+    if clk and not library.is_domino(cell) and not library.is_latch(cell):
         return ins + [clk], outs, None
     return ins, outs, clk
 
@@ -180,6 +182,8 @@ def plan(cell):
                 pl.leak.append((t + P - 0.5, t + P))
             pl.t = t0 + 2 * P
         return pl
+    if kind(cell) == "latch":
+        return plan_latch(pl, ins[0], outs[0], clk)
     y = outs[0]
     # idle cycle, inputs low: CLK energy without an output edge, CLK pin charge
     pl.edge(clk, OFF, 1)
@@ -236,6 +240,37 @@ def plan(cell):
     return pl
 
 
+def plan_latch(pl, d, q, clk):
+    """A latch: D -> Q while open (comb, rise and fall), CLK rise -> Q (open: Q takes a D
+    set while closed, rise and fall). D changes while closed are the domino's: after CLK
+    falls."""
+    P, late, quiet = PHASE, LATE * PHASE, LATE * PHASE - RAMP * SLEWS[-1]
+    pl.edge(clk, OFF, 1)                                   # open on D low: Q stays low
+    pl.clk_energy.append(("rise", OFF, quiet))
+    pl.caps.append((clk, "rise", OFF, quiet))
+    for k, (lvl, e) in enumerate(((1, "rise"), (0, "fall"))):
+        t = k * P + late
+        pl.edge(d, t, lvl)
+        pl.arcs.append(dict(frm=d, to=q, kind="comb", sense="positive_unate", in_edge=e, out_edge=e,
+                            t50=t, end=(k + 1) * P + OFF))
+        pl.caps.append((d, e, t, (k + 1) * P + OFF))
+    pl.leak.append((P - 0.5, P))                          # open, D and Q high
+    pl.edge(clk, 2 * P + OFF, 0)                           # close with Q low ...
+    pl.clk_energy.append(("fall", 2 * P + OFF, 2 * P + quiet))
+    pl.caps.append((clk, "fall", 2 * P + OFF, 2 * P + quiet))
+    pl.edge(d, 2 * P + late, 1)                            # ... D rises while closed
+    pl.leak.append((3 * P - 0.5, 3 * P))                  # closed, D high, Q low
+    for k, e in enumerate(("rise", "fall")):
+        t = (3 + 2 * k) * P + OFF
+        pl.edge(clk, t, 1)
+        pl.arcs.append(dict(frm=clk, to=q, kind="open", in_edge="rise", out_edge=e, t50=t, end=t + P))
+        if k == 0:
+            pl.edge(clk, t + P, 0)                         # close with Q high, then D falls
+            pl.edge(d, (4 + LATE) * P, 0)
+    pl.t = 6 * P
+    return pl
+
+
 # ---- the deck ------------------------------------------------------------------
 def _pwl(edges, slew):
     """PWL text of a pin's edges for a copy with this 20-80 % slew (ns)."""
@@ -268,7 +303,9 @@ def deck(cell, ports, pl, ld):
                 # the output's level at t=0 as a nodeset: without it the cold (-40 C)
                 # operating point of a domino cell needs gmin stepping, whose note on
                 # stderr can land inside the measured values on stdout
-                body.append(f".nodeset v({o.lower()}{k})={{vdd*{init[o]}}}")
+                # (a latch holds no defined state at t=0: it starts low, as the schedule's
+                # first phase, open on D low, leaves it)
+                body.append(f".nodeset v({o.lower()}{k})={{vdd*{init[o] if init[o] in (0, 1) else 0}}}")
             for a, arc in enumerate(pl.arcs):
                 fi, to = arc["frm"].lower() + str(k), arc["to"].lower() + str(k)
                 e, oe = arc["in_edge"], arc["out_edge"]
@@ -404,6 +441,12 @@ def characterise(cell, corners):
                 raise VukkaError(f"cell {cell}, corner {cn}: CLK {e} energy not measured")
             r["clk_energy"][e] = [-v * vdd * 1e12 for v in vals]
         data["corners"][cn] = r
+    if k == "latch":       # setup/hold at the bench slew (vukka sim's window search)
+        from .sim import latch_window
+        for cn, w in latch_window(cell, corners).items():
+            if None in w.values():
+                raise VukkaError(f"cell {cell}, corner {cn}: setup/hold not found ({w})")
+            data["corners"][cn]["window"] = {x: w[x] / 1000 for x in ("setup_ps", "hold_ps")}
     return data
 
 

@@ -15,9 +15,10 @@ from .tools import ROOT, pdk, tool, run as run_tool, tech, workdir, atomic_write
 KIT = "sky130_fd_sc_hd"
 PAIRS = [("dbuf_2", "buf_1"), ("dbuf_4", "buf_2"), ("dbuf_8", "buf_4")]
 # domino gates against the kit's static gates: (ours, kit, kit inputs, level of the
-# other inputs that lets one input through: 1 for AND, 0 for OR)
+# other inputs that lets one input through: 1 for AND, 0 for OR, per input for MAJ)
+MAJ = {"A": {"B": 1, "C": 0}, "B": {"C": 1, "A": 0}, "C": {"A": 1, "B": 0}}
 GATES = [("dand2_2", "and2_1", "AB", 1), ("dand4_2", "and4_1", "ABCD", 1),
-         ("dor2_2", "or2_1", "AB", 0), ("dor4_2", "or4_1", "ABCD", 0)]
+         ("dor2_2", "or2_1", "AB", 0), ("dor4_2", "or4_1", "ABCD", 0), ("dmaj3_2", "maj3_1", "ABC", MAJ)]
 STATIC = ["buf_4", "buf_8", "buf_16"]
 
 
@@ -47,7 +48,8 @@ def kit_area(cell):
 
 def kit_sim(cell, corners, inputs="A", other=1):
     """A kit cell on the static bench of vukka sim (10 fF, 50 ps): each input in turn
-    rises and falls with the others at `other`; the worst arc over the inputs."""
+    rises and falls with the others at `other` (a level, or {input: {other: level}});
+    the worst arc over the inputs."""
     sp, name = kit_netlist(cell)
     ports, _ = lvs._subckt(sp, name)
     wave = sim.Wave(list(inputs))
@@ -55,7 +57,7 @@ def kit_sim(cell, corners, inputs="A", other=1):
     ctl = [None]
     for i, a in enumerate(inputs):
         for n in inputs:
-            wave.set(n, t, other if n != a else 0)
+            wave.set(n, t, 0 if n == a else other[a][n] if isinstance(other, dict) else other)
         t += ph
         ta = wave.set(a, t, 1)
         tf = wave.set(a, t + ph, 0)
@@ -162,6 +164,22 @@ def write(corners=("tt", "ss")):
                      f"{ad / ak:.1f}x |")
             L.append(f"| {KIT}__{k} | {ak:.1f} | {kk['cin_fF']:.2f} | rise {kk['a_y_r_ps']:.1f} / fall "
                      f"{kk['a_y_f_ps']:.1f} | {kk['energy_fJ']:.1f} | | |")
+        L.append("")
+    lat = {n: sim.run(n, corners) for n in library.names() if library.is_latch(n)}
+    if lat:
+        L += ["## Boundary latch: setup and hold", "",
+              "Setup: the least time D (a domino output) may rise before CLK falls and still be held; "
+              "hold: the earliest D may fall after CLK falls (negative: before) with the 1 still held. "
+              "Found by vukka sim on a 10 ps grid at the bench slew and load. A domino D falls only "
+              "after its own precharge delay (dbuf_2's CLK-fall -> Y-fall, same bench), so the hold "
+              "margin is that delay minus the hold.", "",
+              "| cell | corner | D->Q ps | CLK->Q ps | setup ps | hold ps | dbuf_2 precharge ps | hold margin ps |",
+              "|---|---|---|---|---|---|---|---|"]
+        for n, rep in lat.items():
+            for c in corners:
+                o, pre = rep["corners"][c], ours["dbuf_2"]["corners"][c]["pre_y_ps"]
+                L.append(f"| {n} | {c} | {o['dq_ps']} | {o['clkq_ps']} | {o['setup_ps']} | {o['hold_ps']} | "
+                         f"{pre} | {pre - o['hold_ps']:.1f} |")
         L.append("")
     dc = drive_claim("tt")
     sp = [kit[k]["tt"]["a_y_r_ps"] / ours[d]["corners"]["tt"]["a_y_ps"] for d, k in PAIRS]

@@ -40,10 +40,13 @@ def text(cell, margins=True):
     data = _data(cell)
     ins, outs, clk = ch.pins(cell)
     kind = {"domino": ("footless" if data["footless"] else "footed") + " domino",
-            "static": "static", "tie": "tie", "physical": "physical-only"}[data["kind"]]
+            "static": "static", "latch": "static latch", "tie": "tie", "physical": "physical-only"}[data["kind"]]
     L = [f"# {cell}", "", f"{kind} cell, {data['width']:.2f} x {data['height']:.2f} um "
          f"({round(data['width'] / 0.46)} sites of the vukka site).", ""]
-    if outs:
+    if data["kind"] == "latch":
+        L += [f"Function: {outs[0]} = {ins[0]} while {clk} is high (transparent); held while {clk} is low "
+              "(the domino precharge).", ""]
+    elif outs:
         L += ["Function: " + ", ".join(f"{o} = {liberty.function(cell, o)}" for o in outs)
               + (" (Y is 0 in precharge, CLK low; inputs must rise monotonically in evaluate)"
                  if clk else ""), ""]
@@ -80,6 +83,11 @@ def text(cell, margins=True):
             L.append(f"| {ch.corner_name(cn)} | {a['frm']} {a['in_edge']} -> {a['to']} {a['out_edge']} "
                      f"({a['kind']}) | {a['delay'][i][j] * 1e3:.1f} | {a['transition'][i][j] * 1e3:.1f} | "
                      f"{a['energy'][i][j] * 1e3:.2f} |")
+    if data["kind"] == "latch":
+        L += ["", "Setup (D rise before CLK fall) / hold (D fall after CLK fall), ps, at the bench slew: "
+              + ", ".join(f"{ch.corner_name(c)} {data['corners'][c]['window']['setup_ps'] * 1e3:.0f} / "
+                          f"{data['corners'][c]['window']['hold_ps'] * 1e3:.0f}" for c in ch.LIB_CORNERS
+                          if c in data["corners"])]
     L += ["", "Leakage (nW): " + ", ".join(f"{ch.corner_name(c)} {data['corners'][c]['leakage_nW']:.2f}"
                                           for c in ch.LIB_CORNERS if c in data["corners"]), ""]
     if margins and data["kind"] == "domino":

@@ -32,14 +32,46 @@ def _track_above(y):
     return snap(r("pin.y0") + k * tp)
 
 
-def domino(name, n_items, p_items, pads, clk_pad, inv0, w_pre, n_inv, w_inv_n, w_inv_p):
+def _bar_y(level, ya):
+    """y of a poly bar that joins the gates of one input used more than once:
+    "pad" on the pad track under the nmos, "deep" one poly space below the pads there,
+    "mid" between the nmos and pmos endcaps (clear of both by poly.2)."""
+    pw, ps = r("poly.width"), r("poly.space")
+    if level == "pad":
+        return ya
+    if level == "deep":
+        return snap(ya - r("licon.size") / 2 - r("licon.poly_enc") - ps - pw / 2)
+    if level == "mid":
+        return snap((r("ndiff.top") + r("pdiff.bottom")) / 2)
+    raise ValueError(f"unknown bar level '{level}' (pad, deep, mid)")
+
+
+def _check_bar(gates, net, own, yb, reach):
+    """A bar may pass only gates that stop short of it by poly.2. reach: {net: (lowest,
+    highest) y its poly reaches outside its gates}; other gates end at their endcaps."""
+    x0, x1 = own[0][0], own[-1][0]
+    span = r("poly.space") + r("poly.width") / 2 - 1e-9
+    for x, n, _, (d0, d1) in gates:
+        if n == net or not x0 < x < x1:
+            continue
+        lo_, hi_ = reach.get(n, (None, None))
+        lo_ = min(v for v in (lo_, d0 - r("poly.endcap")) if v is not None)
+        hi_ = max(v for v in (hi_, d1 + r("poly.endcap")) if v is not None)
+        if lo_ - span < yb < hi_ + span:
+            raise ValueError(f"bar of {net} at y={yb} passes {n}'s gate at x={x}")
+
+
+def domino(name, n_items, p_items, pads, clk_pad, inv0, w_pre, n_inv, w_inv_n, w_inv_p, joins=None):
     """Draw a domino cell.
 
     n_items / p_items: devrow items of the pull-down / precharge between the keeper and
       the inverter, x offsets from x0 (the first DYN column, which both rows start with).
     pads: {input: ("below" | "lo", pin x offset)}; clk_pad: x offset of the CLK pad.
     inv0: x offset of the inverter's first rail column.
+    joins: {input: "deep" | "pad" | "mid"}: an input with several gates joins them on a
+      poly bar at that level; its one pad sits on the gate nearest its pin.
     """
+    joins = joins or {}
     P, H2, L0 = r("gate.pitch"), r("gate.pitch") / 2, r("poly.width")
     lo, hi = r("chan.low"), r("chan.high")
     kx = -(r("licon.size") / 2 + r("licon.gate_space") + KEEPER_L / 2)
@@ -87,12 +119,32 @@ def domino(name, n_items, p_items, pads, clk_pad, inv0, w_pre, n_inv, w_inv_n, w
         pins = {"CLK": [poly_pad(c, x0 + clk_pad, yc, "CLK")]}
         # inputs
         ya = track_clear_of_rail()
+        hp = r("licon.size") / 2 + r("licon.poly_enc")          # half height of a poly pad
+        reach = {}                                               # poly extent beyond each input's gates
+        for a, (where, _) in pads.items():
+            ys = [ya - hp if where == "below" else lo + hp]
+            if a in joins:
+                yb = _bar_y(joins[a], ya)
+                ys += [yb - r("poly.width") / 2, yb + r("poly.width") / 2]
+            reach[a] = (min(ys), max(ys))
+        reach["CLK"] = (None, c.H)                              # footers run up to the pmos
         for a, (where, xpin) in pads.items():
-            for g in [t for t in nrow["gates"] if t[1] == a]:
-                y = ya if where == "below" else lo
-                c.poly_wire(g[0], g[3][0] if where == "below" else g[3][1], g[0], y)
-                poly_pad(c, g[0], y, a)
-                pins[a] = [c.li_wire(x0 + xpin, y, g[0], y, a)]
+            gates = [t for t in nrow["gates"] if t[1] == a]
+            y = ya if where == "below" else lo
+            if a not in joins:
+                for g in gates:
+                    c.poly_wire(g[0], g[3][0] if where == "below" else g[3][1], g[0], y)
+                    poly_pad(c, g[0], y, a)
+                    pins[a] = [c.li_wire(x0 + xpin, y, g[0], y, a)]
+                continue
+            yb = _bar_y(joins[a], ya)
+            _check_bar(nrow["gates"], a, gates, yb, reach)
+            for g in gates:
+                c.poly_wire(g[0], g[3][0] if yb < g[3][0] else g[3][1], g[0], yb)
+            c.poly_wire(gates[0][0], yb, gates[-1][0], yb)
+            gp = min(gates, key=lambda t: abs(t[0] - x0 - xpin))[0]   # the gate nearest the pin
+            poly_pad(c, gp, y, a)
+            pins[a] = [c.li_wire(x0 + xpin, y, gp, y, a)]
         # Y: nmos and pmos drains and the keeper gate, on met1
         ys = [(x, sn, sp) for (x, net, sn), (_, _, sp) in zip(
             [t for t in nrow["contacts"] if t[1] == "Y"], [t for t in p["contacts"] if t[1] == "Y"])]
@@ -176,3 +228,23 @@ def dand(name, n, w_eval, w_pre, n_inv, w_inv_n, w_inv_p, footed=True):
 def dor(name, n, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
     """Footed domino OR of inputs A, B, C, D (first n, even)."""
     return dparallel(name, list("ABCD"[:n]), w_eval, w_pre, n_inv, w_inv_n, w_inv_p)
+
+
+def dmaj(name, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
+    """Footed domino majority (carry) of A, B, C: three AND branches, each with its own
+    footer, so that no internal node needs a wire and every input sits in two of them.
+      nmos  DYN | A | B | CLK | VGND | CLK | C | B | DYN | A | C | CLK | VGND
+      pmos  DYN (b) DYN | CLK | VPWR | CLK | DYN (b) DYN | CLK | VPWR
+    The two gates of an input join on a poly bar: A under the pads, B on the pad track
+    (its pad on the bar), C between the rows (its pad in the lower channel)."""
+    P, H2, L0 = r("gate.pitch"), r("gate.pitch") / 2, r("poly.width")
+    g = lambda net, x: ("g", net, x, w_eval, L0, "nfet_lvt")
+    nev = [("c", "DYN", 0), g("A", H2), g("B", 3 * H2), g("CLK", 5 * H2), ("c", "VGND", 3 * P),
+           g("CLK", 7 * H2), g("C", 9 * H2), g("B", 11 * H2), ("c", "DYN", 6 * P),
+           g("A", 13 * H2), g("C", 15 * H2), g("CLK", 17 * H2), ("c", "VGND", 9 * P)]
+    pg = lambda x: ("g", "CLK", x, w_pre, L0, "pfet")
+    pre = [("c", "DYN", 0), ("b",), ("c", "DYN", 2 * P), pg(5 * H2), ("c", "VPWR", 3 * P), pg(7 * H2),
+           ("c", "DYN", 4 * P), ("b",), ("c", "DYN", 8 * P), pg(17 * H2), ("c", "VPWR", 9 * P)]
+    pads = {"A": ("below", 7 * P), "B": ("below", 2 * P), "C": ("lo", 4 * P)}
+    return domino(name, nev, pre, pads, P, 10 * P, w_pre, n_inv, w_inv_n, w_inv_p,
+                  joins={"A": "deep", "B": "pad", "C": "mid"})

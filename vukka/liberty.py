@@ -235,23 +235,28 @@ def cell_group(data, corner):
         L += [f"            capacitance : {fc((cr + cf) / 2)};", f"            rise_capacitance : {fc(cr)};",
               f"            fall_capacitance : {fc(cf)};", f"            max_transition : {ch.MAX_TRANSITION};"]
         L += _related(sups)
-        if p == clk:
+        if p == clk and kind == "latch":
+            op = [a for a in arcs if a["kind"] == "open"]
+            L.append(f"            min_pulse_width_high : {ft(max(_point(a['delay']) + _point(a['transition']) for a in op))};")
+            L += _clk_power(r, xs)
+        elif p == clk:
             ev = next((a for a in arcs if a["kind"] == "evaluate"), None) or \
                 next(a for a in arcs if a["kind"] == "data")
             pre = next(a for a in arcs if a["kind"] == "precharge")
             L += [f"            min_pulse_width_high : {ft(_point(ev['delay']) + _point(ev['transition']))};",
                   f"            min_pulse_width_low : {ft(_point(pre['delay']) + _point(pre['transition']))};"]
-            if r["clk_energy"]:
-                L += ["            internal_power () {"]
-                for e in ("rise", "fall"):
-                    L += _table(f"{e}_power", "power_inputs_7", r["clk_energy"][e], xs, fmt=fc)
-                L += ["            }"]
+            L += _clk_power(r, xs)
+        elif clk and kind == "latch":
+            L += _latch_checks(data, r, p)
         elif clk:
             L += _checks(data, r, p)
         L.append("        }")
+    if kind == "latch":
+        L += ['        latch ("IQ", "IQN") {', f'            enable : "{clk}";',
+              f'            data_in : "{data["inputs"][0]}";', "        }"]
     for o in data["outputs"]:
         L += [f'        pin ("{o}") {{', "            direction : output;",
-              f'            function : "{function(cell, o)}";']
+              f'            function : "{"IQ" if kind == "latch" else function(cell, o)}";']
         if data["inputs"]:
             L.append(f"            max_capacitance : {fi(ys[-1])};")
         L += _related(sups)
@@ -268,7 +273,7 @@ def cell_group(data, corner):
             L += ["            timing () {", f'                related_pin : "{group[0]["frm"]}";']
             kinds = {a["kind"] for a in group}
             k = kinds.pop()
-            ttype = {"comb": "combinational", "data": "combinational_rise",
+            ttype = {"comb": "combinational", "data": "combinational_rise", "open": "rising_edge",
                      "evaluate": "rising_edge", "precharge": "falling_edge"}[k]
             L.append(f"                timing_type : {ttype};")
             if k in ("comb", "data"):
@@ -289,6 +294,30 @@ def _timing_groups(arcs):
     for a in arcs:
         g.setdefault((a["frm"], a["kind"]), []).append(a)
     return [g[k] for k in sorted(g)]
+
+
+def _clk_power(r, xs):
+    if not r["clk_energy"]:
+        return []
+    L = ["            internal_power () {"]
+    for e in ("rise", "fall"):
+        L += _table(f"{e}_power", "power_inputs_7", r["clk_energy"][e], xs, fmt=fc)
+    return L + ["            }"]
+
+
+def _latch_checks(data, r, pin):
+    """setup/hold of a latch's D against the closing (falling) CLK edge, measured at the
+    bench slew by vukka sim's window search and stated flat over the slew grid. Setup:
+    D rising before CLK falls (a domino output rises in evaluate); hold: D falling after
+    it (the domino's precharge fall)."""
+    clk, xs, w = data["clock"], data["slews"], r["window"]
+    flat = lambda v: [[v] * 7 for _ in range(7)]
+    L = ["            timing () {", f'                related_pin : "{clk}";', "                timing_type : setup_falling;"]
+    L += _table("rise_constraint", "constraint_7_7", flat(w["setup_ps"]), xs, xs)
+    L += ["            }", "            timing () {", f'                related_pin : "{clk}";',
+          "                timing_type : hold_falling;"]
+    L += _table("fall_constraint", "constraint_7_7", flat(w["hold_ps"]), xs, xs)
+    return L + ["            }"]
 
 
 def _checks(data, r, pin):

@@ -76,3 +76,10 @@ def is_domino(name):
 def is_footed(name):
     """A domino cell whose pull-down has a clocked footer (an nmos gated by CLK)."""
     return any("nfet" in m and g == "CLK" for m, g in _cdl_devices(name))
+
+
+def is_latch(name):
+    """A static cell that stores: a clock pin and an output named Q (the model says how)."""
+    from . import model
+    ins, outs, clk = model.pins(name)
+    return bool(clk) and "Q" in outs and not is_domino(name)

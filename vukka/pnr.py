@@ -133,15 +133,16 @@ def run_block(top, verilog, name=None, utilisation=0.35, tap_distance=7.0, threa
 
 def every_cell_block():
     """A block that uses every row cell at least once: a launch gate, every domino cell in
-    a chain (second inputs tied through the tie cell: AND inputs high, OR inputs low), then
-    every static buffer and inverter, and the decaps."""
+    a chain (second inputs tied through the tie cell: AND inputs high, OR inputs low), the
+    boundary latch, then every static buffer and inverter, and the decaps."""
     from . import model
     cells = library.names()
     domino = [c for c in cells if library.is_domino(c)]
     static = [c for c in cells if c.startswith(("buf_", "clkbuf_", "inv_"))]
     lines = ["module every_cell (clk, d, y);", "  input clk, d;", "  output y;", "  wire hi, lo;",
              "  tie_1 tie (.HI(hi), .LO(lo));", "  dlaunch_2 launch (.CLK(clk), .Q(d), .Y(n0));"]
-    k, chain = 0, domino + static
+    latches = [c for c in cells if library.is_latch(c)]
+    k, chain = 0, domino + latches + static
     for c in chain:
         ins, outs, clk = model.pins(c)
         sens = model.sensitize(c, ins[0])

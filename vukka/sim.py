@@ -56,6 +56,89 @@ def bench_lines(cell, ports, wave, outs):
     return lines
 
 
+def plan_latch(cell):
+    """A boundary latch used as after a domino stage: each cycle CLK rises, D settles
+    (sample: transparent), CLK falls and SIM['latch_pre'] later D falls as a precharged
+    domino output does (sample: held). Arcs: D rise -> Q while open, CLK rise -> Q fall
+    (opening on D low with Q high)."""
+    (d,), (q,), clk = model.pins(cell)
+    ph, lag, pre = SIM["phase"], SIM["data_lag"], SIM["latch_pre"]
+    seq = [1, 0, 1, 1, 0, 0, 1]
+    steps = []
+    for v in seq:
+        steps += [[{clk: 1}, {d: v}], [{clk: 0}, {d: 0}]]
+    res = model.evaluate(cell, steps)
+    wave, samples, t, hl = Wave([d, clk]), [], ph, "{hl}"
+    for k, v in enumerate(seq):
+        wave.set(clk, t, 1)
+        wave.set(d, t + lag, v)
+        samples.append((t + ph - lag / 2, res[2 * k]))
+        wave.set(clk, t + ph, 0)
+        wave.set(d, t + ph + pre, 0)
+        samples.append((t + 2 * ph - lag / 2, res[2 * k + 1]))
+        t += 2 * ph
+    # arc cycle: Q high from the last cycle; CLK opens on D low (Q falls), D rises (Q rises)
+    t0 = t - ph
+    tc = wave.set(clk, t, 1)
+    ta = wave.set(d, t + ph / 2, 1)
+    arcs = {"clkq": (f"trig v({clk}) val={hl} rise=1 td={tc:.4e} targ v({q}) val={hl} fall=1 td={tc:.4e}"),
+            "dq": (f"trig v({d}) val={hl} rise=1 td={ta:.4e} targ v({q}) val={hl} rise=1 td={ta:.4e}"),
+            "cin_q": f"integ i(V{d}) from={ta - SIM['slew']:.4e} to={ta + ph / 4:.4e}"}
+    wave.set(clk, t + ph, 0)
+    wave.set(d, t + ph + pre, 0)
+    t += 2 * ph
+    return wave, samples, arcs, t, (t0, t)
+
+
+def latch_window(cell, corners):
+    """Setup (D rise before CLK fall) and hold (D fall after CLK fall) of a latch, found
+    on one ngspice run per corner: one copy of the cell per trial time, each with its own
+    D, all clocked together; a copy captures when its Q is still high a phase after CLK
+    fell. Returns {corner: {"setup_ps", "hold_ps"}}: the least D-before-fall that captures,
+    and the earliest D-fall (after CLK fall; negative: before) that still captures."""
+    (d,), (q,), clk = model.pins(cell)
+    sp, ports = netlist(cell)
+    ph, step, span = SIM["phase"], SIM["latch_step"], SIM["latch_span"]
+    offs = [round(-span + k * step, 15) for k in range(int(round(2 * span / step)) + 1)]
+    tf = ph / 2 + span                        # CLK high from the start (D low: Q low) until tf
+    lines = [f"Vs{n} {n} 0 {v}" for n, v in SUPPLY_V.items() if n in ports]
+    ck = Wave([clk])
+    ck.set(clk, SIM["slew"], 1)
+    tfall = ck.set(clk, tf, 0) + SIM["slew"] / 2
+    lines += ck.sources()
+    tend = tfall + ph / 2
+    ctl = [f"tran {SIM['slew'] / 10:.3e} {tend:.4e}"]
+    for kind in ("su", "ho"):
+        for i, o in enumerate(offs):
+            w = Wave([f"{kind}{i}"])
+            if kind == "su":                  # D rises o before the fall, falls long after
+                w.set(f"{kind}{i}", tfall - o - SIM["slew"] / 2, 1)
+                w.set(f"{kind}{i}", tfall + span, 0)
+            else:                             # D rises early, falls o after the fall
+                w.set(f"{kind}{i}", ph / 8, 1)
+                w.set(f"{kind}{i}", tfall + o - SIM["slew"] / 2, 0)
+            lines += w.sources()
+            conn = {p: p for p in ports}
+            conn.update({d: f"{kind}{i}", q: f"q{kind}{i}"})
+            lines.append(f"X{kind}{i} " + " ".join(conn[p] for p in ports) + f" {cell}")
+            lines.append(f"CL{kind}{i} q{kind}{i} 0 {SIM['load']:.3e}")
+            ctl.append(f"meas tran {kind}{i} find v(q{kind}{i}) at={tend - SIM['slew']:.4e}")
+    res = spice.run_corners("\n".join(lines), corners, "\n".join(ctl), workdir("sim", cell, "window"),
+                            includes=[sp])
+    out = {}
+    for c in corners:
+        vdd, m = spice.corner(c)[1], res[c]
+        got = lambda kind, i: (m.get(f"{kind}{i}") or 0) > SIM["high"] * vdd
+        su = [o for i, o in enumerate(offs) if got("su", i)]
+        ho = [o for i, o in enumerate(offs) if got("ho", i)]
+        # a window edge on the grid's end is no measurement: say so instead of reporting it
+        setup = min(su) if su and min(su) > offs[0] and got("su", len(offs) - 1) else None
+        hold = min(ho) if ho and min(ho) > offs[0] and got("ho", len(offs) - 1) else None
+        out[c] = {"setup_ps": None if setup is None else round(setup * 1e12, 1),
+                  "hold_ps": None if hold is None else round(hold * 1e12, 1)}
+    return out
+
+
 def plan(cell):
     """The stimulus: the model's truth table as timed phases, then one arc cycle.
 
@@ -185,7 +268,8 @@ def run(cell, corners, mode="c", gds=None):
                   "seconds": round(time.time() - t_start, 1)}
         atomic_write(workdir("sim", cell) / "sim.json", json.dumps(report, indent=1))
         return report
-    wave, samples, arcs, t_end, energy = plan(cell)
+    latch = library.is_latch(cell)
+    wave, samples, arcs, t_end, energy = (plan_latch if latch else plan)(cell)
     body = bench_lines(cell, ports, wave, outs)
     ctl = [f"tran {SIM['slew'] / 10:.3e} {t_end:.4e}"]
     for k, (ts, exp) in enumerate(samples):
@@ -223,6 +307,12 @@ def run(cell, corners, mode="c", gds=None):
             r["clk_energy_fJ"] = round(-m["clk_q"] * vdd * 1e15, 2)
             r["cclk_fF"] = round(-m["clk_q"] / vdd * 1e15, 2)
         out[c] = r
+    if latch:
+        for c, w in latch_window(cell, corners).items():
+            out[c].update(w)
+            if None in w.values():
+                out[c]["function"] = "FAIL"
+                out[c]["mismatches"].append(f"setup/hold not found within +-{SIM['latch_span'] * 1e12:.0f} ps")
     report = {"cell": cell, "extraction": mode, "bench": SIM, "corners": out,
               "seconds": round(time.time() - t_start, 1)}
     atomic_write(workdir("sim", cell) / "sim.json", json.dumps(report, indent=1))
@@ -231,7 +321,8 @@ def run(cell, corners, mode="c", gds=None):
 
 def table(report):
     rows = report["corners"]
-    keys = [k for k in ("function", "clk_y_ps", "a_y_ps", "pre_y_ps", "a_y_r_ps", "a_y_f_ps",
+    keys = [k for k in ("function", "clk_y_ps", "a_y_ps", "pre_y_ps", "a_y_r_ps", "a_y_f_ps", "clkq_ps",
+                        "dq_ps", "setup_ps", "hold_ps",
                         "cin_fF", "cclk_fF", "energy_fJ", "supply_cap_fF", "leak_nA")
             if any(k in r for r in rows.values())]
     lines = [f"{report['cell']} ({report['extraction']} extraction, slew {SIM['slew'] * 1e12:.0f} ps, "

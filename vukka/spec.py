@@ -11,6 +11,11 @@ SIM = {
     "high": 0.8,           # a sampled output is 1 above high*VDD ...
     "low": 0.2,            # ... and 0 below low*VDD
     "delay_at": 0.5,       # delays measured between 50 % crossings
+    # boundary latch: its D (a domino output) falls this long after CLK falls in the
+    # function run (the precharge), and setup/hold are found on this grid (s)
+    "latch_pre": 0.15e-9,
+    "latch_step": 10e-12,
+    "latch_span": 0.25e-9,
     # cells with no logic (tap, fill, decap) get a stated supply test instead:
     "leak_max": 1e-6,      # A: DC current from VPWR at VDD; catches a short or a conducting path
                            # (device leakage is nA: decap_4 draws 2.4 nA at tt, reported as measured)

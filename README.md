@@ -50,8 +50,10 @@ capture checker, the divider and the compressor array (their cells are not drawn
 - physical: tap_1 (placed by OpenROAD tapcell), fill_1/2/4/8, decap_4/8/12
 - domino (pfet precharge, nfet_01v8_lvt evaluate, hvt long-channel keeper, HI-skew inverter):
   dbuf_2/4/8 (footed), dbufnf_2/4/8 (footless), dand2/3/4 and dor2/4 at drives 2 and 4,
-  and the launch gate dlaunch_2 (Y = Q & CLK)
-- not yet drawn: dmaj3, the boundary latch, the dual-rail cells, the test-structure support cells
+  the majority (carry) dmaj3_2, and the launch gate dlaunch_2 (Y = Q & CLK)
+- boundary latch dlatch_2: transparent while CLK is high, holds through precharge
+  (setup/hold in reports/compare.md)
+- not yet drawn: the dual-rail cells, the test-structure support cells
 
 ## Flow and layout of the repository
 
@@ -63,7 +65,8 @@ capture checker, the divider and the compressor array (their cells are not drawn
     vukka/drc.py        Magic full DRC, KLayout sky130A_mr.drc (feol, beol)
     vukka/lvs.py        Magic extraction, netgen LVS
     vukka/verify.py     the verify command; vukka/anticopy.py: XOR against sky130_fd_sc_hd
-    vukka/domino.py     domino cells (series pull-down builder; buffers are one-input ANDs)
+    vukka/domino.py     domino cells (series/parallel/majority pull-downs; buffers are one-input ANDs)
+    vukka/latch.py      the domino-to-static boundary latch (clocked-inverter latch, own clock inverter)
     cells/X.v           Verilog model with specify; vukka/model.py runs it in iverilog
     vukka/spice.py      ngspice 45: one session, all corners (cornersel wrapper of the kit models)
     vukka/sim.py        vukka sim; vukka/margin.py: vukka margin; vukka/spec.py: bench and criteria

@@ -58,6 +58,8 @@ Static kit cells: the worst arc over their inputs (the others at the level that 
 | sky130_fd_sc_hd__or2_1 | 6.3 | 1.62 | rise 143.5 / fall 281.2 | 54.0 | | |
 | dor4_2 | 47.5 | 1.47 | CLK 100.4 / A 133.1 | 143.4 | 4.59x faster | 6.3x |
 | sky130_fd_sc_hd__or4_1 | 7.5 | 1.95 | rise 154.0 / fall 611.0 | 58.9 | | |
+| dmaj3_2 | 42.5 | 3.73 | CLK 109.4 / A 136.6 | 134.0 | 3.01x faster | 4.2x |
+| sky130_fd_sc_hd__maj3_1 | 10.0 | 3.44 | rise 204.4 / fall 410.7 | 61.0 | | |
 
 ### ss
 
@@ -71,6 +73,17 @@ Static kit cells: the worst arc over their inputs (the others at the level that 
 | sky130_fd_sc_hd__or2_1 | 6.3 | 1.57 | rise 210.9 / fall 474.5 | 43.0 | | |
 | dor4_2 | 47.5 | 1.43 | CLK 135.7 / A 192.0 | 115.8 | 5.61x faster | 6.3x |
 | sky130_fd_sc_hd__or4_1 | 7.5 | 1.90 | rise 230.5 / fall 1077.5 | 46.3 | | |
+| dmaj3_2 | 42.5 | 3.63 | CLK 151.5 / A 196.5 | 107.5 | 3.55x faster | 4.2x |
+| sky130_fd_sc_hd__maj3_1 | 10.0 | 3.34 | rise 329.7 / fall 697.8 | 48.5 | | |
+
+## Boundary latch: setup and hold
+
+Setup: the least time D (a domino output) may rise before CLK falls and still be held; hold: the earliest D may fall after CLK falls (negative: before) with the 1 still held. Found by vukka sim on a 10 ps grid at the bench slew and load. A domino D falls only after its own precharge delay (dbuf_2's CLK-fall -> Y-fall, same bench), so the hold margin is that delay minus the hold.
+
+| cell | corner | D->Q ps | CLK->Q ps | setup ps | hold ps | dbuf_2 precharge ps | hold margin ps |
+|---|---|---|---|---|---|---|---|
+| dlatch_2 | tt | 144.7 | 239.4 | 90.0 | -110.0 | 191.0 | 301.0 |
+| dlatch_2 | ss | 214.1 | 347.8 | 130.0 | -160.0 | 298.4 | 458.4 |
 
 ## Seed claims, recomputed
 
