@@ -126,3 +126,30 @@ def test_clock_data_swapped_is_caught():
     sp = lvs.extract(library.gds("dbuf_2"), "dbuf_2", wd, cdl=library.cdl("dbuf_2"))
     ok, msg, _ = lvs.netgen_lvs(sp, "dbuf_2", bad, wd)
     assert not ok, msg
+
+
+def test_both_rails_rising_is_caught():
+    """drand2_2 with A_l's gate cut from its pin and bridged to the CLK footer next to
+    it: rail l then evaluates every cycle, so a valid code raising Y_h raises Y_l too.
+    vukka sim's both-rails check (separate from the model comparison) must see it."""
+    from vukka import sim
+    c0 = library.build("drand2_2")
+    pin = c0.pins["A_l"][0]
+    dbu = c0.layout.dbu
+
+    def damage(c):
+        sh = _shapes(c, "licon1")
+        box = kdb.Box(*(int(round(v / dbu)) for v in pin))
+        pad = [s for s in sh.each() if box.contains(s.box.center())]
+        assert len(pad) == 1
+        x, y = pad[0].box.center().x * dbu, pad[0].box.center().y * dbu
+        sh.erase(pad[0])
+        xc = x + r("gate.pitch")                  # the footer's gate, one pitch on
+        h = r("poly.width") / 2
+        c.box("poly", x - h, y - h, xc + h, y + h)
+        c.box("poly", xc - h, y - h, xc + h, r("ndiff.top") - 0.84 - r("poly.endcap") / 2)
+    wd, gds = _damaged_gds("drand2_2", "bothrails", damage)
+    rep = sim.run("drand2_2", "tt", gds=gds)["corners"]["tt"]
+    assert rep["function"] == "FAIL" and any("both rails" in m for m in rep["mismatches"]), rep
+    good = sim.run("drand2_2", "tt")["corners"]["tt"]
+    assert good["function"] == "pass" and good["both_rails_max"] < 0.1

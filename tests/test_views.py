@@ -92,10 +92,12 @@ def test_liberty_header_and_pins():
         if not library.is_domino(cell):
             continue
         c = lib.find("cell", cell)[0]
-        kinds = {t.attrs["timing_type"] for t in c.find("pin", "Y")[0].find("timing")}
-        checks = {t.attrs["timing_type"] for t in c.find("pin", "A")[0].find("timing")}
+        ins, outs, _ = ch.pins(cell)
         want = {"combinational_rise", "falling_edge"} | ({"rising_edge"} if library.is_footed(cell) else set())
-        assert kinds == want, (cell, kinds)
+        for o in outs:       # every output of a dual-rail cell too
+            kinds = {t.attrs["timing_type"] for t in c.find("pin", o)[0].find("timing")}
+            assert kinds == want, (cell, o, kinds)
+        checks = {t.attrs["timing_type"] for t in c.find("pin", ins[0])[0].find("timing")}
         assert checks == {"setup_falling", "hold_falling"} | (set() if library.is_footed(cell) else {"hold_rising"})
         clk = c.find("pin", "CLK")[0].attrs
         assert clk["clock"] == "true" and float(clk["min_pulse_width_high"]) > 0 and float(clk["min_pulse_width_low"]) > 0

@@ -93,8 +93,9 @@ def loads(cell):
     """index_2 (pF): geometric from C_MIN to C_PER_UM x the pmos width on the outputs, so
     the largest load gives a transition near the kit's 1.5 ns."""
     outs = model.pins(cell)[1]
-    wp = sum(p["w"] * p["m"] for _, d, g, s, b, m, p in cdl_devices(cell)
-             if "pfet" in m and (d in outs or s in outs))
+    # the strongest output's pmos (a dual-rail cell's two outputs each drive their own load)
+    wp = max([sum(p["w"] * p["m"] for _, d, g, s, b, m, p in cdl_devices(cell)
+                  if "pfet" in m and o in (d, s)) for o in outs] or [0])
     cmax = max(C_PER_UM * wp, 10 * C_MIN)
     return tuple(round(C_MIN * (cmax / C_MIN) ** (k / 6), 7) for k in range(7))
 
@@ -122,6 +123,11 @@ def sensitize(cell, i, o):
     """Side-input values under which output o follows input i, and the sense
     ('positive_unate'/'negative_unate'); None if o never follows i."""
     ins = pins(cell)[0]
+    if model.pairs(cell):     # dual-rail: the input arrives last into a partial code
+        try:
+            return model.sensitize(cell, i, o), "positive_unate"
+        except VukkaError:
+            return None
     rows = {tuple(r[n] for n in ins): r for r in truth_eval(cell)}
     senses, first = set(), None
     for key, r in sorted(rows.items()):
@@ -184,7 +190,6 @@ def plan(cell):
         return pl
     if kind(cell) == "latch":
         return plan_latch(pl, ins[0], outs[0], clk)
-    y = outs[0]
     # idle cycle, inputs low: CLK energy without an output edge, CLK pin charge
     pl.edge(clk, OFF, 1)
     pl.clk_energy.append(("rise", OFF, P + OFF))
@@ -194,13 +199,15 @@ def plan(cell):
     pl.caps.append((clk, "fall", P + OFF, P + late - RAMP * SLEWS[-1]))
     pl.leak.append((P + late - RAMP * SLEWS[-1] - 0.5, P + late - RAMP * SLEWS[-1]))
     t = 2 * P
-    if not footless(cell):
+    # every (input, output) pair the input controls (a dual-rail input reaches two rails)
+    drives = [(i, o, *sensitize(cell, i, o)) for i in ins for o in outs if sensitize(cell, i, o)]
+    for y in outs if not footless(cell) else []:
         # evaluate: inputs (a rising assignment) rise in precharge, then CLK rises
-        high, _ = sensitize(cell, ins[0], y)
-        high = {**high, ins[0]: 1}
+        i0, _, side0, _ = next(d for d in drives if d[1] == y)
+        high = {**side0, i0: 1}
         for n, v in high.items():
             if v:
-                pl.edge(n, P + late, 1)
+                pl.edge(n, t - P + late + 1.0, 1)        # after the last cycle's CLK fall
         pl.edge(clk, t + OFF, 1)
         pl.arcs.append(dict(frm=clk, to=y, kind="evaluate", in_edge="rise", out_edge="rise",
                             t50=t + OFF, end=t + P + OFF))
@@ -210,30 +217,39 @@ def plan(cell):
                 pl.edge(n, t + P + OFF, 0)
         pl.edge(clk, t + P + late, 0)
         t += 2 * P
-    for k, i in enumerate(ins):
-        s = sensitize(cell, i, y)
-        if not s:
-            continue
-        side, sense = s
+    # one cycle per input and side assignment: the outputs it raises there share it
+    cycles = {}
+    for i, y, side, sense in drives:
         if sense != "positive_unate":
             raise VukkaError(f"{cell}: domino output {y} falls with {i} (a domino output only rises in evaluate)")
+        cycles.setdefault((i, tuple(sorted(side.items()))), []).append(y)
+    precharged, charged = set(), set()
+    for (i, side), ys in cycles.items():
+        side = dict(side)
         pl.edge(clk, t + OFF, 1)
         for n, v in side.items():
             if v:
                 pl.edge(n, t + OFF + 1.0, 1)
         pl.edge(i, t + late, 1)
-        pl.arcs.append(dict(frm=i, to=y, kind="data", sense=sense, in_edge="rise", out_edge="rise",
-                            t50=t + late, end=t + P + OFF))
-        pl.caps.append((i, "rise", t + late, t + P + OFF))
+        for y in ys:
+            pl.arcs.append(dict(frm=i, to=y, kind="data", sense="positive_unate", in_edge="rise", out_edge="rise",
+                                t50=t + late, end=t + P + OFF))
+        if i not in charged:
+            pl.caps.append((i, "rise", t + late, t + P + OFF))
         pl.leak.append((t + P - 0.5, t + P))
         for n, v in {**side, i: 1}.items():
             if v:
                 pl.edge(n, t + P + OFF, 0)
-        pl.caps.append((i, "fall", t + P + OFF, t + P + late))
+        if i not in charged:
+            pl.caps.append((i, "fall", t + P + OFF, t + P + late))
+            charged.add(i)
         pl.edge(clk, t + P + late, 0)
-        if k == 0:
-            pl.arcs.append(dict(frm=clk, to=y, kind="precharge", in_edge="fall", out_edge="fall",
-                                t50=t + P + late, end=t + 2 * P + OFF))
+        for y in ys:
+            if y not in precharged:
+                precharged.add(y)
+                pl.arcs.append(dict(frm=clk, to=y, kind="precharge", in_edge="fall", out_edge="fall",
+                                    t50=t + P + late, end=t + 2 * P + OFF))
+        if any(a["t50"] == t + P + late and a["kind"] == "precharge" for a in pl.arcs):
             pl.leak.append((t + 2 * P - 0.5, t + 2 * P))
         t += 2 * P
     pl.t = t

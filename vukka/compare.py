@@ -18,7 +18,8 @@ PAIRS = [("dbuf_2", "buf_1"), ("dbuf_4", "buf_2"), ("dbuf_8", "buf_4")]
 # other inputs that lets one input through: 1 for AND, 0 for OR, per input for MAJ)
 MAJ = {"A": {"B": 1, "C": 0}, "B": {"C": 1, "A": 0}, "C": {"A": 1, "B": 0}}
 GATES = [("dand2_2", "and2_1", "AB", 1), ("dand4_2", "and4_1", "ABCD", 1),
-         ("dor2_2", "or2_1", "AB", 0), ("dor4_2", "or4_1", "ABCD", 0), ("dmaj3_2", "maj3_1", "ABC", MAJ)]
+         ("dor2_2", "or2_1", "AB", 0), ("dor4_2", "or4_1", "ABCD", 0), ("dmaj3_2", "maj3_1", "ABC", MAJ),
+         ("drand2_2", "and2_1", "AB", 1), ("drxor2_2", "xor2_1", "AB", 0), ("drha_2", "ha_1", "AB", 0, "SUM")]
 STATIC = ["buf_4", "buf_8", "buf_16"]
 
 
@@ -46,10 +47,10 @@ def kit_area(cell):
     return float(m.group(1)) * float(m.group(2))
 
 
-def kit_sim(cell, corners, inputs="A", other=1):
+def kit_sim(cell, corners, inputs="A", other=1, out="X"):
     """A kit cell on the static bench of vukka sim (10 fF, 50 ps): each input in turn
     rises and falls with the others at `other` (a level, or {input: {other: level}});
-    the worst arc over the inputs."""
+    the worst arc over the inputs, at output `out`."""
     sp, name = kit_netlist(cell)
     ports, _ = lvs._subckt(sp, name)
     wave = sim.Wave(list(inputs))
@@ -61,8 +62,8 @@ def kit_sim(cell, corners, inputs="A", other=1):
         t += ph
         ta = wave.set(a, t, 1)
         tf = wave.set(a, t + ph, 0)
-        ctl += [f"meas tran r{i} trig v({a}) val={{hl}} rise=1 td={ta:.4e} targ v(X) val={{hl}} cross=1 td={ta:.4e}",
-                f"meas tran f{i} trig v({a}) val={{hl}} fall=1 td={tf:.4e} targ v(X) val={{hl}} cross=1 td={tf:.4e}",
+        ctl += [f"meas tran r{i} trig v({a}) val={{hl}} rise=1 td={ta:.4e} targ v({out}) val={{hl}} cross=1 td={ta:.4e}",
+                f"meas tran f{i} trig v({a}) val={{hl}} fall=1 td={tf:.4e} targ v({out}) val={{hl}} cross=1 td={tf:.4e}",
                 f"meas tran c{i} integ i(V{a}) from={ta - SIM['slew']:.4e} to={ta + ph / 4:.4e}"]
         if i == 0:
             ctl.append(f"meas tran q_vdd integ i(VsVPWR) from={t - ph / 2:.4e} to={t + 2 * ph:.4e}")
@@ -70,7 +71,7 @@ def kit_sim(cell, corners, inputs="A", other=1):
     ctl[0] = f"tran {SIM['slew'] / 10:.3e} {t:.4e}"
     ctl = "\n".join(ctl)
     lines = [f"Vs{n} {n} 0 {v}" for n, v in sim.SUPPLY_V.items()] + wave.sources()
-    lines += [f"X1 {' '.join(ports)} {name}", f"CLX X 0 {SIM['load']:.3e}"]
+    lines += [f"X1 {' '.join(ports)} {name}", f"CLX {out} 0 {SIM['load']:.3e}"]
     res = spice.run_corners("\n".join(lines), corners,
                             lambda c, vdd, tt: ctl.replace("{hl}", f"{vdd * SIM['delay_at']:g}"),
                             workdir("compare", cell), includes=[sp])
@@ -151,11 +152,11 @@ def write(corners=("tt", "ss")):
           "the input through). Domino: CLK rise to Y with the inputs already high, and input A's "
           "rise to Y in evaluate; energy per cycle with the clock pin's share added.", ""]
     gates = {d: sim.run(d, corners) for d, *_ in GATES}
-    kitg = {k: kit_sim(k, corners, ins, lv) for _, k, ins, lv in GATES}
+    kitg = {g[1]: kit_sim(g[1], corners, *g[2:]) for g in GATES}
     for c in corners:
         L += [f"### {c}", "", "| cell | area um^2 | Cin fF | delay ps | energy fJ/op | vs kit: delay | vs kit: area |",
               "|---|---|---|---|---|---|---|"]
-        for d, k, _, _ in GATES:
+        for d, k, *_ in GATES:
             o, kk = gates[d]["corners"][c], kitg[k][c]
             ad, ak = library.build(d).W * H, kit_area(k)
             kd = max(kk["a_y_r_ps"], kk["a_y_f_ps"])

@@ -17,7 +17,7 @@ The keeper shares the precharge device's width (a wider neighbour would come wit
 poly.4 of the keeper's endcap); its length sets its strength.
 """
 from .draw import (Cell, devrow, wire_rails, poly_pad, strap_to, m1_via, m1_wire, track_clear_of_rail,
-                   join_straps_m1)
+                   join_straps_m1, m2_tracks, m2_join, tap_column)
 from .families import sites_for
 from .rules import r, snap
 
@@ -61,119 +61,201 @@ def _check_bar(gates, net, own, yb, reach):
             raise ValueError(f"bar of {net} at y={yb} passes {n}'s gate at x={x}")
 
 
-def domino(name, n_items, p_items, pads, clk_pad, inv0, w_pre, n_inv, w_inv_n, w_inv_p, joins=None):
-    """Draw a domino cell.
+def rail(n_items, p_items, pads, clk_pad, inv0, w_pre, n_inv, w_inv_n, w_inv_p, joins=None, dyn="DYN", y="Y"):
+    """One dynamic rail: keeper, pull-down/precharge items, output inverter.
 
     n_items / p_items: devrow items of the pull-down / precharge between the keeper and
       the inverter, x offsets from x0 (the first DYN column, which both rows start with).
     pads: {input: ("below" | "lo", pin x offset)}; clk_pad: x offset of the CLK pad.
+      ("wide", None): under the nmos with the pin half a site either side of the gate,
+      for an input that other rails use too (the cell joins them on met2).
     inv0: x offset of the inverter's first rail column.
     joins: {input: "deep" | "pad" | "mid"}: an input with several gates joins them on a
       poly bar at that level; its one pad sits on the gate nearest its pin.
+    dyn, y: the names of its dynamic node and output (a dual-rail cell has two rails).
     """
-    joins = joins or {}
+    return dict(n_items=n_items, p_items=p_items, pads=pads, clk_pad=clk_pad, inv0=inv0, w_pre=w_pre,
+                n_inv=n_inv, w_inv_n=w_inv_n, w_inv_p=w_inv_p, joins=joins or {}, dyn=dyn, y=y)
+
+
+KEEPER_COL = -3       # the keeper's VPWR column, in gate pitches from x0
+TAP_GAP = 3           # pitches from one rail's last contact to the next rail's keeper column
+
+
+def _clk_track(sp):
+    """The track of a rail's CLK bar: the first clear of its precharge gates by licon.14."""
+    top = max(snap(r("pdiff.bottom") + it[3]) for it in sp["p_items"] if it[0] == "g" and it[1] == "CLK")
+    return _track_above(top)
+
+
+def _draw_rail(c, x0, sp, yc):
+    """Draw one rail at x0 with its CLK bar on track yc; returns (pins, last x)."""
+    n_items, p_items, pads, joins = sp["n_items"], sp["p_items"], sp["pads"], sp["joins"]
+    DYN, Y = sp["dyn"], sp["y"]
     P, H2, L0 = r("gate.pitch"), r("gate.pitch") / 2, r("poly.width")
     lo, hi = r("chan.low"), r("chan.high")
     kx = -(r("licon.size") / 2 + r("licon.gate_space") + KEEPER_L / 2)
-    kc = -3 * P                                    # keeper's VPWR column
+    kc = KEEPER_COL * P
+    inv0, n_inv = sp["inv0"], sp["n_inv"]
 
-    def inv_items(rail, w, kind):
+    def inv_items(rail_net, w, kind):
         # the inverter's rail column joins a rail-ended network, else a break separates them
-        its = [("c", rail, inv0)] if n_items[-1][1] in ("VGND", "VPWR") else [("b",), ("c", rail, inv0)]
+        its = [("c", rail_net, inv0)] if n_items[-1][1] in ("VGND", "VPWR") else [("b",), ("c", rail_net, inv0)]
         for i in range(n_inv):
             its += [("g", "DYN", inv0 + H2 + i * P, w, L0, kind),
-                    ("c", "Y" if i % 2 == 0 else rail, inv0 + (i + 1) * P)]
+                    ("c", "Y" if i % 2 == 0 else rail_net, inv0 + (i + 1) * P)]
         return its
 
-    def draw(c, x0):
-        pitems = [("c", "VPWR", kc), ("g", "Y", kx, w_pre, KEEPER_L, "pfet_hvt")] + p_items
-        p = devrow(c, "p", x0, pitems + inv_items("VPWR", w_inv_p, "pfet"))
-        nrow = devrow(c, "n", x0, n_items + inv_items("VGND", w_inv_n, "nfet"))
-        wire_rails(c, nrow)
-        wire_rails(c, p)
-        # DYN
-        nd = {round(x, 3): s for x, net, s in nrow["contacts"] if net == "DYN"}
-        pd = {round(x, 3): s for x, net, s in p["contacts"] if net == "DYN"}
-        for x in sorted(set(nd) | set(pd)):
-            if x in nd and x in pd:
-                c.li(nd[x][0], nd[x][1], nd[x][2], pd[x][3], "DYN")
-            else:
-                strap_to(c, nd.get(x) or pd[x], hi, "DYN")
-        c.text("li1.label", "DYN", x0, hi)          # names the node (not a pin) for margin benches
-        ginv = [g[0] for g in nrow["gates"] if g[1] == "DYN"]
-        for g in ginv:
-            c.box("poly", g - L0 / 2, nrow["segs"][-1][3], g + L0 / 2, p["segs"][-1][1])
-        c.poly_wire(ginv[0], hi, ginv[-1], hi)
-        poly_pad(c, ginv[0], hi, "DYN")
-        c.li_wire(x0, hi, ginv[0], hi, "DYN")
-        # CLK
-        pclk = [g for g in p["gates"] if g[1] == "CLK"]
-        nclk = {round(g[0], 3): g for g in nrow["gates"] if g[1] == "CLK"}
-        yc = _track_above(max(g[3][1] for g in pclk))
-        for g in pclk:
-            if round(g[0], 3) in nclk:
-                c.poly_wire(g[0], nclk[round(g[0], 3)][3][1], g[0], g[3][0])
-            c.poly_wire(g[0], g[3][1], g[0], yc)
-        xs = [g[0] for g in pclk] + [x0 + clk_pad]
-        c.poly_wire(min(xs), yc, max(xs), yc)
-        pins = {"CLK": [poly_pad(c, x0 + clk_pad, yc, "CLK")]}
-        # inputs
-        ya = track_clear_of_rail()
-        hp = r("licon.size") / 2 + r("licon.poly_enc")          # half height of a poly pad
-        reach = {}                                               # poly extent beyond each input's gates
-        for a, (where, _) in pads.items():
-            ys = [ya - hp if where == "below" else lo + hp]
-            if a in joins:
-                yb = _bar_y(joins[a], ya)
-                ys += [yb - r("poly.width") / 2, yb + r("poly.width") / 2]
-            reach[a] = (min(ys), max(ys))
-        reach["CLK"] = (None, c.H)                              # footers run up to the pmos
-        for a, (where, xpin) in pads.items():
-            gates = [t for t in nrow["gates"] if t[1] == a]
-            y = ya if where == "below" else lo
-            if a not in joins:
-                for g in gates:
-                    c.poly_wire(g[0], g[3][0] if where == "below" else g[3][1], g[0], y)
-                    poly_pad(c, g[0], y, a)
-                    pins[a] = [c.li_wire(x0 + xpin, y, g[0], y, a)]
-                continue
+    pitems = [("c", "VPWR", kc), ("g", "Y", kx, sp["w_pre"], KEEPER_L, "pfet_hvt")] + p_items
+    p = devrow(c, "p", x0, pitems + inv_items("VPWR", sp["w_inv_p"], "pfet"))
+    nrow = devrow(c, "n", x0, n_items + inv_items("VGND", sp["w_inv_n"], "nfet"))
+    wire_rails(c, nrow)
+    wire_rails(c, p)
+    # DYN
+    nd = {round(x, 3): s for x, net, s in nrow["contacts"] if net == "DYN"}
+    pd = {round(x, 3): s for x, net, s in p["contacts"] if net == "DYN"}
+    for x in sorted(set(nd) | set(pd)):
+        if x in nd and x in pd:
+            c.li(nd[x][0], nd[x][1], nd[x][2], pd[x][3], DYN)
+        else:
+            strap_to(c, nd.get(x) or pd[x], hi, DYN)
+    c.text("li1.label", DYN, x0, hi)          # names the node (not a pin) for margin benches
+    ginv = [g[0] for g in nrow["gates"] if g[1] == "DYN"]
+    for g in ginv:
+        c.box("poly", g - L0 / 2, nrow["segs"][-1][3], g + L0 / 2, p["segs"][-1][1])
+    c.poly_wire(ginv[0], hi, ginv[-1], hi)
+    poly_pad(c, ginv[0], hi, DYN)
+    c.li_wire(x0, hi, ginv[0], hi, DYN)
+    # CLK
+    pclk = [g for g in p["gates"] if g[1] == "CLK"]
+    nclk = {round(g[0], 3): g for g in nrow["gates"] if g[1] == "CLK"}
+    for g in pclk:
+        if round(g[0], 3) in nclk:
+            c.poly_wire(g[0], nclk[round(g[0], 3)][3][1], g[0], g[3][0])
+        c.poly_wire(g[0], g[3][1], g[0], yc)
+    xs = [g[0] for g in pclk] + [x0 + sp["clk_pad"]]
+    c.poly_wire(min(xs), yc, max(xs), yc)
+    pins = {"CLK": [poly_pad(c, x0 + sp["clk_pad"], yc, "CLK")]}
+    # inputs
+    ya = track_clear_of_rail()
+    hp = r("licon.size") / 2 + r("licon.poly_enc")          # half height of a poly pad
+    reach = {}                                               # poly extent beyond each input's gates
+    for a, (where, _) in pads.items():
+        ys = [lo + hp if where == "lo" else ya - hp]
+        if a in joins:
             yb = _bar_y(joins[a], ya)
-            _check_bar(nrow["gates"], a, gates, yb, reach)
+            ys += [yb - r("poly.width") / 2, yb + r("poly.width") / 2]
+        reach[a] = (min(ys), max(ys))
+    reach["CLK"] = (None, c.H)                              # footers run up to the pmos
+    for a, (where, xpin) in pads.items():
+        gates = [t for t in nrow["gates"] if t[1] == a]
+        y = lo if where == "lo" else ya
+        if where == "wide":          # under the nmos, its pin a site either side of the gate
+            (g,) = gates
+            c.poly_wire(g[0], g[3][0], g[0], y)
+            poly_pad(c, g[0], y, a)
+            pins[a] = [c.li_wire(g[0] - H2, y, g[0] + H2, y, a)]
+            continue
+        if a not in joins:
             for g in gates:
-                c.poly_wire(g[0], g[3][0] if yb < g[3][0] else g[3][1], g[0], yb)
-            c.poly_wire(gates[0][0], yb, gates[-1][0], yb)
-            gp = min(gates, key=lambda t: abs(t[0] - x0 - xpin))[0]   # the gate nearest the pin
-            poly_pad(c, gp, y, a)
-            pins[a] = [c.li_wire(x0 + xpin, y, gp, y, a)]
-        # Y: nmos and pmos drains and the keeper gate, on met1
-        ys = [(x, sn, sp) for (x, net, sn), (_, _, sp) in zip(
-            [t for t in nrow["contacts"] if t[1] == "Y"], [t for t in p["contacts"] if t[1] == "Y"])]
-        gk = [g for g in p["gates"] if g[1] == "Y"][0]
-        c.poly_wire(gk[0], lo, gk[0], gk[3][0])
-        poly_pad(c, gk[0], lo, "Y")
-        m1_via(c, gk[0], lo)
-        for x, sn, sp in ys:
-            join_straps_m1(c, x, sn, sp, "Y")
-        # up to the upper channel, then across: no pin lives there, so the run blocks no
-        # router access (the lower channel holds input pins)
-        m1_wire(c, gk[0], lo, gk[0], hi)
-        m1_wire(c, gk[0], hi, ys[-1][0], hi)
-        pins["Y"] = [ys[0][1], ys[0][2]]          # both drain straps carry the pin
-        return pins, max(t[0] for t in nrow["contacts"] + p["contacts"])
+                c.poly_wire(g[0], g[3][0] if where == "below" else g[3][1], g[0], y)
+                poly_pad(c, g[0], y, a)
+                pins[a] = [c.li_wire(x0 + xpin, y, g[0], y, a)]
+            continue
+        yb = _bar_y(joins[a], ya)
+        _check_bar(nrow["gates"], a, gates, yb, reach)
+        for g in gates:
+            c.poly_wire(g[0], g[3][0] if yb < g[3][0] else g[3][1], g[0], yb)
+        c.poly_wire(gates[0][0], yb, gates[-1][0], yb)
+        gp = min(gates, key=lambda t: abs(t[0] - x0 - xpin))[0]   # the gate nearest the pin
+        poly_pad(c, gp, y, a)
+        pins[a] = [c.li_wire(x0 + xpin, y, gp, y, a)]
+    # Y: nmos and pmos drains and the keeper gate, on met1
+    ys = [(x, sn, sp_) for (x, net, sn), (_, _, sp_) in zip(
+        [t for t in nrow["contacts"] if t[1] == "Y"], [t for t in p["contacts"] if t[1] == "Y"])]
+    gk = [g for g in p["gates"] if g[1] == "Y"][0]
+    c.poly_wire(gk[0], lo, gk[0], gk[3][0])
+    poly_pad(c, gk[0], lo, Y)
+    m1_via(c, gk[0], lo)
+    for x, sn, sp_ in ys:
+        join_straps_m1(c, x, sn, sp_, Y)
+    # up to the upper channel, then across: no pin lives there, so the run blocks no
+    # router access (the lower channel holds input pins)
+    m1_wire(c, gk[0], lo, gk[0], hi)
+    m1_wire(c, gk[0], hi, ys[-1][0], hi)
+    pins[Y] = [ys[0][1], ys[0][2]]          # both drain straps carry the pin
+    return pins, max(t[0] for t in nrow["contacts"] + p["contacts"])
 
-    xk = -kc + r("diff.margin_sites") * r("site.width")   # x0 so the keeper column is column 0
-    c = Cell(name, sites_for(draw(Cell(name, 1), xk)[1]))
-    c.frame()
-    pins, _ = draw(c, xk)
+
+def _place(name, rails):
+    """Rails side by side (the next keeper two pitches past the last contact), one CLK
+    track for all; a second rail's CLK pad joins the first's on met1 along that track,
+    and the first's pin runs one site back from it, clear of the met1. An input that
+    several rails use ("wide" pads) joins on a met2 track of its own: a stub from each
+    pad's pin end, half a site before the gate, so the other end stays open for a router."""
+    P, H2 = r("gate.pitch"), r("gate.pitch") / 2
+    yc = max(_clk_track(sp) for sp in rails)
+
+    def draw(c):
+        x0 = -KEEPER_COL * P + r("diff.margin_sites") * r("site.width")   # the keeper column is column 0
+        pins, clk = {}, []
+        for sp in rails:
+            ps, last = _draw_rail(c, x0, sp, yc)
+            clk.append(ps.pop("CLK")[0])
+            for k, v in ps.items():
+                if k in pins and not all(w == "wide" for r_ in rails for a, (w, _) in r_["pads"].items() if a == k):
+                    raise ValueError(f"{name}: pin {k} is drawn by two rails")
+                pins[k] = pins.get(k, []) + v
+            if sp is not rails[-1]:
+                # a tap column between rails: a dual-rail cell is too wide to lean on the
+                # row's taps alone (LU.2/LU.3 in context), clear of both rails' diffusions
+                xt = snap(last + TAP_GAP * P / 2)
+                tap_column(c, xt, "VGND", local=True)
+                tap_column(c, xt, "VPWR", local=True)
+                x0 = snap(last + (TAP_GAP - KEEPER_COL) * P)
+        shared = [k for k, v in pins.items() if len(v) > 1 and k not in ("CLK",)
+                  and not any(k == sp["y"] for sp in rails)]
+        tracks = m2_tracks()
+        if len(shared) > len(tracks):
+            raise ValueError(f"{name}: {len(shared)} shared inputs, {len(tracks)} met2 tracks")
+        for k, yt in zip(shared, tracks):
+            m2_join(c, [snap(b[0] + r("li.width") / 2) for b in pins[k]], track_clear_of_rail(), yt)
+        if len(clk) == 1:
+            pins["CLK"] = clk
+        else:
+            xs = [(b[0] + b[2]) / 2 for b in clk]
+            for x in xs:
+                m1_via(c, x, yc)
+            m1_wire(c, xs[0], yc, xs[-1], yc)
+            pins["CLK"] = [c.li_wire(xs[0] - P, yc, xs[0], yc, "CLK")]
+        return pins, last
+
+    c = Cell(name, sites_for(draw(Cell(name, 1))[1]))
+    c.frame(body_pins=len(rails) == 1)     # a tapped (multi-rail) cell's bodies are its rails
+    pins, _ = draw(c)
     for net, boxes in pins.items():
         for b in boxes:
             c.pin(net, b)
     return c
 
 
+def domino(name, n_items, p_items, pads, clk_pad, inv0, w_pre, n_inv, w_inv_n, w_inv_p, joins=None):
+    """A single-rail domino cell (see rail() for the arguments)."""
+    return _place(name, [rail(n_items, p_items, pads, clk_pad, inv0, w_pre, n_inv, w_inv_n, w_inv_p, joins)])
+
+
+def dual(name, rails):
+    """A dual-rail (DCVS) domino cell: its rails side by side, sharing CLK."""
+    return _place(name, rails)
+
+
 def dseries(name, inputs, footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
-    """Domino AND of `inputs` (one input: a buffer): Y rises in evaluate when every
-    input is high.
+    """Domino AND of `inputs` (one input: a buffer); see series_rail."""
+    return _place(name, [series_rail(inputs, footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p)])
+
+
+def series_rail(inputs, footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p, dyn="DYN", y="Y"):
+    """A rail whose output rises in evaluate when every one of `inputs` is high.
       nmos  DYN(0) | I0 | I1 .. | CLK | VGND         (footless: no CLK, VGND half a pitch on)
       pmos  DYN(0) . . DYN(nP) | CLK | VPWR
     Input pads alternate under the nmos and in the lower channel."""
@@ -187,17 +269,22 @@ def dseries(name, inputs, footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
         nev += [("c", "VGND", xc)]                 # clear of the last input's pad
     pre = [("c", "DYN", 0), ("c", "DYN", n * P), ("g", "CLK", xc, w_pre, L0, "pfet"), ("c", "VPWR", (n + 1) * P)]
     pads = {a: ("below" if k % 2 == 0 else "lo", k * P) for k, a in enumerate(inputs)}
-    return domino(name, nev, pre, pads, n * P, (n + 2) * P, w_pre, n_inv, w_inv_n, w_inv_p)
+    return rail(nev, pre, pads, n * P, (n + 2) * P, w_pre, n_inv, w_inv_n, w_inv_p, dyn=dyn, y=y)
 
 
 def dparallel(name, inputs, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
-    """Footed domino OR of `inputs` (an even number): mirrored pairs, each input with
+    """Footed domino OR of `inputs`; see parallel_rail."""
+    return _place(name, [parallel_rail(inputs, w_eval, w_pre, n_inv, w_inv_n, w_inv_p)])
+
+
+def parallel_rail(inputs, w_eval, w_pre, n_inv, w_inv_n, w_inv_p, dyn="DYN", y="Y"):
+    """A footed OR rail of `inputs` (an even number): mirrored pairs, each input with
     its own footer, the pair sharing VGND; pairs on separate diffusions.
       nmos  DYN | I0 | CLK | VGND | CLK | I1 | DYN   (break)   DYN | I2 | CLK ...
       pmos  DYN . . | CLK | VPWR | CLK | . . DYN     (break)   ...
     Input pads sit under the nmos; CLK's pad over the first pair's drain."""
     if len(inputs) % 2:
-        raise ValueError("dparallel takes inputs in pairs")
+        raise ValueError("an OR rail takes inputs in pairs")
     P, H2, L0 = r("gate.pitch"), r("gate.pitch") / 2, r("poly.width")
     nev, pre, pads = [], [], {}
     for k in range(len(inputs) // 2):
@@ -212,7 +299,7 @@ def dparallel(name, inputs, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
                       ("g", "CLK", b + 5 * H2, w_pre / 2, L0, "pfet"), ("c", "DYN", b + 4 * P)]
         pads[a0], pads[a1] = ("below", b), ("below", b + 3 * P)
     last = 6 * P * (len(inputs) // 2 - 1) + 4 * P
-    return domino(name, nev, pre, pads, P, last + 2 * P, w_pre / 2, n_inv, w_inv_n, w_inv_p)
+    return rail(nev, pre, pads, P, last + 2 * P, w_pre / 2, n_inv, w_inv_n, w_inv_p, dyn=dyn, y=y)
 
 
 def dbuf(name, footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
@@ -248,3 +335,62 @@ def dmaj(name, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
     pads = {"A": ("below", 7 * P), "B": ("below", 2 * P), "C": ("lo", 4 * P)}
     return domino(name, nev, pre, pads, P, 10 * P, w_pre, n_inv, w_inv_n, w_inv_p,
                   joins={"A": "deep", "B": "pad", "C": "mid"})
+
+
+def dand2_dual(name, w_and, w_or, w_pre_and, w_pre_or, n_inv, w_inv_n, w_inv_p):
+    """Dual-rail (DCVS) AND/NAND: Y_h = A_h & B_h (series rail), Y_l = A_l | B_l
+    (parallel rail); both low in precharge, exactly one high after evaluation."""
+    return dual(name, [series_rail(["A_h", "B_h"], True, w_and, w_pre_and, n_inv, w_inv_n, w_inv_p, "DYN_Y_h", "Y_h"),
+                       parallel_rail(["A_l", "B_l"], w_or, w_pre_or, n_inv, w_inv_n, w_inv_p, "DYN_Y_l", "Y_l")])
+
+
+def sop_rail(products, w_eval, w_pre, n_inv, w_inv_n, w_inv_p, dyn, y):
+    """A footed rail whose output rises when any product (one or two inputs) is all high:
+    one product, or two mirrored about a shared VGND, every input pad under the nmos
+    ("wide": a cell joins inputs that other rails use on met2). The gates of a product
+    sit two pitches apart so that their pads do too.
+      two of two:  nmos  DYN | x0 . | y0 | CLK | VGND | CLK | y1 | . x1 | DYN
+                   pmos  DYN (b) DYN | CLK | VPWR | CLK | DYN
+      one of two:  nmos  DYN | x0 . | y0 | CLK | VGND      pmos  DYN (b) DYN | CLK | VPWR
+      two of one:  nmos  DYN | x0 | CLK | VGND | CLK | x1 | DYN
+                   pmos  DYN . | CLK | VPWR | CLK | . DYN"""
+    n = len(products[0])
+    if len(products) not in (1, 2) or any(len(p) != n for p in products) or n not in (1, 2):
+        raise ValueError("sop_rail takes one or two products of one or two inputs each")
+    P, H2, L0 = r("gate.pitch"), r("gate.pitch") / 2, r("poly.width")
+    g = lambda net, x: ("g", net, x, w_eval, L0, "nfet_lvt")
+    pg = lambda x: ("g", "CLK", x, w_pre / len(products), L0, "pfet")
+    foot, gnd = (2 * n - 1) * P + H2, 2 * n * P          # footer gate, VGND column
+    nev = [("c", "DYN", 0)] + [g(a, H2 + 2 * k * P) for k, a in enumerate(products[0])]
+    nev += [g("CLK", foot), ("c", "VGND", gnd)]
+    pre = [("c", "DYN", 0)] + ([("b",), ("c", "DYN", foot - H2)] if n == 2 else []) + [pg(foot), ("c", "VPWR", gnd)]
+    if len(products) == 2:
+        end = 2 * gnd
+        nev += [g("CLK", end - foot)] + [g(a, end - H2 - 2 * k * P) for k, a in reversed(list(enumerate(products[1])))]
+        nev += [("c", "DYN", end)]
+        pre += [pg(end - foot), ("c", "DYN", end - foot + H2)]
+        inv0 = end + 2 * P
+    else:
+        inv0 = gnd + P
+    pads = {a: ("wide", None) for p in products for a in p}
+    return rail(nev, pre, pads, 2 * P if n == 2 else P, inv0, w_pre / len(products), n_inv, w_inv_n, w_inv_p,
+                dyn=dyn, y=y)
+
+
+def dxor2_dual(name, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
+    """Dual-rail (DCVS) XOR/XNOR: Y_h = A_h B_l + A_l B_h, Y_l = A_h B_h + A_l B_l; each
+    input drives one gate in each rail, joined on met2."""
+    return dual(name, [sop_rail([("A_h", "B_l"), ("A_l", "B_h")], w_eval, w_pre, n_inv, w_inv_n, w_inv_p,
+                                "DYN_Y_h", "Y_h"),
+                       sop_rail([("A_h", "B_h"), ("A_l", "B_l")], w_eval, w_pre, n_inv, w_inv_n, w_inv_p,
+                                "DYN_Y_l", "Y_l")])
+
+
+def dha_dual(name, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
+    """Dual-rail (DCVS) half adder: sum S = A ^ B (as dxor2_dual), carry C = A & B
+    (C_h: one product A_h B_h; C_l: A_l or B_l); four rails, the inputs joined on met2."""
+    w = (w_eval, w_pre, n_inv, w_inv_n, w_inv_p)
+    return dual(name, [sop_rail([("A_h", "B_l"), ("A_l", "B_h")], *w, "DYN_S_h", "S_h"),
+                       sop_rail([("A_h", "B_h"), ("A_l", "B_l")], *w, "DYN_S_l", "S_l"),
+                       sop_rail([("A_h", "B_h")], w_eval, w_pre / 2, n_inv, w_inv_n, w_inv_p, "DYN_C_h", "C_h"),
+                       sop_rail([("A_l",), ("B_l",)], *w, "DYN_C_l", "C_l")])

@@ -46,8 +46,8 @@ class Cell:
         self.top.shapes(li).insert(kdb.Text(s, kdb.Trans(_dbu(x), _dbu(y))))
 
     def cut(self, lname, x, y):
-        """A contact square (licon1 or mcon) centred at x, y."""
-        h = r("licon.size" if lname == "licon1" else "mcon.size") / 2
+        """A contact square (licon1, mcon or via) centred at x, y."""
+        h = r({"licon1": "licon.size", "mcon": "mcon.size", "via": "via.size"}[lname]) / 2
         return self.box(lname, x - h, y - h, x + h, y + h)
 
     def li(self, x0, y0, x1, y1, net=None):
@@ -295,11 +295,13 @@ def inverter(c, col, nf, wn, wp, a, y, kn="nfet", kp="pfet"):
     return pad, out, n["contacts"][-1][0], drains[-1][0]
 
 
-def tap_column(c, x, net):
+def tap_column(c, x, net, local=False):
     """A substrate (VGND, p+ tap) or nwell (VPWR, n+ tap) contact strip at x, with its
     li1 strap to the rail and its implant. The implant spans the cell width (taps side
     by side merge) and stays half an implant spacing inside the row edge (taps in the
-    mirrored row, straight or diagonal, keep the full spacing)."""
+    mirrored row, straight or diagonal, keep the full spacing). local: the implant
+    only encloses the tap, cut out of the cell's own opposite implant (a tap inside a
+    logic cell)."""
     s, e1 = r("licon.size"), r("licon.tap_enc1")
     e, inset = r("sdm.enc_diff"), r("sdm.width") / 2
     h = 2 * s + r("licon.space") + 2 * e1
@@ -309,7 +311,16 @@ def tap_column(c, x, net):
         y0, imp = snap(c.H - inset - e - h), "nsdm"
     y1 = snap(y0 + h)
     c.box("tap", x - s / 2, y0, x + s / 2, y1)
-    c.box(imp, 0, y0 - e, c.W, y1 + e)
+    if local:
+        b = (snap(x - s / 2 - e), y0 - e, snap(x + s / 2 + e), y1 + e)
+        other = "nsdm" if imp == "psdm" else "psdm"
+        li = c.layout.layer(*layer(other))
+        reg = kdb.Region(c.top.shapes(li)) - kdb.Region(kdb.Box(*(int(round(v / DBU)) for v in b)))
+        c.top.shapes(li).clear()
+        c.top.shapes(li).insert(reg)
+        c.box(imp, *b)
+    else:
+        c.box(imp, 0, y0 - e, c.W, y1 + e)
     strap = contact_column(c, x, y0, y1, enc=e1)
     to_rail(c, strap, net)
 
@@ -384,3 +395,33 @@ def join_straps_m1(c, x, sn, sp, net):
 def m1_wire(c, x0, y0, x1, y1):
     h = r("mcon.size") / 2 + r("m1.mcon_enc")
     return c.box("met1", min(x0, x1) - h, min(y0, y1) - h, max(x0, x1) + h, max(y0, y1) + h)
+
+
+def m2_tracks():
+    """met2 tracks for joins inside a cell: the pad track itself and those above it,
+    below the lower channel (a via landing keeps m1.space from the channel's met1), one
+    track pitch apart."""
+    tp, lo = r("track.pitch"), r("chan.low")
+    top = lo - r("mcon.size") / 2 - r("m1.mcon_enc1") - r("m1.space") - r("via.size") / 2 - r("m1.via_enc1")
+    out, y = [], track_clear_of_rail()
+    while y <= top + 1e-9:
+        out.append(y)
+        y = snap(y + tp)
+    return out
+
+
+def m2_join(c, xs, y0, yt):
+    """Join li1 points (x, y0) on met2 track yt: mcon and a met1 stub up from each, a via
+    at the top, and one met2 wire across (via landings long along it)."""
+    hv = r("via.size") / 2
+    for x in xs:
+        m1_via(c, x, y0)
+        if abs(yt - y0) > 1e-9:
+            m1_wire(c, x, y0, x, yt)
+        c.cut("via", x, yt)
+        e, e1 = r("m1.via_enc"), r("m1.via_enc1")
+        c.box("met1", x - hv - e, yt - hv - e1, x + hv + e, yt + hv + e1)
+        e, e1 = r("m2.via_enc"), r("m2.via_enc1")
+        c.box("met2", x - hv - e1, yt - hv - e, x + hv + e1, yt + hv + e)
+    h = r("m2.width") / 2
+    c.box("met2", min(xs) - hv - r("m2.via_enc1"), yt - h, max(xs) + hv + r("m2.via_enc1"), yt + h)

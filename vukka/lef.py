@@ -3,7 +3,8 @@
 Signal pins are the cell's li1 pin boxes exactly (Cell.pins); VPWR/VGND are the met1
 rails (with the li1 rails under them); VPB is the drawn nwell, VNB the p-substrate
 below it. OBS: every other li1 (kept 0.085 um inside the cell edge, so a neighbour's
-li1 at the edge is not blocked twice) and every met1 that is not a rail.
+li1 at the edge is not blocked twice), every met1 that is not a rail, and every met2
+(the joins of a dual-rail cell's shared inputs).
 """
 import re
 
@@ -95,7 +96,8 @@ def macro(cell):
         - kdb.Region([_box(b) for b in rails_li.values()])
     li &= kdb.Region(_box((LI_INSET, LI_INSET, W - LI_INSET, H - LI_INSET)))
     m1 = (_region(c, "met1") - kdb.Region([_box(b) for b in rails_m1.values()])) & kdb.Region(_box((0, 0, W, H)))
-    obs = [("li1", _boxes(li)), ("met1", _boxes(m1))]
+    m2 = _region(c, "met2") & kdb.Region(_box((0, 0, W, H)))          # in-cell joins only, never pins
+    obs = [("li1", _boxes(li)), ("met1", _boxes(m1)), ("met2", _boxes(m2))]
     if any(b for _, b in obs):
         L.append("  OBS")
         for lname, bs in obs:

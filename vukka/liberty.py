@@ -98,6 +98,11 @@ def sop(ins, ones):
 
 def function(cell, out):
     ins, outs, clk = ch.pins(cell)
+    if clk and ch.model.pairs(cell):
+        # dual-rail: the pull-down paths (the valid codes alone would hide the monotone form)
+        ps = sorted(sorted(p) for p in ch.model.paths(cell, out))
+        f = "|".join(f"({'&'.join(p)})" if len(p) > 1 and len(ps) > 1 else "&".join(p) for p in ps)
+        return f"({f})&{clk}"
     rows = ch.truth_eval(cell)
     f = sop(ins, [tuple(r[n] for n in ins) for r in rows if r[out] == 1])
     if clk:
@@ -240,11 +245,11 @@ def cell_group(data, corner):
             L.append(f"            min_pulse_width_high : {ft(max(_point(a['delay']) + _point(a['transition']) for a in op))};")
             L += _clk_power(r, xs)
         elif p == clk:
-            ev = next((a for a in arcs if a["kind"] == "evaluate"), None) or \
-                next(a for a in arcs if a["kind"] == "data")
-            pre = next(a for a in arcs if a["kind"] == "precharge")
-            L += [f"            min_pulse_width_high : {ft(_point(ev['delay']) + _point(ev['transition']))};",
-                  f"            min_pulse_width_low : {ft(_point(pre['delay']) + _point(pre['transition']))};"]
+            ev = [a for a in arcs if a["kind"] == "evaluate"] or [a for a in arcs if a["kind"] == "data"]
+            pre = [a for a in arcs if a["kind"] == "precharge"]
+            width = lambda group: max(_point(a["delay"]) + _point(a["transition"]) for a in group)
+            L += [f"            min_pulse_width_high : {ft(width(ev))};",
+                  f"            min_pulse_width_low : {ft(width(pre))};"]
             L += _clk_power(r, xs)
         elif clk and kind == "latch":
             L += _latch_checks(data, r, p)

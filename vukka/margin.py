@@ -18,20 +18,20 @@ from .tools import VukkaError, workdir, atomic_write
 DYN = "DYN"
 
 
-def netlist(cell, edit=None, gds=None):
-    """Extracted (C) netlist with the dynamic node brought out as a port, optionally
+def netlist(cell, edit=None, gds=None, dyn=DYN):
+    """Extracted (C) netlist with the dynamic node `dyn` brought out as a port, optionally
     edited or from another GDS (damaged copies for tests). Returns (path, ports)."""
     if gds is None:
         library.draw(cell)
     wd = workdir("margin", cell)
     sp = lvs.extract(gds or library.gds(cell), cell, wd, mode="c", cdl=library.cdl(cell))
     text = sp.read_text()
-    if not re.search(rf"\b{DYN}\b", text.split(".subckt", 1)[1]):
-        raise VukkaError(f"{cell}: no node named {DYN} in the extraction (is it a domino cell?)")
-    text = re.sub(rf"^(\.subckt {cell} .*)$", rf"\1 {DYN}", text, count=1, flags=re.M)
+    if not re.search(rf"\b{dyn}\b", text.split(".subckt", 1)[1]):
+        raise VukkaError(f"{cell}: no node named {dyn} in the extraction (is it a domino cell?)")
+    text = re.sub(rf"^(\.subckt {cell} .*)$", rf"\1 {dyn}", text, count=1, flags=re.M)
     if edit:
         text = edit(text)
-    out = wd / f"{cell}.margin.spice"
+    out = wd / f"{cell}.{dyn}.margin.spice"
     out.write_text(text)
     ports, _ = lvs._subckt(out, cell)
     return out, ports
@@ -42,39 +42,48 @@ def _inst(cell, ports, tag, conn):
     return f"X{tag} " + " ".join(conn.get(p, f"{p.lower()}_{tag}") for p in ports) + f" {cell}"
 
 
-def pulldown_sets(cell):
-    """Minimal input sets that make the output rise (each a pull-down path), by the
+def pulldown_sets(cell, y):
+    """Minimal input sets that make output y rise (each a pull-down path), by the
     model; sorted so benches come out the same every run."""
-    return sorted(model.paths(cell), key=lambda s: (len(s), sorted(s)))
+    return sorted(model.paths(cell, y), key=lambda s: (len(s), sorted(s)))
 
 
-def low_states(cell):
-    """Input states in evaluate whose output must stay low."""
+def low_states(cell, y):
+    """Input states in evaluate whose output y must stay low."""
     ins, outs, clk = model.pins(cell)
     return [{n: r[n] for n in ins} for r in model.truth(cell)
-            if r.get("phase") == "eval" and r[outs[0]] == 0]
+            if r.get("phase") == "eval" and r[y] == 0]
 
 
-def keeper_bench(cell, ports, ins, y):
+def rails(cell):
+    """(dynamic node, output) of each rail: DYN/Y, or DYN_<output> for each output of a
+    dual-rail cell (DYN_Y_h, DYN_Y_l)."""
+    outs = model.pins(cell)[1]
+    if model.output_pairs(cell):
+        return [(f"DYN_{o}", o) for o in outs]
+    return [(DYN, outs[0])]
+
+
+def keeper_bench(cell, ports, ins, y, dyn):
     """DC op: I_keep (DYN held at 0, keeper on), I_pd per pull-down path (DYN at VDD,
     keeper off), and the fight (pull-down on, Y held low so the keeper is fully on)."""
     lines = [f"Vs{n} {n} 0 {v}" for n, v in SUPPLY_V.items()]
     base = {n: n for n in SUPPLY_V}
     lines.append(f"Vclk clkh 0 {{vdd}}")
     lines += ["Vhi hi 0 {vdd}", "Vlo lo 0 0"]
-    conn = dict(base, CLK="clkh", **{n: "lo" for n in ins}, **{y: "lo", DYN: "dynk"})
+    conn = dict(base, CLK="clkh", **{n: "lo" for n in ins}, **{y: "lo", dyn: "dynk"})
     lines += [_inst(cell, ports, "k", conn), "Vdk dynk 0 0"]
-    paths = pulldown_sets(cell)
+    paths = pulldown_sets(cell, y)
     meas = ["let ikeep = -i(Vdk)"]
     for k, s in enumerate(paths):
         conn = dict(base, CLK="clkh", **{n: ("hi" if n in s else "lo") for n in ins},
-                    **{y: "hi", DYN: f"dynp{k}"})
+                    **{y: "hi", dyn: f"dynp{k}"})
         lines += [_inst(cell, ports, f"p{k}", conn), f"Vdp{k} dynp{k} 0 {{vdd}}"]
         meas.append(f"let ipd{k} = i(Vdp{k})")
     weakest = min(range(len(paths)), key=lambda k: len(paths[k]))   # refined by current below
     s = paths[weakest]
     conn = dict(base, CLK="clkh", **{n: ("hi" if n in s else "lo") for n in ins},
-                **{y: "lo", DYN: "dynf"})
+                **{y: "lo", dyn: "dynf"})
     lines.append(_inst(cell, ports, "f", conn))
     meas.append("let vfight = v(dynf)")
     names = ["ikeep", "vfight"] + [f"ipd{k}" for k in range(len(paths))]
@@ -82,27 +91,53 @@ def keeper_bench(cell, ports, ins, y):
 
 
 def run(cell, corners="tt,ss,ff", edit=None, gds=None):
-    """Margins of cell; returns a report dict (also build/margin/X/margin.json)."""
+    """Margins of cell; returns a report dict (also build/margin/X/margin.json). A
+    dual-rail cell is measured rail by rail; its report holds each rail's and, per
+    corner, the worst of them."""
     library.check(cell)
     ins, outs, clk = model.pins(cell)
     if clk is None or not library.is_domino(cell):
         raise VukkaError(f"{cell} is not a domino cell: margins apply to clocked dynamic cells")
     corners = spice.parse_corners(corners)
-    sp, ports = netlist(cell, edit, gds)
-    y = outs[0]
-    wd = workdir("margin", cell)
+    if MARGIN["slow_corner"] not in corners:
+        raise VukkaError(f"margin needs the slow corner '{MARGIN['slow_corner']}' among the corners")
+    reps = {y: run_rail(cell, corners, dyn, y, edit, gds) for dyn, y in rails(cell)}
+    if len(reps) == 1:
+        rep = next(iter(reps.values()))
+    else:
+        worst = {"keeper_ratio": min, "fight_dyn": max, "share_droop": max, "share_glitch": max,
+                 "noise_dc": min, "noise_pulse": min}
+        rep = {"cell": cell, "criteria": MARGIN, "rails": reps, "corners": {},
+               "hold": min((r["hold"] for r in reps.values()), key=lambda h: h["pass"]),
+               "pass": all(r["pass"] for r in reps.values())}
+        for c in corners:
+            rs = [r["corners"][c] for r in reps.values()]
+            rep["corners"][c] = {k: (None if any(r[k] is None for r in rs) else f(r[k] for r in rs))
+                                 for k, f in worst.items()}
+            rep["corners"][c]["pass"] = all(r["pass"] for r in rs)
+            rep["corners"][c]["failed"] = sorted({f for r in rs for f in r["failed"]})
+    atomic_write(workdir("margin", cell) / "margin.json", json.dumps(rep, indent=1))
+    return rep
+
+
+def run_rail(cell, corners, dyn, y, edit=None, gds=None):
+    """Margins of one rail (dynamic node dyn, output y)."""
+    ins, outs, clk = model.pins(cell)
+    sp, ports = netlist(cell, edit, gds, dyn)
+    rins = sorted(set().union(*pulldown_sets(cell, y)))       # the inputs of this rail's pull-down
+    wd = workdir("margin", cell, dyn)
     # 1. keeper
-    lines, ctl, names, npaths = keeper_bench(cell, ports, ins, y)
+    lines, ctl, names, npaths = keeper_bench(cell, ports, ins, y, dyn)
     kres = spice.run_corners("\n".join(lines), corners, ctl, wd / "keeper", includes=[sp], names=names)
     # 2+3. charge sharing and input noise in one transient
-    tr_lines, tr_ctl, tr_names, plan = noise_bench(cell, ports, ins, clk, y)
+    tr_lines, tr_ctl, tr_names, plan = noise_bench(cell, ports, ins, rins, clk, y, dyn)
     tres = spice.run_corners("\n".join(tr_lines), corners, tr_ctl, wd / "noise", includes=[sp], names=tr_names)
     # DC noise: sweep each low input in evaluate
-    dc_lines, dc_ctl, dc_names = dc_noise_bench(cell, ports, ins, clk, y)
+    dc_lines, dc_ctl, dc_names = dc_noise_bench(cell, ports, ins, rins, clk, y, dyn)
     dres = spice.run_corners("\n".join(dc_lines), corners, dc_ctl, wd / "dcnoise", includes=[sp], names=dc_names)
     # 4. hold at the hot fast corner, with and without the keeper
-    hold = hold_run(cell, sp, ports, ins, clk, y, wd)
-    rep = {"cell": cell, "criteria": MARGIN, "corners": {}, "hold": hold}
+    hold = hold_run(cell, sp, ports, ins, clk, y, wd, dyn)
+    rep = {"cell": cell, "rail": y, "criteria": MARGIN, "corners": {}, "hold": hold}
     ok = hold["pass"]
     for c in corners:
         vdd = spice.corner(c)[1]
@@ -131,20 +166,17 @@ def run(cell, corners="tt,ss,ff", edit=None, gds=None):
         r["failed"] = [k for k, v in checks.items() if not v]
         ok = ok and r["pass"]
         rep["corners"][c] = r
-    if MARGIN["slow_corner"] not in corners:
-        raise VukkaError(f"margin needs the slow corner '{MARGIN['slow_corner']}' among the corners")
     rep["pass"] = ok
-    atomic_write(wd / "margin.json", json.dumps(rep, indent=1))
     return rep
 
 
-def noise_bench(cell, ports, ins, clk, y):
+def noise_bench(cell, ports, ins, rins, clk, y, dyn):
     """One transient: (a) a discharge cycle (all inputs high), then each low state in
     evaluate: charge sharing; (b) pulses of rising height on each input alone in evaluate."""
     ph, lag = SIM["phase"], SIM["data_lag"]
     wave = Wave(ins + [clk])
     t, ctl, names, plan = 0.0, [], [], []
-    for k, st in enumerate(low_states(cell)):
+    for k, st in enumerate(low_states(cell, y)):
         # discharge every stack node: evaluate with all inputs high
         wave.set(clk, t, 1)
         for n in ins:
@@ -169,9 +201,9 @@ def noise_bench(cell, ports, ins, clk, y):
     # pulses: each input alone, 0.1..1.0 VDD in steps, 200 ps wide, others at the
     # state that would pass it on (the rest of its path high)
     width = 0.2e-9
-    paths = pulldown_sets(cell)
+    paths = pulldown_sets(cell, y)
     levels = [round(0.1 * i, 1) for i in range(1, 11)]
-    for n in ins:
+    for n in rins:
         path = next(p for p in paths if n in p)
         for lv in levels:
             t0 = wave.set(clk, t, 1)
@@ -190,7 +222,7 @@ def noise_bench(cell, ports, ins, clk, y):
             t += ph
     lines = [f"Vs{n} {n} 0 {v}" for n, v in SUPPLY_V.items()] + wave.sources()
     conn = {p: p for p in ports}
-    conn[DYN] = "dyn"
+    conn[dyn] = "dyn"
     lines.append(_inst(cell, ports, "1", conn))
     lines.append(f"CL {y} 0 {SIM['load']:.3e}")
     names = [m.split()[2] for m in ctl]
@@ -209,24 +241,24 @@ def plan_pulse(plan, res, vdd):
     return min(best.values()) if best else 0.0
 
 
-def dc_noise_bench(cell, ports, ins, clk, y):
+def dc_noise_bench(cell, ports, ins, rins, clk, y, dyn):
     """Quasi-static input noise: precharge, CLK high, the rest of the path high, then the
     input ramps slowly (RAMP) from 0 to VDD; the level where Y reaches the glitch limit is
     that input's DC noise level. A ramp, not a .dc sweep: the keeper makes the cell
     bistable and a DC solver need not start on the precharged branch."""
     ph, lag, ramp = SIM["phase"], SIM["data_lag"], 50 * SIM["phase"]
-    paths = pulldown_sets(cell)
+    paths = pulldown_sets(cell, y)
     t_clk, t_path, t_ramp = ph, ph + lag, ph + 2 * lag
     lines = [f"Vs{n} {n} 0 {v}" for n, v in SUPPLY_V.items()]
     lines += [f"Vclk clkr 0 PWL(0 0 {t_clk:.4e} 0 {t_clk + SIM['slew']:.4e} {{vdd}})",
               f"Vpath pth 0 PWL(0 0 {t_path:.4e} 0 {t_path + SIM['slew']:.4e} {{vdd}})",
               f"Vsw sw 0 PWL(0 0 {t_ramp:.4e} 0 {t_ramp + ramp:.4e} {{vdd}})", "Vlo lo 0 0"]
     ctl, names = [f"tran {SIM['slew']:.3e} {t_ramp + ramp:.4e}"], []
-    for k, n in enumerate(ins):
+    for k, n in enumerate(rins):
         path = next(p for p in paths if n in p)
         conn = {p: p for p in ports}
         conn.update({m: ("pth" if m in path else "lo") for m in ins})
-        conn.update({n: "sw", clk: "clkr", y: f"y{k}", DYN: f"dyn{k}"})
+        conn.update({n: "sw", clk: "clkr", y: f"y{k}", dyn: f"dyn{k}"})
         lines.append(_inst(cell, ports, f"n{k}", conn))
         lines.append(f"CL{k} y{k} 0 {SIM['load']:.3e}")
         ctl.append(f"meas tran nm{k} find v(sw) when v(y{k})={{glim}} rise=1 from={t_ramp:.4e}")
@@ -235,7 +267,7 @@ def dc_noise_bench(cell, ports, ins, clk, y):
         "{glim}", f"{vdd * MARGIN['glitch_max']:g}"), names
 
 
-def hold_run(cell, sp, ports, ins, clk, y, wd):
+def hold_run(cell, sp, ports, ins, clk, y, wd, dyn):
     """Evaluate with every input low for a long time at the hot fast corner: with the
     keeper DYN must hold; without it (keeper removed from a copy) report how long."""
     c = "ff_hot"
@@ -244,7 +276,7 @@ def hold_run(cell, sp, ports, ins, clk, y, wd):
     lines.append(f"Vclk {clk} 0 PWL(0 0 1n 0 {1e-9 + SIM['slew']:.4e} {{vdd}})")
     lines += [f"V{n} {n} 0 0" for n in ins]
     conn = {p: p for p in ports}
-    conn[DYN] = "dyn"
+    conn[dyn] = "dyn"
     lines += [_inst(cell, ports, "1", conn), f"CL {y} 0 {SIM['load']:.3e}"]
     thr = MARGIN["hold_dyn_min"]
     ctl = lambda cc, vdd, temp: (f"tran 1n {tmax:.3e} 0 10n\n"

@@ -110,6 +110,26 @@ def evaluate(cell, steps):
     return [{n: conv.get(v, v.lower()) for n, v in zip(outs, l)} for l in lines]
 
 
+def pairs(cell):
+    """Dual-rail inputs: {name: (X_h, X_l)} for every X with both rails among the inputs."""
+    ins = pins(cell)[0]
+    return {n[:-2]: (n, n[:-2] + "_l") for n in ins if n.endswith("_h") and n[:-2] + "_l" in ins}
+
+
+def output_pairs(cell):
+    """Dual-rail outputs: [(Y_h, Y_l)]."""
+    outs = pins(cell)[1]
+    return [(n, n[:-2] + "_l") for n in outs if n.endswith("_h") and n[:-2] + "_l" in outs]
+
+
+def _codes(cell):
+    """Every input combination; for dual-rail inputs only the valid codes (one rail high)."""
+    ins = pins(cell)[0]
+    prs = pairs(cell)
+    combos = [dict(zip(ins, bits)) for bits in itertools.product((0, 1), repeat=len(ins))]
+    return [c for c in combos if all(c[h] + c[l] == 1 for h, l in prs.values())]
+
+
 def truth(cell):
     """Every input combination, as simulated by the model.
 
@@ -118,7 +138,7 @@ def truth(cell):
     (CLK 1, inputs applied), {inputs..., CLK, phase, outputs...}, each sampled at the end
     of its phase."""
     ins, outs, clk = pins(cell)
-    combos = [dict(zip(ins, bits)) for bits in itertools.product((0, 1), repeat=len(ins))]
+    combos = _codes(cell)
     if clk is None:
         return [{**c, **o} for c, o in zip(combos, evaluate(cell, combos))]
     low = {n: 0 for n in ins}
@@ -135,21 +155,48 @@ def truth(cell):
     return rows
 
 
-def paths(cell):
-    """Minimal input sets that make the first output 1 (for a domino cell: each a
-    pull-down path), found from the model's truth table."""
+def paths(cell, out=None):
+    """Minimal input sets that make output `out` (default: the first) 1 (for a domino
+    cell: each a pull-down path), found from the model's truth table."""
     ins, outs, clk = pins(cell)
-    rows = [r for r in truth(cell) if r.get("phase", "eval") == "eval" and r[outs[0]] == 1]
-    ons = [frozenset(n for n in ins if r[n]) for r in rows]
+    y = out or outs[0]
+    if pairs(cell) and clk:
+        # partial codes (at most one rail of a pair high): a path needs no other rail
+        prs = pairs(cell)
+        single = [n for n in ins if not any(n in p for p in prs.values())]
+        codes = [dict.fromkeys(ins, 0)]
+        for n in single + list(prs):
+            choices = [(n,)] if n in single else [prs[n][:1], prs[n][1:]]
+            codes += [{**c, m: 1} for c in codes for ch in choices for m in ch]
+        low = dict.fromkeys(ins, 0)
+        res = evaluate(cell, [s for c in codes for s in ([low, {clk: 0}], [{clk: 1}, c])])
+        ons = [frozenset(n for n in ins if c[n]) for c, r in zip(codes, res[1::2]) if r[y] == 1]
+    else:
+        rows = [r for r in truth(cell) if r.get("phase", "eval") == "eval" and r[y] == 1]
+        ons = [frozenset(n for n in ins if r[n]) for r in rows]
     return [s for s in set(ons) if not any(o < s for o in ons)]
 
 
-def sensitize(cell, a):
-    """Levels of the other inputs under which the first output follows input a (the
-    model's truth table; the fewest other inputs high)."""
+def sensitize(cell, a, out=None):
+    """Levels of the other inputs under which output `out` (default: the first) follows
+    input a (the model's truth table; the fewest other inputs high). For a dual-rail
+    cell a's partner rail stays low: a arrives last, into a partial code that the model
+    is run on too (the output must still be low there)."""
     ins, outs, clk = pins(cell)
     rows = [r for r in truth(cell) if r.get("phase", "eval") == "eval"]
-    y = outs[0]
+    y = out or outs[0]
+    if pairs(cell):
+        cands = sorted({tuple(r[n] for n in ins) for r in rows if r[a] == 1 and r[y] == 1},
+                       key=lambda k: (sum(k), k))
+        low = {n: 0 for n in ins}
+        steps = []
+        for k in cands:
+            steps += [[low, {clk: 0}], [{clk: 1}, {**dict(zip(ins, k)), a: 0}]]
+        res = evaluate(cell, steps) if steps else []
+        for i, k in enumerate(cands):
+            if res[2 * i + 1][y] == 0:
+                return {n: v for n, v in zip(ins, k) if n != a}
+        raise VukkaError(f"{cell}: input {a} does not control {y}")
     best = None
     for r0 in rows:
         if r0[a] != 0:

@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from . import library, drc, lvs, lef
-from .rules import r
+from .rules import r, snap
 from .tools import ROOT, VukkaError, pdk, tool, run, workdir, progress
 
 FLOW = Path(__file__).parent / "flow" / "pnr.tcl"
@@ -98,6 +98,10 @@ def run_block(top, verilog, name=None, utilisation=0.35, tap_distance=7.0, threa
     vpath = out / f"{top}.v"
     vpath.write_text(verilog)
     die, core = floorplan(verilog, utilisation)
+    # taps repeat every 2 x distance in a row: the widest master must fit between two
+    # (the dual-rail cells carry their own tap columns, so their reach is their own)
+    widest = max(library.build(m).W for m in used)
+    tap_distance = max(tap_distance, snap((widest + 2 * r("site.width")) / 2))
     libf = ROOT / "lib" / "vukka__tt_025C_1v80.lib"
     env = {"VK_THREADS": str(threads), "VK_TECH_LEF": str(tech_lef()), "VK_LEF": str(lef_path),
            "VK_LIB": str(libf) if libf.exists() else "", "VK_VERILOG": str(vpath), "VK_TOP": top,
@@ -111,7 +115,7 @@ def run_block(top, verilog, name=None, utilisation=0.35, tap_distance=7.0, threa
         err = next((l for l in p.stdout.splitlines() if "ERROR" in l), "no DEF written")
         raise VukkaError(f"OpenROAD failed on {top}: {err} (see {out}/openroad.log)")
     m = re.findall(r"Number of violations = (\d+)", p.stdout)
-    res = {"top": top, "router_violations": int(m[-1]) if m else None, "die": die}
+    res = {"top": top, "router_violations": int(m[-1]) if m else None, "die": die, "tap_distance": tap_distance}
     gds = merge(top, out, lef_path)
     progress(f"pnr {top}: DRC and LVS ...")
     res["magic"], errs = drc.magic_drc(gds, top, out)

@@ -68,6 +68,16 @@ RULES = {
     "m1.mcon_enc":         _R(0.03, "m1.4", "met1 enclosure of mcon"),
     "m1.mcon_enc1":        _R(0.06, "m1.5", "met1 enclosure of mcon, one direction"),
     "m1.area":             _R(0.083, "m1.6", "min met1 area"),
+    # via (met1-met2) and met2: cross-rail joins of dual-rail inputs
+    "via.size":            _R(0.15, "via.1a", "via is exactly this square"),
+    "via.space":           _R(0.17, "via.2", "min via spacing"),
+    "m1.via_enc":          _R(0.055, "via.4a", "met1 enclosure of via"),
+    "m1.via_enc1":         _R(0.085, "via.5a", "met1 enclosure of via, one direction"),
+    "m2.width":            _R(0.14, "m2.1", "min met2 width"),
+    "m2.space":            _R(0.14, "m2.2", "min met2 spacing"),
+    "m2.via_enc":          _R(0.055, "m2.4", "met2 enclosure of via"),
+    "m2.via_enc1":         _R(0.085, "m2.5", "met2 enclosure of via, one direction"),
+    "m2.area":             _R(0.0676, "m2.6", "min met2 area"),
     # implants and threshold markers
     "sdm.enc_diff":        _R(0.125, "nsd.5a/psd.5a", "n/psdm enclosure of diff"),
     "sdm.width":           _R(0.38, "nsd.1/psd.1", "min n/psdm width"),
@@ -86,6 +96,7 @@ LAYERS = {
     "hvtp": (78, 44), "lvtn": (125, 44),
     "li1": (67, 20), "li1.label": (67, 5), "li1.pin": (67, 16), "mcon": (67, 44),
     "met1": (68, 20), "met1.label": (68, 5), "met1.pin": (68, 16),
+    "via": (68, 44), "met2": (69, 20),
     "areaid.standardc": (81, 4), "prBoundary": (235, 4),
 }
 

@@ -277,6 +277,18 @@ def run(cell, corners, mode="c", gds=None):
             ctl.append(f"meas tran s{k}_{o} find v({o}) at={ts:.4e}")
     for name, m in arcs.items():
         ctl.append(f"meas tran {name} {m}")
+    # dual-rail outputs: the highest each rail reaches in every evaluate phase of the
+    # function run, so that both rails of a pair rising is seen even if it passes
+    both = []
+    if model.output_pairs(cell) and not latch:
+        rows = model.truth(cell)
+        for k, (row, (ts, _)) in enumerate(zip(rows, samples)):
+            if row.get("phase") == "eval":
+                t0 = ts + SIM["data_lag"] / 2 - SIM["phase"]
+                for h, l in model.output_pairs(cell):
+                    both.append((k, h, l))
+                    for o in (h, l):
+                        ctl.append(f"meas tran mx{k}_{o} max v({o}) from={t0:.4e} to={ts:.4e}")
     if energy:
         ctl.append(f"meas tran q_vdd integ i(VsVPWR) from={energy[0]:.4e} to={energy[1]:.4e}")
     ctl = "\n".join(ctl)
@@ -294,7 +306,13 @@ def run(cell, corners, mode="c", gds=None):
                 got = None if v is None else (1 if v > SIM["high"] * vdd else 0 if v < SIM["low"] * vdd else "x")
                 if got != e:
                     bad.append(f"t={ts * 1e9:.1f}ns {o}={v if v is None else round(v, 3)} expected {e}")
+        # listed first: the one failure the model comparison cannot name
+        bad = [f"evaluate {k}: both rails {h}/{l} rose ({vh}, {vl} V)" for k, h, l in both
+               for vh, vl in [(m.get(f"mx{k}_{h}"), m.get(f"mx{k}_{l}"))]
+               if vh is None or vl is None or min(vh, vl) > SIM["delay_at"] * vdd] + bad
         r = {"function": "pass" if not bad else "FAIL", "mismatches": bad[:5], "vectors": len(samples)}
+        if both:
+            r["both_rails_max"] = round(max(min(m[f"mx{k}_{h}"], m[f"mx{k}_{l}"]) for k, h, l in both) / vdd, 3)
         for name in arcs:
             if name.endswith("_q"):
                 continue
@@ -322,7 +340,7 @@ def run(cell, corners, mode="c", gds=None):
 def table(report):
     rows = report["corners"]
     keys = [k for k in ("function", "clk_y_ps", "a_y_ps", "pre_y_ps", "a_y_r_ps", "a_y_f_ps", "clkq_ps",
-                        "dq_ps", "setup_ps", "hold_ps",
+                        "dq_ps", "setup_ps", "hold_ps", "both_rails_max",
                         "cin_fF", "cclk_fF", "energy_fJ", "supply_cap_fF", "leak_nA")
             if any(k in r for r in rows.values())]
     lines = [f"{report['cell']} ({report['extraction']} extraction, slew {SIM['slew'] * 1e12:.0f} ps, "

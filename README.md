@@ -38,11 +38,15 @@ for the hold margin.
     vukka ts ring --stages 11 | vukka ts chain --stages 8
                               # test structures through a pipe; the last one writes the block's
                               # Verilog, places and routes it (OpenROAD, vukka/pnr.py) and checks
-                              # it (Magic + KLayout DRC, netgen LVS); --run forces that without a tty
+                              # it (Magic + KLayout DRC, netgen LVS); --run forces that without a tty;
+                              # with a chain: OpenSTA (evaluate and precharge paths, SDF) and an
+                              # SDF-annotated gate-level run in iverilog, which must pass at a slow
+                              # clock and fail at one faster than the chain (vukka/gatesim.py)
 
 Written so far: ring oscillators (inv_1 and each static buffer drive, behind a launch-gate
-enable) and a launch gate driving a domino buffer chain. Not yet: the launch flop, the
-capture checker, the divider and the compressor array (their cells are not drawn).
+enable) and a launch gate driving a domino buffer chain into a capture latch (dlatch_2). Not
+yet: the launch flop, an on-chip comparator (the bench compares), the divider and the
+compressor array (their cells are not drawn).
 
 ## Cells
 
@@ -53,7 +57,12 @@ capture checker, the divider and the compressor array (their cells are not drawn
   the majority (carry) dmaj3_2, and the launch gate dlaunch_2 (Y = Q & CLK)
 - boundary latch dlatch_2: transparent while CLK is high, holds through precharge
   (setup/hold in reports/compare.md)
-- not yet drawn: the dual-rail cells, the test-structure support cells
+- dual-rail (DCVS): drand2_2 (AND/NAND), drxor2_2 (XOR/XNOR), drha_2 (half adder: sum and
+  carry pairs); rails side by side with a tap column between them (so no VPB/VNB pins),
+  inputs that several rails use joined on met2; vukka sim applies every valid dual-rail
+  code and fails a cell if both rails of an output pair rise
+- not yet drawn: dual-rail sum (3-input XOR), full adder, 4:2 compressor, Manchester chain,
+  and the test-structure support cells (flop, comparator, divider)
 
 ## Flow and layout of the repository
 
@@ -73,6 +82,7 @@ capture checker, the divider and the compressor array (their cells are not drawn
     vukka/compare.py    the comparison with the kit's cells
     vukka/characterize.py, liberty.py, lef.py, datasheet.py   the views (lib/, docs/)
     vukka/pnr.py, flow/pnr.tcl   OpenROAD place and route, GDS merge, block DRC and LVS
+    vukka/ts.py, gatesim.py      test structures; OpenSTA and SDF gate-level simulation of them
     reports/            generated reports (`make report`)
     tests/              pytest on the real tools; tests/cases: inputs we write; tests/fixtures: taken
 
