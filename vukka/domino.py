@@ -188,9 +188,9 @@ def _draw_rail(c, x0, sp, yc):
 
 
 def _place(name, rails):
-    """Rails side by side (the next keeper two pitches past the last contact), one CLK
-    track for all; a second rail's CLK pad joins the first's on met1 along that track,
-    and the first's pin runs one site back from it, clear of the met1. An input that
+    """Rails side by side (a tap column between them), one CLK track for all; the rails'
+    CLK pads join on met2 along that track, and the first's pin runs one site back from
+    its pad, clear of the pad's met1. An input that
     several rails use ("wide" pads) joins on a met2 track of its own: a stub from each
     pad's pin end, half a site before the gate, so the other end stays open for a router."""
     P, H2 = r("gate.pitch"), r("gate.pitch") / 2
@@ -223,10 +223,10 @@ def _place(name, rails):
         if len(clk) == 1:
             pins["CLK"] = clk
         else:
-            xs = [(b[0] + b[2]) / 2 for b in clk]
-            for x in xs:
-                m1_via(c, x, yc)
-            m1_wire(c, xs[0], yc, xs[-1], yc)
+            # on met2: a met1 run there would cover the outputs' pmos straps, where a
+            # router reaches them
+            xs = [snap((b[0] + b[2]) / 2) for b in clk]
+            m2_join(c, xs, yc, yc)
             pins["CLK"] = [c.li_wire(xs[0] - P, yc, xs[0], yc, "CLK")]
         return pins, last
 
