@@ -84,14 +84,15 @@ def timing(structs, slow_half=2.0):
     """OpenSTA on the chains, then the gate-level run at a slow clock and at one whose
     high phase is half the slowest evaluate arrival. Returns a result dict."""
     from . import gatesim
+    # the chains alone: the rings are free-running loops outside the pass/fail path
     chains = [s for s in structs if s["kind"] == "chain"]
     if not chains:
         return None
-    report, arrival, sdf = gatesim.sta(verilog(structs), "ts_block", chains)
+    report, arrival, sdf = gatesim.sta(verilog(chains), "ts_block", chains)
     fast_half = round(min(arrival.values()) / 2, 4)
-    pw = verilog(structs, power=True)
-    slow = gatesim.simulate(pw, "ts_block", cells_of(structs), chains, sdf, slow_half)
-    fast = gatesim.simulate(pw, "ts_block", cells_of(structs), chains, sdf, fast_half)
+    pw = verilog(chains, power=True)
+    slow = gatesim.simulate(pw, "ts_block", cells_of(chains), chains, sdf, slow_half)
+    fast = gatesim.simulate(pw, "ts_block", cells_of(chains), chains, sdf, fast_half)
     return {"arrival_ns": arrival, "slow_half_ns": slow_half, "fast_half_ns": fast_half,
             "slow_fails": slow, "fast_fails": fast, "sta": report,
             "ok": not any(slow.values()) and all(fast.values())}
