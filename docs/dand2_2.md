@@ -37,14 +37,14 @@ At input slew 0.053 ns and load 3.62 fF (delays 50-50 %, transitions 20-80 %, in
 
 | corner | arc | delay (ps) | transition (ps) | energy (fJ) |
 |---|---|---|---|---|
-| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 96.2 | 51.1 | 14.44 |
+| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 96.2 | 51.0 | 14.44 |
 | tt_025C_1v80 | A rise -> Y rise (data) | 89.9 | 51.3 | 15.25 |
 | tt_025C_1v80 | CLK fall -> Y fall (precharge) | 177.7 | 68.1 | 20.58 |
 | tt_025C_1v80 | B rise -> Y rise (data) | 94.2 | 51.1 | 15.31 |
-| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 141.2 | 67.8 | 11.70 |
+| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 141.1 | 67.8 | 11.70 |
 | ss_100C_1v60 | A rise -> Y rise (data) | 127.6 | 68.0 | 12.34 |
 | ss_100C_1v60 | CLK fall -> Y fall (precharge) | 272.5 | 111.2 | 16.51 |
-| ss_100C_1v60 | B rise -> Y rise (data) | 136.0 | 67.8 | 12.35 |
+| ss_100C_1v60 | B rise -> Y rise (data) | 136.0 | 67.9 | 12.35 |
 | ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 72.9 | 43.7 | 16.56 |
 | ff_n40C_1v95 | A rise -> Y rise (data) | 69.0 | 44.0 | 17.57 |
 | ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 126.9 | 47.7 | 23.76 |

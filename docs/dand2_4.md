@@ -41,16 +41,16 @@ At input slew 0.053 ns and load 4.18 fF (delays 50-50 %, transitions 20-80 %, in
 | tt_025C_1v80 | A rise -> Y rise (data) | 95.0 | 45.9 | 21.63 |
 | tt_025C_1v80 | CLK fall -> Y fall (precharge) | 143.7 | 47.3 | 28.07 |
 | tt_025C_1v80 | B rise -> Y rise (data) | 99.0 | 45.8 | 21.70 |
-| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 151.7 | 62.7 | 16.68 |
+| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 151.6 | 62.7 | 16.68 |
 | ss_100C_1v60 | A rise -> Y rise (data) | 137.4 | 62.7 | 17.64 |
-| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 205.2 | 70.2 | 22.43 |
+| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 205.2 | 70.3 | 22.44 |
 | ss_100C_1v60 | B rise -> Y rise (data) | 145.9 | 62.7 | 17.66 |
 | ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 74.2 | 37.5 | 23.17 |
 | ff_n40C_1v95 | A rise -> Y rise (data) | 71.5 | 37.7 | 24.68 |
 | ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 107.1 | 34.8 | 32.55 |
 | ff_n40C_1v95 | B rise -> Y rise (data) | 73.9 | 37.6 | 24.72 |
 
-Leakage (nW): tt_025C_1v80 4.57, ss_100C_1v60 6.32, ff_n40C_1v95 3.55
+Leakage (nW): tt_025C_1v80 4.57, ss_100C_1v60 6.30, ff_n40C_1v95 3.55
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 

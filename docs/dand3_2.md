@@ -39,23 +39,23 @@ At input slew 0.053 ns and load 3.62 fF (delays 50-50 %, transitions 20-80 %, in
 
 | corner | arc | delay (ps) | transition (ps) | energy (fJ) |
 |---|---|---|---|---|
-| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 115.0 | 54.7 | 14.65 |
+| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 114.9 | 54.9 | 14.65 |
 | tt_025C_1v80 | A rise -> Y rise (data) | 101.1 | 54.6 | 15.48 |
 | tt_025C_1v80 | CLK fall -> Y fall (precharge) | 190.1 | 69.5 | 22.18 |
 | tt_025C_1v80 | B rise -> Y rise (data) | 108.3 | 54.8 | 15.52 |
 | tt_025C_1v80 | C rise -> Y rise (data) | 111.6 | 54.7 | 15.56 |
-| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 174.1 | 74.5 | 11.87 |
-| ss_100C_1v60 | A rise -> Y rise (data) | 146.4 | 74.3 | 12.53 |
-| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 290.6 | 113.2 | 17.84 |
+| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 173.9 | 74.6 | 11.87 |
+| ss_100C_1v60 | A rise -> Y rise (data) | 146.5 | 74.3 | 12.53 |
+| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 290.5 | 113.3 | 17.84 |
 | ss_100C_1v60 | B rise -> Y rise (data) | 160.2 | 74.7 | 12.53 |
 | ss_100C_1v60 | C rise -> Y rise (data) | 167.4 | 74.6 | 12.55 |
 | ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 84.4 | 45.9 | 16.83 |
 | ff_n40C_1v95 | A rise -> Y rise (data) | 76.8 | 46.1 | 17.83 |
-| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 135.0 | 48.8 | 25.39 |
+| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 135.0 | 48.9 | 25.38 |
 | ff_n40C_1v95 | B rise -> Y rise (data) | 81.6 | 46.0 | 17.89 |
 | ff_n40C_1v95 | C rise -> Y rise (data) | 83.0 | 45.9 | 17.95 |
 
-Leakage (nW): tt_025C_1v80 5.72, ss_100C_1v60 6.51, ff_n40C_1v95 4.27
+Leakage (nW): tt_025C_1v80 5.72, ss_100C_1v60 6.49, ff_n40C_1v95 4.27
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 

@@ -39,23 +39,23 @@ At input slew 0.053 ns and load 4.18 fF (delays 50-50 %, transitions 20-80 %, in
 
 | corner | arc | delay (ps) | transition (ps) | energy (fJ) |
 |---|---|---|---|---|
-| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 122.8 | 50.6 | 20.58 |
+| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 122.7 | 50.6 | 20.57 |
 | tt_025C_1v80 | A rise -> Y rise (data) | 108.6 | 50.5 | 21.87 |
 | tt_025C_1v80 | CLK fall -> Y fall (precharge) | 152.9 | 48.2 | 29.86 |
 | tt_025C_1v80 | B rise -> Y rise (data) | 115.8 | 50.5 | 21.90 |
 | tt_025C_1v80 | C rise -> Y rise (data) | 119.0 | 50.6 | 21.92 |
-| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 189.9 | 70.7 | 16.79 |
+| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 189.8 | 70.9 | 16.79 |
 | ss_100C_1v60 | A rise -> Y rise (data) | 161.2 | 70.7 | 17.80 |
-| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 218.3 | 71.8 | 23.92 |
+| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 218.3 | 71.7 | 23.92 |
 | ss_100C_1v60 | B rise -> Y rise (data) | 175.1 | 70.7 | 17.81 |
 | ss_100C_1v60 | C rise -> Y rise (data) | 182.3 | 70.7 | 17.82 |
-| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 87.3 | 40.5 | 23.43 |
+| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 87.2 | 40.5 | 23.43 |
 | ff_n40C_1v95 | A rise -> Y rise (data) | 80.6 | 40.6 | 24.99 |
 | ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 113.2 | 35.5 | 34.38 |
 | ff_n40C_1v95 | B rise -> Y rise (data) | 84.8 | 40.6 | 25.02 |
 | ff_n40C_1v95 | C rise -> Y rise (data) | 85.8 | 40.5 | 25.05 |
 
-Leakage (nW): tt_025C_1v80 5.44, ss_100C_1v60 6.87, ff_n40C_1v95 4.17
+Leakage (nW): tt_025C_1v80 5.44, ss_100C_1v60 6.86, ff_n40C_1v95 4.17
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 

@@ -41,26 +41,26 @@ At input slew 0.053 ns and load 3.62 fF (delays 50-50 %, transitions 20-80 %, in
 
 | corner | arc | delay (ps) | transition (ps) | energy (fJ) |
 |---|---|---|---|---|
-| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 136.5 | 59.4 | 14.86 |
+| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 136.4 | 59.4 | 14.86 |
 | tt_025C_1v80 | A rise -> Y rise (data) | 112.2 | 59.5 | 15.73 |
 | tt_025C_1v80 | CLK fall -> Y fall (precharge) | 201.8 | 71.0 | 23.93 |
 | tt_025C_1v80 | B rise -> Y rise (data) | 122.3 | 59.5 | 15.76 |
 | tt_025C_1v80 | C rise -> Y rise (data) | 128.4 | 59.4 | 15.78 |
 | tt_025C_1v80 | D rise -> Y rise (data) | 132.8 | 59.6 | 15.78 |
-| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 211.4 | 82.2 | 12.05 |
+| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 211.1 | 82.3 | 12.05 |
 | ss_100C_1v60 | A rise -> Y rise (data) | 165.1 | 82.1 | 12.74 |
-| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 306.2 | 116.0 | 19.10 |
+| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 306.2 | 115.9 | 19.10 |
 | ss_100C_1v60 | B rise -> Y rise (data) | 184.3 | 82.1 | 12.73 |
-| ss_100C_1v60 | C rise -> Y rise (data) | 196.2 | 82.2 | 12.74 |
+| ss_100C_1v60 | C rise -> Y rise (data) | 196.2 | 82.1 | 12.74 |
 | ss_100C_1v60 | D rise -> Y rise (data) | 204.1 | 82.1 | 12.75 |
-| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 97.9 | 48.9 | 17.11 |
+| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 97.8 | 48.9 | 17.10 |
 | ff_n40C_1v95 | A rise -> Y rise (data) | 84.3 | 49.0 | 18.13 |
 | ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 143.4 | 50.0 | 27.29 |
 | ff_n40C_1v95 | B rise -> Y rise (data) | 90.8 | 49.2 | 18.18 |
 | ff_n40C_1v95 | C rise -> Y rise (data) | 93.9 | 48.9 | 18.23 |
 | ff_n40C_1v95 | D rise -> Y rise (data) | 96.1 | 49.1 | 18.24 |
 
-Leakage (nW): tt_025C_1v80 6.67, ss_100C_1v60 6.56, ff_n40C_1v95 5.08
+Leakage (nW): tt_025C_1v80 6.67, ss_100C_1v60 6.55, ff_n40C_1v95 5.09
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 

@@ -41,26 +41,26 @@ At input slew 0.053 ns and load 4.18 fF (delays 50-50 %, transitions 20-80 %, in
 
 | corner | arc | delay (ps) | transition (ps) | energy (fJ) |
 |---|---|---|---|---|
-| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 147.3 | 56.0 | 20.80 |
+| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 147.2 | 56.0 | 20.80 |
 | tt_025C_1v80 | A rise -> Y rise (data) | 122.3 | 56.1 | 22.13 |
 | tt_025C_1v80 | CLK fall -> Y fall (precharge) | 162.3 | 49.4 | 31.85 |
 | tt_025C_1v80 | B rise -> Y rise (data) | 132.6 | 56.1 | 22.16 |
 | tt_025C_1v80 | C rise -> Y rise (data) | 138.6 | 56.2 | 22.18 |
 | tt_025C_1v80 | D rise -> Y rise (data) | 143.0 | 56.2 | 22.17 |
-| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 232.8 | 80.1 | 16.95 |
+| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 232.5 | 80.0 | 16.95 |
 | ss_100C_1v60 | A rise -> Y rise (data) | 185.0 | 79.5 | 18.01 |
-| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 230.7 | 73.4 | 25.44 |
+| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 230.7 | 73.3 | 25.44 |
 | ss_100C_1v60 | B rise -> Y rise (data) | 204.5 | 79.7 | 18.02 |
 | ss_100C_1v60 | C rise -> Y rise (data) | 216.5 | 79.8 | 18.02 |
-| ss_100C_1v60 | D rise -> Y rise (data) | 224.4 | 79.8 | 18.02 |
-| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 102.5 | 44.1 | 23.70 |
+| ss_100C_1v60 | D rise -> Y rise (data) | 224.4 | 79.9 | 18.02 |
+| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 102.4 | 44.1 | 23.70 |
 | ff_n40C_1v95 | A rise -> Y rise (data) | 89.4 | 44.2 | 25.35 |
 | ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 119.9 | 36.2 | 36.49 |
 | ff_n40C_1v95 | B rise -> Y rise (data) | 95.5 | 44.2 | 25.39 |
 | ff_n40C_1v95 | C rise -> Y rise (data) | 98.3 | 44.3 | 25.40 |
 | ff_n40C_1v95 | D rise -> Y rise (data) | 100.4 | 44.2 | 25.37 |
 
-Leakage (nW): tt_025C_1v80 6.58, ss_100C_1v60 7.11, ff_n40C_1v95 5.13
+Leakage (nW): tt_025C_1v80 6.56, ss_100C_1v60 7.11, ff_n40C_1v95 5.13
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 

@@ -38,7 +38,7 @@ At input slew 0.053 ns and load 3.62 fF (delays 50-50 %, transitions 20-80 %, in
 | tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 87.5 | 49.3 | 14.13 |
 | tt_025C_1v80 | A rise -> Y rise (data) | 85.4 | 49.2 | 14.99 |
 | tt_025C_1v80 | CLK fall -> Y fall (precharge) | 159.5 | 65.6 | 18.16 |
-| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 124.3 | 65.0 | 11.47 |
+| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 124.3 | 64.8 | 11.47 |
 | ss_100C_1v60 | A rise -> Y rise (data) | 119.1 | 64.7 | 12.13 |
 | ss_100C_1v60 | CLK fall -> Y fall (precharge) | 241.7 | 107.2 | 14.40 |
 | ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 68.3 | 42.6 | 16.21 |

@@ -37,15 +37,15 @@ At input slew 0.053 ns and load 4.18 fF (delays 50-50 %, transitions 20-80 %, in
 |---|---|---|---|---|
 | tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 83.2 | 42.0 | 20.21 |
 | tt_025C_1v80 | A rise -> Y rise (data) | 81.2 | 42.0 | 21.40 |
-| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 134.5 | 46.2 | 26.27 |
+| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 134.5 | 46.3 | 26.28 |
 | ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 118.6 | 56.1 | 16.57 |
 | ss_100C_1v60 | A rise -> Y rise (data) | 113.6 | 56.0 | 17.48 |
-| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 190.6 | 68.8 | 20.89 |
-| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 63.5 | 35.3 | 22.89 |
+| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 190.6 | 68.7 | 20.89 |
+| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 63.5 | 35.3 | 22.90 |
 | ff_n40C_1v95 | A rise -> Y rise (data) | 62.0 | 35.4 | 24.37 |
-| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 101.2 | 34.0 | 30.62 |
+| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 101.3 | 34.0 | 30.62 |
 
-Leakage (nW): tt_025C_1v80 13.88, ss_100C_1v60 16.43, ff_n40C_1v95 13.70
+Leakage (nW): tt_025C_1v80 13.99, ss_100C_1v60 16.43, ff_n40C_1v95 13.66
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 

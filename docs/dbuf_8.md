@@ -38,14 +38,14 @@ At input slew 0.053 ns and load 5.27 fF (delays 50-50 %, transitions 20-80 %, in
 | tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 86.8 | 32.0 | 29.68 |
 | tt_025C_1v80 | A rise -> Y rise (data) | 84.7 | 32.1 | 31.36 |
 | tt_025C_1v80 | CLK fall -> Y fall (precharge) | 138.2 | 39.2 | 37.73 |
-| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 126.2 | 44.4 | 24.25 |
-| ss_100C_1v60 | A rise -> Y rise (data) | 120.7 | 44.4 | 25.55 |
-| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 190.9 | 56.5 | 29.68 |
+| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 126.1 | 44.4 | 24.26 |
+| ss_100C_1v60 | A rise -> Y rise (data) | 120.8 | 44.4 | 25.55 |
+| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 190.9 | 56.4 | 29.68 |
 | ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 65.2 | 26.0 | 33.79 |
-| ff_n40C_1v95 | A rise -> Y rise (data) | 64.5 | 26.1 | 35.86 |
+| ff_n40C_1v95 | A rise -> Y rise (data) | 64.5 | 26.1 | 35.87 |
 | ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 109.6 | 30.6 | 44.41 |
 
-Leakage (nW): tt_025C_1v80 14.53, ss_100C_1v60 19.05, ff_n40C_1v95 13.82
+Leakage (nW): tt_025C_1v80 14.53, ss_100C_1v60 18.97, ff_n40C_1v95 13.82
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 

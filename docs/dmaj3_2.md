@@ -10,7 +10,7 @@ Function: Y = ((A&B)|(A&C)|(B&C))&CLK (Y is 0 in precharge, CLK low; inputs must
 |---|---|---|
 | A | input | 3.74 / 3.10 |
 | B | input | 3.25 / 2.89 |
-| C | input | 3.17 / 2.82 |
+| C | input | 3.17 / 2.83 |
 | CLK | input (clock) | 6.28 / 6.18 |
 | Y | output | |
 | VGND | supply | |
@@ -46,17 +46,17 @@ At input slew 0.053 ns and load 3.62 fF (delays 50-50 %, transitions 20-80 %, in
 
 | corner | arc | delay (ps) | transition (ps) | energy (fJ) |
 |---|---|---|---|---|
-| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 123.8 | 58.0 | 13.80 |
+| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 123.7 | 58.0 | 13.82 |
 | tt_025C_1v80 | A rise -> Y rise (data) | 112.6 | 57.9 | 16.70 |
-| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 128.3 | 59.3 | 31.39 |
+| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 128.3 | 59.4 | 31.39 |
 | tt_025C_1v80 | B rise -> Y rise (data) | 108.4 | 55.7 | 16.67 |
-| tt_025C_1v80 | C rise -> Y rise (data) | 112.9 | 55.7 | 16.70 |
-| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 187.1 | 80.0 | 11.35 |
+| tt_025C_1v80 | C rise -> Y rise (data) | 112.9 | 55.8 | 16.70 |
+| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 187.0 | 79.9 | 11.35 |
 | ss_100C_1v60 | A rise -> Y rise (data) | 163.3 | 79.7 | 13.51 |
 | ss_100C_1v60 | CLK fall -> Y fall (precharge) | 193.6 | 99.0 | 25.48 |
 | ss_100C_1v60 | B rise -> Y rise (data) | 157.7 | 75.9 | 13.47 |
 | ss_100C_1v60 | C rise -> Y rise (data) | 166.9 | 75.8 | 13.48 |
-| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 91.6 | 48.2 | 15.69 |
+| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 91.6 | 48.2 | 15.70 |
 | ff_n40C_1v95 | A rise -> Y rise (data) | 86.2 | 48.5 | 19.28 |
 | ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 93.6 | 41.1 | 35.72 |
 | ff_n40C_1v95 | B rise -> Y rise (data) | 83.2 | 47.1 | 19.24 |

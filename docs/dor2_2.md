@@ -43,11 +43,11 @@ At input slew 0.053 ns and load 3.62 fF (delays 50-50 %, transitions 20-80 %, in
 | tt_025C_1v80 | A rise -> Y rise (data) | 93.9 | 51.1 | 15.70 |
 | tt_025C_1v80 | CLK fall -> Y fall (precharge) | 131.6 | 60.3 | 24.07 |
 | tt_025C_1v80 | B rise -> Y rise (data) | 93.9 | 51.1 | 15.70 |
-| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 139.6 | 67.6 | 11.34 |
+| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 139.5 | 67.6 | 11.34 |
 | ss_100C_1v60 | A rise -> Y rise (data) | 133.0 | 67.8 | 12.70 |
 | ss_100C_1v60 | CLK fall -> Y fall (precharge) | 199.1 | 100.1 | 19.41 |
 | ss_100C_1v60 | B rise -> Y rise (data) | 133.0 | 67.8 | 12.70 |
-| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 74.7 | 43.9 | 15.89 |
+| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 74.8 | 43.9 | 15.89 |
 | ff_n40C_1v95 | A rise -> Y rise (data) | 73.3 | 44.0 | 18.11 |
 | ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 96.0 | 41.9 | 27.66 |
 | ff_n40C_1v95 | B rise -> Y rise (data) | 73.3 | 44.0 | 18.11 |

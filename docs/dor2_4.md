@@ -47,7 +47,7 @@ At input slew 0.053 ns and load 4.18 fF (delays 50-50 %, transitions 20-80 %, in
 | ss_100C_1v60 | A rise -> Y rise (data) | 143.1 | 62.2 | 18.00 |
 | ss_100C_1v60 | CLK fall -> Y fall (precharge) | 145.7 | 59.8 | 26.20 |
 | ss_100C_1v60 | B rise -> Y rise (data) | 143.1 | 62.2 | 18.00 |
-| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 76.9 | 37.3 | 21.99 |
+| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 76.9 | 37.4 | 21.99 |
 | ff_n40C_1v95 | A rise -> Y rise (data) | 75.5 | 37.4 | 25.25 |
 | ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 79.4 | 28.8 | 37.54 |
 | ff_n40C_1v95 | B rise -> Y rise (data) | 75.5 | 37.4 | 25.25 |

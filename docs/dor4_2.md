@@ -59,7 +59,7 @@ At input slew 0.053 ns and load 3.62 fF (delays 50-50 %, transitions 20-80 %, in
 | ss_100C_1v60 | B rise -> Y rise (data) | 160.1 | 74.4 | 13.89 |
 | ss_100C_1v60 | C rise -> Y rise (data) | 160.2 | 74.2 | 13.89 |
 | ss_100C_1v60 | D rise -> Y rise (data) | 160.2 | 74.4 | 13.89 |
-| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 87.0 | 46.6 | 15.14 |
+| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 87.0 | 46.6 | 15.13 |
 | ff_n40C_1v95 | A rise -> Y rise (data) | 84.9 | 46.7 | 19.86 |
 | ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 87.3 | 41.1 | 40.66 |
 | ff_n40C_1v95 | B rise -> Y rise (data) | 84.9 | 46.7 | 19.86 |

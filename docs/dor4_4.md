@@ -11,7 +11,7 @@ Function: Y = (A|B|C|D)&CLK (Y is 0 in precharge, CLK low; inputs must rise mono
 | A | input | 1.47 / 1.24 |
 | B | input | 1.46 / 1.25 |
 | C | input | 1.47 / 1.25 |
-| D | input | 1.47 / 1.26 |
+| D | input | 1.47 / 1.25 |
 | CLK | input (clock) | 8.27 / 8.13 |
 | Y | output | |
 | VGND | supply | |
@@ -47,7 +47,7 @@ At input slew 0.053 ns and load 4.18 fF (delays 50-50 %, transitions 20-80 %, in
 
 | corner | arc | delay (ps) | transition (ps) | energy (fJ) |
 |---|---|---|---|---|
-| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 121.6 | 49.3 | 17.88 |
+| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 121.6 | 49.3 | 17.89 |
 | tt_025C_1v80 | A rise -> Y rise (data) | 115.8 | 49.4 | 23.62 |
 | tt_025C_1v80 | CLK fall -> Y fall (precharge) | 91.3 | 37.4 | 46.72 |
 | tt_025C_1v80 | B rise -> Y rise (data) | 115.8 | 49.3 | 23.62 |
@@ -59,7 +59,7 @@ At input slew 0.053 ns and load 4.18 fF (delays 50-50 %, transitions 20-80 %, in
 | ss_100C_1v60 | B rise -> Y rise (data) | 171.5 | 68.6 | 19.20 |
 | ss_100C_1v60 | C rise -> Y rise (data) | 171.5 | 68.7 | 19.20 |
 | ss_100C_1v60 | D rise -> Y rise (data) | 171.5 | 68.7 | 19.20 |
-| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 89.6 | 39.9 | 20.19 |
+| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 89.6 | 39.9 | 20.18 |
 | ff_n40C_1v95 | A rise -> Y rise (data) | 86.8 | 40.0 | 27.08 |
 | ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 69.8 | 27.1 | 53.09 |
 | ff_n40C_1v95 | B rise -> Y rise (data) | 86.8 | 40.0 | 27.08 |

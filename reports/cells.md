@@ -35,6 +35,9 @@ sharing both rails): Magic DRC in drc(full) style and the kit's KLayout deck
 | dor2_4 | 13 | 32.53 | 9 | 0 errors | 0 errors | match |
 | dor4_2 | 19 | 47.55 | 15 | 0 errors | 0 errors | match |
 | dor4_4 | 19 | 47.55 | 15 | 0 errors | 0 errors | match |
+| drand2_2 | 24 | 60.06 | 16 | 0 errors | 0 errors | match |
+| drha_2 | 59 | 147.64 | 38 | 0 errors | 0 errors | match |
+| drxor2_2 | 34 | 85.08 | 22 | 0 errors | 0 errors | match |
 | fill_1 | 1 | 2.50 | 0 | 0 errors | 0 errors | match (no devices; ports equal) |
 | fill_2 | 2 | 5.00 | 0 | 0 errors | 0 errors | match (no devices; ports equal) |
 | fill_4 | 4 | 10.01 | 0 | 0 errors | 0 errors | match (no devices; ports equal) |
@@ -47,4 +50,4 @@ sharing both rails): Magic DRC in drc(full) style and the kit's KLayout deck
 | tap_1 | 1 | 2.50 | 0 | 0 errors | 0 errors | match (no devices; ports equal) |
 | tie_1 | 6 | 15.01 | 2 | 0 errors | 0 errors | match |
 
-`vukka verify --all` wall time: 41 s with 2 parallel jobs.
+`vukka verify --all` wall time: 19 s with 4 parallel jobs.

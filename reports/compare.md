@@ -60,6 +60,12 @@ Static kit cells: the worst arc over their inputs (the others at the level that 
 | sky130_fd_sc_hd__or4_1 | 7.5 | 1.95 | rise 154.0 / fall 611.0 | 58.9 | | |
 | dmaj3_2 | 42.5 | 3.73 | CLK 109.4 / A 136.6 | 134.0 | 3.01x faster | 4.2x |
 | sky130_fd_sc_hd__maj3_1 | 10.0 | 3.44 | rise 204.4 / fall 410.7 | 61.0 | | |
+| drand2_2 | 60.1 | 1.87 | CLK 121.0 / A 113.5 | 141.8 | 1.51x faster | 9.6x |
+| sky130_fd_sc_hd__and2_1 | 6.3 | 1.63 | rise 168.7 / fall 182.9 | 52.8 | | |
+| drxor2_2 | 85.1 | 3.65 | CLK 119.5 / A 133.6 | 164.6 | 1.90x faster | 9.7x |
+| sky130_fd_sc_hd__xor2_1 | 8.8 | 4.43 | rise 253.6 / fall 187.9 | 61.9 | | |
+| drha_2 | 147.6 | 5.73 | CLK 119.5 / A 133.6 | 313.4 | 2.43x faster | 11.8x |
+| sky130_fd_sc_hd__ha_1 | 12.5 | 3.12 | rise 175.3 / fall 324.4 | 55.5 | | |
 
 ### ss
 
@@ -75,6 +81,12 @@ Static kit cells: the worst arc over their inputs (the others at the level that 
 | sky130_fd_sc_hd__or4_1 | 7.5 | 1.90 | rise 230.5 / fall 1077.5 | 46.3 | | |
 | dmaj3_2 | 42.5 | 3.63 | CLK 151.5 / A 196.5 | 107.5 | 3.55x faster | 4.2x |
 | sky130_fd_sc_hd__maj3_1 | 10.0 | 3.34 | rise 329.7 / fall 697.8 | 48.5 | | |
+| drand2_2 | 60.1 | 1.82 | CLK 171.4 / A 158.1 | 113.1 | 1.70x faster | 9.6x |
+| sky130_fd_sc_hd__and2_1 | 6.3 | 1.58 | rise 264.2 / fall 290.8 | 42.1 | | |
+| drxor2_2 | 85.1 | 3.62 | CLK 169.6 / A 193.1 | 131.5 | 1.94x faster | 9.7x |
+| sky130_fd_sc_hd__xor2_1 | 8.8 | 4.33 | rise 374.7 / fall 283.4 | 49.7 | | |
+| drha_2 | 147.6 | 5.72 | CLK 169.6 / A 193.1 | 250.7 | 2.81x faster | 11.8x |
+| sky130_fd_sc_hd__ha_1 | 12.5 | 3.02 | rise 275.6 / fall 542.6 | 44.0 | | |
 
 ## Boundary latch: setup and hold
 
