@@ -54,7 +54,7 @@ compressor array (their cells are not drawn).
 - physical: tap_1 (placed by OpenROAD tapcell), fill_1/2/4/8, decap_4/8/12
 - domino (pfet precharge, nfet_01v8_lvt evaluate, hvt long-channel keeper, HI-skew inverter):
   dbuf_2/4/8 (footed), dbufnf_2/4/8 (footless), dand2/3/4 and dor2/4 at drives 2 and 4,
-  the majority (carry) dmaj3_2/4, and the launch gate dlaunch_2 (Y = Q & CLK)
+  the majority (carry) dmaj3_2, and the launch gate dlaunch_2 (Y = Q & CLK)
 - boundary latch dlatch_2: transparent while CLK is high, holds through precharge
   (setup/hold in reports/compare.md)
 - dual-rail (DCVS): drand2_2 (AND/NAND), drxor2_2 (XOR/XNOR), drha_2 (half adder: sum and

@@ -31,7 +31,6 @@ sharing both rails): Magic DRC in drc(full) style and the kit's KLayout deck
 | dlatch_2 | 11 | 27.53 | 12 | 0 errors | 0 errors | match |
 | dlaunch_2 | 7 | 17.52 | 6 | 0 errors | 0 errors | match |
 | dmaj3_2 | 17 | 42.54 | 15 | 0 errors | 0 errors | match |
-| dmaj3_4 | 17 | 42.54 | 15 | 0 errors | 0 errors | match |
 | dor2_2 | 13 | 32.53 | 9 | 0 errors | 0 errors | match |
 | dor2_4 | 13 | 32.53 | 9 | 0 errors | 0 errors | match |
 | dor4_2 | 19 | 47.55 | 15 | 0 errors | 0 errors | match |
@@ -51,4 +50,4 @@ sharing both rails): Magic DRC in drc(full) style and the kit's KLayout deck
 | tap_1 | 1 | 2.50 | 0 | 0 errors | 0 errors | match (no devices; ports equal) |
 | tie_1 | 6 | 15.01 | 2 | 0 errors | 0 errors | match |
 
-`vukka verify --all` wall time: 20 s with 4 parallel jobs.
+`vukka verify --all` wall time: 19 s with 4 parallel jobs.
