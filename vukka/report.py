@@ -30,7 +30,7 @@ def cells_md(results, seconds, jobs):
 
 CHECKS = {  # test file -> what the release gate calls it
     "tests/test_cells.py": "cells rebuilt; Magic full DRC and KLayout deck in context; LVS; pins on grid",
-    "tests/test_damaged.py": "damaged copies caught (spacing, contact, inner node, swaps, keeper, CLK/data)",
+    "tests/test_damaged.py": "damaged copies caught (spacing, contact, inner node, swaps, keeper, CLK/data, both rails)",
     "tests/test_anticopy.py": "XOR against sky130_fd_sc_hd: no cell equal to a kit cell",
     "tests/test_model.py": "Verilog models compile and behave",
     "tests/test_spice.py": "one-session corner wrapper equals the kit's model sections",
@@ -39,6 +39,7 @@ CHECKS = {  # test file -> what the release gate calls it
     "tests/test_pnr.py": "OpenROAD block with every row cell: DRC (both decks) and LVS",
     "tests/test_views.py": "Liberty/LEF: OpenSTA, Yosys, regeneration, re-simulation, damaged views",
     "tests/test_bad_input.py": "bad input: one-line errors",
+    "tests/test_ts.py": "test structures through the pipe: routed clean; OpenSTA paths; SDF gate-level pass/fail",
 }
 
 
