@@ -53,10 +53,18 @@ def pulldown_sets(cell, y):
 
 
 def low_states(cell, y):
-    """Input states in evaluate whose output y must stay low."""
+    """Input states in evaluate whose output y must stay low, one per set of high inputs
+    of y's own pull-down (inputs that reach only other rails do not touch its devices),
+    and of those the maximal ones: a set inside another low state's turns on a subset
+    of its devices, so it joins less of the discharged stack to DYN and shares less
+    charge. Sorted so benches come out the same every run."""
     ins, outs, clk = model.pins(cell)
-    return [{n: r[n] for n in ins} for r in model.truth(cell)
-            if r.get("phase") == "eval" and r[y] == 0]
+    rins = set().union(*pulldown_sets(cell, y))
+    lows = {}
+    for row in model.truth(cell):
+        if row.get("phase") == "eval" and row[y] == 0:
+            lows.setdefault(frozenset(n for n in ins if row[n] and n in rins), {n: row[n] for n in ins})
+    return [lows[s] for s in sorted(lows, key=sorted) if not any(s < t for t in lows)]
 
 
 def rails(cell):
@@ -139,7 +147,9 @@ def run_rail(cell, corners, dyn, y, edit=None, gds=None):
     wd = workdir("margin", cell, dyn)
     # 1. keeper
     lines, ctl, names, npaths = keeper_bench(cell, ports, ins, y, dyn)
-    kres = spice.run_corners("\n".join(lines), corners, ctl, wd / "keeper", includes=[sp], names=names)
+    # one operating point of a copy per pull-down path: KLU (same currents to 6 digits)
+    kres = spice.run_corners("\n".join(lines), corners, ctl, wd / "keeper", includes=[sp], names=names,
+                             options=("klu",))
     # 2+3. charge sharing and input noise in one transient
     tr_lines, tr_ctl, tr_names, plan = noise_bench(cell, ports, ins, rins, clk, y, dyn)
     tres = spice.run_corners("\n".join(tr_lines), corners, tr_ctl, wd / "noise", includes=[sp], names=tr_names)

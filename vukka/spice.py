@@ -116,7 +116,7 @@ def _fill(control, name, vdd, temp):
             .replace("{vdd/2}", f"{vdd / 2:g}").replace("{temp}", f"{temp:g}"))
 
 
-def run_corners(body, corners, control, workdir, timeout=300, includes=(), names=(), save=()):
+def run_corners(body, corners, control, workdir, timeout=300, includes=(), names=(), save=(), options=()):
     """Simulate one bench at several corners in ONE ngspice process.
 
     body: bench netlist text; supplies use {vdd} (a .param switched per corner).
@@ -125,6 +125,8 @@ def run_corners(body, corners, control, workdir, timeout=300, includes=(), names
       where {corner} {vdd} {vdd/2} {temp} are replaced, or f(corner, vdd, temp) -> str.
     names: vectors to report besides the `meas` results found in control.
     save: vectors written per corner with wrdata to workdir/wave_<corner>.dat.
+    options: ngspice .option words, e.g. "klu": the KLU solver, which orders a large
+      matrix far faster than Sparse 1.3 (a DC operating point of many cell copies).
     Returns {corner: {name: float or None (measurement failed)}}; log in workdir/corners.log.
     """
     corners = parse_corners(corners)
@@ -148,7 +150,7 @@ def run_corners(body, corners, control, workdir, timeout=300, includes=(), names
         ctl += [f"echo VUKKA-END {c}", "destroy all"]
     deck = "\n".join(["* vukka.spice.run_corners", f".include {wrapper()}",
                       ".param vdd=1.8"] + [f".include {Path(i).resolve()}" for i in includes]
-                     + [body.strip(), ".control"] + ctl + [".endc", ".end", ""])
+                     + [body.strip()] + [f".option {o}" for o in options] + [".control"] + ctl + [".endc", ".end", ""])
     out = run_deck(deck, wd, "corners", timeout, what=f"corners {', '.join(corners)}")
 
     res = {}
