@@ -1,6 +1,7 @@
 import os
 import subprocess
 import sys
+import time
 
 import pytest
 
@@ -25,6 +26,7 @@ def pytest_collection_finish(session):
     (the `characterised` fixture), it starts now, in a process of its own (its tools and
     environment untouched by tests that patch them), and runs beside the other tests,
     most of which keep one core busy."""
+    _lib["t0"] = time.time()
     if any("characterised" in getattr(i, "fixturenames", ()) for i in session.items):
         BUILD.mkdir(parents=True, exist_ok=True)
         log = open(BUILD / "characterise.log", "w")
@@ -64,4 +66,5 @@ def pytest_sessionfinish(session, exitstatus):
     import json
     from vukka.tools import BUILD
     BUILD.mkdir(parents=True, exist_ok=True)
-    (BUILD / "ci_times.json").write_text(json.dumps(_times, indent=1, sort_keys=True))
+    meta = {"wall_s": time.time() - _lib.get("t0", time.time()), "cpus": len(os.sched_getaffinity(0))}
+    (BUILD / "ci_times.json").write_text(json.dumps(dict(_times, _session=meta), indent=1, sort_keys=True))

@@ -116,7 +116,7 @@ def _fill(control, name, vdd, temp):
             .replace("{vdd/2}", f"{vdd / 2:g}").replace("{temp}", f"{temp:g}"))
 
 
-def run_corners(body, corners, control, workdir, timeout=300, includes=(), names=(), save=(), options=()):
+def run_corners(body, corners, control, workdir, timeout=1800, includes=(), names=(), save=(), options=()):
     """Simulate one bench at several corners in ONE ngspice process.
 
     body: bench netlist text; supplies use {vdd} (a .param switched per corner).
