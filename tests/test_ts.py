@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-from vukka import gatesim, library, ts
+from vukka import gatesim, ts
 from vukka.tools import BUILD, VukkaError
 
 
@@ -30,25 +30,23 @@ def test_even_ring_is_refused():
 
 
 def test_array_element_default_and_unknown_element():
-    """dcmp42_2 is the element once it exists; until then drha_2, and the command says so.
-    An element that is not in the library is an error."""
+    """The default element is the 4:2 compressor cmp42 (two dfa_4). An element that is
+    not in the library is an error."""
     p = vukka("ts", "array", "--rows", "2", "--cols", "2", stdin="")
     assert p.returncode == 0, p.stderr
     (s,) = json.loads(p.stdout)
-    if "dcmp42_2" in library.names():
-        assert s["cell"] == "dcmp42_2"
-    else:
-        assert s["cell"] == "drha_2" and "dcmp42_2 is not in the library yet" in p.stderr
+    assert s["cell"] == "cmp42"
     p = vukka("ts", "array", "--element", "nand9_7", stdin="")
     assert p.returncode == 2 and "unknown cell 'nand9_7'" in p.stderr
 
 
 @pytest.fixture(scope="module")
 def piped():
-    """ring | chain | array, the last one running the flow (one block, routed once)."""
+    """ring | chain | array (of 4:2 compressors), the last one running the flow (one block,
+    routed once)."""
     ring = vukka("ts", "ring", "--stages", "9", "--div", "2", stdin="")
     chain = vukka("ts", "chain", "--stages", "4", stdin=ring.stdout)
-    p = vukka("ts", "array", "--rows", "2", "--cols", "2", "--element", "drha_2", "--run", stdin=chain.stdout)
+    p = vukka("ts", "array", "--rows", "1", "--cols", "2", "--run", stdin=chain.stdout)
     res = json.loads((BUILD / "ts" / "result.json").read_text())
     return p, res
 
@@ -60,7 +58,7 @@ def test_pipe_routes_clean(piped):
     assert b["router_violations"] == 0 and b["magic"] == 0 and b["klayout"] == 0 and b["lvs_ok"], b
     assert "Magic DRC 0, KLayout DRC 0, LVS match" in p.stdout
     used = set(re.findall(r"^\s+(\w+) \w+ \(", (BUILD / "pnr" / "ts" / "ts_block.v").read_text(), re.M))
-    assert {"dffr_1", "xor2_1", "nor2_1", "nand2_1", "dlatch_2", "dlaunch_2", "dbuf_2", "drha_2"} <= used
+    assert {"dffr_1", "xor2_1", "nor2_1", "nand2_1", "dlatch_2", "dlaunch_2", "dbuf_2", "dfa_4"} <= used
 
 
 def test_pipe_chain_checker_flags(piped):
@@ -79,10 +77,10 @@ def test_pipe_ring_dividers_divide(piped):
 
 
 def test_pipe_array_readout(piped):
-    """Every element of the 2 x 2 array at every input code, and the reference, read
+    """Both 4:2 compressors of the 1 x 2 array at every input code, and the reference, read
     through the shared outputs as the element's model says; all low in precharge."""
-    a = piped[1]["timing"]["arrays"]["arr2x2"]
-    assert a["errors"] == 0 and a["checks"] == 2 * (4 * 4 + 2), a
+    a = piped[1]["timing"]["arrays"]["arr1x2"]
+    assert a["errors"] == 0 and a["checks"] == 2 * (2 * 2 ** 5 + 2), a
 
 
 def test_chain_timing_paths_and_gate_level_pass_fail():
@@ -116,6 +114,34 @@ def test_carry_chain_ripples_through_c():
     for k in range(1, 4):
         assert f"^ carry4_s{k}/C (dmaj3_2)" in ev, ev
     assert t["slow_flags"] == {"carry4": "0"} and t["fast_flags"] == {"carry4": "1"}, t
+
+
+def test_compressor_chain_runs_through_both_adders():
+    """--compressor: the evaluate path runs through both full adders of every stage at CI
+    (X3 of a later stage is the sum before it, S1 the first adder's sum); the flag stays
+    clear slow and is set fast."""
+    st = ts.chain(3, compressor=True)
+    t = ts.timing(st)
+    ev = t["sta"].split("== cmp3 evaluate")[1].split("== cmp3 precharge")[0]
+    hops = [f"s{k}_fa2" for k in range(3)] + [f"s{k}_fa1" for k in range(1, 3)]
+    for h in hops:
+        assert re.search(rf"\^ cmp3_{h}/CI_[hl] \(dfa_4\)", ev), ev
+    assert t["slow_flags"] == {"cmp3": "0"} and t["fast_flags"] == {"cmp3": "1"}, t
+
+
+def test_carry_and_compressor_chain_refused():
+    p = vukka("ts", "chain", "--carry", "--compressor", stdin="")
+    assert p.returncode != 0 and "not both" in p.stderr
+
+
+def test_compressor_element_adds_up():
+    """cmp42's rows (dfa_4's model, composed): X1 + X2 + X3 + X4 + CI = S + 2 (C + CO) at
+    every code, one rail of each output pair high."""
+    rows = ts.element_truth("cmp42")
+    assert len(rows) == 32
+    for r in rows:
+        assert sum(r[f"{x}_h"] for x in ("X1", "X2", "X3", "X4", "CI")) == r["S_h"] + 2 * (r["C_h"] + r["CO_h"]), r
+        assert all(r[f"{y}_h"] + r[f"{y}_l"] == 1 for y in ("S", "C", "CO")), r
 
 
 def test_array_readout_catches_swapped_rails():

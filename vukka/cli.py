@@ -89,7 +89,7 @@ def cmd_ts(args):
         if args.structure == "ring":
             new = ts.ring(args.stages or 11, args.div)
         elif args.structure == "chain":
-            new = ts.chain(args.stages or 8, carry=args.carry)
+            new = ts.chain(args.stages or 8, carry=args.carry, compressor=args.compressor)
         else:
             new = ts.array(args.rows, args.cols, element=args.element, reference=args.reference)
     except ValueError as e:
@@ -129,9 +129,11 @@ def main(argv=None):
     p.add_argument("--stages", type=int, help="ring: stages per ring (odd, default 11); chain: stages (default 8)")
     p.add_argument("--div", type=int, default=4, help="ring: divide-by-2 stages after each ring (default 4)")
     p.add_argument("--carry", action="store_true", help="chain: a dmaj3_2 carry chain instead of dbuf_2")
+    p.add_argument("--compressor", action="store_true",
+                   help="chain: a chain of 4:2 compressors (cmp42, two dfa_4 each), X3 -> S")
     p.add_argument("--rows", type=int, default=2, help="array: rows (default 2)")
     p.add_argument("--cols", type=int, default=2, help="array: columns (default 2)")
-    p.add_argument("--element", help="array: element cell (default dcmp42_2; drha_2 while it is not drawn)")
+    p.add_argument("--element", help="array: element (default cmp42: the 4:2 compressor of two dfa_4; or a domino cell)")
     p.add_argument("--reference", default="buf_4", help="array: static cell of the reference path (default buf_4)")
     p.add_argument("--run", action="store_true", help="run the flow even if stdout is not a terminal")
     p.set_defaults(fn=cmd_ts)

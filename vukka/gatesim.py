@@ -42,7 +42,7 @@ def sta(verilog, top, structs, corner="tt", period=4.0):
         n = c["name"]
         lines += [f"puts \"== {n} evaluate\"", f"report_checks -path_delay max -to [get_pins {n}_cap/D] -format full_clock_expanded -fields {{input_pins}} -digits 4",
                   f"puts \"== {n} precharge\"",
-                  f"report_checks -path_delay min -fall_from [get_pins {n}_s{c['stages'] - 1}/CLK] -digits 4",
+                  f"report_checks -path_delay min -fall_from [get_pins {ts.last_stage(c)}/CLK] -digits 4",
                   f"puts \"== {n} checker\"", f"report_checks -path_delay max -to [get_pins {n}_ff/D] -digits 4"]
     for a in (s for s in structs if s["kind"] == "array"):
         n = a["name"]
@@ -150,8 +150,8 @@ def _array_reads(s):
     element at every input combination, then the reference with the first input 0 and 1."""
     n = s["name"]
     logical, rb, cb, outs = ts.array_io(s)
-    truth = [r for r in model.truth(s["cell"]) if r.get("phase") == "eval"]
-    ins_el = model.pins(s["cell"])[0]
+    truth = ts.element_truth(s["cell"])
+    ins_el = ts.element_pins(s["cell"])[0]
     reads = []
     for r, c in itertools.product(range(s["rows"]), range(s["cols"])):
         addr = {**{f"{n}_ra{i}": (r >> i) & 1 for i in range(rb)}, **{f"{n}_ca{j}": (c >> j) & 1 for j in range(cb)},

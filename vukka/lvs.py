@@ -18,6 +18,7 @@ gds read {gds}
 load {top}
 select top cell
 extract path {wd}
+{extract_opts}
 extract all
 {ext2spice}
 ext2spice -o {out}
@@ -44,7 +45,10 @@ def extract(gds, top, workdir, mode="lvs", cdl=None):
     script = priv / "extract.tcl"
     script.write_text(EXTRACT.format(
         readspice=f"readspice {Path(cdl).resolve()}" if cdl else "",
-        gds=Path(gds).resolve(), top=top, wd=priv, ext2spice=e2s, out=tmp))
+        gds=Path(gds).resolve(), top=top, wd=priv, ext2spice=e2s, out=tmp,
+        # LVS needs devices and connectivity only: without parasitics a routed block's
+        # extraction takes 3.5 s, not 105 s (the ts block, 3021 instances)
+        extract_opts="extract no all" if mode == "lvs" else ""))
     p = run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(tech("magic", "sky130A.magicrc")),
              str(script)], cwd=priv, timeout=900)
     (wd / f"extract_{top}_{mode}.log").write_text(p.stdout)

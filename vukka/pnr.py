@@ -84,6 +84,9 @@ def with_spacers(cdl, deff, top):
     return cdl[:i] + "\n".join(extra) + "\n" + cdl[i:]
 
 
+TAP_SLACK_SITES = 8      # sites beyond the widest master between two taps of a row
+
+
 def run_block(top, verilog, name=None, utilisation=0.35, tap_distance=7.0, threads=2):
     """Place, route, merge and check a block; returns a result dict."""
     t0 = time.time()
@@ -99,20 +102,25 @@ def run_block(top, verilog, name=None, utilisation=0.35, tap_distance=7.0, threa
     vpath.write_text(verilog)
     die, core = floorplan(verilog, utilisation)
     # taps repeat every 2 x distance in a row: the widest master must fit between two
-    # (the dual-rail cells carry their own tap columns, so their reach is their own)
+    # with room to move (the dual-rail cells carry their own tap columns, so their reach
+    # is their own); one site of slack left 16 dfa_4 one slot short (DPL-0036)
     widest = max(library.build(m).W for m in used)
-    tap_distance = max(tap_distance, snap((widest + 2 * r("site.width")) / 2))
+    tap_distance = max(tap_distance, snap((widest + TAP_SLACK_SITES * r("site.width")) / 2))
     libf = ROOT / "lib" / "vukka__tt_025C_1v80.lib"
     env = {"VK_THREADS": str(threads), "VK_TECH_LEF": str(tech_lef()), "VK_LEF": str(lef_path),
            "VK_LIB": str(libf) if libf.exists() else "", "VK_VERILOG": str(vpath), "VK_TOP": top,
            "VK_DIE": die, "VK_CORE": core, "VK_TAP": TAP, "VK_TAP_DISTANCE": str(tap_distance),
            "VK_DENSITY": f"{min(0.9, utilisation + 0.15):.2f}", "VK_FILLERS": " ".join(FILLERS),
            "VK_OUT": str(out), "VK_CDLS": " ".join(str(library.cdl(m)) for m in library.names())}
+    # a run that stops early must not leave an earlier run's results to be checked
+    for f in (f"{top}.def", f"{top}.cdl", f"{top}.routed.v", f"{top}.gds", "drt.rpt"):
+        (out / f).unlink(missing_ok=True)
     progress(f"pnr {top}: {len(used)} masters, openroad ...")
     p = run([tool("openroad"), "-exit", "-no_init", str(FLOW)], cwd=out, env=env, timeout=3000)
     (out / "openroad.log").write_text(p.stdout)
-    if not (out / f"{top}.def").exists() or not (out / f"{top}.cdl").exists():
-        err = next((l for l in p.stdout.splitlines() if "ERROR" in l), "no DEF written")
+    err = next((l for l in p.stdout.splitlines() if re.match(r"\[ERROR|Error:", l)), None)
+    if err or not (out / f"{top}.def").exists() or not (out / f"{top}.cdl").exists():
+        err = err or "no DEF written"
         raise VukkaError(f"OpenROAD failed on {top}: {err} (see {out}/openroad.log)")
     m = re.findall(r"Number of violations = (\d+)", p.stdout)
     res = {"top": top, "router_violations": int(m[-1]) if m else None, "die": die, "tap_distance": tap_distance}

@@ -19,7 +19,10 @@ active high, into the dffr_1 flops).
   N domino stages (dbuf_2, or with --carry the majority dmaj3_2 with the carry rippling
   through C: A from a second launch flop that holds the previous carry-in, B from the
   carry-in's flop through launch gates of their own (one A and one B gate per four
-  stages), so A != B and every stage propagates),
+  stages), so A != B and every stage propagates; or with --compressor the 4:2
+  compressor cmp42, each stage's X3 pair the previous sum pair and its other pairs the
+  launched value from launch gates of their own (Q and !Q), so S = X3 and the path runs
+  X3 -> S1 -> S through both full adders of every stage),
   the capture latch (dlatch_2, holding through precharge) and an on-chip checker: an
   expected-value flop samples the launched value at the clock's rise, xor2_1 compares it
   with the captured one, and a sticky fail flop (fail_<chain>: set by a mismatch, cleared
@@ -27,8 +30,7 @@ active high, into the dffr_1 flops).
   level run shows the flag clear at a slow clock and set at an evaluate phase shorter
   than the chain's OpenSTA arrival.
 - array: an R x C array of an element cell taken from the library (its pins from its
-  Verilog model; default the 4:2 compressor dcmp42_2, or drha_2 with a message while
-  dcmp42_2 is not drawn), inputs from launch flops (pins <array>_in<k>) through launch
+  Verilog model; default `cmp42`, the 4:2 compressor of two dfa_4, below), inputs from launch flops (pins <array>_in<k>) through launch
   gates (one set per row; a dual-rail input gets both rails, from Q and its inverse),
   row and column addresses (<array>_ra<i>, <array>_ca<j>) decoded with nand2/nor2/inv,
   and one shared output per element output (<array>_out<m>): an AND-OR (NAND/NOR tree)
@@ -37,19 +39,93 @@ active high, into the dffr_1 flops).
   can subtract the readout's own delay. The gate-level run reads every element at every
   input combination and the reference and compares with the element's Verilog model.
 """
+import itertools
 import json
 import math
 import re
 import sys
 
 from . import library, model
-from .tools import VukkaError, progress
+from .tools import VukkaError
 
 RING_DRIVES = ["inv_1", "buf_4", "buf_8", "buf_16"]
-ELEMENT = "dcmp42_2"          # the array element the structures are meant for
-ELEMENT_FALLBACK = "drha_2"   # used, with a message, while ELEMENT is not drawn
+ELEMENT = "cmp42"             # the array element the structures are meant for (below)
 REFERENCE = "buf_4"
 CARRY_FANOUT = 4              # carry-chain stages that share one A and one B launch gate
+
+
+# ---- elements: a library cell, or the 4:2 compressor of two full adders ------------
+# The 4:2 compressor is two dfa_4 evaluated in one phase (a domino cascade): the first
+# adds X1 + X2 + X3 into S1 and CO, the second S1 + X4 + CI into S and C; so
+# X1 + X2 + X3 + X4 + CI = S + 2 (C + CO), and CO does not depend on CI. (One 8-rail
+# cell, dcmp42_2, passed DRC, LVS, sim and margin, but its characterisation does not fit
+# the release gate's budget; see README.)
+CMP42 = [("fa1", {"A": "X1", "B": "X2", "CI": "X3", "S": "~S1", "CO": "CO"}),
+         ("fa2", {"A": "X4", "B": "CI", "CI": "~S1", "S": "S", "CO": "C"})]
+CMP42_CELL = "dfa_4"
+
+
+def element_pins(el):
+    """(inputs, outputs) of an element, dual-rail pairs as _h/_l like the cells'."""
+    if el != ELEMENT:
+        ins, outs, _ = model.pins(el)
+        return ins, outs
+    rails = lambda xs: [f"{x}_{r}" for x in xs for r in "hl"]
+    return rails(["X1", "X2", "X3", "X4", "CI"]), rails(["S", "C", "CO"])
+
+
+def element_pairs(el):
+    ins = element_pins(el)[0]
+    return {n[:-2]: (n, n[:-2] + "_l") for n in ins if n.endswith("_h") and n[:-2] + "_l" in ins}
+
+
+def element_truth(el):
+    """Evaluate-phase rows {inputs..., outputs...} at every valid code: a cell's from its
+    Verilog model; the compressor's by composing dfa_4's model rows."""
+    if el != ELEMENT:
+        return [r for r in model.truth(el) if r.get("phase") == "eval"]
+    fa = [r for r in model.truth(CMP42_CELL) if r.get("phase") == "eval"]
+    ins, outs = element_pins(el)
+
+    def add(vals):
+        return next(r for r in fa if all(r[p] == v for p, v in vals.items()))
+    rows = []
+    for code in itertools.product((0, 1), repeat=5):
+        x = dict(zip(["X1", "X2", "X3", "X4", "CI"], code))
+        rails = {f"{k}_{r}": (v if r == "h" else 1 - v) for k, v in x.items() for r in "hl"}
+        nets = dict(rails)
+        for _, conn in CMP42:
+            got = add({f"{p}_{r}": nets[f"{conn[p].lstrip('~')}_{r}"] for p in ("A", "B", "CI") for r in "hl"})
+            for p in ("S", "CO"):
+                for r in "hl":
+                    nets[f"{conn[p].lstrip('~')}_{r}"] = got[f"{p}_{r}"]
+        rows.append({n: nets[n] for n in ins + outs})
+    return rows
+
+
+def element_inst(g, el, name, pins):
+    """Instance(s) of an element with pins {element pin: net}, CLK on clk."""
+    if el != ELEMENT:
+        g.inst(el, name, **pins, CLK="clk")
+        return
+    for tag, conn in CMP42:
+        net = lambda x, r: g.wire(f"{name}_{x[1:]}_{r}") if x.startswith("~") else pins[f"{x}_{r}"]
+        g.inst(CMP42_CELL, f"{name}_{tag}", **{f"{p}_{r}": net(x, r) for p, x in conn.items() for r in "hl"},
+               CLK="clk")
+
+
+def element_check(el):
+    if el == ELEMENT:
+        return
+    library.check(el)
+    ins, outs, clk = model.pins(el)
+    if not (library.is_domino(el) and clk and outs):
+        raise ValueError(f"array element {el} is not a clocked domino cell")
+
+
+def last_stage(s):
+    """The instance of a chain's last stage that drives its output."""
+    return f"{s['name']}_s{s['stages'] - 1}" + (f"_{CMP42[-1][0]}" if s["cell"] == ELEMENT else "")
 
 
 # ---- the structures (what the pipe carries) ---------------------------------------
@@ -63,31 +139,20 @@ def ring(stages, div=4):
     return [{"kind": "ring", "name": f"ring_{d}", "cell": d, "stages": stages, "div": div} for d in RING_DRIVES]
 
 
-def chain(stages, carry=False):
+def chain(stages, carry=False, compressor=False):
     if stages < 1:
         raise ValueError("a chain needs at least one stage")
-    cell = "dmaj3_2" if carry else "dbuf_2"
-    return [{"kind": "chain", "name": f"{'carry' if carry else 'chain'}{stages}", "cell": cell, "stages": stages}]
-
-
-def element_default():
-    """dcmp42_2 if it is in the library, else drha_2 with a message (never a stand-in
-    under the compressor's name)."""
-    if ELEMENT in library.names():
-        return ELEMENT
-    progress(f"ts array: the 4:2 compressor {ELEMENT} is not in the library yet (no cells/{ELEMENT}.py); "
-             f"the array uses {ELEMENT_FALLBACK} (give --element to choose)")
-    return ELEMENT_FALLBACK
+    if carry and compressor:
+        raise ValueError("a chain is a carry chain or a compressor chain, not both")
+    cell, tag = ("dmaj3_2", "carry") if carry else (ELEMENT, "cmp") if compressor else ("dbuf_2", "chain")
+    return [{"kind": "chain", "name": f"{tag}{stages}", "cell": cell, "stages": stages}]
 
 
 def array(rows, cols, element=None, reference=REFERENCE):
     if rows < 1 or cols < 1:
         raise ValueError("an array needs at least one row and one column")
-    element = element or element_default()
-    library.check(element)
-    ins, outs, clk = model.pins(element)
-    if not (library.is_domino(element) and clk and outs):
-        raise ValueError(f"array element {element} is not a clocked domino cell")
+    element = element or ELEMENT
+    element_check(element)
     library.check(reference)
     return [{"kind": "array", "name": f"arr{rows}x{cols}", "cell": element, "rows": rows, "cols": cols,
              "ref": reference}]
@@ -193,6 +258,17 @@ def _chain_lines(s):
                 g.inst("dlaunch_2", f"{n}_launch_a{grp}", CLK="clk", Q=la, Y=g.wire(a))
                 g.inst("dlaunch_2", f"{n}_launch_b{grp}", CLK="clk", Q=l, Y=g.wire(b))
             g.inst(cell, f"{n}_s{k}", A=a, B=b, C=f"{n}_{k}", CLK="clk", Y=out)
+        elif cell == ELEMENT:
+            # every input pair carries the launched value d (X3 the previous stage's sum):
+            # S = d ^ d ^ d ^ d ^ d = d. One launch gate per rail per stage.
+            h, lo_ = g.wire(f"{n}_h{k}"), g.wire(f"{n}_n{k}")
+            g.inst("dlaunch_2", f"{n}_launch_h{k}", CLK="clk", Q=l, Y=h)
+            g.inst("dlaunch_2", f"{n}_launch_l{k}", CLK="clk", Q=ln, Y=lo_)
+            x3 = (f"{n}_{k}", g.wire(f"{n}_{k}n") if k else lo_)     # stage 0: X3_h from the launch gate
+            pins = {f"{x}_{r}": (h if r == "h" else lo_) for x in ("X1", "X2", "X4", "CI") for r in "hl"}
+            element_inst(g, cell, f"{n}_s{k}", {**pins, "X3_h": x3[0], "X3_l": x3[1], "S_h": out,
+                                                 "S_l": g.wire(f"{n}_{k + 1}n"),
+                                                 **{f"{y}_{r}": g.new(y.lower()) for y in ("C", "CO") for r in "hl"}})
         else:
             g.inst(cell, f"{n}_s{k}", A=f"{n}_{k}", CLK="clk", Y=out)
     q, e, mm = g.wire(f"{n}_q"), g.wire(f"{n}_e"), g.wire(f"{n}_mm")
@@ -208,8 +284,8 @@ def _chain_lines(s):
 
 def array_io(s):
     """(logical inputs [(name, (rails...))], row bits, column bits, outputs) of an array."""
-    ins, outs, clk = model.pins(s["cell"])
-    prs = model.pairs(s["cell"])
+    ins, outs = element_pins(s["cell"])
+    prs = element_pairs(s["cell"])
     logical, seen = [], set()
     for p in ins:
         pair = next(((k, v) for k, v in prs.items() if p in v), None)
@@ -261,7 +337,7 @@ def _array_lines(s):
         for c in range(C):
             sel = rsel[r] if csel[c] is None else g.and_([rsel[r], csel[c]])
             ys = {o: g.wire(f"{n}_y{r}_{c}_{o}") for o in outs}
-            g.inst(cell, f"{n}_e{r}_{c}", **rowpins, CLK="clk", **ys)
+            element_inst(g, cell, f"{n}_e{r}_{c}", {**rowpins, **ys})
             for m, o in enumerate(outs):
                 terms[m].append(g.gate("nand2_1", A=sel, B=ys[o]))
     # the static reference: the first input's launch gate through the reference cell
