@@ -49,17 +49,21 @@ What the structures are (vukka/ts.py); every flop resets through the block's `rs
   its pin `div_<ring>` runs at f / 2^div. The gate-level run counts the ring's edges per divider
   edge: it must be 2^div. At tt the first divider stage follows an 11- or 9-stage inv_1 ring
   (0.78 / 0.65 ns); a 7-stage ring outruns it, and the run says so.
-- `ts chain --stages N [--carry]`: a launch flop (dffr_1 on the clock's fall, toggling every
-  cycle) into dlaunch_2, N dbuf_2 stages (or, with --carry, dmaj3_2 with the carry rippling
-  through C, A and B from launch flops so that every stage propagates), the capture latch
+- `ts chain --stages N [--carry | --compressor]`: a launch flop (dffr_1 on the clock's fall,
+  toggling every cycle) into dlaunch_2, N dbuf_2 stages (or, with --carry, dmaj3_2 with the
+  carry rippling through C, A and B from launch flops so that every stage propagates; or,
+  with --compressor, N 4:2 compressors cmp42 with X3 the previous sum and the other inputs
+  the launched value, so that the path runs X3 -> S1 -> S through both full adders of every
+  stage), the capture latch
   dlatch_2, and an on-chip checker: an expected-value flop, xor2_1, and a sticky fail flop
   (`fail_<chain>`, set by a mismatch, cleared only by `rst`). OpenSTA reports the evaluate
   path (launch gate through every stage into the latch), the precharge path and the checker
   path; the gate-level run reads the fail flag: clear at a slow clock, set at an evaluate
   phase of half the STA arrival.
 - `ts array --rows R --cols C [--element X] [--reference buf_4]`: an R x C array of a library
-  cell (pins from its Verilog model; default the 4:2 compressor dcmp42_2 once it is drawn,
-  drha_2 with a message until then), inputs from launch flops through one set of launch
+  domino cell (pins from its Verilog model) or, by default, `cmp42`: the 4:2 compressor as
+  two dfa_4 evaluated in one phase (X1 + X2 + X3 -> S1, CO; S1 + X4 + CI -> S, C; its rows
+  composed from dfa_4's model), inputs from launch flops through one set of launch
   gates per row (both rails of a dual-rail input), row/column address decode and one shared
   output per element output through a NAND/NOR AND-OR readout; `<array>_ref` selects a
   static reference path (launch gate + the reference cell) instead. The gate-level run reads
@@ -67,10 +71,12 @@ What the structures are (vukka/ts.py); every flop resets through the block's `rs
   checks every output low in precharge.
 
 Measured (tt, this tree): `ts ring | ts chain --stages 8 | ts chain --stages 8 --carry |
-ts array --rows 2 --cols 2` routes clean (0 router violations, Magic 0, KLayout 0, LVS match)
-in about 65 s on 8 cores; OpenSTA evaluate arrival 0.64 ns (8 x dbuf_2) and 1.04 ns
-(8 x dmaj3_2); the fail flags are clear at 2.08 ns phases and set at a 0.32 ns evaluate phase;
-ring periods 0.78 ns (inv_1) and 1.83-1.94 ns (buf rings), divided by 16.
+ts chain --stages 4 --compressor | ts array --rows 2 --cols 2` places and routes 7409
+instances (taps and fill included) on 30967 um^2 clean (0 router violations, Magic 0,
+KLayout 0, LVS match) in 122 s on 6 cores; OpenSTA evaluate arrival 0.64 ns (8 x dbuf_2),
+1.04 ns (8 x dmaj3_2) and 2.29 ns (4 x cmp42); the fail flags are clear at 4.59 ns phases
+and set at a 0.32 ns evaluate phase; ring periods 0.78 ns (inv_1) and 1.84-1.94 ns (buf
+rings), divided by 16; the 2 x 2 compressor array reads right at all 260 reads.
 
 ## Cells
 
@@ -94,13 +100,14 @@ ring periods 0.78 ns (inv_1) and 1.83-1.94 ns (buf rings), divided by 16.
 - dmcc4_2: 4-bit Manchester carry chain in multiple-output domino (C1..C4 from G0..G3,
   P0..P3, CI): every carry node precharged and kept, pass devices joining neighbouring
   nodes on met2
-- not drawn: the 4:2 compressor as one cell. Built as one 8-rail cell (two full-adder
-  levels, the inner sum on met2) it was DRC/LVS clean and passed vukka sim and vukka
-  margin at tt/ss, but characterising its 54 arcs at three corners would take about 40
-  minutes of one core (dfa_4 measures 9; the compressor's parts are four to five times
-  larger), which the release gate (60 minutes on 2 cores, the Liberty regenerated every
-  run) cannot hold beside the rest; reports/compare.md measures the compressor as two
-  dfa_4 in series
+- not in the library: the 4:2 compressor as one cell. Built as one 8-rail cell (dcmp42_2,
+  two full-adder levels, the inner sum pair joined on met2 to its keeper's gate; branch
+  `dcmp42`) it was DRC/LVS clean and passed vukka sim and vukka margin at tt/ss/ff, but its
+  characterisation at three corners took 81 CPU-minutes here (dfa_4: 12 minutes of the
+  2-core CI run) and failed
+  the ss precharge settle of S at the largest load; the release gate (60 minutes on 2
+  cores, the Liberty regenerated every run) cannot hold it. The test structures use the
+  compressor as two dfa_4 (`cmp42`), and reports/compare.md measures it so
 
 ## Flow and layout of the repository
 
