@@ -104,9 +104,8 @@ rings), divided by 16; the 2 x 2 compressor array reads right at all 260 reads.
   two full-adder levels, the inner sum pair joined on met2 to its keeper's gate; branch
   `dcmp42`) it was DRC/LVS clean and passed vukka sim and vukka margin at tt/ss/ff, but its
   characterisation at three corners took 81 CPU-minutes here (dfa_4: 12 minutes of the
-  2-core CI run) and failed
-  the ss precharge settle of S at the largest load; the release gate (60 minutes on 2
-  cores, the Liberty regenerated every run) cannot hold it. The test structures use the
+  2-core CI run) and failed the ss precharge settle of S at the largest load; the release
+  gate (60 minutes on 2 cores, the Liberty regenerated every run) cannot hold it. The test structures use the
   compressor as two dfa_4 (`cmp42`), and reports/compare.md measures it so
 
 ## Flow and layout of the repository
