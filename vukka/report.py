@@ -37,7 +37,7 @@ CHECKS = {  # test file -> what the release gate calls it
     "tests/test_spice.py": "one-session corner wrapper equals the kit's model sections",
     "tests/test_sim.py": "extracted netlists vs Verilog models at tt and ss; domino behaviours; margins",
     "tests/test_compare.py": "kit cells on the comparison bench",
-    "tests/test_pnr.py": "OpenROAD block with every row cell: DRC (both decks) and LVS",
+    "tests/test_pnr.py": "OpenROAD block with every row cell: DRC (both decks) and LVS; a stopped run is an error",
     "tests/test_views.py": "Liberty/LEF: OpenSTA, Yosys, regeneration, re-simulation, damaged views",
     "tests/test_bad_input.py": "bad input: one-line errors",
     "tests/test_ts.py": "test structures through the pipe: routed clean; OpenSTA paths; SDF gate-level: "
