@@ -64,3 +64,20 @@ def test_errors(monkeypatch):
     monkeypatch.setenv("PATH", "/nonexistent")
     with pytest.raises(VukkaError, match="iverilog"):
         model.truth("inv_1")
+
+
+@pytest.mark.parametrize("cell", [c for c in library.names() if library.is_domino(c)])
+def test_schematic_rails_agree_with_model(cell):
+    """The hand-written schematic and the Verilog model say the same logic: every output
+    rail's pull-down paths (inner nets of a cascade expanded) are the model's minimal
+    input sets, and the schematic's levels give the model's outputs at every code."""
+    from vukka import schematic
+    ins, outs, _ = model.pins(cell)
+    rails = dict((y, d) for d, y in schematic.rails(cell))
+    assert set(outs) <= set(rails), (outs, rails)
+    for y in outs:
+        assert sorted(map(sorted, schematic.port_paths(cell, rails[y]))) == sorted(map(sorted, model.paths(cell, y))), y
+    for row in model.truth(cell):
+        if row["phase"] == "eval":
+            lv = schematic.levels(cell, {n for n in ins if row[n]})
+            assert {y: lv[y] for y in outs} == {y: row[y] for y in outs}, row

@@ -27,7 +27,7 @@ import os
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from . import library, lvs, model, spice
+from . import library, lvs, model, schematic, spice
 from .tools import VukkaError, workdir, atomic_write, progress
 
 LIB_CORNERS = ("tt", "ss", "ff")   # the Liberty corners (spice.CORNERS also holds ff_hot)
@@ -48,16 +48,7 @@ TRAN_OPTIONS = "option reltol=1e-4 trtol=1"
 
 
 # ---- what a cell is ------------------------------------------------------------
-def cdl_devices(cell):
-    """[(name, d, g, s, b, model, {w, l, m})] of the hand-written CDL."""
-    out = []
-    for ln in library.cdl(cell).read_text().replace("\n+", " ").splitlines():
-        t = ln.split()
-        if t and t[0][0] in "Xx" and len(t) >= 6 and "sky130_fd_pr__" in t[5]:
-            p = {k: float(v) for k, v in (x.split("=") for x in t[6:] if "=" in x)}
-            p.setdefault("m", 1.0)
-            out.append((t[0], *t[1:6], p))
-    return out
+cdl_devices = schematic.devices     # [(name, d, g, s, b, model, {w, l, m})] of the CDL
 
 
 def supplies(cell):

@@ -261,10 +261,19 @@ def _place(name, rails):
             _taps(c, x0 + KEEPER_COL * P)
             x0 += END_TAP * P
         pins, clk, widths, conts = {}, [], [], {}
+        # an inner net: one rail's output that other rails take as an input (a cascade in
+        # one cell); it joins their pads on met2, with a via onto the met1 between its
+        # drain straps, and is named (not a pin) for the benches
+        inner = {sp["y"] for sp in rails if any(sp["y"] in q["pads"] for q in rails)}
+        drv, hm = {}, r("mcon.size") / 2
         for sp in rails:
             ps, last, conts[sp["dyn"]] = _draw_rail(c, x0, sp, yc)
             widths.append(last - x0 - KEEPER_COL * P)
             clk.append(ps.pop("CLK")[0])
+            if sp["y"] in inner:
+                sn, sq = ps.pop(sp["y"])
+                drv[sp["y"]] = (snap((sn[0] + sn[2]) / 2), snap(sn[3] - hm), snap(sq[1] + hm))
+                c.text("li1.label", sp["y"], drv[sp["y"]][0], snap((sn[1] + sn[3]) / 2))
             for k, v in ps.items():
                 if k in pins and not all(w == "wide" for r_ in rails for a, (w, _) in r_["pads"].items() if a == k):
                     raise ValueError(f"{name}: pin {k} is drawn by two rails")
@@ -276,7 +285,7 @@ def _place(name, rails):
                 x0 = snap(last + (TAP_GAP - KEEPER_COL) * P)
         outs = {sp["y"] for sp in rails}
         stubs = {k: [snap(b[0] + r("li.width") / 2) for b in v]
-                 for k, v in pins.items() if k != "CLK" and len(v) > 1 and k not in outs}
+                 for k, v in pins.items() if k != "CLK" and (len(v) > 1 or k in inner) and k not in outs - inner}
         # links: a rail's nmos contact on another rail's dynamic node (a pass device of a
         # multiple-output chain) joins that node's first nmos contact on a met2 track
         # that both contact straps cover
@@ -291,14 +300,16 @@ def _place(name, rails):
                     links[f"{net}@{d}"] = ([x, other[0]], y0, y1)
         # below the CLK join, a free track between (a stub may share a CLK pad's column)
         tracks = m2_tracks(yc - 2 * r("track.pitch"))
-        want = [(k, min(xs), max(xs), 0, yc) for k, xs in stubs.items()]
+        want = [(k, min(xs), max(xs), 0, yc) for k, xs in stubs.items() if k not in inner]
+        want += [(k, min(xs + [drv[k][0]]), max(xs + [drv[k][0]]), drv[k][1], drv[k][2])
+                 for k, xs in stubs.items() if k in inner]
         want += [(k, min(xs), max(xs), y0, y1) for k, (xs, y0, y1) in links.items()]
         got = _tracks_for(want, tracks)
         for k, yt in got.items():
             if k in links:
                 m2_join(c, links[k][0], yt, yt)
             else:
-                m2_join(c, stubs[k], ya, yt)
+                m2_join(c, stubs[k], ya, yt, on_m1=[drv[k][0]] if k in inner else ())
         if len(clk) == 1:
             pins["CLK"] = clk
         else:
@@ -310,7 +321,7 @@ def _place(name, rails):
         if end_taps[1]:
             last = snap(last + END_TAP * P)
             _taps(c, last)
-        return pins, last, widths
+        return {k: v for k, v in pins.items() if k not in inner}, last, widths
 
     widths = draw(Cell(name, 1))[2]
     # a multi-rail cell's outer rail wider than half the latch-up reach gets a tap column
@@ -554,3 +565,15 @@ def dmcc(name, w_eval, w_pre, n_inv, w_inv_n, w_inv_p, bits=4):
         pads = {f"P{i - 1}": ("below", 0), f"G{i - 1}": ("below", 2 * P)}
         rails.append(rail(nev, pre, pads, 2 * P, 5 * P, w_pre, *w, dyn=f"DYN_C{i}", y=f"C{i}"))
     return _place(name, rails)
+
+
+def dcmp42_dual(name, w_sum, w_carry, w_pre, n_inv, w_inv_n, w_inv_p):
+    """Dual-rail (DCVS) 4:2 compressor: two full adders evaluated in one phase (a domino
+    cascade inside the cell). The first adds X1 + X2 + X3 into the inner sum S1 and the
+    carry out CO (which does not depend on CI); the second adds S1 + X4 + CI into S and
+    C, S1 nearest its DYN (it arrives last). X1 + X2 + X3 + X4 + CI = S + 2 (C + CO).
+    Rails: CO_h CO_l S1_h S1_l | S_h S_l C_h C_l, so that S1 runs only over the second
+    adder's half."""
+    w = (w_sum, w_carry, w_pre, n_inv, w_inv_n, w_inv_p)
+    fa1 = fa_rails("X1", "X2", "X3", "S1", "CO", *w)
+    return dual(name, fa1[2:] + fa1[:2] + fa_rails("X4", "CI", "S1", "S", "C", *w))

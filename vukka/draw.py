@@ -414,18 +414,20 @@ def m2_tracks(top):
     return out
 
 
-def m2_join(c, xs, y0, yt):
+def m2_join(c, xs, y0, yt, on_m1=()):
     """Join li1 points (x, y0) on met2 track yt: mcon and a met1 stub up from each, a via
-    at the top, and one met2 wire across (via landings long along it)."""
+    at the top, and one met2 wire across (via landings long along it). on_m1: columns x
+    whose met1 already crosses the track (a via and its landings only)."""
     hv = r("via.size") / 2
-    for x in xs:
-        m1_via(c, x, y0)
-        if abs(yt - y0) > 1e-9:
-            m1_wire(c, x, y0, x, yt)
+    for x in list(xs) + list(on_m1):
+        if x not in on_m1:
+            m1_via(c, x, y0)
+            if abs(yt - y0) > 1e-9:
+                m1_wire(c, x, y0, x, yt)
         c.cut("via", x, yt)
         e, e1 = r("m1.via_enc"), r("m1.via_enc1")
         c.box("met1", x - hv - e, yt - hv - e1, x + hv + e, yt + hv + e1)
         e, e1 = r("m2.via_enc"), r("m2.via_enc1")
         c.box("met2", x - hv - e1, yt - hv - e, x + hv + e1, yt + hv + e)
-    h = r("m2.width") / 2
+    h, xs = r("m2.width") / 2, list(xs) + list(on_m1)
     c.box("met2", min(xs) - hv - r("m2.via_enc1"), yt - h, max(xs) + hv + r("m2.via_enc1"), yt + h)

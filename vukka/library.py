@@ -60,13 +60,9 @@ def cdl(name):
 
 
 def _cdl_devices(name):
-    """(model, gate net) of every device line in the cell's CDL."""
-    out = []
-    for ln in cdl(name).read_text().splitlines():
-        t = ln.split()
-        if t and t[0][0] in "Xx" and len(t) > 5:
-            out.append((t[5], t[2]))
-    return out
+    """(model, gate net) of every device of the cell's CDL."""
+    from . import schematic
+    return [(m, g) for _, d, g, s, b, m, p in schematic.devices(name)]
 
 
 def is_domino(name):

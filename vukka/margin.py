@@ -6,13 +6,18 @@ in vukka/spec.py (MARGIN):
   input state whose output must stay low: worst DYN droop and output glitch;
 - input noise: the largest quasi-static level on a low input (where Y starts to rise) and the largest pulse that does not glitch the output;
 - hold: DYN with and without the keeper over a long evaluate at the hot fast corner.
+Rails, their pull-down paths and the inputs that gate them come from the schematic
+(vukka/schematic.py); tests check that its paths equal the Verilog model's. An inner rail
+of a cascade (the compressor's inner sum, not a pin) is measured like the others, its
+output brought out as a bench port; a rail's noise is injected on the cell inputs that
+gate it (an inner gate net is the output of a rail measured itself).
 """
 import json
 import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 
-from . import library, lvs, model, spice
+from . import library, lvs, model, schematic, spice
 from .sim import SUPPLY_V, Wave
 from .spec import MARGIN, SIM
 from .tools import VukkaError, workdir, atomic_write
@@ -22,9 +27,10 @@ DC_STEPS = 200        # the quasi-static noise ramp in at least this many time s
                       # steps gave levels within 6 mV of these on dfa_4, four times slower)
 
 
-def netlist(cell, edit=None, gds=None, dyn=DYN):
-    """Extracted (C) netlist with the dynamic node `dyn` brought out as a port, optionally
-    edited or from another GDS (damaged copies for tests). Returns (path, ports)."""
+def netlist(cell, edit=None, gds=None, dyn=DYN, y=None):
+    """Extracted (C) netlist with the dynamic node `dyn` (and an inner output y) brought
+    out as ports, optionally edited or from another GDS (damaged copies for tests).
+    Returns (path, ports)."""
     if gds is None:
         library.draw(cell)
     wd = workdir("margin", cell)
@@ -32,7 +38,11 @@ def netlist(cell, edit=None, gds=None, dyn=DYN):
     text = sp.read_text()
     if not re.search(rf"\b{dyn}\b", text.split(".subckt", 1)[1]):
         raise VukkaError(f"{cell}: no node named {dyn} in the extraction (is it a domino cell?)")
-    text = re.sub(rf"^(\.subckt {cell} .*)$", rf"\1 {dyn}", text, count=1, flags=re.M)
+    extra = [dyn] + ([y] if y in schematic.inner(cell) else [])
+    for n in extra[1:]:
+        if not re.search(rf"\b{n}\b", text.split(".subckt", 1)[1]):
+            raise VukkaError(f"{cell}: no node named {n} in the extraction (its label is missing)")
+    text = re.sub(rf"^(\.subckt {cell} .*)$", rf"\1 {' '.join(extra)}", text, count=1, flags=re.M)
     if edit:
         text = edit(text)
     out = wd / f"{cell}.{dyn}.margin.spice"
@@ -41,39 +51,57 @@ def netlist(cell, edit=None, gds=None, dyn=DYN):
     return out, ports
 
 
+def _load(cell, y, node, tag=""):
+    """The bench load on a rail output; an inner one already drives its real load."""
+    return [] if y in schematic.inner(cell) else [f"CL{tag} {node} 0 {SIM['load']:.3e}"]
+
+
 def _inst(cell, ports, tag, conn):
     """Instance tag with its own copy of every port net unless conn maps it."""
     return f"X{tag} " + " ".join(conn.get(p, f"{p.lower()}_{tag}") for p in ports) + f" {cell}"
 
 
+def _dyn(cell, y):
+    return next(d for d, o in schematic.rails(cell) if o == y)
+
+
 def pulldown_sets(cell, y):
-    """Minimal input sets that make output y rise (each a pull-down path), by the
-    model; sorted so benches come out the same every run."""
-    return sorted(model.paths(cell, y), key=lambda s: (len(s), sorted(s)))
+    """Minimal input sets that make rail output y rise (each a pull-down path, an inner
+    gate net replaced by the inputs that raise it); sorted so benches come out the same
+    every run."""
+    return schematic.port_paths(cell, _dyn(cell, y))
+
+
+def noise_inputs(cell, y):
+    """The cell inputs that gate rail y's own pull-down devices."""
+    ins = model.pins(cell)[0]
+    return [n for n in schematic.gates(cell, _dyn(cell, y)) if n in ins]
 
 
 def low_states(cell, y):
-    """Input states in evaluate whose output y must stay low, one per set of high inputs
-    of y's own pull-down (inputs that reach only other rails do not touch its devices),
-    and of those the maximal ones: a set inside another low state's turns on a subset
-    of its devices, so it joins less of the discharged stack to DYN and shares less
-    charge. Sorted so benches come out the same every run."""
-    ins, outs, clk = model.pins(cell)
-    rins = set().union(*pulldown_sets(cell, y))
+    """Input codes in evaluate whose rail output y must stay low, one per set of high
+    gate nets of y's own pull-down (inputs that reach only other rails do not touch its
+    devices; an inner gate net counts by its level), and of those the maximal ones: a
+    set inside another low state's turns on a subset of its devices, so it joins less of
+    the discharged stack to DYN and shares less charge. Sorted so benches come out the
+    same every run."""
+    ins = model.pins(cell)[0]
+    own = set(schematic.gates(cell, _dyn(cell, y)))
     lows = {}
     for row in model.truth(cell):
-        if row.get("phase") == "eval" and row[y] == 0:
-            lows.setdefault(frozenset(n for n in ins if row[n] and n in rins), {n: row[n] for n in ins})
+        if row.get("phase") == "eval":
+            high = {n for n in ins if row[n]}
+            lv = schematic.levels(cell, high)
+            if lv[y] == 0:
+                on = frozenset((high | {o for o, v in lv.items() if v}) & own)
+                lows.setdefault(on, {n: row[n] for n in ins})
     return [lows[s] for s in sorted(lows, key=sorted) if not any(s < t for t in lows)]
 
 
 def rails(cell):
-    """(dynamic node, output) of each rail: DYN/Y, or DYN_<output> for each output of a
-    dual-rail cell (DYN_Y_h, DYN_Y_l)."""
-    outs = model.pins(cell)[1]
-    if len(outs) > 1:          # dual-rail, or several outputs of one chain (MODL)
-        return [(f"DYN_{o}", o) for o in outs]
-    return [(DYN, outs[0])]
+    """(dynamic node, output) of each rail, from the schematic: DYN/Y, DYN_<output> for
+    each output of a dual-rail or multiple-output cell, and the inner rails of a cascade."""
+    return list(schematic.rails(cell))
 
 
 def keeper_bench(cell, ports, ins, y, dyn):
@@ -142,8 +170,8 @@ def run(cell, corners="tt,ss,ff", edit=None, gds=None):
 def run_rail(cell, corners, dyn, y, edit=None, gds=None):
     """Margins of one rail (dynamic node dyn, output y)."""
     ins, outs, clk = model.pins(cell)
-    sp, ports = netlist(cell, edit, gds, dyn)
-    rins = sorted(set().union(*pulldown_sets(cell, y)))       # the inputs of this rail's pull-down
+    sp, ports = netlist(cell, edit, gds, dyn, y)
+    rins = noise_inputs(cell, y)                                # the inputs of this rail's pull-down
     wd = workdir("margin", cell, dyn)
     # 1. keeper
     lines, ctl, names, npaths = keeper_bench(cell, ports, ins, y, dyn)
@@ -245,7 +273,7 @@ def noise_bench(cell, ports, ins, rins, clk, y, dyn):
     conn = {p: p for p in ports}
     conn[dyn] = "dyn"
     lines.append(_inst(cell, ports, "1", conn))
-    lines.append(f"CL {y} 0 {SIM['load']:.3e}")
+    lines += _load(cell, y, y)
     names = [m.split()[2] for m in ctl]
     return lines, f"tran {SIM['slew'] / 10:.3e} {t:.6e} 0 {SIM['tmax']:.3e}\n" + "\n".join(ctl), names, plan
 
@@ -282,7 +310,7 @@ def dc_noise_bench(cell, ports, ins, rins, clk, y, dyn):
         conn.update({m: ("pth" if m in path else "lo") for m in ins})
         conn.update({n: "sw", clk: "clkr", y: f"y{k}", dyn: f"dyn{k}"})
         lines.append(_inst(cell, ports, f"n{k}", conn))
-        lines.append(f"CL{k} y{k} 0 {SIM['load']:.3e}")
+        lines += _load(cell, y, f"y{k}", k)
         ctl.append(f"meas tran nm{k} find v(sw) when v(y{k})={{glim}} rise=1 from={t_ramp:.6e}")
         names.append(f"nm{k}")
     return lines, lambda c, vdd, temp: "\n".join(ctl).replace(
@@ -299,7 +327,7 @@ def hold_run(cell, sp, ports, ins, clk, y, wd, dyn):
     lines += [f"V{n} {n} 0 0" for n in ins]
     conn = {p: p for p in ports}
     conn[dyn] = "dyn"
-    lines += [_inst(cell, ports, "1", conn), f"CL {y} 0 {SIM['load']:.3e}"]
+    lines += [_inst(cell, ports, "1", conn)] + _load(cell, y, y)
     thr = MARGIN["hold_dyn_min"]
     ctl = lambda cc, vdd, temp: (f"tran 1n {tmax:.3e} 0 10n\n"
                                  f"meas tran dyn_end find v(dyn) at={tmax:.3e}\n"

@@ -30,10 +30,11 @@ def lvs_cell(name):
     return ok, msg, ndev
 
 
-def check_cell(name, with_klayout=True):
-    """All checks of one cell; the cell and its context neighbours must be drawn."""
+def check_cell(name, with_klayout=True, ctx=None):
+    """All checks of one cell; the cell and its context neighbours must be drawn (ctx:
+    its context, if already written)."""
     t0 = time.time()
-    gds, top = context_gds(name)
+    gds, top = ctx or context_gds(name)
     wd = workdir("verify", name)
     res = {"cell": name}
     res["magic"], errs = drc.magic_drc(gds, top, wd)
@@ -87,9 +88,11 @@ def verify(names, jobs=None, with_klayout=True):
         library.draw(n)
     jobs = jobs or os.cpu_count() or 2
     results = {}
+    # every context before any check: the KLayout run reads them all while the checks go on
+    ctx = {n: context_gds(n) for n in names}
 
     def one(n):
-        res = check_cell(n, with_klayout=False)
+        res = check_cell(n, with_klayout=False, ctx=ctx[n])
         progress(f"  {n}: magic {res['magic']}, lvs {res['lvs']} ({res['seconds']} s)")
         return res
 

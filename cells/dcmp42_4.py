@@ -1,0 +1,7 @@
+"""Dual-rail domino 4:2 compressor (DCVS, two full adders in one evaluate phase), drive 4:
+S = X1 ^ X2 ^ X3 ^ X4 ^ CI, C = maj(X1 ^ X2 ^ X3, X4, CI), CO = maj(X1, X2, X3)."""
+from vukka.domino import dcmp42_dual
+
+
+def build():
+    return dcmp42_dual("dcmp42_4", w_sum=0.84, w_carry=0.84, w_pre=0.84, n_inv=1, w_inv_n=0.84, w_inv_p=1.95)
