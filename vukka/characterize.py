@@ -1,10 +1,13 @@
 """`vukka lib`: characterise every cell on its Magic-extracted (C) netlist in ngspice.
 
-One ngspice session per cell for all corners (spice.run_corners). The 7 x 7 NLDM grid
-is simulated in ONE transient per corner: the deck holds 49 copies of the cell, copy
-(i, j) driven with input slew SLEWS[i] and loaded with loads[j], each with its own VPWR
-source (its supply energy) and its own input sources (its pin charge). All copies see
-the same schedule of edges, so each arc is one `meas` per copy.
+One ngspice session per deck for all corners (spice.run_corners). The 7 x 7 NLDM grid
+of a cell is simulated as one deck per input slew: the deck holds the 7 load copies of
+the cell, copy j loaded with loads[j], each with its own VPWR source (its supply energy)
+and its own input sources (its pin charge); all copies see the same schedule of edges,
+so each arc is one `meas` per copy. A multi-output domino cell is cut in parts (split):
+each output's decks hold only the netlist its arcs switch, and an output that follows an
+inner net of a cascade (the compressor's inner sum) shares that upstream stage among its
+load copies (deck); one deck of the whole cell gives pin charge, leakage and clock energy.
 
 Conventions (stated in the Liberty header too, the kit's hd values):
 - delays between 50 % crossings of input and output;
@@ -192,10 +195,11 @@ class Plan:
         self.edges[pin].append((t, level))
 
 
-def plan(cell, only=None, arcs=True):
+def plan(cell, only=None, arcs=True, idle=False):
     """The schedule of a cell's characterisation. A domino cell's can be cut in parts:
     only=Y keeps the cycles that measure output Y's arcs and nothing else; arcs=False
-    keeps what the whole cell is needed for (pin charge, CLK energy, leakage) and no arcs."""
+    keeps what the whole cell is needed for (pin charge, CLK energy, leakage) and no arcs;
+    idle=True (with arcs=False) only the first, idle cycle (CLK energy)."""
     ins, outs, clk = pins(cell)
     P, late = PHASE, LATE * PHASE
     pl = Plan(ins + ([clk] if clk else []))
@@ -238,6 +242,9 @@ def plan(cell, only=None, arcs=True):
         pl.caps.append((clk, "fall", P + OFF, P + late - RAMP * SLEWS[-1]))
         pl.leak.append((P + late - RAMP * SLEWS[-1] - 0.5, P + late - RAMP * SLEWS[-1]))
     t = 2 * P
+    if idle:
+        pl.t = t
+        return pl
     # every (input, output) pair the input controls (a dual-rail input reaches two rails)
     drives = [(i, o, *sensitize(cell, i, o)) for i in ins for o in outs if sensitize(cell, i, o)]
     for high, ys in ([] if footless(cell) else eval_cycles(cell, drives)):
@@ -419,25 +426,39 @@ def _pwl(edges, slew):
     return " ".join(pts)
 
 
-def deck(cell, ports, pl, ld, copies=None):
+def deck(cell, ports, pl, ld, copies=None, rail=None):
     """Bench body and control text (with {v50} {v20} {v80} {vdd} to fill per corner).
     copies: the (slew index, load index) copies to hold (default all 49). Outputs not
-    among the ports (a part of the cell) get no load."""
+    among the ports (a part of the cell) get no load.
+    rail: (ports, inner nets) of the output rail alone (subckt <cell>__rail), for a part
+    whose output follows an inner net of a cascade: the load-0 copy of a slew holds the
+    whole part, with the inner nets brought out; the other loads hold the rail alone,
+    its inner inputs driven by a copy (a VCVS) of the load-0 copy's inner nets. A second
+    rail-alone copy at load 0 (index 49 + slew) gives the upstream stage's energy:
+    energy(i, j) = rail(i, j) + whole(i, 0) - rail(i, 0) (see shared_upstream)."""
     ins, outs, clk = pins(cell)
     outs = [o for o in outs if o in ports]
     init = next(r for r in model.truth(cell) if not any(r[n] for n in ins + ([clk] if clk else [])))
     body, ctl = ["Vpb vpb 0 {vdd}"], []
     last = max([pl.t] + [a["end"] for a in pl.arcs]) + 0.5
     for i, s in enumerate(SLEWS):
-        for j, c in enumerate(ld):
-            if copies is not None and (i, j) not in copies:
-                continue
-            k = 7 * i + j
+        row = [(j, c, 7 * i + j) for j, c in enumerate(ld) if copies is None or (i, j) in copies]
+        if rail and row:
+            row.append((None, ld[0], 49 + i))         # the rail-alone copy at load 0
+        for j, c, k in row:
+            alone = rail is not None and j != 0
+            cports = rail[0] if alone else ports
             conn = {"VPWR": f"vp{k}", "VPB": "vpb", "VGND": "0", "VNB": "0"}
             body.append(f"Vp{k} vp{k} 0 {{vdd}}")
             for p, edges in pl.edges.items():
                 body.append(f"V{p.lower()}_{k} {p.lower()}_{k} 0 PWL({_pwl(edges, s)})")
-            body.append(f"X{k} " + " ".join(conn.get(p, f"{p.lower()}_{k}") for p in ports) + f" {cell}")
+            for n in (rail[1] if rail else ()):
+                if alone:
+                    body.append(f"E{n.lower()}_{k} {n.lower()}_{k} 0 {n.lower()}_{7 * i} 0 1")
+                else:
+                    body.append(f".nodeset v({n.lower()}_{k})=0")
+            body.append(f"X{k} " + " ".join(conn.get(p, f"{p.lower()}_{k}") for p in cports)
+                        + f" {cell}{'__rail' if alone else ''}")
             for o in outs:
                 body.append(f"C{o.lower()}_{k} {o.lower()}_{k} 0 {c}p")
                 # the output's level at t=0 as a nodeset: without it the cold (-40 C)
@@ -451,26 +472,39 @@ def deck(cell, ports, pl, ld, copies=None):
                 e, oe = arc["in_edge"], arc["out_edge"]
                 t0 = arc["t50"] - RAMP * s / 2 - 1e-3
                 lo, hi = ("{v20}", "{v80}") if oe == "rise" else ("{v80}", "{v20}")
+                ctl.append(f"meas tran e{a}_{k} integ i(Vp{k}) from={t0:.5f}n to={arc['end'] - RAMP * SLEWS[-1] / 2:.5f}n")
+                if k >= 49:
+                    continue
                 ctl += [f"meas tran d{a}_{k} trig v({fi}) val={{v50}} {e}=1 td={t0:.5f}n "
                         f"targ v({to}) val={{v50}} {oe}=1 td={t0:.5f}n",
                         f"meas tran t{a}_{k} trig v({to}) val={lo} {oe}=1 td={t0:.5f}n "
-                        f"targ v({to}) val={hi} {oe}=1 td={t0:.5f}n",
-                        f"meas tran e{a}_{k} integ i(Vp{k}) from={t0:.5f}n to={arc['end'] - RAMP * SLEWS[-1] / 2:.5f}n"]
+                        f"targ v({to}) val={hi} {oe}=1 td={t0:.5f}n"]
                 if k == 48:   # slowest edge, largest load: settled before the window ends
                     ctl.append(f"meas tran s{a} find v({to}) at={arc['end'] - RAMP * SLEWS[-1] / 2:.5f}n")
             if j == 0:
                 for e, t50, end in pl.clk_energy:
                     t0 = t50 - RAMP * s / 2 - 1e-3
                     ctl.append(f"meas tran ck{e}{i} integ i(Vp{k}) from={t0:.5f}n to={end - RAMP * SLEWS[-1] / 2:.5f}n")
-            if (i, j) == (3, 0):     # pin charge at a mid slew, smallest load
+            if (i, j) == (3, 0):     # pin charge and leakage at a mid slew, smallest load
                 for p, e, t50, end in pl.caps:
                     t0 = t50 - RAMP * s / 2 - 1e-3
                     ctl.append(f"meas tran q{p.lower()}{e} integ i(V{p.lower()}_{k}) from={t0:.5f}n "
                                f"to={end - RAMP * SLEWS[-1] / 2:.5f}n")
-            if k == 0:
                 for n, (a, b) in enumerate(pl.leak):
                     ctl.append(f"meas tran lk{n} avg i(Vp{k}) from={a:.5f}n to={b:.5f}n")
     return body, [TRAN_OPTIONS, f"tran {TSTEP}n {last:.5f}n"] + ctl
+
+
+def shared_upstream(m, n_arcs, slews):
+    """Energies of the rail-alone copies of a shared-upstream deck (see deck): each gets
+    the upstream stage's share, whole(i, 0) - rail(i, 0)."""
+    for i in slews:
+        for a in range(n_arcs):
+            up = m.get(f"e{a}_{7 * i}"), m.get(f"e{a}_{49 + i}")
+            for j in range(1, 7):
+                key = f"e{a}_{7 * i + j}"
+                m[key] = None if None in up or m.get(key) is None else m[key] + up[0] - up[1]
+    return m
 
 
 def _quiet_deck(cell, ports):
@@ -509,18 +543,20 @@ def extract(cell):
     return canon, lvs._subckt(canon, cell)[0]
 
 
-def output_netlist(cell, sp, y):
+def output_netlist(cell, sp, y, cut=(), bring_out=()):
     """The part of a (sorted, C) netlist that output y's arcs switch: starting from y,
     every device with a channel on a net reached, and every net it touches, except the
     supplies, the inputs and the clock. A device whose gate alone is on a net reached is a
     load: kept, its channel nets outside the part tied to ground. A capacitance to a
-    net outside goes to ground. Returns (path, ports) of a subckt with the ports used."""
+    net outside goes to ground. cut: inner nets where the part stops, as ports (the
+    output rail alone, subckt <cell>__rail); bring_out: inner nets of the part made
+    ports. Returns (path, ports, devices) of a subckt with the ports used."""
     ins, outs, clk = pins(cell)
     text = sp.read_text()
     head, rest = text.split(f".subckt {cell} ", 1)
     ports_line, body = rest.split("\n", 1)
     body, tail = body.split(".ends", 1)
-    stop = set(supplies(cell)) | {"VSUBS"} | set(ins) | ({clk} if clk else set())
+    stop = set(supplies(cell)) | {"VSUBS"} | set(ins) | ({clk} if clk else set()) | set(cut)
     devs = [ln.split() for ln in body.splitlines() if ln[:1] in "Xx"]
     caps = [ln.split() for ln in body.splitlines() if ln[:1] in "Cc"]
     comp, full = {y}, set()
@@ -547,8 +583,10 @@ def output_netlist(cell, sp, y):
             lines.append(" ".join([t[0], t[1] if a else gnd, t[2] if b else gnd] + t[3:]))
     used = {n for ln in lines for n in ln.split()[1:4]}
     ports = [p for p in ports_line.split() if p in used or p in (gnd,)]
-    out = sp.parent / f"{cell}.{y}.part.spice"
-    out.write_text(f"{head}.subckt {cell} {' '.join(ports)}\n" + "\n".join(lines) + "\n.ends" + tail)
+    ports += [n for n in list(cut) + list(bring_out) if n in used and n not in ports]
+    out = sp.parent / f"{cell}.{y}.{'rail' if cut else 'part'}.spice"
+    out.write_text(f"{head}.subckt {cell}{'__rail' if cut else ''} {' '.join(ports)}\n" + "\n".join(lines)
+                   + "\n.ends" + tail)
     return out, ports, len(full)
 
 
@@ -583,31 +621,36 @@ def characterise(cell, corners):
     sp, ports = extract(cell)
     parts = split(cell, sp, ports) if ins else None
     if parts is None:
-        pl = plan(cell) if ins else None
-        parts = [(sp, ports, pl, None)]
+        parts = [Part(sp, ports, plan(cell) if ins else None)]
     wd = workdir("lib", cell)
     # one deck per part and input slew (the 7 loads of a slew in one deck): copies with
     # different slews put their edges at different times, and in one matrix every copy
     # takes every copy's time steps (dmcc4_2 at tt: 49 copies in one deck ran over 20
     # minutes, its 7 slew decks 105 s; a small cell gains nothing and loses nothing)
-    jobs = [(n, i) for n, (_, _, pl, copies) in enumerate(parts) for i in range(7 if pl else 1)
-            if pl is None or copies is None or any(ci == i for ci, _ in copies)]
+    jobs = [(n, i) for n, pt in enumerate(parts) for i in range(7 if pt.plan else 1)
+            if pt.plan is None or pt.copies is None or any(ci == i for ci, _ in pt.copies)]
 
     def simulate(job):
         n, i = job
-        psp, pports, pl, copies = parts[n]
-        row = {(i, j) for j in range(7)} & (copies if copies is not None else {(i, j) for j in range(7)})
-        body, ctl = deck(cell, pports, pl, ld, row) if pl else _quiet_deck(cell, pports)
+        pt = parts[n]
+        pl = pt.plan_at(i)
+        row = {(i, j) for j in range(7)} & (pt.copies if pt.copies is not None else {(i, j) for j in range(7)})
+        body, ctl = deck(cell, pt.ports, pl, ld, row, pt.rail) if pl else _quiet_deck(cell, pt.ports)
         ctl = "\n".join(ctl)
 
         def fill(cn, vdd, temp):
             return (ctl.replace("{v50}", f"{vdd * 0.5:g}").replace("{v20}", f"{vdd * 0.2:g}")
                     .replace("{v80}", f"{vdd * 0.8:g}"))
-        sub = wd / (psp.name.split(".")[1] if len(parts) > 1 else "all") / f"slew{i}"
+        sub = wd / (pt.sp.name.split(".")[1] if len(parts) > 1 else "all") / f"slew{i}"
+        inc = [pt.sp] + ([pt.rail[2]] if pt.rail else [])
         try:
-            return spice.run_corners("\n".join(body), corners, fill, sub, timeout=3600, includes=[psp])
+            res = spice.run_corners("\n".join(body), corners, fill, sub, timeout=3600, includes=inc,
+                                    options=("klu",) if pt.big else ())
         except VukkaError as e:
             raise VukkaError(f"cell {cell}: {e}") from None
+        if pt.rail:
+            res = {cn: shared_upstream(m, len(pl.arcs), [i]) for cn, m in res.items()}
+        return res
     with ThreadPoolExecutor(max_workers=min(len(jobs), jobs_default())) as ex:
         got = list(ex.map(simulate, jobs))
     results = [{cn: {} for cn in corners} for _ in parts]
@@ -617,8 +660,8 @@ def characterise(cell, corners):
     for cn in corners:
         vdd = spice.corner(cn)[1]
         r = {"leakage_nW": None, "cap": {}, "arcs": [], "clk_energy": {}}
-        for (_, _, pl, _), res in zip(parts, results):
-            part = measured(cell, cn, vdd, pl, res[cn], ld)
+        for pt, res in zip(parts, results):
+            part = measured(cell, cn, vdd, pt.plan, res[cn], ld)
             r["arcs"] += part["arcs"]
             if part["leakage_nW"] is not None:
                 r.update({x: part[x] for x in ("leakage_nW", "cap", "clk_energy")})
@@ -675,23 +718,54 @@ def measured(cell, cn, vdd, pl, m, ld):
     return r
 
 
+class Part:
+    """One deck's worth of a cell: a netlist and its ports, the schedule, the copies it
+    holds (None: all 49), and for a part whose output follows an inner net of a cascade
+    the output rail alone (ports, inner nets, netlist) that shares the upstream (deck).
+    idle: a schedule for the slews that need only the idle cycle (the whole-cell part:
+    pin charge and leakage at the mid slew, clock energy at every slew)."""
+    BIG = 200           # devices in a deck above which it is solved with KLU (10 % faster
+                        # on the compressor's 218; no gain on dfa_4's 147)
+
+    def __init__(self, sp, ports, plan_, copies=None, rail=None, idle=None, devices=0):
+        self.sp, self.ports, self.plan, self.copies, self.rail, self.idle = sp, ports, plan_, copies, rail, idle
+        self.big = devices > self.BIG
+
+    def plan_at(self, i):
+        return self.idle if self.idle is not None and i != 3 else self.plan
+
+
 def split(cell, sp, ports):
     """A multi-output domino cell in parts when that costs less simulation: one deck per
     output on the part of the netlist its arcs switch (output_netlist), all 49 copies,
     and one deck of the whole cell for pin charge, CLK energy and leakage with the 7
-    copies at the smallest load (all those need). Cost: devices x cycles x copies.
-    Returns [(netlist, ports, plan, copies)] or None (the cell in one deck)."""
+    copies at the smallest load (all those need). An output that follows an inner net
+    of a cascade gets its upstream stage once per slew, the other loads its rail alone
+    (deck). Cost: devices x cycles x copies. Returns [Part] or None (the cell in one deck)."""
     ins, outs, clk = pins(cell)
     if len(outs) < 2 or not library.is_domino(cell):
         return None
     n = len(cdl_devices(cell))
     cyc = lambda pl: pl.t / (2 * PHASE)
-    parts = [(*output_netlist(cell, sp, y), plan(cell, only=y), None) for y in outs]
+    inner = schematic.inner(cell)
+    parts, cost = [], 0.0
+    for y in outs:
+        psp, pp, nd = output_netlist(cell, sp, y, bring_out=inner)
+        pl, rail = plan(cell, only=y), None
+        cut = [x for x in inner if x in pp]
+        if cut:
+            rsp, rp, rd = output_netlist(cell, sp, y, cut=cut)
+            rail, deck_devices = (rp, cut, rsp), nd + 7 * rd
+        else:
+            deck_devices = 7 * nd
+        cost += deck_devices * cyc(pl) * 7
+        parts.append(Part(psp, pp, pl, rail=rail, devices=deck_devices))
     whole = plan(cell, arcs=False)
-    cost = sum(nd * cyc(pl) * 49 for _, _, nd, pl, _ in parts) + n * cyc(whole) * 7
+    idle = plan(cell, arcs=False, idle=True)
+    cost += n * (cyc(whole) + 6 * cyc(idle))
     if cost >= n * cyc(plan(cell)) * 49:
         return None
-    return [(psp, pp, pl, c) for psp, pp, _, pl, c in parts] + [(sp, ports, whole, {(i, 0) for i in range(7)})]
+    return parts + [Part(sp, ports, whole, {(i, 0) for i in range(7)}, idle=idle, devices=n)]
 
 
 def cell_dir(cell):

@@ -4,7 +4,7 @@ per cycle, input pin capacitance."""
 import json
 import time
 
-from . import library, lvs, model, spice
+from . import library, lvs, model, schematic, spice
 from .spec import SIM
 from .tools import workdir, atomic_write, VukkaError
 
@@ -419,16 +419,20 @@ def run(cell, corners, mode="c", gds=None, windows=True):
         ctl.append(f"meas tran {name} {m}")
     # dual-rail outputs: the highest each rail reaches in every evaluate phase of the
     # function run, so that both rails of a pair rising is seen even if it passes
+    # (an inner pair of a cascade too, probed inside the instance)
     both = []
-    if model.output_pairs(cell) and not (latch or flop):
+    inner = schematic.inner(cell) if library.is_domino(cell) else []
+    pairs = model.output_pairs(cell) + [(n, n[:-2] + "_l") for n in inner if n.endswith("_h") and n[:-2] + "_l" in inner]
+    probe = lambda o: f"x1.{o}" if o in inner else o
+    if pairs and not (latch or flop):
         rows = model.truth(cell)
         for k, (row, (ts, _)) in enumerate(zip(rows, samples)):
             if row.get("phase") == "eval":
                 t0 = ts + SIM["data_lag"] / 2 - SIM["phase"]
-                for h, l in model.output_pairs(cell):
+                for h, l in pairs:
                     both.append((k, h, l))
                     for o in (h, l):
-                        ctl.append(f"meas tran mx{k}_{o} max v({o}) from={t0:.6e} to={ts:.6e}")
+                        ctl.append(f"meas tran mx{k}_{o} max v({probe(o)}) from={t0:.6e} to={ts:.6e}")
     if energy:
         ctl.append(f"meas tran q_vdd integ i(VsVPWR) from={energy[0]:.6e} to={energy[1]:.6e}")
     ctl = "\n".join(ctl)
