@@ -1,5 +1,6 @@
-* decap_12: decoupling capacitor, one nmos of L 3.86 um with its gate on VPWR.
+* decap_12: decoupling capacitor, one nmos of L 3.4 um with its gate on VPWR, and a substrate
+* and an nwell tap at its left edge (the bodies are the rails: no VPB/VNB pins).
 * Hand-written schematic (not derived from the layout).
-.subckt decap_12 VGND VNB VPB VPWR
-XMN VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=2.0 l=3.86
+.subckt decap_12 VGND VPWR
+XMN VGND VPWR VGND VGND sky130_fd_pr__nfet_01v8 w=2.0 l=3.4
 .ends

@@ -1,6 +1,6 @@
-"""Decoupling capacitor, 12 sites."""
+"""Decoupling capacitor with its own taps, 12 sites: fills a gap between cells in place of a tap."""
 from vukka.physical import decap
 
 
 def build():
-    return decap("decap_12", 12)
+    return decap("decap_12", 12, tapped=True)

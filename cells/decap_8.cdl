@@ -1,5 +1,6 @@
-* decap_8: decoupling capacitor, one nmos of L 2.02 um with its gate on VPWR.
+* decap_8: decoupling capacitor, one nmos of L 1.56 um with its gate on VPWR, and a substrate
+* and an nwell tap at its left edge (the bodies are the rails: no VPB/VNB pins).
 * Hand-written schematic (not derived from the layout).
-.subckt decap_8 VGND VNB VPB VPWR
-XMN VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=2.0 l=2.02
+.subckt decap_8 VGND VPWR
+XMN VGND VPWR VGND VGND sky130_fd_pr__nfet_01v8 w=2.0 l=1.56
 .ends

@@ -1,6 +1,6 @@
-"""Decoupling capacitor, 8 sites."""
+"""Decoupling capacitor with its own taps, 8 sites: fills a gap between cells in place of a tap."""
 from vukka.physical import decap
 
 
 def build():
-    return decap("decap_8", 8)
+    return decap("decap_8", 8, tapped=True)

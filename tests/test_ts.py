@@ -30,12 +30,12 @@ def test_even_ring_is_refused():
 
 
 def test_array_element_default_and_unknown_element():
-    """The default element is the 4:2 compressor cmp42 (two dfa_4). An element that is
-    not in the library is an error."""
+    """The default element is the 4:2 compressor dcmp42_4. An element that is not in the
+    library is an error."""
     p = vukka("ts", "array", "--rows", "2", "--cols", "2", stdin="")
     assert p.returncode == 0, p.stderr
     (s,) = json.loads(p.stdout)
-    assert s["cell"] == "cmp42"
+    assert s["cell"] == "dcmp42_4"
     p = vukka("ts", "array", "--element", "nand9_7", stdin="")
     assert p.returncode == 2 and "unknown cell 'nand9_7'" in p.stderr
 
@@ -58,7 +58,7 @@ def test_pipe_routes_clean(piped):
     assert b["router_violations"] == 0 and b["magic"] == 0 and b["klayout"] == 0 and b["lvs_ok"], b
     assert "Magic DRC 0, KLayout DRC 0, LVS match" in p.stdout
     used = set(re.findall(r"^\s+(\w+) \w+ \(", (BUILD / "pnr" / "ts" / "ts_block.v").read_text(), re.M))
-    assert {"dffr_1", "xor2_1", "nor2_1", "nand2_1", "dlatch_2", "dlaunch_2", "dbuf_2", "dfa_4"} <= used
+    assert {"dffr_1", "xor2_1", "nor2_1", "nand2_1", "dlatch_2", "dlaunch_2", "dbuf_2", "dcmp42_4"} <= used
 
 
 def test_pipe_chain_checker_flags(piped):
@@ -117,15 +117,16 @@ def test_carry_chain_ripples_through_c():
 
 
 def test_compressor_chain_runs_through_both_adders():
-    """--compressor: the evaluate path runs through both full adders of every stage at CI
-    (X3 of a later stage is the sum before it, S1 the first adder's sum); the flag stays
-    clear slow and is set fast."""
+    """--compressor: the evaluate path runs X3 -> S of every stage (X3 of a later stage is
+    the sum before it; inside the cell the arc runs through both adders, X3 -> S1 -> S);
+    the flag stays clear slow and is set fast."""
     st = ts.chain(3, compressor=True)
     t = ts.timing(st)
     ev = t["sta"].split("== cmp3 evaluate")[1].split("== cmp3 precharge")[0]
-    hops = [f"s{k}_fa2" for k in range(3)] + [f"s{k}_fa1" for k in range(1, 3)]
-    for h in hops:
-        assert re.search(rf"\^ cmp3_{h}/CI_[hl] \(dfa_4\)", ev), ev
+    for k in range(3):
+        if k:
+            assert re.search(rf"\^ cmp3_s{k}/X3_[hl] \(dcmp42_4\)", ev), ev
+        assert re.search(rf"\^ cmp3_s{k}/S_[hl] \(dcmp42_4\)", ev), ev
     assert t["slow_flags"] == {"cmp3": "0"} and t["fast_flags"] == {"cmp3": "1"}, t
 
 
@@ -135,9 +136,9 @@ def test_carry_and_compressor_chain_refused():
 
 
 def test_compressor_element_adds_up():
-    """cmp42's rows (dfa_4's model, composed): X1 + X2 + X3 + X4 + CI = S + 2 (C + CO) at
-    every code, one rail of each output pair high."""
-    rows = ts.element_truth("cmp42")
+    """dcmp42_4's model rows: X1 + X2 + X3 + X4 + CI = S + 2 (C + CO) at every code, one
+    rail of each output pair high."""
+    rows = ts.element_truth("dcmp42_4")
     assert len(rows) == 32
     for r in rows:
         assert sum(r[f"{x}_h"] for x in ("X1", "X2", "X3", "X4", "CI")) == r["S_h"] + 2 * (r["C_h"] + r["CO_h"]), r

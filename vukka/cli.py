@@ -130,10 +130,10 @@ def main(argv=None):
     p.add_argument("--div", type=int, default=4, help="ring: divide-by-2 stages after each ring (default 4)")
     p.add_argument("--carry", action="store_true", help="chain: a dmaj3_2 carry chain instead of dbuf_2")
     p.add_argument("--compressor", action="store_true",
-                   help="chain: a chain of 4:2 compressors (cmp42, two dfa_4 each), X3 -> S")
+                   help="chain: a chain of 4:2 compressors (dcmp42_4), X3 -> S1 -> S in every stage")
     p.add_argument("--rows", type=int, default=2, help="array: rows (default 2)")
     p.add_argument("--cols", type=int, default=2, help="array: columns (default 2)")
-    p.add_argument("--element", help="array: element (default cmp42: the 4:2 compressor of two dfa_4; or a domino cell)")
+    p.add_argument("--element", help="array: element, a clocked domino cell (default dcmp42_4, the 4:2 compressor)")
     p.add_argument("--reference", default="buf_4", help="array: static cell of the reference path (default buf_4)")
     p.add_argument("--run", action="store_true", help="run the flow even if stdout is not a terminal")
     p.set_defaults(fn=cmd_ts)

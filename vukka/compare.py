@@ -120,7 +120,8 @@ def path_bench(tag, insts, includes, drive, held, out, corners, clk=None):
     level, `drive` rising and falling, the bench load on `out`. With clk (a domino path):
     precharge, CLK rises, drive rises half a phase later (drive -> out), CLK falls
     (CLK-fall -> out, the precharge). Returns {corner: {rise_ps, fall_ps, energy_fJ}}:
-    energy per cycle from VPWR and, for a domino path, the clock source."""
+    energy per cycle from VPWR and, for a domino path, the clock source; cin_fF: the
+    charge the driven input takes on its rise, over VDD."""
     ph = SIM["phase"]
     names = [drive] + sorted(held) + ([clk] if clk else [])
     wave = sim.Wave(names)
@@ -144,6 +145,7 @@ def path_bench(tag, insts, includes, drive, held, out, corners, clk=None):
     ctl = [f"tran {SIM['slew'] / 10:.3e} {end:.6e}",
            f"meas tran rise trig v({drive}) val={{hl}} rise=1 td={ta:.6e} targ v({out}) val={{hl}} cross=1 td={ta:.6e}",
            f"meas tran fall {fall}",
+           f"meas tran q_in integ i(V{drive}) from={ta - SIM['slew']:.6e} to={ta + ph / 4:.6e}",
            f"meas tran q_vdd integ i(VsVPWR) from={t0:.6e} to={end:.6e}"]
     if clk:
         ctl.append(f"meas tran q_clk integ i(V{clk}) from={t0:.6e} to={end:.6e}")
@@ -162,7 +164,8 @@ def path_bench(tag, insts, includes, drive, held, out, corners, clk=None):
     for c in corners:
         vdd, m = spice.corner(c)[1], res[c]
         e = -m["q_vdd"] * vdd - (m["q_clk"] * vdd if clk else 0)
-        out_[c] = {"rise_ps": m["rise"] * 1e12, "fall_ps": m["fall"] * 1e12, "energy_fJ": e * 1e15}
+        out_[c] = {"rise_ps": m["rise"] * 1e12, "fall_ps": m["fall"] * 1e12, "energy_fJ": e * 1e15,
+                   "cin_fF": -m["q_in"] / vdd * 1e15}
     return out_
 
 
@@ -206,9 +209,9 @@ def adder_rows(corners):
 
 
 def chain_rows(corners):
-    """Paths through several cells: the Manchester chain's carry-in -> C4 against four
-    fa_1 carries in series, and a 4:2 compressor built of two dfa_4 (X3 -> S1 -> S, the
-    path through both adders) against two fa_1 in series."""
+    """The Manchester chain's carry-in -> C4 against four fa_1 carries in series, and the
+    4:2 compressor's X3 -> S (through both of its adders: X3 -> S1 -> S) against two fa_1
+    in series (CIN -> SUM -> CIN -> SUM)."""
     rows = []
     sp, ports = _ours("dmcc4_2")
     held = {"P0": 1, "P1": 1, "P2": 1, "P3": 1}
@@ -221,34 +224,32 @@ def chain_rows(corners):
     kit = path_bench("fa_1_chain4", insts, [ksp], "ci", {"hi": 1, "lo": 0}, "c4", corners)
     rows.append(("4-bit carry chain, carry-in -> C4", "dmcc4_2", library.build("dmcc4_2").W * r("height"), ours,
                  "4 x fa_1 (CIN -> COUT)", 4 * kit_area("fa_1"), kit))
-    sp, ports = _ours("dfa_4")
-    insts = [("dfa_4", ports, {"CI_h": "x3_h", "S_h": "s1_h", "S_l": "s1_l", "A_h": "hi", "B_l": "hi2",
-                               "CLK": "clk"}),
-             ("dfa_4", ports, {"CI_h": "s1_h", "CI_l": "s1_l", "A_h": "hi3", "B_l": "hi4", "S_h": "s_h",
-                               "CLK": "clk"})]
-    # X3 rises into 1 + 0: S1 = 0 (S1_l rises), then 1 + 0 + 0: S = 1 (S_h rises)
-    ours = path_bench("dfa_4_x2", insts, [sp], "x3_h", {"hi": 1, "hi2": 1, "hi3": 1, "hi4": 1}, "s_h",
-                      corners, clk="clk")
+    sp, ports = _ours("dcmp42_4")
+    held = {"X1_h": 1, "X2_l": 1, "X4_h": 1, "CI_l": 1}
+    # X3 rises into 1 + 0: S1 = 0 (S1_l rises), then S1 + X4 + CI = 0 + 1 + 0: S = 1 (S_h rises)
+    ours = path_bench("dcmp42_4_x3_s", [("dcmp42_4", ports, {"X3_h": "x3_h", "S_h": "s_h", "CLK": "clk",
+                                                              **{n: n.lower() for n in held}})],
+                      [sp], "x3_h", {n.lower(): v for n, v in held.items()}, "s_h", corners, clk="clk")
     insts = [(kname, kports, {"A": "hi", "B": "lo", "CIN": "x3", "SUM": "s1"}),
              (kname, kports, {"A": "hi", "B": "lo", "CIN": "s1", "SUM": "s"})]
     kit = path_bench("fa_1_x2", insts, [ksp], "x3", {"hi": 1, "lo": 0}, "s", corners)
-    rows.append(("4:2 compressor (two full adders), X3 -> S", "2 x dfa_4", 2 * library.build("dfa_4").W * r("height"),
-                 ours, "2 x fa_1 (CIN -> SUM)", 2 * kit_area("fa_1"), kit))
+    rows.append(("4:2 compressor, X3 -> S (through both adders)", "dcmp42_4",
+                 library.build("dcmp42_4").W * r("height"), ours, "2 x fa_1 (CIN -> SUM)", 2 * kit_area("fa_1"), kit))
     return rows
 
 
 def path_table(rows, corners):
     L = []
     for c in corners:
-        L += [f"### {c}", "", "| path | Vukka | area um^2 | domino ps (data / precharge) | energy fJ/op | kit | "
-              "area um^2 | kit ps (rise / fall) | energy fJ/op | vs kit: delay | vs kit: area |",
-              "|---|---|---|---|---|---|---|---|---|---|---|"]
+        L += [f"### {c}", "", "| path | Vukka | area um^2 | Cin fF | domino ps (data / precharge) | energy fJ/op | "
+              "kit | area um^2 | Cin fF | kit ps (rise / fall) | energy fJ/op | vs kit: delay | vs kit: area |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for title, d, ad, o, k, ak, kk in rows:
             oc, kc = o[c], kk[c]
             kd = max(kc["rise_ps"], kc["fall_ps"])
-            L.append(f"| {title} | {d} | {ad:.1f} | {oc['rise_ps']:.1f} / {oc['fall_ps']:.1f} | {oc['energy_fJ']:.1f} | "
-                     f"{k} | {ak:.1f} | {kc['rise_ps']:.1f} / {kc['fall_ps']:.1f} | {kc['energy_fJ']:.1f} | "
-                     f"{kd / oc['rise_ps']:.2f}x faster | {ad / ak:.1f}x |")
+            L.append(f"| {title} | {d} | {ad:.1f} | {oc['cin_fF']:.2f} | {oc['rise_ps']:.1f} / {oc['fall_ps']:.1f} | "
+                     f"{oc['energy_fJ']:.1f} | {k} | {ak:.1f} | {kc['cin_fF']:.2f} | {kc['rise_ps']:.1f} / "
+                     f"{kc['fall_ps']:.1f} | {kc['energy_fJ']:.1f} | {kd / oc['rise_ps']:.2f}x faster | {ad / ak:.1f}x |")
         L.append("")
     return L
 

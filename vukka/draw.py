@@ -41,6 +41,13 @@ class Cell:
         self.top.shapes(li).insert(kdb.Box(_dbu(x0), _dbu(y0), _dbu(x1), _dbu(y1)))
         return (x0, y0, x1, y1)
 
+    def cut_out(self, lname, b):
+        """Remove box b (x0, y0, x1, y1) from everything drawn on a layer."""
+        li = self.layout.layer(*layer(lname))
+        reg = kdb.Region(self.top.shapes(li)) - kdb.Region(kdb.Box(*(_dbu(v) for v in b)))
+        self.top.shapes(li).clear()
+        self.top.shapes(li).insert(reg)
+
     def text(self, lname, s, x, y):
         li = self.layout.layer(*layer(lname))
         self.top.shapes(li).insert(kdb.Text(s, kdb.Trans(_dbu(x), _dbu(y))))
@@ -295,13 +302,13 @@ def inverter(c, col, nf, wn, wp, a, y, kn="nfet", kp="pfet"):
     return pad, out, n["contacts"][-1][0], drains[-1][0]
 
 
-def tap_column(c, x, net, local=False):
+def tap_column(c, x, net, local=False, span=None):
     """A substrate (VGND, p+ tap) or nwell (VPWR, n+ tap) contact strip at x, with its
-    li1 strap to the rail and its implant. The implant spans the cell width (taps side
-    by side merge) and stays half an implant spacing inside the row edge (taps in the
-    mirrored row, straight or diagonal, keep the full spacing). local: the implant
-    only encloses the tap, cut out of the cell's own opposite implant (a tap inside a
-    logic cell)."""
+    li1 strap to the rail and its implant. The implant spans the cell width, or the
+    x span (x0, x1) given (taps side by side merge), and stays half an implant spacing
+    inside the row edge (taps in the mirrored row, straight or diagonal, keep the full
+    spacing). local: the implant only encloses the tap, cut out of the cell's own
+    opposite implant (a tap inside a logic cell)."""
     s, e1 = r("licon.size"), r("licon.tap_enc1")
     e, inset = r("sdm.enc_diff"), r("sdm.width") / 2
     h = 2 * s + r("licon.space") + 2 * e1
@@ -313,14 +320,11 @@ def tap_column(c, x, net, local=False):
     c.box("tap", x - s / 2, y0, x + s / 2, y1)
     if local:
         b = (snap(x - s / 2 - e), y0 - e, snap(x + s / 2 + e), y1 + e)
-        other = "nsdm" if imp == "psdm" else "psdm"
-        li = c.layout.layer(*layer(other))
-        reg = kdb.Region(c.top.shapes(li)) - kdb.Region(kdb.Box(*(int(round(v / DBU)) for v in b)))
-        c.top.shapes(li).clear()
-        c.top.shapes(li).insert(reg)
+        c.cut_out("nsdm" if imp == "psdm" else "psdm", b)
         c.box(imp, *b)
     else:
-        c.box(imp, 0, y0 - e, c.W, y1 + e)
+        x0, x1 = span or (0, c.W)
+        c.box(imp, x0, y0 - e, x1, y1 + e)
     strap = contact_column(c, x, y0, y1, enc=e1)
     to_rail(c, strap, net)
 

@@ -54,18 +54,31 @@ def tie(name, wn, wp):
     return c
 
 
-def decap(name, sites):
+def decap(name, sites, tapped=False):
     """Gate-oxide decoupling: one long nmos, gate on VPWR, source/drain on VGND. The
     gate pad sits in the upper channel and is strapped straight up to VPWR across
     the (empty) pmos half. A pmos twin would need its gate pad in the same channel
-    span, which poly.2 forbids with full-span gates, so the nmos carries it alone."""
+    span, which poly.2 forbids with full-span gates, so the nmos carries it alone.
+    tapped: a substrate and an nwell tap column at the left edge (the bodies are the
+    rails, so no body pins), the nmos one column on: a decap that fills a gap between
+    cells in place of a tap (the place-and-route flow fills every free site with taps
+    and tapped decaps)."""
     hi = r("chan.high")
+    first = 1 if tapped else 0                        # first contact column
     k = sites - 3                                     # last contact column
-    L = round(k * r("gate.pitch") - 2 * (r("licon.size") / 2 + r("licon.gate_space")), 3)
+    L = round((k - first) * r("gate.pitch") - 2 * (r("licon.size") / 2 + r("licon.gate_space")), 3)
+    if L < r("poly.width"):
+        raise ValueError(f"{name}: {sites} sites leave no room for the decap's gate")
     c = Cell(name, sites)
-    c.frame()
+    c.frame(body_pins=not tapped)
+    if tapped:          # the first site as a tap cell: no implant but the taps' own
+        sw = r("site.width")
+        for imp in ("nsdm", "psdm"):
+            c.cut_out(imp, (0, -c.H, sw, 2 * c.H))
+        tap_column(c, r("pin.x0"), "VGND", span=(0, sw))
+        tap_column(c, r("pin.x0"), "VPWR", span=(0, sw))
     wn = r("ndiff.top") - r("ndiff.bottom")
-    n = stack(c, "nfet", [("c", "VGND", 0), ("g", "VPWR", L), ("c", "VGND")], wn)
+    n = stack(c, "nfet", [("c", "VGND", first), ("g", "VPWR", L), ("c", "VGND")], wn)
     wire_rails(c, n)
     gx = n["gates"][0][0]
     c.poly_wire(gx, n["diff"][3], gx, hi)

@@ -16,7 +16,8 @@ from .tools import ROOT, VukkaError, pdk, tool, run, workdir, progress
 FLOW = Path(__file__).parent / "flow" / "pnr.tcl"
 TAP = "tap_1"
 FILLERS = ["fill_8", "fill_4", "fill_2", "fill_1"]
-PHYSICAL = {TAP, *FILLERS}
+GAPFILL = ["decap_12", "decap_8", TAP]      # tapped cells that fill the gaps left beside every cell
+PHYSICAL = {TAP, *FILLERS, *GAPFILL}
 
 
 def tech_lef():
@@ -34,9 +35,10 @@ def masters(verilog):
     return sorted(set(re.findall(r"^\s*(\w+)\s+\w+\s*\(", verilog, re.M)) - {"module"})
 
 
-def floorplan(verilog, utilisation):
+def floorplan(verilog, utilisation, min_width=0.0):
     """Die and core for the cells of the netlist at the given utilisation: a square-ish
-    core on the site/row grid (the core origin a multiple of the site and row)."""
+    core on the site/row grid (the core origin a multiple of the site and row), at least
+    min_width wide."""
     area = 0.0
     counts = re.findall(r"^\s*(\w+)\s+\w+\s*\(", verilog, re.M)
     for m in counts:
@@ -45,7 +47,8 @@ def floorplan(verilog, utilisation):
     area /= utilisation
     sw, H = r("site.width"), r("height")
     rows = max(2, math.ceil(math.sqrt(area) / H))
-    sites = max(40, math.ceil(area / rows / H / sw))
+    sites = max(40, math.ceil(area / rows / H / sw), math.ceil(min_width / sw))
+    rows = max(2, min(rows, math.ceil(area / (sites * sw) / H)))
     m_x, m_y = 10 * sw, 1 * H                     # margin for pins and the PDN ring-free edge
     core = (m_x, m_y, m_x + sites * sw, m_y + rows * H)
     die = (0, 0, core[2] + m_x, core[3] + m_y)
@@ -100,17 +103,19 @@ def run_block(top, verilog, name=None, utilisation=0.35, tap_distance=7.0, threa
     write_lef(lef_path)
     vpath = out / f"{top}.v"
     vpath.write_text(verilog)
-    die, core = floorplan(verilog, utilisation)
     # taps repeat every 2 x distance in a row: the widest master must fit between two
     # with room to move (the dual-rail cells carry their own tap columns, so their reach
-    # is their own); one site of slack left 16 dfa_4 one slot short (DPL-0036)
+    # is their own); one site of slack left 16 dfa_4 one slot short (DPL-0036); a row
+    # holds two such spans
     widest = max(library.build(m).W for m in used)
     tap_distance = max(tap_distance, snap((widest + TAP_SLACK_SITES * r("site.width")) / 2))
+    die, core = floorplan(verilog, utilisation, min_width=4 * tap_distance)
     libf = ROOT / "lib" / "vukka__tt_025C_1v80.lib"
     env = {"VK_THREADS": str(threads), "VK_TECH_LEF": str(tech_lef()), "VK_LEF": str(lef_path),
            "VK_LIB": str(libf) if libf.exists() else "", "VK_VERILOG": str(vpath), "VK_TOP": top,
            "VK_DIE": die, "VK_CORE": core, "VK_TAP": TAP, "VK_TAP_DISTANCE": str(tap_distance),
            "VK_DENSITY": f"{min(0.9, utilisation + 0.15):.2f}", "VK_FILLERS": " ".join(FILLERS),
+           "VK_GAPFILL": " ".join(GAPFILL),
            "VK_OUT": str(out), "VK_CDLS": " ".join(str(library.cdl(m)) for m in library.names())}
     # a run that stops early must not leave an earlier run's results to be checked
     for f in (f"{top}.def", f"{top}.cdl", f"{top}.routed.v", f"{top}.gds", "drt.rpt"):

@@ -20,9 +20,9 @@ active high, into the dffr_1 flops).
   through C: A from a second launch flop that holds the previous carry-in, B from the
   carry-in's flop through launch gates of their own (one A and one B gate per four
   stages), so A != B and every stage propagates; or with --compressor the 4:2
-  compressor cmp42, each stage's X3 pair the previous sum pair and its other pairs the
+  compressor dcmp42_4, each stage's X3 pair the previous sum pair and its other pairs the
   launched value from launch gates of their own (Q and !Q), so S = X3 and the path runs
-  X3 -> S1 -> S through both full adders of every stage),
+  X3 -> S1 -> S through both full adders inside every stage),
   the capture latch (dlatch_2, holding through precharge) and an on-chip checker: an
   expected-value flop samples the launched value at the clock's rise, xor2_1 compares it
   with the captured one, and a sticky fail flop (fail_<chain>: set by a mismatch, cleared
@@ -30,8 +30,9 @@ active high, into the dffr_1 flops).
   level run shows the flag clear at a slow clock and set at an evaluate phase shorter
   than the chain's OpenSTA arrival.
 - array: an R x C array of an element cell taken from the library (its pins from its
-  Verilog model; default `cmp42`, the 4:2 compressor of two dfa_4, below), inputs from launch flops (pins <array>_in<k>) through launch
-  gates (one set per row; a dual-rail input gets both rails, from Q and its inverse),
+  Verilog model; default the 4:2 compressor dcmp42_4), inputs from launch flops (pins
+  <array>_in<k>) through launch gates (one set per row; a dual-rail input gets both
+  rails, from Q and its inverse),
   row and column addresses (<array>_ra<i>, <array>_ca<j>) decoded with nand2/nor2/inv,
   and one shared output per element output (<array>_out<m>): an AND-OR (NAND/NOR tree)
   readout of the addressed element; <array>_ref selects instead a static reference path
@@ -39,7 +40,6 @@ active high, into the dffr_1 flops).
   can subtract the readout's own delay. The gate-level run reads every element at every
   input combination and the reference and compares with the element's Verilog model.
 """
-import itertools
 import json
 import math
 import re
@@ -49,74 +49,33 @@ from . import library, model
 from .tools import VukkaError
 
 RING_DRIVES = ["inv_1", "buf_4", "buf_8", "buf_16"]
-ELEMENT = "cmp42"             # the array element the structures are meant for (below)
+ELEMENT = "dcmp42_4"          # the 4:2 compressor: the array element, and a chain option
 REFERENCE = "buf_4"
 CARRY_FANOUT = 4              # carry-chain stages that share one A and one B launch gate
 
 
-# ---- elements: a library cell, or the 4:2 compressor of two full adders ------------
-# The 4:2 compressor is two dfa_4 evaluated in one phase (a domino cascade): the first
-# adds X1 + X2 + X3 into S1 and CO, the second S1 + X4 + CI into S and C; so
-# X1 + X2 + X3 + X4 + CI = S + 2 (C + CO), and CO does not depend on CI. (One 8-rail
-# cell, dcmp42_2, passed DRC, LVS, sim and margin, but its characterisation does not fit
-# the release gate's budget; see README.)
-CMP42 = [("fa1", {"A": "X1", "B": "X2", "CI": "X3", "S": "~S1", "CO": "CO"}),
-         ("fa2", {"A": "X4", "B": "CI", "CI": "~S1", "S": "S", "CO": "C"})]
-CMP42_CELL = "dfa_4"
-
-
+# ---- elements: a clocked domino cell of the library ----------------------------------
 def element_pins(el):
-    """(inputs, outputs) of an element, dual-rail pairs as _h/_l like the cells'."""
-    if el != ELEMENT:
-        ins, outs, _ = model.pins(el)
-        return ins, outs
-    rails = lambda xs: [f"{x}_{r}" for x in xs for r in "hl"]
-    return rails(["X1", "X2", "X3", "X4", "CI"]), rails(["S", "C", "CO"])
+    """(inputs, outputs) of an element, dual-rail pairs as _h/_l."""
+    ins, outs, _ = model.pins(el)
+    return ins, outs
 
 
 def element_pairs(el):
-    ins = element_pins(el)[0]
-    return {n[:-2]: (n, n[:-2] + "_l") for n in ins if n.endswith("_h") and n[:-2] + "_l" in ins}
+    return model.pairs(el)
 
 
 def element_truth(el):
-    """Evaluate-phase rows {inputs..., outputs...} at every valid code: a cell's from its
-    Verilog model; the compressor's by composing dfa_4's model rows."""
-    if el != ELEMENT:
-        return [r for r in model.truth(el) if r.get("phase") == "eval"]
-    fa = [r for r in model.truth(CMP42_CELL) if r.get("phase") == "eval"]
-    ins, outs = element_pins(el)
-
-    def add(vals):
-        return next(r for r in fa if all(r[p] == v for p, v in vals.items()))
-    rows = []
-    for code in itertools.product((0, 1), repeat=5):
-        x = dict(zip(["X1", "X2", "X3", "X4", "CI"], code))
-        rails = {f"{k}_{r}": (v if r == "h" else 1 - v) for k, v in x.items() for r in "hl"}
-        nets = dict(rails)
-        for _, conn in CMP42:
-            got = add({f"{p}_{r}": nets[f"{conn[p].lstrip('~')}_{r}"] for p in ("A", "B", "CI") for r in "hl"})
-            for p in ("S", "CO"):
-                for r in "hl":
-                    nets[f"{conn[p].lstrip('~')}_{r}"] = got[f"{p}_{r}"]
-        rows.append({n: nets[n] for n in ins + outs})
-    return rows
+    """Evaluate-phase rows {inputs..., outputs...} at every valid code (the Verilog model)."""
+    return [r for r in model.truth(el) if r.get("phase") == "eval"]
 
 
 def element_inst(g, el, name, pins):
-    """Instance(s) of an element with pins {element pin: net}, CLK on clk."""
-    if el != ELEMENT:
-        g.inst(el, name, **pins, CLK="clk")
-        return
-    for tag, conn in CMP42:
-        net = lambda x, r: g.wire(f"{name}_{x[1:]}_{r}") if x.startswith("~") else pins[f"{x}_{r}"]
-        g.inst(CMP42_CELL, f"{name}_{tag}", **{f"{p}_{r}": net(x, r) for p, x in conn.items() for r in "hl"},
-               CLK="clk")
+    """An instance of an element with pins {element pin: net}, CLK on clk."""
+    g.inst(el, name, **pins, CLK="clk")
 
 
 def element_check(el):
-    if el == ELEMENT:
-        return
     library.check(el)
     ins, outs, clk = model.pins(el)
     if not (library.is_domino(el) and clk and outs):
@@ -124,8 +83,8 @@ def element_check(el):
 
 
 def last_stage(s):
-    """The instance of a chain's last stage that drives its output."""
-    return f"{s['name']}_s{s['stages'] - 1}" + (f"_{CMP42[-1][0]}" if s["cell"] == ELEMENT else "")
+    """The instance of a chain's last stage, which drives its output."""
+    return f"{s['name']}_s{s['stages'] - 1}"
 
 
 # ---- the structures (what the pipe carries) ---------------------------------------

@@ -29,13 +29,14 @@ add_pdn_stripe -grid core -layer met4 -width 1.6 -pitch 20 -offset 5
 add_pdn_connect -grid core -layers {met1 met4}
 pdngen
 global_placement -density $::env(VK_DENSITY)
-# a free site beside every cell, and every free site a tap: a small cell between
-# checkerboard taps spread wide for the widest (self-tapped) master is still in reach
+# a free site beside every cell, and every free site filled with tapped cells (decaps
+# with their own taps where they fit, taps elsewhere): a small cell between checkerboard
+# taps spread wide for the widest (self-tapped) master is still in reach
 set_placement_padding -global -right 1
 detailed_placement
 check_placement
 set_placement_padding -global -right 0
-filler_placement -prefix GAPTAP_ $::env(VK_TAP)
+filler_placement -prefix GAPFILL_ [split $::env(VK_GAPFILL)]
 check_placement
 set_routing_layers -signal met1-met4
 global_route

@@ -39,4 +39,4 @@ At input slew 0.053 ns and load 8.36 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | A rise -> Y rise (comb) | 60.1 | 14.3 | 95.74 |
 | ff_n40C_1v95 | A fall -> Y fall (comb) | 82.6 | 15.5 | 130.69 |
 
-Leakage (nW): tt_025C_1v80 3.32, ss_100C_1v60 15.51, ff_n40C_1v95 0.94
+Leakage (nW): tt_025C_1v80 3.38, ss_100C_1v60 15.53, ff_n40C_1v95 0.67

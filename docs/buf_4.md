@@ -39,4 +39,4 @@ At input slew 0.053 ns and load 5.27 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | A rise -> Y rise (comb) | 67.4 | 20.0 | 24.17 |
 | ff_n40C_1v95 | A fall -> Y fall (comb) | 92.2 | 19.8 | 34.72 |
 
-Leakage (nW): tt_025C_1v80 1.32, ss_100C_1v60 4.49, ff_n40C_1v95 0.10
+Leakage (nW): tt_025C_1v80 0.91, ss_100C_1v60 4.31, ff_n40C_1v95 0.24

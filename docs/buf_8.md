@@ -39,4 +39,4 @@ At input slew 0.053 ns and load 6.64 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | A rise -> Y rise (comb) | 63.3 | 16.5 | 48.28 |
 | ff_n40C_1v95 | A fall -> Y fall (comb) | 86.6 | 17.2 | 67.62 |
 
-Leakage (nW): tt_025C_1v80 1.65, ss_100C_1v60 7.80, ff_n40C_1v95 0.00
+Leakage (nW): tt_025C_1v80 1.65, ss_100C_1v60 7.81, ff_n40C_1v95 0.47

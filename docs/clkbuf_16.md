@@ -39,4 +39,4 @@ At input slew 0.053 ns and load 8.36 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | A rise -> Y rise (comb) | 64.2 | 15.2 | 89.21 |
 | ff_n40C_1v95 | A fall -> Y fall (comb) | 81.0 | 15.3 | 112.21 |
 
-Leakage (nW): tt_025C_1v80 3.25, ss_100C_1v60 15.44, ff_n40C_1v95 0.89
+Leakage (nW): tt_025C_1v80 3.08, ss_100C_1v60 15.25, ff_n40C_1v95 0.88

@@ -39,4 +39,4 @@ At input slew 0.053 ns and load 5.27 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | A rise -> Y rise (comb) | 64.4 | 19.1 | 21.74 |
 | ff_n40C_1v95 | A fall -> Y fall (comb) | 78.9 | 17.4 | 32.34 |
 
-Leakage (nW): tt_025C_1v80 0.91, ss_100C_1v60 4.42, ff_n40C_1v95 0.40
+Leakage (nW): tt_025C_1v80 0.82, ss_100C_1v60 4.54, ff_n40C_1v95 0.27

@@ -39,4 +39,4 @@ At input slew 0.053 ns and load 6.64 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | A rise -> Y rise (comb) | 67.8 | 17.4 | 44.95 |
 | ff_n40C_1v95 | A fall -> Y fall (comb) | 85.2 | 17.2 | 58.52 |
 
-Leakage (nW): tt_025C_1v80 1.65, ss_100C_1v60 7.79, ff_n40C_1v95 0.00
+Leakage (nW): tt_025C_1v80 1.65, ss_100C_1v60 8.01, ff_n40C_1v95 0.53

@@ -50,7 +50,7 @@ At input slew 0.053 ns and load 3.62 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 126.7 | 48.6 | 24.34 |
 | ff_n40C_1v95 | B rise -> Y rise (data) | 72.9 | 45.2 | 17.60 |
 
-Leakage (nW): tt_025C_1v80 4.57, ss_100C_1v60 6.15, ff_n40C_1v95 3.23
+Leakage (nW): tt_025C_1v80 2.84, ss_100C_1v60 4.19, ff_n40C_1v95 3.27
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 

@@ -50,7 +50,7 @@ At input slew 0.053 ns and load 4.18 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 106.7 | 35.1 | 33.02 |
 | ff_n40C_1v95 | B rise -> Y rise (data) | 74.1 | 38.4 | 24.61 |
 
-Leakage (nW): tt_025C_1v80 4.81, ss_100C_1v60 6.34, ff_n40C_1v95 3.20
+Leakage (nW): tt_025C_1v80 4.19, ss_100C_1v60 5.65, ff_n40C_1v95 2.90
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 

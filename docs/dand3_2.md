@@ -55,7 +55,7 @@ At input slew 0.053 ns and load 3.62 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | B rise -> Y rise (data) | 82.1 | 47.5 | 17.78 |
 | ff_n40C_1v95 | C rise -> Y rise (data) | 83.5 | 47.4 | 17.81 |
 
-Leakage (nW): tt_025C_1v80 5.81, ss_100C_1v60 6.31, ff_n40C_1v95 3.56
+Leakage (nW): tt_025C_1v80 4.36, ss_100C_1v60 4.95, ff_n40C_1v95 3.23
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 

@@ -55,7 +55,7 @@ At input slew 0.053 ns and load 4.18 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | B rise -> Y rise (data) | 84.8 | 41.3 | 24.83 |
 | ff_n40C_1v95 | C rise -> Y rise (data) | 85.9 | 41.2 | 24.84 |
 
-Leakage (nW): tt_025C_1v80 5.60, ss_100C_1v60 6.92, ff_n40C_1v95 3.85
+Leakage (nW): tt_025C_1v80 4.44, ss_100C_1v60 5.89, ff_n40C_1v95 3.27
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 

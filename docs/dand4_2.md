@@ -60,7 +60,7 @@ At input slew 0.053 ns and load 3.62 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | C rise -> Y rise (data) | 94.1 | 50.4 | 17.99 |
 | ff_n40C_1v95 | D rise -> Y rise (data) | 96.4 | 50.3 | 18.00 |
 
-Leakage (nW): tt_025C_1v80 6.83, ss_100C_1v60 6.49, ff_n40C_1v95 4.67
+Leakage (nW): tt_025C_1v80 4.79, ss_100C_1v60 5.31, ff_n40C_1v95 3.60
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 

@@ -60,7 +60,7 @@ At input slew 0.053 ns and load 4.18 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | C rise -> Y rise (data) | 98.2 | 44.8 | 25.06 |
 | ff_n40C_1v95 | D rise -> Y rise (data) | 100.4 | 44.8 | 25.05 |
 
-Leakage (nW): tt_025C_1v80 6.88, ss_100C_1v60 7.32, ff_n40C_1v95 4.70
+Leakage (nW): tt_025C_1v80 4.92, ss_100C_1v60 6.96, ff_n40C_1v95 3.60
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 

@@ -45,7 +45,7 @@ At input slew 0.053 ns and load 3.62 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | A rise -> Y rise (data) | 67.5 | 44.2 | 17.37 |
 | ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 115.7 | 47.0 | 21.75 |
 
-Leakage (nW): tt_025C_1v80 9.12, ss_100C_1v60 12.16, ff_n40C_1v95 7.17
+Leakage (nW): tt_025C_1v80 1.04, ss_100C_1v60 2.99, ff_n40C_1v95 0.34
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 

@@ -45,7 +45,7 @@ At input slew 0.053 ns and load 4.18 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | A rise -> Y rise (data) | 62.2 | 36.2 | 24.39 |
 | ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 101.0 | 34.3 | 31.06 |
 
-Leakage (nW): tt_025C_1v80 13.18, ss_100C_1v60 16.88, ff_n40C_1v95 13.64
+Leakage (nW): tt_025C_1v80 1.47, ss_100C_1v60 4.34, ff_n40C_1v95 1.68
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 

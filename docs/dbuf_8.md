@@ -45,7 +45,7 @@ At input slew 0.053 ns and load 5.27 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | A rise -> Y rise (data) | 64.5 | 26.1 | 35.88 |
 | ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 109.4 | 30.6 | 44.40 |
 
-Leakage (nW): tt_025C_1v80 14.01, ss_100C_1v60 19.01, ff_n40C_1v95 13.59
+Leakage (nW): tt_025C_1v80 1.40, ss_100C_1v60 6.12, ff_n40C_1v95 1.59
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 

@@ -41,7 +41,7 @@ At input slew 0.053 ns and load 3.62 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | A rise -> Y rise (data) | 59.1 | 43.1 | 17.39 |
 | ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 114.3 | 47.2 | 21.42 |
 
-Leakage (nW): tt_025C_1v80 0.38, ss_100C_1v60 2.13, ff_n40C_1v95 0.00
+Leakage (nW): tt_025C_1v80 0.96, ss_100C_1v60 1.70, ff_n40C_1v95 0.13
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 

@@ -41,7 +41,7 @@ At input slew 0.053 ns and load 4.18 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | A rise -> Y rise (data) | 53.5 | 34.8 | 24.44 |
 | ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 100.1 | 34.3 | 30.76 |
 
-Leakage (nW): tt_025C_1v80 0.00, ss_100C_1v60 3.01, ff_n40C_1v95 0.66
+Leakage (nW): tt_025C_1v80 1.53, ss_100C_1v60 3.22, ff_n40C_1v95 0.16
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 

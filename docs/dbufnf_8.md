@@ -41,7 +41,7 @@ At input slew 0.053 ns and load 5.27 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | A rise -> Y rise (data) | 53.3 | 23.4 | 35.80 |
 | ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 108.3 | 30.6 | 44.04 |
 
-Leakage (nW): tt_025C_1v80 0.92, ss_100C_1v60 4.96, ff_n40C_1v95 0.32
+Leakage (nW): tt_025C_1v80 0.97, ss_100C_1v60 4.93, ff_n40C_1v95 0.00
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 

@@ -184,7 +184,7 @@ At input slew 0.053 ns and load 4.18 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | CI_l rise -> CO_l rise (data) | 90.5 | 42.9 | 22.12 |
 | ff_n40C_1v95 | CI_l rise -> S_l rise (data) | 108.3 | 52.5 | 25.22 |
 
-Leakage (nW): tt_025C_1v80 44.66, ss_100C_1v60 58.78, ff_n40C_1v95 32.94
+Leakage (nW): tt_025C_1v80 39.28, ss_100C_1v60 55.32, ff_n40C_1v95 29.15
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 

@@ -76,4 +76,4 @@ Checks against the CLK rise (ps, at the bench slew; setup/hold of D rising / fal
 | ss_100C_1v60 | 90 / 180 | -70 / -170 | -10 | 30 |
 | ff_n40C_1v95 | 40 / 110 | -30 / -100 | 0 | 10 |
 
-Leakage (nW): tt_025C_1v80 5.47, ss_100C_1v60 9.67, ff_n40C_1v95 2.96
+Leakage (nW): tt_025C_1v80 1.85, ss_100C_1v60 8.04, ff_n40C_1v95 0.88

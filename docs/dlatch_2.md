@@ -56,4 +56,4 @@ At input slew 0.053 ns and load 3.62 fF (delays 50-50 %, transitions 20-80 %, in
 
 Setup (D rise before CLK fall) / hold (D fall after CLK fall), ps, at the bench slew: tt_025C_1v80 90 / -110, ss_100C_1v60 130 / -160, ff_n40C_1v95 60 / -80
 
-Leakage (nW): tt_025C_1v80 0.00, ss_100C_1v60 0.00, ff_n40C_1v95 0.00
+Leakage (nW): tt_025C_1v80 1.82, ss_100C_1v60 2.38, ff_n40C_1v95 3.09

@@ -48,4 +48,4 @@ At input slew 0.053 ns and load 3.35 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | CLK rise -> Y rise (comb) | 68.2 | 36.8 | 7.55 |
 | ff_n40C_1v95 | CLK fall -> Y fall (comb) | 76.2 | 18.0 | 23.17 |
 
-Leakage (nW): tt_025C_1v80 3.70, ss_100C_1v60 6.96, ff_n40C_1v95 2.53
+Leakage (nW): tt_025C_1v80 3.48, ss_100C_1v60 7.14, ff_n40C_1v95 2.46

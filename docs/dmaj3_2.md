@@ -62,7 +62,7 @@ At input slew 0.053 ns and load 3.62 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | B rise -> Y rise (data) | 83.0 | 48.6 | 18.51 |
 | ff_n40C_1v95 | C rise -> Y rise (data) | 85.4 | 48.5 | 18.56 |
 
-Leakage (nW): tt_025C_1v80 10.00, ss_100C_1v60 11.12, ff_n40C_1v95 7.52
+Leakage (nW): tt_025C_1v80 4.17, ss_100C_1v60 5.73, ff_n40C_1v95 3.50
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 

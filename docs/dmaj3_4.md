@@ -62,7 +62,7 @@ At input slew 0.053 ns and load 4.18 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | B rise -> Y rise (data) | 77.9 | 38.2 | 22.95 |
 | ff_n40C_1v95 | C rise -> Y rise (data) | 80.1 | 38.2 | 22.94 |
 
-Leakage (nW): tt_025C_1v80 9.34, ss_100C_1v60 10.51, ff_n40C_1v95 7.17
+Leakage (nW): tt_025C_1v80 4.21, ss_100C_1v60 5.65, ff_n40C_1v95 3.42
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 

@@ -202,7 +202,7 @@ At input slew 0.053 ns and load 3.62 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | P3 rise -> C3 rise (data) | 124.7 | 84.4 | 82.57 |
 | ff_n40C_1v95 | P3 rise -> C4 rise (data) | 80.8 | 49.0 | 17.60 |
 
-Leakage (nW): tt_025C_1v80 10.34, ss_100C_1v60 15.53, ff_n40C_1v95 8.20
+Leakage (nW): tt_025C_1v80 1.68, ss_100C_1v60 5.41, ff_n40C_1v95 1.17
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 

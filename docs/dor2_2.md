@@ -52,7 +52,7 @@ At input slew 0.053 ns and load 3.62 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 95.8 | 42.8 | 28.20 |
 | ff_n40C_1v95 | B rise -> Y rise (data) | 73.5 | 45.4 | 17.88 |
 
-Leakage (nW): tt_025C_1v80 13.78, ss_100C_1v60 17.56, ff_n40C_1v95 11.19
+Leakage (nW): tt_025C_1v80 0.85, ss_100C_1v60 3.54, ff_n40C_1v95 0.44
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 

@@ -52,7 +52,7 @@ At input slew 0.053 ns and load 4.18 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 79.0 | 29.1 | 38.02 |
 | ff_n40C_1v95 | B rise -> Y rise (data) | 75.5 | 38.2 | 24.94 |
 
-Leakage (nW): tt_025C_1v80 14.24, ss_100C_1v60 19.16, ff_n40C_1v95 11.57
+Leakage (nW): tt_025C_1v80 1.38, ss_100C_1v60 5.22, ff_n40C_1v95 1.21
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 

@@ -66,7 +66,7 @@ At input slew 0.053 ns and load 3.62 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | C rise -> Y rise (data) | 84.4 | 48.2 | 18.84 |
 | ff_n40C_1v95 | D rise -> Y rise (data) | 84.5 | 48.2 | 18.85 |
 
-Leakage (nW): tt_025C_1v80 19.71, ss_100C_1v60 24.22, ff_n40C_1v95 16.32
+Leakage (nW): tt_025C_1v80 1.78, ss_100C_1v60 4.22, ff_n40C_1v95 0.74
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 

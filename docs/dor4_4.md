@@ -66,7 +66,7 @@ At input slew 0.053 ns and load 4.18 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | C rise -> Y rise (data) | 86.1 | 40.7 | 26.01 |
 | ff_n40C_1v95 | D rise -> Y rise (data) | 86.2 | 40.6 | 26.01 |
 
-Leakage (nW): tt_025C_1v80 20.03, ss_100C_1v60 27.11, ff_n40C_1v95 14.87
+Leakage (nW): tt_025C_1v80 1.74, ss_100C_1v60 8.19, ff_n40C_1v95 0.88
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 

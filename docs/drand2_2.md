@@ -72,7 +72,7 @@ At input slew 0.053 ns and load 3.62 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | B_h rise -> Y_h rise (data) | 73.1 | 45.6 | 16.66 |
 | ff_n40C_1v95 | B_l rise -> Y_l rise (data) | 73.9 | 46.0 | 17.99 |
 
-Leakage (nW): tt_025C_1v80 9.10, ss_100C_1v60 13.04, ff_n40C_1v95 7.06
+Leakage (nW): tt_025C_1v80 2.61, ss_100C_1v60 5.91, ff_n40C_1v95 1.56
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 

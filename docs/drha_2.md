@@ -132,7 +132,7 @@ At input slew 0.053 ns and load 3.62 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | B_l rise -> C_l rise (data) | 73.4 | 46.0 | 17.26 |
 | ff_n40C_1v95 | B_l rise -> S_l rise (data) | 87.7 | 49.9 | 18.09 |
 
-Leakage (nW): tt_025C_1v80 17.97, ss_100C_1v60 27.28, ff_n40C_1v95 11.44
+Leakage (nW): tt_025C_1v80 9.80, ss_100C_1v60 18.31, ff_n40C_1v95 6.87
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 

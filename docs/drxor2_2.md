@@ -90,7 +90,7 @@ At input slew 0.053 ns and load 3.62 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | B_l rise -> Y_l rise (data) | 87.1 | 49.3 | 17.94 |
 | ff_n40C_1v95 | B_l rise -> Y_h rise (data) | 87.4 | 49.5 | 17.90 |
 
-Leakage (nW): tt_025C_1v80 9.48, ss_100C_1v60 14.32, ff_n40C_1v95 6.38
+Leakage (nW): tt_025C_1v80 9.78, ss_100C_1v60 14.80, ff_n40C_1v95 7.48
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 

@@ -124,7 +124,7 @@ At input slew 0.053 ns and load 3.62 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | C_l rise -> S_l rise (data) | 113.4 | 63.0 | 20.20 |
 | ff_n40C_1v95 | C_l rise -> S_h rise (data) | 114.2 | 63.8 | 20.74 |
 
-Leakage (nW): tt_025C_1v80 31.89, ss_100C_1v60 40.51, ff_n40C_1v95 24.80
+Leakage (nW): tt_025C_1v80 26.71, ss_100C_1v60 36.32, ff_n40C_1v95 19.86
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 

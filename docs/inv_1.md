@@ -37,4 +37,4 @@ At input slew 0.053 ns and load 3.35 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | A rise -> Y fall (comb) | 27.8 | 22.3 | -2.27 |
 | ff_n40C_1v95 | A fall -> Y rise (comb) | 46.6 | 38.4 | 8.62 |
 
-Leakage (nW): tt_025C_1v80 0.18, ss_100C_1v60 1.42, ff_n40C_1v95 0.00
+Leakage (nW): tt_025C_1v80 0.25, ss_100C_1v60 1.44, ff_n40C_1v95 0.05

@@ -37,4 +37,4 @@ At input slew 0.053 ns and load 8.36 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | A rise -> Y fall (comb) | 12.3 | 11.6 | -39.38 |
 | ff_n40C_1v95 | A fall -> Y rise (comb) | 24.9 | 19.2 | 106.68 |
 
-Leakage (nW): tt_025C_1v80 2.19, ss_100C_1v60 12.75, ff_n40C_1v95 0.75
+Leakage (nW): tt_025C_1v80 2.64, ss_100C_1v60 12.48, ff_n40C_1v95 4.37

@@ -37,4 +37,4 @@ At input slew 0.053 ns and load 4.18 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | A rise -> Y fall (comb) | 22.2 | 18.2 | -4.48 |
 | ff_n40C_1v95 | A fall -> Y rise (comb) | 38.5 | 30.0 | 15.90 |
 
-Leakage (nW): tt_025C_1v80 0.58, ss_100C_1v60 1.45, ff_n40C_1v95 0.26
+Leakage (nW): tt_025C_1v80 0.33, ss_100C_1v60 1.58, ff_n40C_1v95 0.30

@@ -37,4 +37,4 @@ At input slew 0.053 ns and load 5.27 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | A rise -> Y fall (comb) | 17.0 | 14.7 | -9.57 |
 | ff_n40C_1v95 | A fall -> Y rise (comb) | 31.3 | 24.5 | 26.65 |
 
-Leakage (nW): tt_025C_1v80 0.73, ss_100C_1v60 3.01, ff_n40C_1v95 0.19
+Leakage (nW): tt_025C_1v80 0.68, ss_100C_1v60 3.12, ff_n40C_1v95 0.18

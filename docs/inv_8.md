@@ -37,4 +37,4 @@ At input slew 0.053 ns and load 6.64 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | A rise -> Y fall (comb) | 14.3 | 12.9 | -19.52 |
 | ff_n40C_1v95 | A fall -> Y rise (comb) | 27.6 | 21.4 | 53.32 |
 
-Leakage (nW): tt_025C_1v80 1.37, ss_100C_1v60 6.18, ff_n40C_1v95 0.38
+Leakage (nW): tt_025C_1v80 1.32, ss_100C_1v60 6.23, ff_n40C_1v95 0.34

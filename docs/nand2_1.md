@@ -46,4 +46,4 @@ At input slew 0.053 ns and load 2.90 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | B rise -> Y fall (comb) | 34.9 | 27.5 | -1.92 |
 | ff_n40C_1v95 | B fall -> Y rise (comb) | 45.6 | 37.0 | 9.25 |
 
-Leakage (nW): tt_025C_1v80 3.12, ss_100C_1v60 5.63, ff_n40C_1v95 2.44
+Leakage (nW): tt_025C_1v80 2.53, ss_100C_1v60 5.59, ff_n40C_1v95 1.78

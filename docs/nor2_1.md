@@ -46,4 +46,4 @@ At input slew 0.053 ns and load 2.66 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | B rise -> Y fall (comb) | 26.9 | 20.7 | -2.05 |
 | ff_n40C_1v95 | B fall -> Y rise (comb) | 64.5 | 64.6 | 9.80 |
 
-Leakage (nW): tt_025C_1v80 0.51, ss_100C_1v60 1.20, ff_n40C_1v95 0.11
+Leakage (nW): tt_025C_1v80 0.23, ss_100C_1v60 1.16, ff_n40C_1v95 0.08

@@ -64,4 +64,4 @@ At input slew 0.053 ns and load 2.51 fF (delays 50-50 %, transitions 20-80 %, in
 | ff_n40C_1v95 | B rise -> Y fall (comb) | 40.4 | 28.4 | -3.98 |
 | ff_n40C_1v95 | B fall -> Y rise (comb) | 98.3 | 83.0 | 20.50 |
 
-Leakage (nW): tt_025C_1v80 3.02, ss_100C_1v60 4.95, ff_n40C_1v95 2.37
+Leakage (nW): tt_025C_1v80 3.05, ss_100C_1v60 5.27, ff_n40C_1v95 2.23

@@ -25,6 +25,7 @@ sharing both rails): Magic DRC in drc(full) style and the kit's KLayout deck
 | dbufnf_2 | 10 | 25.02 | 5 | 0 errors | 0 errors | match |
 | dbufnf_4 | 10 | 25.02 | 5 | 0 errors | 0 errors | match |
 | dbufnf_8 | 11 | 27.53 | 7 | 0 errors | 0 errors | match |
+| dcmp42_4 | 232 | 580.56 | 140 | 0 errors | 0 errors | match |
 | decap_12 | 12 | 30.03 | 1 | 0 errors | 0 errors | match |
 | decap_4 | 4 | 10.01 | 1 | 0 errors | 0 errors | match |
 | decap_8 | 8 | 20.02 | 1 | 0 errors | 0 errors | match |
@@ -58,4 +59,4 @@ sharing both rails): Magic DRC in drc(full) style and the kit's KLayout deck
 | tie_1 | 6 | 15.01 | 2 | 0 errors | 0 errors | match |
 | xor2_1 | 10 | 25.02 | 10 | 0 errors | 0 errors | match |
 
-`vukka verify --all` wall time: 56 s with 8 parallel jobs.
+`vukka verify --all` wall time: 61 s with 6 parallel jobs.
