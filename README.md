@@ -52,18 +52,17 @@ What the structures are (vukka/ts.py); every flop resets through the block's `rs
 - `ts chain --stages N [--carry | --compressor]`: a launch flop (dffr_1 on the clock's fall,
   toggling every cycle) into dlaunch_2, N dbuf_2 stages (or, with --carry, dmaj3_2 with the
   carry rippling through C, A and B from launch flops so that every stage propagates; or,
-  with --compressor, N 4:2 compressors cmp42 with X3 the previous sum and the other inputs
-  the launched value, so that the path runs X3 -> S1 -> S through both full adders of every
-  stage), the capture latch
+  with --compressor, N 4:2 compressors dcmp42_4 with X3 the previous sum and the other
+  inputs the launched value, so that the path runs X3 -> S1 -> S through both full adders
+  inside every stage), the capture latch
   dlatch_2, and an on-chip checker: an expected-value flop, xor2_1, and a sticky fail flop
   (`fail_<chain>`, set by a mismatch, cleared only by `rst`). OpenSTA reports the evaluate
   path (launch gate through every stage into the latch), the precharge path and the checker
   path; the gate-level run reads the fail flag: clear at a slow clock, set at an evaluate
   phase of half the STA arrival.
 - `ts array --rows R --cols C [--element X] [--reference buf_4]`: an R x C array of a library
-  domino cell (pins from its Verilog model) or, by default, `cmp42`: the 4:2 compressor as
-  two dfa_4 evaluated in one phase (X1 + X2 + X3 -> S1, CO; S1 + X4 + CI -> S, C; its rows
-  composed from dfa_4's model), inputs from launch flops through one set of launch
+  domino cell (pins from its Verilog model), by default the 4:2 compressor dcmp42_4, inputs
+  from launch flops through one set of launch
   gates per row (both rails of a dual-rail input), row/column address decode and one shared
   output per element output through a NAND/NOR AND-OR readout; `<array>_ref` selects a
   static reference path (launch gate + the reference cell) instead. The gate-level run reads
@@ -71,12 +70,13 @@ What the structures are (vukka/ts.py); every flop resets through the block's `rs
   checks every output low in precharge.
 
 Measured (tt, this tree): `ts ring | ts chain --stages 8 | ts chain --stages 8 --carry |
-ts chain --stages 4 --compressor | ts array --rows 2 --cols 2` places and routes 7409
-instances (taps and fill included) on 30967 um^2 clean (0 router violations, Magic 0,
-KLayout 0, LVS match) in 122 s on 6 cores; OpenSTA evaluate arrival 0.64 ns (8 x dbuf_2),
-1.04 ns (8 x dmaj3_2) and 2.29 ns (4 x cmp42); the fail flags are clear at 4.59 ns phases
-and set at a 0.32 ns evaluate phase; ring periods 0.78 ns (inv_1) and 1.84-1.94 ns (buf
-rings), divided by 16; the 2 x 2 compressor array reads right at all 260 reads.
+ts chain --stages 4 --compressor | ts array --rows 2 --cols 2` places and routes 247 logic
+cells (1533 instances with the 725 taps and 561 tapped decaps that fill the gaps) on
+31280 um^2 clean (0 router violations, Magic 0, KLayout 0, LVS match) in 61 s on 8 cores;
+OpenSTA evaluate arrival 0.64 ns (8 x dbuf_2), 1.04 ns (8 x dmaj3_2) and 2.27 ns
+(4 x dcmp42_4); the fail flags are clear at 4.54 ns phases and set at a 0.32 ns evaluate
+phase; ring periods 0.78 ns (inv_1) and 1.84-1.94 ns (buf rings), divided by 16; the 2 x 2
+compressor array reads right at all 260 reads.
 
 ## Cells
 
@@ -84,7 +84,9 @@ rings), divided by 16; the 2 x 2 compressor array reads right at all 260 reads.
   structures nand2_1, nor2_1, xor2_1 (NOR2 + AOI21) and dffr_1 (positive-edge D flip-flop,
   C2MOS master-slave with NOR2 latches, asynchronous active-high reset R; setup, hold,
   recovery and removal from vukka sim in its Liberty ff group) -- builders in vukka/static.py
-- physical: tap_1 (placed by OpenROAD tapcell), fill_1/2/4/8, decap_4/8/12
+- physical: tap_1 (placed by OpenROAD tapcell), fill_1/2/4/8, decap_4 and decap_8/12 (these
+  two with their own substrate and nwell taps in their first site: the flow fills every gap
+  beside a cell with them and tap_1, so that no cell is out of latch-up reach)
 - domino (pfet precharge, nfet_01v8_lvt evaluate, hvt long-channel keeper, HI-skew inverter):
   dbuf_2/4/8 (footed), dbufnf_2/4/8 (footless), dand2/3/4 and dor2/4 at drives 2 and 4,
   the majority (carry) dmaj3_2, and the launch gate dlaunch_2 (Y = Q & CLK)
@@ -100,13 +102,12 @@ rings), divided by 16; the 2 x 2 compressor array reads right at all 260 reads.
 - dmcc4_2: 4-bit Manchester carry chain in multiple-output domino (C1..C4 from G0..G3,
   P0..P3, CI): every carry node precharged and kept, pass devices joining neighbouring
   nodes on met2
-- not in the library: the 4:2 compressor as one cell. Built as one 8-rail cell (dcmp42_2,
-  two full-adder levels, the inner sum pair joined on met2 to its keeper's gate; branch
-  `dcmp42`) it was DRC/LVS clean and passed vukka sim and vukka margin at tt/ss/ff, but its
-  characterisation at three corners took 81 CPU-minutes here (dfa_4: 12 minutes of the
-  2-core CI run) and failed the ss precharge settle of S at the largest load; the release
-  gate (60 minutes on 2 cores, the Liberty regenerated every run) cannot hold it. The test structures use the
-  compressor as two dfa_4 (`cmp42`), and reports/compare.md measures it so
+- dcmp42_4: dual-rail 4:2 compressor (X1..X4, CI pairs in; S, C, CO pairs out): two full
+  adders cascaded in one evaluate phase, eight rails in one cell; the inner sum S1 is a
+  rail like the others (not a pin) whose output joins the second adder's gates on met2.
+  vukka margin measures its inner rails too, vukka sim checks its inner pair for both
+  rails rising, and its characterisation shares the first adder among the load copies of
+  the outputs behind it (vukka/characterize.py)
 
 ## Flow and layout of the repository
 
@@ -115,6 +116,7 @@ rings), divided by 16; the 2 x 2 compressor array reads right at all 260 reads.
     vukka/families.py   static inverter/buffer families; vukka/physical.py: tap, fill, tie, decap
     vukka/static.py     static gates and the flip-flop of the test structures
     cells/X.py, X.cdl   one cell: its devices, sizes and wiring; its hand-written schematic
+    vukka/schematic.py  what a schematic says: devices, domino rails, pull-down paths, levels
     vukka/context.py    a cell between taps and in a mirrored abutment array
     vukka/drc.py        Magic full DRC, KLayout sky130A_mr.drc (feol, beol)
     vukka/lvs.py        Magic extraction, netgen LVS
