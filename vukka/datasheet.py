@@ -4,10 +4,12 @@ The numbers come from the cell's characterisation (build/lib/X/X.json, written b
 `vukka lib`; characterised here at tt,ss,ff if absent), the device list from the
 hand-written CDL, the picture from the drawn GDS (KLayout, the kit's layer colours)."""
 from . import characterize as ch, liberty, library
-from .tools import ROOT, VukkaError, atomic_write, tech, workdir
+from .tools import CELLS, ROOT, VukkaError, atomic_write, tech, workdir
 
 DOCS = ROOT / "docs"
 POINT = (2, 2)     # table point quoted: slew index, load index
+# one page: past these, devices are counted by type and arcs summed up by kind
+MAX_DEVICES, MAX_ARCS, MAX_FUNCTION = 16, 8, 400
 
 
 def picture(cell):
@@ -36,6 +38,20 @@ def _data(cell):
     return ch.run_cell(cell, ch.LIB_CORNERS)[0]
 
 
+def _model_words(cell):
+    """The behaviour the Verilog model's header states: its comment lines from
+    'Precharge' up to 'Supplies'."""
+    out, on = [], False
+    for ln in (CELLS / f"{cell}.v").read_text().splitlines():
+        if not ln.startswith("//"):
+            break
+        t = ln[2:].strip()
+        on = (on or t.startswith("Precharge")) and not t.startswith("Supplies")
+        if on:
+            out.append(t)
+    return " ".join(out)
+
+
 def text(cell, margins=True):
     data = _data(cell)
     ins, outs, clk = ch.pins(cell)
@@ -51,9 +67,11 @@ def text(cell, margins=True):
         L += [f"Function: {outs[0]} takes {ins[0]} at each {clk} rise; R = 1 clears {outs[0]} to 0 at once "
               f"(asynchronous) and holds it.", ""]
     elif outs:
-        L += ["Function: " + ", ".join(f"{o} = {liberty.function(cell, o)}" for o in outs)
-              + (" (Y is 0 in precharge, CLK low; inputs must rise monotonically in evaluate)"
-                 if clk else ""), ""]
+        fn = ", ".join(f"{o} = {liberty.function(cell, o)}" for o in outs)
+        note = " (outputs 0 in precharge, CLK low; inputs must rise monotonically in evaluate)" if clk else ""
+        if len(fn) > MAX_FUNCTION and _model_words(cell):    # a long sum of products: the model's words
+            fn, note = _model_words(cell), ""
+        L += ["Function: " + fn + note, ""]
     tt = data["corners"].get("tt", {})
     L += ["## Pins", "", "| pin | direction | C rise / fall (fF, tt) |", "|---|---|---|"]
     for p in ins + ([clk] if clk else []):
@@ -63,7 +81,14 @@ def text(cell, margins=True):
     L += [f"| {o} | output | |" for o in outs] + [f"| {s} | supply | |" for s in data["supplies"]]
     L += ["", "## Devices (cells/%s.cdl)" % cell, ""]
     devs = ch.cdl_devices(cell)
-    if devs:
+    if len(devs) > MAX_DEVICES:
+        count = {}
+        for name, d, g, s, b, m, p in devs:
+            k = (m.replace("sky130_fd_pr__", ""), p.get("w", 0), p.get("l", 0))
+            count[k] = count.get(k, 0) + p["m"]
+        L += [f"{len(devs)} devices, by type:", "", "| model | W (um) | L (um) | count |", "|---|---|---|---|"]
+        L += [f"| {m} | {w:g} | {l:g} | {n:g} |" for (m, w, l), n in sorted(count.items())]
+    elif devs:
         L += ["| name | d g s b | model | W (um) | L (um) | m |", "|---|---|---|---|---|---|"]
         for name, d, g, s, b, m, p in devs:
             L.append(f"| {name} | {d} {g} {s} {b} | {m.replace('sky130_fd_pr__', '')} | "
@@ -79,9 +104,22 @@ def text(cell, margins=True):
               "(delays 50-50 %, transitions 20-80 %, internal energy per edge); full tables in "
               "lib/vukka__<corner>.lib.", "",
               "| corner | arc | delay (ps) | transition (ps) | energy (fJ) |", "|---|---|---|---|---|"]
+    many = any(len(r["arcs"]) > MAX_ARCS for r in data["corners"].values())
+    if many:        # per corner and kind: the range over the arcs, and the slowest
+        L[-2:] = ["| corner | arcs (kind) | delay (ps) | slowest | transition (ps) | energy (fJ) |",
+                  "|---|---|---|---|---|---|"]
     for cn in ch.LIB_CORNERS:
         r = data["corners"].get(cn)
         if not r:
+            continue
+        if many:
+            for kd in dict.fromkeys(a["kind"] for a in r["arcs"]):
+                arcs_ = [a for a in r["arcs"] if a["kind"] == kd]
+                v = lambda key: [a[key][i][j] * 1e3 for a in arcs_]
+                w = max(arcs_, key=lambda a: a["delay"][i][j])
+                L.append(f"| {ch.corner_name(cn)} | {len(arcs_)} ({kd}) | {min(v('delay')):.1f} - "
+                         f"{max(v('delay')):.1f} | {w['frm']} -> {w['to']} | {min(v('transition')):.1f} - "
+                         f"{max(v('transition')):.1f} | {min(v('energy')):.2f} - {max(v('energy')):.2f} |")
             continue
         for a in r["arcs"]:
             L.append(f"| {ch.corner_name(cn)} | {a['frm']} {a['in_edge']} -> {a['to']} {a['out_edge']} "

@@ -2,7 +2,7 @@
 
 footed domino cell, 5.52 x 5.44 um (12 sites of the vukka site).
 
-Function: Y = (A&B&C)&CLK (Y is 0 in precharge, CLK low; inputs must rise monotonically in evaluate)
+Function: Y = (A&B&C)&CLK (outputs 0 in precharge, CLK low; inputs must rise monotonically in evaluate)
 
 ## Pins
 

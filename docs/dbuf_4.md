@@ -2,7 +2,7 @@
 
 footed domino cell, 4.60 x 5.44 um (10 sites of the vukka site).
 
-Function: Y = (A)&CLK (Y is 0 in precharge, CLK low; inputs must rise monotonically in evaluate)
+Function: Y = (A)&CLK (outputs 0 in precharge, CLK low; inputs must rise monotonically in evaluate)
 
 ## Pins
 

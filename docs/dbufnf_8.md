@@ -2,7 +2,7 @@
 
 footless domino cell, 5.06 x 5.44 um (11 sites of the vukka site).
 
-Function: Y = (A)&CLK (Y is 0 in precharge, CLK low; inputs must rise monotonically in evaluate)
+Function: Y = (A)&CLK (outputs 0 in precharge, CLK low; inputs must rise monotonically in evaluate)
 
 ## Pins
 

@@ -2,7 +2,7 @@
 
 footed domino cell, 7.82 x 5.44 um (17 sites of the vukka site).
 
-Function: Y = ((A&B)|(A&C)|(B&C))&CLK (Y is 0 in precharge, CLK low; inputs must rise monotonically in evaluate)
+Function: Y = ((A&B)|(A&C)|(B&C))&CLK (outputs 0 in precharge, CLK low; inputs must rise monotonically in evaluate)
 
 ## Pins
 

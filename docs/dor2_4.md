@@ -2,7 +2,7 @@
 
 footed domino cell, 5.98 x 5.44 um (13 sites of the vukka site).
 
-Function: Y = (A|B)&CLK (Y is 0 in precharge, CLK low; inputs must rise monotonically in evaluate)
+Function: Y = (A|B)&CLK (outputs 0 in precharge, CLK low; inputs must rise monotonically in evaluate)
 
 ## Pins
 

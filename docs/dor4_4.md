@@ -2,7 +2,7 @@
 
 footed domino cell, 8.74 x 5.44 um (19 sites of the vukka site).
 
-Function: Y = (A|B|C|D)&CLK (Y is 0 in precharge, CLK low; inputs must rise monotonically in evaluate)
+Function: Y = (A|B|C|D)&CLK (outputs 0 in precharge, CLK low; inputs must rise monotonically in evaluate)
 
 ## Pins
 

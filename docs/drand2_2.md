@@ -2,7 +2,7 @@
 
 footed domino cell, 11.04 x 5.44 um (24 sites of the vukka site).
 
-Function: Y_h = (A_h&B_h)&CLK, Y_l = (A_l|B_l)&CLK (Y is 0 in precharge, CLK low; inputs must rise monotonically in evaluate)
+Function: Y_h = (A_h&B_h)&CLK, Y_l = (A_l|B_l)&CLK (outputs 0 in precharge, CLK low; inputs must rise monotonically in evaluate)
 
 ## Pins
 
