@@ -1,4 +1,3 @@
-import os
 import subprocess
 import sys
 import time
@@ -7,14 +6,14 @@ import pytest
 
 from vukka import library, verify
 from vukka.characterize import LIB_CORNERS
-from vukka.tools import BUILD, ROOT
+from vukka.tools import BUILD, ROOT, cpus
 
 
 @pytest.fixture(scope="session")
 def verified():
     """Every cell drawn from source and verified once (Magic full DRC and KLayout in
     context, netgen LVS), in parallel."""
-    results, secs = verify.verify(library.names(), jobs=os.cpu_count() or 2)
+    results, secs = verify.verify(library.names(), jobs=cpus())
     return {r["cell"]: r for r in results}
 
 
@@ -66,5 +65,5 @@ def pytest_sessionfinish(session, exitstatus):
     import json
     from vukka.tools import BUILD
     BUILD.mkdir(parents=True, exist_ok=True)
-    meta = {"wall_s": time.time() - _lib.get("t0", time.time()), "cpus": len(os.sched_getaffinity(0))}
+    meta = {"wall_s": time.time() - _lib.get("t0", time.time()), "cpus": cpus()}
     (BUILD / "ci_times.json").write_text(json.dumps(dict(_times, _session=meta), indent=1, sort_keys=True))

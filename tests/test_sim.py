@@ -15,9 +15,10 @@ _RUNS = {}
 
 
 def _tt_ss(cell):
-    """sim.run(cell, "tt,ss"), once per session for the tests that read it."""
+    """sim.run(cell, "tt,ss"), once per session for the tests that read it (with ff too for
+    the latches and dbuf_2, which the latch-hold test reads at every corner)."""
     if cell not in _RUNS:
-        _RUNS[cell] = sim.run(cell, "tt,ss")
+        _RUNS[cell] = sim.run(cell, "tt,ss,ff" if cell in LATCHES + ["dbuf_2"] else "tt,ss")
     return _RUNS[cell]
 
 
@@ -124,7 +125,8 @@ def test_supply_test_catches_a_dead_decap():
 def test_latch_holds_against_domino_precharge(cell):
     """Setup and hold are found, and the latch has closed before a domino D's precharge
     fall arrives (dbuf_2's CLK-fall -> Y-fall on the same bench), at every corner run."""
-    lat, dom = sim.run(cell, "tt,ss,ff")["corners"], sim.run("dbuf_2", "tt,ss,ff")["corners"]
+    lat, dom = _tt_ss(cell)["corners"], _tt_ss("dbuf_2")["corners"]
+    assert set(lat) == set(dom) == {"tt", "ss", "ff"}
     for c, r in lat.items():
         assert r["setup_ps"] is not None and r["hold_ps"] is not None, (c, r)
         assert r["hold_ps"] < dom[c]["pre_y_ps"], (c, r["hold_ps"], dom[c]["pre_y_ps"])

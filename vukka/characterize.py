@@ -31,7 +31,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 
 from . import library, lvs, model, schematic, spice
-from .tools import VukkaError, workdir, atomic_write, progress
+from .tools import VukkaError, workdir, atomic_write, progress, cpus
 
 LIB_CORNERS = ("tt", "ss", "ff")   # the Liberty corners (spice.CORNERS also holds ff_hot)
 # index_1: input slews (ns), geometric from 10 ps to 1.5 ns like the kit's hd tables
@@ -651,7 +651,7 @@ def characterise(cell, corners):
         if pt.rail:
             res = {cn: shared_upstream(m, len(pl.arcs), [i]) for cn, m in res.items()}
         return res
-    with ThreadPoolExecutor(max_workers=min(len(jobs), jobs_default())) as ex:
+    with ThreadPoolExecutor(max_workers=min(len(jobs), cpus())) as ex:
         got = list(ex.map(simulate, jobs))
     results = [{cn: {} for cn in corners} for _ in parts]
     for (n, _), res in zip(jobs, got):
@@ -785,13 +785,6 @@ def run_cell(cell, corners):
     return data, time.time() - t0
 
 
-def jobs_default():
-    try:
-        return len(os.sched_getaffinity(0))
-    except AttributeError:
-        return os.cpu_count() or 2
-
-
 def run(cells, corners, jobs=None):
     """Characterise cells in parallel. Returns {cell: data}; raises VukkaError naming the
     first failing cell (after all have run) and leaves the merged files alone."""
@@ -801,7 +794,7 @@ def run(cells, corners, jobs=None):
             raise VukkaError(f"corner '{cn}' is not a Liberty corner (use {', '.join(LIB_CORNERS)})")
     for c in cells:
         library.check(c)
-    jobs = jobs or jobs_default()
+    jobs = jobs or cpus()
     # ngspice's OpenMP threads busy-wait by default: two sessions sharing two cores then
     # run ~8x slower than one; passive waiting removes that
     os.environ.setdefault("OMP_WAIT_POLICY", "PASSIVE")
@@ -818,8 +811,11 @@ def run(cells, corners, jobs=None):
             progress(f"  {c}: FAILED: {e}")
             errors.append(str(e))
             return c, None
+    # the largest first: the long ones overlap whatever runs beside them, the short ones
+    # fill in at the end
+    order = sorted(cells, key=lambda c: -len(cdl_devices(c)))
     with ThreadPoolExecutor(max_workers=jobs) as ex:
-        for c, data in ex.map(one, cells):
+        for c, data in ex.map(one, order):
             if data:
                 out[c] = data
     progress(f"lib: {len(out)}/{len(cells)} cell(s) in {time.time() - t0:.0f} s")

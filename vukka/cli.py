@@ -1,11 +1,10 @@
 """vukka draw|verify ... : the command line."""
 import argparse
-import os
 import sys
 
 from . import library
 from .rules import RuleError
-from .tools import VukkaError, pdk
+from .tools import VukkaError, pdk, cpus
 
 
 def _names(args):
@@ -32,7 +31,7 @@ def cmd_verify(args):
     from . import verify, report
     pdk()
     names = _names(args)
-    jobs = args.jobs or os.cpu_count() or 2
+    jobs = args.jobs or cpus()
     results, secs = verify.verify(names, jobs=jobs)
     bad = 0
     print(f"{'cell':<12} {'magic':>6} {'klayout':>8}  lvs")

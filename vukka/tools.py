@@ -75,3 +75,11 @@ def workdir(*parts):
 
 def progress(msg):
     print(msg, file=sys.stderr, flush=True)
+
+
+def cpus():
+    """The CPUs this process may use (its affinity, e.g. a CI run pinned to two cores)."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 2

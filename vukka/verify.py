@@ -1,7 +1,6 @@
 """`vukka verify`: Magic full DRC and the kit's KLayout deck on each cell in context
 (between taps, beside itself, its mirror and another cell, in mirrored rows), and
 netgen LVS of the Magic-extracted cell against its hand-written CDL."""
-import os
 import time
 import xml.etree.ElementTree as ET
 from concurrent.futures import ThreadPoolExecutor
@@ -10,7 +9,7 @@ import klayout.db as kdb
 
 from . import library, context, drc, lvs
 from .rules import r, DBU
-from .tools import workdir, progress
+from .tools import workdir, progress, cpus
 
 ARRAY = "vukka_array"
 
@@ -86,7 +85,7 @@ def verify(names, jobs=None, with_klayout=True):
     need = sorted(set(names) | {context.TAP, context.NEIGHBOUR})
     for n in need:
         library.draw(n)
-    jobs = jobs or os.cpu_count() or 2
+    jobs = jobs or cpus()
     results = {}
     # every context before any check: the KLayout run reads them all while the checks go on
     ctx = {n: context_gds(n) for n in names}
