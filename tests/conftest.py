@@ -26,7 +26,8 @@ def pytest_collection_finish(session):
     environment untouched by tests that patch them), and runs beside the other tests,
     most of which keep one core busy."""
     _lib["t0"] = time.time()
-    if any("characterised" in getattr(i, "fixturenames", ()) for i in session.items):
+    if not session.config.option.collectonly and \
+            any("characterised" in getattr(i, "fixturenames", ()) for i in session.items):
         BUILD.mkdir(parents=True, exist_ok=True)
         log = open(BUILD / "characterise.log", "w")
         _lib["proc"] = subprocess.Popen([sys.executable, "-m", "vukka.cli", "lib", "-c", ",".join(LIB_CORNERS), "-j", "1"],
@@ -48,13 +49,12 @@ _times = {}
 
 
 def pytest_runtest_logreport(report):
-    """Per test file: how many checks ran, passed, and how long they took (for reports/ci.md)."""
-    f = report.nodeid.split("::")[0]
-    t = _times.setdefault(f, {"tests": 0, "passed": 0, "seconds": 0.0})
+    """Per test: whether it passed and how long it took, setup included (reports/ci.md
+    sums them by the release gate's checks)."""
+    t = _times.setdefault(report.nodeid, {"seconds": 0.0, "outcome": None})
     t["seconds"] += report.duration
     if report.when == "call" or (report.when == "setup" and report.outcome != "passed"):
-        t["tests"] += 1
-        t["passed"] += report.outcome == "passed"
+        t["outcome"] = report.outcome
 
 
 def pytest_sessionfinish(session, exitstatus):
@@ -66,4 +66,5 @@ def pytest_sessionfinish(session, exitstatus):
     from vukka.tools import BUILD
     BUILD.mkdir(parents=True, exist_ok=True)
     meta = {"wall_s": time.time() - _lib.get("t0", time.time()), "cpus": cpus()}
-    (BUILD / "ci_times.json").write_text(json.dumps(dict(_times, _session=meta), indent=1, sort_keys=True))
+    tests = {k: v for k, v in _times.items() if v["outcome"] is not None}
+    (BUILD / "ci_times.json").write_text(json.dumps({"tests": tests, "session": meta}, indent=1, sort_keys=True))
