@@ -45,6 +45,21 @@ def characterised():
     return True
 
 
+@pytest.fixture(scope="session")
+def simulated():
+    """vukka sim of a cell at tt and ss (and ff for the latches and dbuf_2, which the
+    latch-hold test reads at every corner), run once per session for every test that
+    reads it: the function tests and the re-simulation of the Liberty's arcs."""
+    from vukka import sim
+    runs = {}
+
+    def get(cell):
+        if cell not in runs:
+            runs[cell] = sim.run(cell, "tt,ss,ff" if library.is_latch(cell) or cell == "dbuf_2" else "tt,ss")
+        return runs[cell]
+    return get
+
+
 _times = {}
 
 

@@ -11,27 +11,18 @@ CELLS = library.names()
 DOMINO = [n for n in CELLS if library.is_domino(n)]
 LATCHES = [n for n in CELLS if library.is_latch(n)]
 FLOPS = [n for n in CELLS if library.is_flop(n)]
-_RUNS = {}
-
-
-def _tt_ss(cell):
-    """sim.run(cell, "tt,ss"), once per session for the tests that read it (with ff too for
-    the latches and dbuf_2, which the latch-hold test reads at every corner)."""
-    if cell not in _RUNS:
-        _RUNS[cell] = sim.run(cell, "tt,ss,ff" if cell in LATCHES + ["dbuf_2"] else "tt,ss")
-    return _RUNS[cell]
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_function_tt_ss(cell):
-    rep = _tt_ss(cell)
+def test_function_tt_ss(cell, simulated):
+    rep = simulated(cell)
     for c, r in rep["corners"].items():
         assert r["function"] == "pass", (c, r["mismatches"])
 
 
 @pytest.mark.parametrize("cell", DOMINO)
-def test_domino_arcs_measured(cell):
-    rep = _tt_ss(cell)
+def test_domino_arcs_measured(cell, simulated):
+    rep = simulated(cell)
     for c, r in rep["corners"].items():
         assert r["a_y_ps"] and r["pre_y_ps"] and r["energy_fJ"] > 0 and r["cin_fF"] > 0
         if library.is_footed(cell):
@@ -122,10 +113,10 @@ def test_supply_test_catches_a_dead_decap():
 
 
 @pytest.mark.parametrize("cell", LATCHES)
-def test_latch_holds_against_domino_precharge(cell):
+def test_latch_holds_against_domino_precharge(cell, simulated):
     """Setup and hold are found, and the latch has closed before a domino D's precharge
     fall arrives (dbuf_2's CLK-fall -> Y-fall on the same bench), at every corner run."""
-    lat, dom = _tt_ss(cell)["corners"], _tt_ss("dbuf_2")["corners"]
+    lat, dom = simulated(cell)["corners"], simulated("dbuf_2")["corners"]
     assert set(lat) == set(dom) == {"tt", "ss", "ff"}
     for c, r in lat.items():
         assert r["setup_ps"] is not None and r["hold_ps"] is not None, (c, r)
@@ -133,11 +124,11 @@ def test_latch_holds_against_domino_precharge(cell):
 
 
 @pytest.mark.parametrize("cell", FLOPS)
-def test_flop_checks_found(cell):
+def test_flop_checks_found(cell, simulated):
     """Setup, hold, recovery and removal are found inside the searched window at tt and ss
     (a check on the window's edge is no measurement and fails the function run), setup
     plus hold of each D edge is a positive window, and ss is slower than tt."""
-    rep = _tt_ss(cell)["corners"]
+    rep = simulated(cell)["corners"]
     for c, r in rep.items():
         assert r["function"] == "pass", (c, r["mismatches"])
         assert r["setup_r_ps"] + r["hold_r_ps"] > 0 and r["setup_f_ps"] + r["hold_f_ps"] > 0, r

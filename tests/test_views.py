@@ -143,10 +143,11 @@ def table_arc(lib_text, cell):
 
 
 @pytest.fixture(scope="session")
-def resim():
+def resim(simulated):
+    """The arc each cell's vukka sim run measures, at tt (the session's shared run)."""
     out = {}
     for cell in ARC_CELLS:
-        r = sim.run(cell, "tt", windows=False)["corners"]["tt"]      # a flop's checks are not arcs
+        r = simulated(cell)["corners"]["tt"]
         out[cell] = r.get("a_y_ps") or r.get("a_y_r_ps") or r.get("dq_ps") or r.get("clkq_r_ps")
     return out
 

@@ -8,7 +8,9 @@ step (pins not named keep their value; every input starts at 0), or a list of su
 applied one after another (a staggered phase); the outputs are sampled at the end of each
 step. Outputs come back as 0, 1, "x" or "z".
 """
+import copy
 import itertools
+import json
 import re
 import shutil
 import tempfile
@@ -89,9 +91,21 @@ def _bench(cell, steps):
     return "\n".join(L), outs
 
 
+_RUNS = {}
+
+
 def evaluate(cell, steps):
-    """Simulate cells/<cell>.v over `steps`; one dict {output: value} per step."""
+    """Simulate cells/<cell>.v over `steps`; one dict {output: value} per step. A run is
+    kept for the process: the same steps on the same model text are not run again."""
     steps = list(steps)
+    tool("iverilog"), tool("vvp")           # a missing simulator is an error, cached or not
+    key = (cell, source(cell).read_text(), json.dumps(steps, sort_keys=True))
+    if key not in _RUNS:
+        _RUNS[key] = _evaluate(cell, steps)
+    return copy.deepcopy(_RUNS[key])
+
+
+def _evaluate(cell, steps):
     iverilog, vvp = tool("iverilog"), tool("vvp")
     tb, outs = _bench(cell, steps)
     d = tempfile.mkdtemp(dir=workdir("model"), prefix=f"{cell}.")  # parallel runs never collide
