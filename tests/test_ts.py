@@ -59,6 +59,9 @@ def test_pipe_routes_clean(piped):
     assert "Magic DRC 0, KLayout DRC 0, LVS match" in p.stdout
     used = set(re.findall(r"^\s+(\w+) \w+ \(", (BUILD / "pnr" / "ts" / "ts_block.v").read_text(), re.M))
     assert {"dffr_1", "xor2_1", "nor2_1", "nand2_1", "dlatch_2", "dlaunch_2", "dbuf_2", "dcmp42_4"} <= used
+    # the gaps beside the cells are filled with taps and tapped decaps
+    placed = re.findall(r"^\s*- GAPFILL_\S+ (\w+)", (BUILD / "pnr" / "ts" / "ts_block.def").read_text(), re.M)
+    assert {"tap_1", "decap_8", "decap_12"} <= set(placed), sorted(set(placed))
 
 
 def test_pipe_chain_checker_flags(piped):
