@@ -71,6 +71,20 @@ def pulldown_sets(cell, y):
     return schematic.port_paths(cell, _dyn(cell, y))
 
 
+def device_paths(cell, y):
+    """One input set per pull-down path of rail y's own devices: an inner gate net is
+    raised by the first input set of its own rail (how it is raised does not change the
+    devices on). What the keeper is weighed against."""
+    drive = {o: d for d, o in schematic.rails(cell)}
+
+    def ports(nets):
+        out = frozenset()
+        for g in nets:
+            out |= ports(schematic.port_paths(cell, drive[g])[0]) if g in drive else {g}
+        return out
+    return list(dict.fromkeys(ports(p) for p in schematic.paths(cell, _dyn(cell, y))))
+
+
 def noise_inputs(cell, y):
     """The cell inputs that gate rail y's own pull-down devices."""
     ins = model.pins(cell)[0]
@@ -112,7 +126,7 @@ def keeper_bench(cell, ports, ins, y, dyn):
     lines += ["Vhi hi 0 {vdd}", "Vlo lo 0 0"]
     conn = dict(base, CLK="clkh", **{n: "lo" for n in ins}, **{y: "lo", dyn: "dynk"})
     lines += [_inst(cell, ports, "k", conn), "Vdk dynk 0 0"]
-    paths = pulldown_sets(cell, y)
+    paths = device_paths(cell, y)
     meas = ["let ikeep = -i(Vdk)"]
     for k, s in enumerate(paths):
         conn = dict(base, CLK="clkh", **{n: ("hi" if n in s else "lo") for n in ins},
@@ -180,6 +194,18 @@ def run_rail(cell, corners, dyn, y, edit=None, gds=None):
     # 2+3. charge sharing and input noise in one transient
     tr_lines, tr_ctl, tr_names, plan = noise_bench(cell, ports, ins, rins, clk, y, dyn)
     tres = spice.run_corners("\n".join(tr_lines), corners, tr_ctl, wd / "noise", includes=[sp], names=tr_names)
+    # the higher pulses only for inputs that passed every height so far at some corner
+    # (above the first height that glitches, none changes the result)
+    rest = [n for n in rins if any(plan_pulse([q for q in plan if q[0] == n], tres[c], spice.corner(c)[1])
+                                   >= PULSES[LADDER - 1] for c in corners)]
+    if rest:
+        hi_lines, hi_ctl, hi_names, hi_plan = noise_bench(cell, ports, ins, rest, clk, y, dyn,
+                                                          PULSES[LADDER:], sharing=False)
+        hres = spice.run_corners("\n".join(hi_lines), corners, hi_ctl, wd / "noise_high", includes=[sp],
+                                 names=hi_names)
+        for c in corners:
+            tres[c].update(hres[c])
+        plan += hi_plan
     # DC noise: sweep each low input in evaluate
     dc_lines, dc_ctl, dc_names = dc_noise_bench(cell, ports, ins, rins, clk, y, dyn)
     dres = spice.run_corners("\n".join(dc_lines), corners, dc_ctl, wd / "dcnoise", includes=[sp], names=dc_names)
@@ -218,13 +244,18 @@ def run_rail(cell, corners, dyn, y, edit=None, gds=None):
     return rep
 
 
-def noise_bench(cell, ports, ins, rins, clk, y, dyn):
+PULSES = [round(0.1 * i, 1) for i in range(1, 11)]    # pulse heights, fractions of VDD
+LADDER = 6          # the first bench climbs this many of them; the rest only where all passed
+
+
+def noise_bench(cell, ports, ins, rins, clk, y, dyn, levels=PULSES[:LADDER], sharing=True):
     """One transient: (a) a discharge cycle (all inputs high), then each low state in
-    evaluate: charge sharing; (b) pulses of rising height on each input alone in evaluate."""
+    evaluate: charge sharing; (b) pulses of rising height on each input alone in evaluate
+    (`levels`: {input: heights} or heights for every input)."""
     ph, lag = SIM["phase"], SIM["data_lag"]
     wave = Wave(ins + [clk])
     t, ctl, names, plan = 0.0, [], [], []
-    for k, st in enumerate(low_states(cell, y)):
+    for k, st in enumerate(low_states(cell, y) if sharing else []):
         # discharge every stack node: evaluate with all inputs high
         wave.set(clk, t, 1)
         for n in ins:
@@ -250,10 +281,9 @@ def noise_bench(cell, ports, ins, rins, clk, y, dyn):
     # state that would pass it on (the rest of its path high)
     width = 0.2e-9
     paths = pulldown_sets(cell, y)
-    levels = [round(0.1 * i, 1) for i in range(1, 11)]
     for n in rins:
         path = next(p for p in paths if n in p)
-        for lv in levels:
+        for lv in (levels.get(n, []) if isinstance(levels, dict) else levels):
             t0 = wave.set(clk, t, 1)
             for m in path - {n}:
                 wave.set(m, t + lag, 1)
