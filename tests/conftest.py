@@ -61,6 +61,16 @@ def simulated():
 
 
 _times = {}
+_figures = {}
+
+
+@pytest.fixture
+def figure(request):
+    """figure(name, value, unit): a measured figure of this run, which `vukka status` holds
+    against the brief's targets (vukka/brief.py); the test that records it is its source."""
+    def record(name, value, unit=""):
+        _figures[name] = {"value": value, "unit": unit, "where": request.node.nodeid}
+    return record
 
 
 def pytest_runtest_logreport(report):
@@ -82,4 +92,4 @@ def pytest_sessionfinish(session, exitstatus):
     BUILD.mkdir(parents=True, exist_ok=True)
     meta = {"wall_s": time.time() - _lib.get("t0", time.time()), "cpus": cpus()}
     tests = {k: v for k, v in _times.items() if v["outcome"] is not None}
-    (BUILD / "ci_times.json").write_text(json.dumps({"tests": tests, "session": meta}, indent=1, sort_keys=True))
+    (BUILD / "ci_times.json").write_text(json.dumps({"tests": tests, "figures": _figures, "session": meta}, indent=1, sort_keys=True))
