@@ -2,7 +2,7 @@
 PY ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: setup all draw verify report test clean lib datasheet ci-report
+.PHONY: setup all draw verify report test clean lib datasheet ci-report status release
 
 setup:
 	$(PY) -m pip install -q -e '.[test]'
@@ -33,6 +33,14 @@ test: setup
 # reports/ci.md: each check of the test run with its count and time
 ci-report: test
 	$(PY) -m vukka.report ci
+
+# the open list: every row of vukka/brief.py the last test run did not prove
+status:
+	$(PY) -m vukka.cli status
+
+# tag v<version> and build/release/vukka-<version>.tar.gz; refused while the open list holds a row
+release:
+	$(PY) -m vukka.cli release
 
 clean:
 	rm -rf build

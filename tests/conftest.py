@@ -91,5 +91,7 @@ def pytest_sessionfinish(session, exitstatus):
     from vukka.tools import BUILD
     BUILD.mkdir(parents=True, exist_ok=True)
     meta = {"wall_s": time.time() - _lib.get("t0", time.time()), "cpus": cpus()}
+    if session.config.option.collectonly:      # a listing is not a run: keep the last run's results
+        return
     tests = {k: v for k, v in _times.items() if v["outcome"] is not None}
     (BUILD / "ci_times.json").write_text(json.dumps({"tests": tests, "figures": _figures, "session": meta}, indent=1, sort_keys=True))

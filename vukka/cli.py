@@ -96,6 +96,19 @@ def cmd_ts(args):
     return ts.main(args, new)
 
 
+def cmd_status(args):
+    from . import status
+    text, opened = status.run(every=args.all, write=args.write)
+    print(text)
+    return 1 if (args.strict and opened) else 0
+
+
+def cmd_release(args):
+    from . import release
+    print(release.run())
+    return 0
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="vukka", description="Vukka domino cell library on SKY130")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -136,6 +149,13 @@ def main(argv=None):
     p.add_argument("--reference", default="buf_4", help="array: static cell of the reference path (default buf_4)")
     p.add_argument("--run", action="store_true", help="run the flow even if stdout is not a terminal")
     p.set_defaults(fn=cmd_ts)
+    p = sub.add_parser("status", help="the open list: what the brief and the issues ask that the last test run did not prove")
+    p.add_argument("--all", action="store_true", help="also list the rows that are met")
+    p.add_argument("--strict", action="store_true", help="exit 1 while the list holds a row")
+    p.add_argument("--write", help="also write the list to this file")
+    p.set_defaults(fn=cmd_status)
+    p = sub.add_parser("release", help="tag and archive lib/, docs/, cells/; refused while the open list holds a row")
+    p.set_defaults(fn=cmd_release)
     from .views_cli import add_parsers
     add_parsers(sub)
     args = ap.parse_args(argv)
