@@ -81,3 +81,36 @@ def test_schematic_rails_agree_with_model(cell):
         if row["phase"] == "eval":
             lv = schematic.levels(cell, {n for n in ins if row[n]})
             assert {y: lv[y] for y in outs} == {y: row[y] for y in outs}, row
+
+
+def specify_paths(text):
+    """(source, destination) of every path of a model's specify block, or None if it has none."""
+    import re
+    m = re.search(r"^\s*specify\b(.*?)^\s*endspecify", text, re.S | re.M)
+    if not m:
+        return None
+    return set(re.findall(r"^\s*\((?:posedge |negedge )?(\w+)\s*[-+]?[*=]>\s*\(?(\w+)", m.group(1), re.M))
+
+
+@pytest.mark.parametrize("cell", library.names())
+def test_model_has_specify(cell):
+    """Every model has a specify block; in it every input (the clock too; not a flop's D)
+    drives an output through a path and every output is driven by one."""
+    paths = specify_paths((CELLS / f"{cell}.v").read_text())
+    assert paths is not None, f"cells/{cell}.v has no specify block"
+    ins, outs, clk = model.pins(cell)
+    if not outs or not (ins or clk):
+        return
+    srcs, dsts = {s for s, _ in paths}, {d for _, d in paths}
+    # a flip-flop's D reaches Q only through the clock edge (its check is setup/hold)
+    need = [p for p in ins if not (library.is_flop(cell) and p == "D")] + ([clk] if clk else [])
+    assert set(need) <= srcs, (cell, paths)
+    assert set(outs) <= dsts, (cell, paths)
+
+
+def test_specify_check_catches_a_missing_path():
+    text = (CELLS / "xor2_1.v").read_text()
+    assert specify_paths(text) == {("A", "Y"), ("B", "Y")}
+    assert specify_paths(text.replace("(B => Y) = tb_y;", "")) == {("A", "Y")}
+    assert specify_paths(text.replace("specify", "")) is None
+    assert specify_paths((CELLS / "nand2_1.v").read_text()) == {("A", "Y"), ("B", "Y")}     # (A -=> Y)
