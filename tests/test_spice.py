@@ -100,3 +100,14 @@ def test_no_convergence_names_corner(tmp_path):
     body = "v1 a 0 1\nv2 a 0 2\nr1 a 0 1k"
     with pytest.raises(VukkaError, match="corner ss: simulation failed"):
         spice.run_corners(body, ["ss"], "op", tmp_path)
+
+
+def test_one_thread(tmp_path, monkeypatch):
+    """ngspice runs on one thread: it reads num_threads=1 from the .spiceinit run_deck
+    writes, and its environment has OMP_NUM_THREADS=1 whatever the caller's is."""
+    monkeypatch.delenv("OMP_NUM_THREADS", raising=False)
+    deck = "* threads\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho VUKKA threads $num_threads\n" \
+           "shell echo VUKKA omp $OMP_NUM_THREADS\n.endc\n.end\n"
+    out = spice.run_deck(deck, tmp_path, "threads")
+    assert re.search(r"^VUKKA threads 1$", out, re.M), out
+    assert re.search(r"^VUKKA omp 1$", out, re.M), out

@@ -8,7 +8,7 @@ import subprocess
 
 import pytest
 
-from vukka import characterize as ch, datasheet, lef, liberty, library, sim, spice, lvs
+from vukka import characterize as ch, datasheet, lef, liberty, library, sim, spice, lvs, sdc
 from vukka.spec import SIM
 from vukka.tools import VukkaError, ROOT
 
@@ -40,9 +40,11 @@ def test_committed_equals_regenerated(regenerated, name):
 
 # ---- the Liberty as other tools read it ----------------------------------------------
 @pytest.mark.parametrize("corner", CORNERS)
-def test_opensta_times_domino_chain(corner):
-    tcl = f"set LIB {committed(corner)}\nsource {CASES / 'domino_chain.tcl'}\n"
-    p = subprocess.run(["sta", "-no_splash", "-exit"], input=tcl, text=True, capture_output=True, timeout=120)
+def test_opensta_times_domino_chain(corner, tmp_path):
+    sdc_file = sdc.write("domino_chain", tmp_path / "domino_chain.sdc")
+    tcl = f"set LIB {committed(corner)}\nset SDC {sdc_file}\nsource {CASES / 'domino_chain.tcl'}\n"
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit"], input=tcl, text=True, capture_output=True,
+                       timeout=120)
     out = p.stdout + p.stderr
     assert not re.search(r"(?m)^(Error|Warning)", out), out
     # evaluate arc: CLK rise -> Y rise of the first stage, then the data arcs

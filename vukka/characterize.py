@@ -30,19 +30,17 @@ import os
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from . import library, lvs, model, schematic, spice
+from . import library, lvs, model, schematic, spice, spec
+from .spec import LIB_CORNERS, LIBERTY
 from .tools import VukkaError, workdir, atomic_write, progress, cpus
 
-LIB_CORNERS = ("tt", "ss", "ff")   # the Liberty corners (spice.CORNERS also holds ff_hot)
-# index_1: input slews (ns), geometric from 10 ps to 1.5 ns like the kit's hd tables
-SLEWS = tuple(round(0.01 * 150 ** (k / 6), 7) for k in range(7))
-C_MIN = 0.0005            # pF, first load index (the kit's)
-C_PER_UM = 0.15           # pF of max load per um of pmos width driving the output
-MAX_TRANSITION = 1.5      # ns, input max_transition
+# The grid, limits and thresholds are the one table's (vukka/spec.py LIBERTY)
+SLEWS = LIBERTY["slews"]                  # index_1: input slews (ns)
+MAX_TRANSITION = LIBERTY["max_transition"]
 PHASE = 12.0              # ns, one precharge/evaluate phase (or static step)
 OFF = 1.5                 # ns, first edge of a phase after its start (> the slowest half ramp)
 LATE = 0.5                # edges late in a phase at LATE * PHASE
-RAMP = 1 / 0.6            # 0-100 % ramp per 20-80 % slew
+RAMP = 100 / (LIBERTY["slew_upper_pct"] - LIBERTY["slew_lower_pct"])   # 0-100 % ramp per 20-80 % slew
 SETTLE_HI, SETTLE_LO = 0.97, 0.03   # an output must have settled by its window's end
 TSTEP = 0.2               # ns, ngspice max step: the step is set by the tolerances below
 # Tight local-error control (against a 5 ps-step reference on dbuf_8: delays and slews
@@ -112,11 +110,10 @@ def _drive(cell, o, pol, rail):
     return tot, stacked
 
 
-def loads(cell):
-    """index_2 (pF): geometric from C_MIN to C_PER_UM x the pmos width on the outputs, so
-    the largest load gives a transition near the kit's 1.5 ns. An output driven through
-    a stack (NAND, NOR, AOI, the flop's NOR) counts each device's width over its series
-    depth, and the weaker side sets the load (nmos counted at twice the pmos)."""
+def drive_width(cell):
+    """um of pmos width that drives the outputs (the strongest output). An output driven
+    through a stack (NAND, NOR, AOI, the flop's NOR) counts each device's width over its
+    series depth, and the weaker side sets it (nmos counted at twice the pmos)."""
     outs = model.pins(cell)[1]
     # the strongest output's pmos (a dual-rail cell's two outputs each drive their own load)
     wp = 0.0
@@ -125,15 +122,18 @@ def loads(cell):
         n, sn = _drive(cell, o, "nfet", "VGND")
         wp = max(wp, min(p, 2 * n) if (sp or sn) else
                  sum(pr["w"] * pr["m"] for _, d, g, s, b, m, pr in cdl_devices(cell) if "pfet" in m and o in (d, s)))
-    cmax = max(C_PER_UM * wp, 10 * C_MIN)
-    return tuple(round(C_MIN * (cmax / C_MIN) ** (k / 6), 7) for k in range(7))
+    return wp
+
+
+def loads(cell):
+    """index_2 (pF): the table's load grid (spec.load_grid) for the cell's drive width, so
+    the largest load gives a transition near the kit's 1.5 ns."""
+    return spec.load_grid(drive_width(cell))
 
 
 def corner_name(c):
     """Liberty corner name, as the kit names its hd corners: tt_025C_1v80."""
-    section, vdd, temp = spice.corner(c)
-    t = f"n{-temp:02d}" if temp < 0 else f"{temp:03d}"
-    return f"{section}_{t}C_{int(vdd)}v{round(vdd * 100) % 100:02d}"
+    return spec.corner_name(*spice.corner(c))
 
 
 def truth_eval(cell):
@@ -639,8 +639,9 @@ def characterise(cell, corners):
         ctl = "\n".join(ctl)
 
         def fill(cn, vdd, temp):
-            return (ctl.replace("{v50}", f"{vdd * 0.5:g}").replace("{v20}", f"{vdd * 0.2:g}")
-                    .replace("{v80}", f"{vdd * 0.8:g}"))
+            pct = lambda k: f"{vdd * LIBERTY[k] / 100:g}"
+            return (ctl.replace("{v50}", pct("delay_pct")).replace("{v20}", pct("slew_lower_pct"))
+                    .replace("{v80}", pct("slew_upper_pct")))
         sub = wd / (pt.sp.name.split(".")[1] if len(parts) > 1 else "all") / f"slew{i}"
         inc = [pt.sp] + ([pt.rail[2]] if pt.rail else [])
         try:

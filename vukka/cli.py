@@ -3,6 +3,7 @@ import argparse
 import sys
 
 from . import library
+from .spec import FUNCTION_CORNERS, LIB_CORNERS
 from .rules import RuleError
 from .tools import VukkaError, pdk, cpus
 
@@ -111,17 +112,17 @@ def main(argv=None):
     p = sub.add_parser("sim", help="ngspice on the extracted cell: function, delays, energy")
     p.add_argument("cells", nargs="*")
     p.add_argument("--all", action="store_true")
-    p.add_argument("-c", "--corners", default="tt,ss", help="e.g. tt,ss,ff")
+    p.add_argument("-c", "--corners", default=",".join(FUNCTION_CORNERS), help="e.g. tt,ss,ff")
     p.add_argument("--rc", action="store_true", help="extract R as well as C")
     p.add_argument("--no-margin", action="store_true", help="skip the margin summary line")
     p.set_defaults(fn=cmd_sim)
     p = sub.add_parser("margin", help="keeper, charge sharing, input noise, hold of a domino cell")
     p.add_argument("cells", nargs="*")
     p.add_argument("--all", action="store_true")
-    p.add_argument("-c", "--corners", default="tt,ss,ff")
+    p.add_argument("-c", "--corners", default=",".join(LIB_CORNERS))
     p.set_defaults(fn=cmd_margin)
     p = sub.add_parser("compare", help="write reports/compare.md (against sky130_fd_sc_hd)")
-    p.add_argument("-c", "--corners", default="tt,ss")
+    p.add_argument("-c", "--corners", default=",".join(FUNCTION_CORNERS))
     p.set_defaults(fn=cmd_compare)
     p = sub.add_parser("ts", help="test structures (ring, chain, array), composed through a pipe")
     p.add_argument("structure", choices=["ring", "chain", "array"])

@@ -18,25 +18,27 @@ state their setup and hold as behaviour.
 import itertools
 import re
 
-from . import liberty, model, ts
+from . import liberty, model, sdc, ts
 from .tools import CELLS, VukkaError, run, tool, workdir, atomic_write
 
 
-def sta(verilog, top, structs, corner="tt", period=4.0):
-    """OpenSTA on the block (ideal clock, no wire load): per chain the evaluate path into
-    its capture latch (max), the precharge path out of its last stage (min) and the
-    checker path into its fail flop (max); per array the readout path to its outputs
-    (max); writes build/gatesim/<top>.<corner>.sdf. Returns (report text, {chain:
-    arrival ns of the evaluate path}, sdf path)."""
+def sta(verilog, top, structs, corner="tt", bench="ts_block"):
+    """OpenSTA on the block (the SDC of `bench`, vukka/spec.py: ideal clock, no wire load):
+    per chain the evaluate path into its capture latch (max), the precharge path out of
+    its last stage (min) and the checker path into its fail flop (max); per array the
+    readout path to its outputs (max); writes build/gatesim/<top>.sdc and
+    <top>.<corner>.sdf. Returns (report text, {chain: arrival ns of the evaluate path},
+    sdf path)."""
     wd = workdir("gatesim")
     v = wd / f"{top}.v"
     v.write_text(verilog)
     sdf = wd / f"{top}.{corner}.sdf"
     ins, outs = ts.ports(structs)
-    lines = [f"read_liberty {liberty.lib_path(corner)}", f"read_verilog {v}", f"link_design {top}"]
-    if "clk" in ins:
-        lines += [f"create_clock -name clk -period {period} [get_ports clk]",
-                  f"set_input_delay 0 -clock clk [get_ports {{{' '.join(p for p in ins if p != 'clk')}}}]"]
+    arrays = [s["name"] for s in structs if s["kind"] == "array"]
+    readouts = [p for p in outs if any(p.startswith(f"{n}_out") for n in arrays)]
+    sdc_file = sdc.write(bench, wd / f"{top}.sdc", inputs=ins, outputs=readouts)
+    lines = [f"read_liberty {liberty.lib_path(corner)}", f"read_verilog {v}", f"link_design {top}",
+             f"read_sdc {sdc_file}"]
     chains = [s for s in structs if s["kind"] == "chain"]
     for c in chains:
         n = c["name"]
@@ -46,10 +48,10 @@ def sta(verilog, top, structs, corner="tt", period=4.0):
                   f"puts \"== {n} checker\"", f"report_checks -path_delay max -to [get_pins {n}_ff/D] -digits 4"]
     for a in (s for s in structs if s["kind"] == "array"):
         n = a["name"]
-        lines += [f"set_output_delay 0 -clock clk [get_ports {n}_out*]", f"puts \"== {n} readout\"",
+        lines += [f"puts \"== {n} readout\"",
                   f"report_checks -path_delay max -to [get_ports {n}_out*] -digits 4"]
     lines.append(f"write_sdf -include_typ -no_timestamp -digits 4 {sdf}")
-    p = run([tool("sta"), "-no_splash", "-exit"], cwd=wd, stdin="\n".join(lines) + "\n", split_stderr=True)
+    p = run([tool("sta"), "-no_init", "-no_splash", "-exit"], cwd=wd, stdin="\n".join(lines) + "\n", split_stderr=True)
     out = p.stdout + p.stderr
     if re.search(r"(?m)^Error", out) or not sdf.exists():
         raise VukkaError(f"OpenSTA failed on {top}:\n{out[-2000:]}")

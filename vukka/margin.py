@@ -349,7 +349,7 @@ def dc_noise_bench(cell, ports, ins, rins, clk, y, dyn):
 def hold_run(cell, sp, ports, ins, clk, y, wd, dyn):
     """Evaluate with every input low for a long time at the hot fast corner: with the
     keeper DYN must hold; without it (keeper removed from a copy) report how long."""
-    c = "ff_hot"
+    c = MARGIN["hold_corner"]
     tmax = MARGIN["hold_time_min"] * 10
     lines = [f"Vs{n} {n} 0 {v}" for n, v in SUPPLY_V.items()]
     lines.append(f"Vclk {clk} 0 PWL(0 0 1n 0 {1e-9 + SIM['slew']:.6e} {{vdd}})")

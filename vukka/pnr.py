@@ -9,9 +9,10 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import library, drc, lvs, lef
+from . import library, drc, lvs, lef, liberty
 from .rules import r, snap
-from .tools import ROOT, VukkaError, pdk, tool, run, workdir, progress
+from .spec import PNR, density
+from .tools import VukkaError, pdk, tool, run, workdir, progress
 
 FLOW = Path(__file__).parent / "flow" / "pnr.tcl"
 TAP = "tap_1"
@@ -49,7 +50,7 @@ def floorplan(verilog, utilisation, min_width=0.0):
     rows = max(2, math.ceil(math.sqrt(area) / H))
     sites = max(40, math.ceil(area / rows / H / sw), math.ceil(min_width / sw))
     rows = max(2, min(rows, math.ceil(area / (sites * sw) / H)))
-    m_x, m_y = 10 * sw, 1 * H                     # margin for pins and the PDN ring-free edge
+    m_x, m_y = PNR["margin"]["sites"] * sw, PNR["margin"]["rows"] * H   # pins; no PDN ring
     core = (m_x, m_y, m_x + sites * sw, m_y + rows * H)
     die = (0, 0, core[2] + m_x, core[3] + m_y)
     return " ".join(f"{v:.2f}" for v in die), " ".join(f"{v:.2f}" for v in core)
@@ -87,10 +88,20 @@ def with_spacers(cdl, deff, top):
     return cdl[:i] + "\n".join(extra) + "\n" + cdl[i:]
 
 
-TAP_SLACK_SITES = 8      # sites beyond the widest master between two taps of a row
+def flow_env(pnr=PNR):
+    """The VK_* variables of vukka/flow/pnr.tcl that come from the table (vukka/spec.py PNR)."""
+    p = pnr["pdn"]
+    return {"VK_TRACKS": ";".join(f"{layer} " + " ".join(f"{v:.3f}" for v in g) for layer, g in pnr["tracks"].items()),
+            "VK_PIN_HOR": pnr["pin_layers"]["hor"], "VK_PIN_VER": pnr["pin_layers"]["ver"],
+            "VK_RAIL_LAYER": p["rail_layer"], "VK_RAIL_WIDTH": f"{p['rail_width']:.3f}",
+            "VK_STRAP_LAYER": p["strap_layer"], "VK_STRAP_WIDTH": f"{p['strap_width']:.3f}",
+            "VK_STRAP_PITCH": f"{p['strap_pitch']:.3f}", "VK_STRAP_OFFSET": f"{p['strap_offset']:.3f}",
+            "VK_SIGNAL_LAYERS": "-".join(pnr["signal_layers"]), "VK_SEED": str(pnr["seed"]),
+            "VK_PADDING": str(pnr["padding_sites"])}
 
 
-def run_block(top, verilog, name=None, utilisation=0.35, tap_distance=7.0, threads=2):
+def run_block(top, verilog, name=None, utilisation=PNR["utilisation"], tap_distance=PNR["tap_distance"],
+              threads=PNR["threads"]):
     """Place, route, merge and check a block; returns a result dict."""
     t0 = time.time()
     out = workdir("pnr", name or top)
@@ -108,15 +119,16 @@ def run_block(top, verilog, name=None, utilisation=0.35, tap_distance=7.0, threa
     # is their own); one site of slack left 16 dfa_4 one slot short (DPL-0036); a row
     # holds two such spans
     widest = max(library.build(m).W for m in used)
-    tap_distance = max(tap_distance, snap((widest + TAP_SLACK_SITES * r("site.width")) / 2))
+    tap_distance = max(tap_distance, snap((widest + PNR["tap_slack_sites"] * r("site.width")) / 2))
     die, core = floorplan(verilog, utilisation, min_width=4 * tap_distance)
-    libf = ROOT / "lib" / "vukka__tt_025C_1v80.lib"
+    libf = liberty.lib_path(PNR["corner"])
     env = {"VK_THREADS": str(threads), "VK_TECH_LEF": str(tech_lef()), "VK_LEF": str(lef_path),
            "VK_LIB": str(libf) if libf.exists() else "", "VK_VERILOG": str(vpath), "VK_TOP": top,
            "VK_DIE": die, "VK_CORE": core, "VK_TAP": TAP, "VK_TAP_DISTANCE": str(tap_distance),
-           "VK_DENSITY": f"{min(0.9, utilisation + 0.15):.2f}", "VK_FILLERS": " ".join(FILLERS),
+           "VK_DENSITY": f"{density(utilisation):.2f}", "VK_FILLERS": " ".join(FILLERS),
            "VK_GAPFILL": " ".join(GAPFILL),
-           "VK_OUT": str(out), "VK_CDLS": " ".join(str(library.cdl(m)) for m in library.names())}
+           "VK_OUT": str(out), "VK_CDLS": " ".join(str(library.cdl(m)) for m in library.names()),
+           **flow_env()}
     # a run that stops early must not leave an earlier run's results to be checked
     for f in (f"{top}.def", f"{top}.cdl", f"{top}.routed.v", f"{top}.gds", "drt.rpt"):
         (out / f).unlink(missing_ok=True)

@@ -1,6 +1,70 @@
-"""Bench conditions and pass criteria: the one place they are written.
+"""Vukka's one table of corners, limits, bench conditions and criteria (like a platform
+config): the simulator, the characterisation and Liberty writer, the SDC of every bench
+and block, and the place-and-route script read their numbers here; none types its own.
+The template itself (site, tracks, rails, nwell) is the rule table's (vukka/rules.py
+TEMPLATE): this table refers to it and never retypes it. vukka/speccheck.py holds the
+table against the brief and against what the tools were given and wrote."""
+from .rules import TEMPLATE
 
-Tests and commands read these; none of them hard-codes a threshold of its own."""
+# ---- corners -----------------------------------------------------------------------
+# name -> model section of the kit, VDD (V), temperature (C), and the block RC
+# (extraction) corner it pairs with; named like the kit's hd Liberty corners.
+# "function": the brief's words for the corners at which vukka sim checks the function.
+CORNERS = {
+    "tt": {"section": "tt", "vdd": 1.80, "temp": 25, "rc": "nom", "function": "typical"},
+    "ss": {"section": "ss", "vdd": 1.60, "temp": 100, "rc": "max", "function": "slow"},
+    "ff": {"section": "ff", "vdd": 1.95, "temp": -40, "rc": "min"},
+    # not a Liberty corner: the hot fast corner at which vukka margin checks that a
+    # dynamic node holds against leakage (one cell, no wires: no RC corner)
+    "ff_hot": {"section": "ff", "vdd": 1.95, "temp": 125, "rc": None},
+}
+LIB_CORNERS = ("tt", "ss", "ff")          # lib/vukka__<corner>.lib
+FUNCTION_CORNERS = tuple(n for n, c in CORNERS.items() if c.get("function"))   # vukka sim's default
+
+
+def corner_name(section, vdd, temp):
+    """Liberty corner name, as the kit names its hd corners: tt_025C_1v80."""
+    t = f"n{-temp:02d}" if temp < 0 else f"{temp:03d}"
+    return f"{section}_{t}C_{int(vdd)}v{round(vdd * 100) % 100:02d}"
+
+
+def geometric(lo, hi, n):
+    """n points from lo to hi in a geometric series, at 7 decimals (the Liberty index)."""
+    return tuple(round(lo * (hi / lo) ** (k / (n - 1)), 7) for k in range(n))
+
+
+# ---- Liberty: the characterisation grid, limits, thresholds and units -----------------
+LIBERTY = {
+    "points": 7,                # 7 x 7 NLDM tables
+    "slew_min": 0.01,           # ns, first input slew (the kit's hd grid runs 10 ps to 1.5 ns)
+    "max_transition": 1.5,      # ns, every input's max_transition; also the last slew index,
+                                # so no table is read past its edge
+    "c_min": 0.0005,            # pF, first load index (the kit's)
+    # max_capacitance rule: an output's last load index (its max_capacitance) is c_per_um pF
+    # per um of pmos width driving it (a stack counts w / depth, the weaker of pmos and
+    # nmos/2; characterize.drive_width), at least c_floor x c_min; the loads run
+    # geometrically from c_min to it
+    "c_per_um": 0.15,
+    "c_floor": 10,
+    "process": 1,               # nom_process and operating_conditions process (the kit's)
+    # thresholds, % of VDD: delays between 50 % crossings, slews 20-80 %
+    "delay_pct": 50,
+    "slew_lower_pct": 20,
+    "slew_upper_pct": 80,
+    "slew_derate": 1,           # slew_derate_from_library
+    # units, as the header writes them (the kit's hd values)
+    "units": {"time_unit": "1ns", "voltage_unit": "1V", "current_unit": "1mA",
+              "pulling_resistance_unit": "1kohm", "leakage_power_unit": "1nW"},
+    "capacitive_load_unit": (1, "pf"),
+}
+LIBERTY["slews"] = geometric(LIBERTY["slew_min"], LIBERTY["max_transition"], LIBERTY["points"])
+
+
+def load_grid(drive_um, lib=LIBERTY):
+    """index_2 (pF) of an output driven by drive_um of (effective) pmos width; its last
+    value is the output's max_capacitance."""
+    cmax = max(lib["c_per_um"] * drive_um, lib["c_floor"] * lib["c_min"])
+    return geometric(lib["c_min"], cmax, lib["points"])
 
 # --- vukka sim: the stated bench -------------------------------------------------
 SIM = {
@@ -10,7 +74,7 @@ SIM = {
     "data_lag": 0.2e-9,    # s, inputs follow the clock edge by this in the function run
     "high": 0.8,           # a sampled output is 1 above high*VDD ...
     "low": 0.2,            # ... and 0 below low*VDD
-    "delay_at": 0.5,       # delays measured between 50 % crossings
+    "delay_at": LIBERTY["delay_pct"] / 100,   # delays between the Liberty's crossings
     "tmax": 50e-12,        # s, longest time step of the margin transients: one input edge (the
                            # step control resolves faster events; 5 ps gave the same levels
                            # within 3 mV on dfa_4, six times slower)
@@ -44,7 +108,69 @@ MARGIN = {
     "hold_dyn_min": 0.8,
     # ... for at least this long, at the hot fast corner
     "hold_time_min": 1e-6,
-    "hold_corner": "ff",
-    "hold_temp": 125,
+    "hold_corner": "ff_hot",
     "slow_corner": "ss",
 }
+
+
+# ---- SDC: the clock and I/O constraints of each bench and block (vukka/sdc.py) -------
+# Times in ns, loads in pF. No derates (set_timing_derate) anywhere: "derate": None.
+_CLOCK = {"clock": "clk", "period": 4.0,      # 250 MHz: 2 ns evaluate and precharge phases
+          "uncertainty": 0.0, "derate": None}
+SDC = {
+    # tests/cases/domino_chain.tcl (OpenSTA on the Liberty): its ports are fixed
+    "domino_chain": {**_CLOCK, "input_delay": 0.1, "output_delay": 0.0, "load": 0.005,
+                     "inputs": ("q",), "outputs": ("y",)},
+    # the test-structure block (vukka/gatesim.py sta()): inputs are every port but the
+    # clock, outputs the arrays' readouts (the caller names them); ideal clock, no wires
+    "ts_block": {**_CLOCK, "input_delay": 0.0, "output_delay": 0.0, "load": 0.0,
+                 "inputs": None, "outputs": None},
+}
+
+
+# ---- place and route (vukka/pnr.py passes these to vukka/flow/pnr.tcl as VK_*) ---------
+def _grid(pitch):
+    """(offset, pitch) of a track grid whose first track is half a pitch in: on the
+    template's pin centres (x 0.23 + k 0.46, y 0.17 + j 0.34) and their multiples."""
+    return (round(pitch / 2, 3), round(pitch, 3))
+
+
+_SITE, _TRACK = TEMPLATE["site.width"], TEMPLATE["track.pitch"]
+PNR = {
+    # layer -> (x offset, x pitch, y offset, y pitch), um: li1 and met2 on the site grid,
+    # met1 on the track grid (pins sit on both), wider layers on multiples of them
+    "tracks": {
+        "li1": _grid(_SITE) + _grid(_TRACK),
+        "met1": _grid(_TRACK) * 2,
+        "met2": _grid(_SITE) * 2,
+        "met3": _grid(2 * _TRACK) * 2,
+        "met4": _grid(2 * _SITE) * 2,
+        "met5": _grid(10 * _TRACK) * 2,
+    },
+    # PDN: met1 followpins on the rails (their width is the template's: they line up only
+    # with rails centred on the row edge), met4 straps, vias between them
+    "pdn": {"rail_layer": "met1", "rail_width": TEMPLATE["rail.m1_width"],
+            "strap_layer": "met4", "strap_width": 1.6, "strap_pitch": 20.0, "strap_offset": 5.0},
+    "signal_layers": ("met1", "met4"),      # routing bottom-top: li1 left to the cells
+    "pin_layers": {"hor": "met3", "ver": "met2"},
+    "seed": 42,                             # detailed_route -or_seed: the same routes every run
+    # global_placement density = min(max, utilisation + over): room to spread
+    "density": {"over": 0.15, "max": 0.9},
+    "utilisation": 0.35,                    # default core utilisation
+    "tap_distance": 7.0,                    # um, tapcell -distance (taps every 2 x in a row)
+    "tap_slack_sites": 8,                   # sites beyond the widest master between two taps
+    "padding_sites": 1,                     # a free site right of every cell in detailed
+                                            # placement, filled with tapped cells after
+    "margin": {"sites": 10, "rows": 1},     # die margin around the core (pins, no PDN ring)
+    "threads": 2,                           # OpenROAD threads (all cores by default: too many)
+    "corner": "tt",                         # the Liberty OpenROAD reads (nothing is timing-driven)
+}
+
+
+def density(utilisation, pnr=PNR):
+    return min(pnr["density"]["max"], utilisation + pnr["density"]["over"])
+
+
+# Everything above as one table, for checks that take it as an argument (vukka/speccheck.py)
+TABLE = {"template": TEMPLATE, "corners": CORNERS, "lib_corners": LIB_CORNERS, "liberty": LIBERTY,
+         "sim": SIM, "margin": MARGIN, "sdc": SDC, "pnr": PNR}

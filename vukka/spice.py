@@ -17,23 +17,19 @@ import re
 import subprocess
 from pathlib import Path
 
+from . import spec
 from .tools import VukkaError, BUILD, tech, tool, run, atomic_write
 
-# name -> (model section, VDD volts, temperature C); named like the hd Liberty corners.
-CORNERS = {
-    "tt": ("tt", 1.80, 25),
-    "ss": ("ss", 1.60, 100),
-    "ff": ("ff", 1.95, -40),
-    # not a Liberty corner: the hot fast corner at which margins check leakage (hold)
-    "ff_hot": ("ff", 1.95, 125),
-}
+# name -> (model section, VDD volts, temperature C), from the one table (vukka/spec.py)
+CORNERS = {n: (c["section"], c["vdd"], c["temp"]) for n, c in spec.CORNERS.items()}
 # Model sections in the wrapper; cornersel is the index here.
 SECTIONS = ("tt", "ss", "ff", "sf", "fs")
 MODELS = ("global", "fet", "bjt", "diodes", "resistors", "capacitors")
 
 # ngspice compatibility as the kit's combined/spinit asks: hsa for nf vs W, and no model
-# check (load time). Read from .spiceinit in the working directory.
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+# check (load time). Read from .spiceinit in the working directory. One thread: ngspice 45
+# starts OpenMP threads by default, and runs side by side must keep to a core each.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 # What ngspice prints when an analysis gives up (it still exits 0).
 FAILED = re.compile(r"simulation\(s\) aborted|[Tt]imestep too small|solution failed"
@@ -100,7 +96,8 @@ def run_deck(deck, workdir, name="deck", timeout=300, what="ngspice"):
     except VukkaError as e:
         raise VukkaError(f"{what}: {e}") from None
     try:
-        p = run([exe, "-b", f"{name}.cir"], cwd=wd, timeout=timeout, split_stderr=True)
+        p = run([exe, "-b", f"{name}.cir"], cwd=wd, timeout=timeout, split_stderr=True,
+                env={"OMP_NUM_THREADS": "1"})
     except subprocess.TimeoutExpired:
         raise VukkaError(f"{what}: ngspice timed out after {timeout} s (see {wd})") from None
     (wd / f"{name}.log").write_text(p.stdout + ("\n* stderr:\n" + p.stderr if p.stderr else ""))

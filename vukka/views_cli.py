@@ -3,6 +3,7 @@ add_parsers(sub). Each fn(args) returns an exit code; errors are VukkaError, whi
 main parser reports."""
 
 from . import library
+from .spec import LIB_CORNERS
 from .tools import VukkaError, pdk
 
 
@@ -43,7 +44,7 @@ def cmd_datasheet(args):
 def add_parsers(sub):
     p = sub.add_parser("lib", help="characterise cells: per-cell Liberty and LEF under build/lib/")
     p.add_argument("cells", nargs="*", help="default: every cell")
-    p.add_argument("-c", "--corners", default="tt,ss,ff", help="e.g. tt,ss,ff")
+    p.add_argument("-c", "--corners", default=",".join(LIB_CORNERS), help="e.g. tt,ss,ff")
     p.add_argument("-j", "--jobs", type=int, help="parallel cells (default: the CPUs this process may use)")
     p.add_argument("--merge", action="store_true", help="then merge every cell into lib/ (whole library)")
     p.add_argument("--merge-only", action="store_true", help="only merge build/lib/ into lib/")

@@ -1,11 +1,9 @@
-# OpenSTA on the domino chain; LIB is set by the caller (tests/test_views.py)
+# OpenSTA on the domino chain; LIB and SDC are set by the caller (tests/test_views.py):
+# the SDC is vukka.sdc's text of the bench domino_chain (clock, delays, load: vukka/spec.py)
 read_liberty $LIB
 read_verilog [file dirname [info script]]/domino_chain.v
 link_design domino_chain
-create_clock -name clk -period 4 [get_ports clk]
-set_input_delay 0.1 -clock clk [get_ports q]
-set_output_delay 0 -clock clk [get_ports y]
-set_load 0.005 [get_ports y]
+read_sdc $SDC
 # evaluate: CLK rise -> u1/Y rise, then the data arcs, checked against CLK fall (setup)
 report_checks -path_delay max -rise_from [get_pins u1/CLK] -digits 4
 # precharge: CLK fall -> u1/Y fall, checked at u2/A (hold: inputs stay high through evaluate)

@@ -32,8 +32,8 @@ Commands:
     make report               # regenerate reports/cells.md and reports/compare.md
     make ci-report            # run the tests and write reports/ci.md (each check, count, time)
 
-Corners: tt (1.80 V, 25 C), ss (1.60 V, 100 C), ff (1.95 V, -40 C), and ff_hot (1.95 V, 125 C)
-for the hold margin.
+Corners (vukka/spec.py): tt (1.80 V, 25 C), ss (1.60 V, 100 C), ff (1.95 V, -40 C), and ff_hot
+(1.95 V, 125 C) for the hold margin.
 
     vukka ts ring | vukka ts chain --stages 8 | vukka ts array --rows 2 --cols 2
                               # test structures through a pipe; each step reads the structures
@@ -125,7 +125,14 @@ compressor array reads right at all 260 reads.
     vukka/latch.py      the domino-to-static boundary latch (clocked-inverter latch, own clock inverter)
     cells/X.v           Verilog model with specify; vukka/model.py runs it in iverilog
     vukka/spice.py      ngspice 45: one session, all corners (cornersel wrapper of the kit models)
-    vukka/sim.py        vukka sim; vukka/margin.py: vukka margin; vukka/spec.py: bench and criteria
+    vukka/spec.py       the one table of corners and limits: CORNERS (section, VDD, temperature,
+                        RC), LIB_CORNERS, LIBERTY (grid, max_transition, max_capacitance rule,
+                        thresholds, units), SDC (each bench's clock and I/O), PNR (tracks, PDN,
+                        layers, router seed, density, threads), SIM and MARGIN (bench, criteria);
+                        the template stays in rules.py
+    vukka/sdc.py        SDC text of a bench or block from the table (OpenSTA reads it)
+    vukka/speccheck.py  the table against the brief, lib/, the LEF, OpenROAD's DEF and the SDC
+    vukka/sim.py        vukka sim; vukka/margin.py: vukka margin
     vukka/compare.py    the comparison with the kit's cells
     vukka/characterize.py, liberty.py, lef.py, datasheet.py   the views (lib/, docs/)
     vukka/pnr.py, flow/pnr.tcl   OpenROAD place and route, GDS merge, block DRC and LVS
