@@ -28,10 +28,10 @@ import json
 import re
 import os
 import time
-from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
-from . import library, lvs, model, schematic, spice
-from .tools import VukkaError, workdir, atomic_write, progress, cpus
+from . import library, lvs, model, schematic, spice, tools
+from .tools import VukkaError, workdir, atomic_write_all, progress, cpus
 
 LIB_CORNERS = ("tt", "ss", "ff")   # the Liberty corners (spice.CORNERS also holds ff_hot)
 # index_1: input slews (ns), geometric from 10 ps to 1.5 ns like the kit's hd tables
@@ -644,6 +644,7 @@ def characterise(cell, corners):
         sub = wd / (pt.sp.name.split(".")[1] if len(parts) > 1 else "all") / f"slew{i}"
         inc = [pt.sp] + ([pt.rail[2]] if pt.rail else [])
         try:
+            # timeout: spice.run_corners' name for its hang guard (no verdict rests on it)
             res = spice.run_corners("\n".join(body), corners, fill, sub, timeout=3600, includes=inc,
                                     options=("klu",) if pt.big else ())
         except VukkaError as e:
@@ -651,8 +652,7 @@ def characterise(cell, corners):
         if pt.rail:
             res = {cn: shared_upstream(m, len(pl.arcs), [i]) for cn, m in res.items()}
         return res
-    with ThreadPoolExecutor(max_workers=min(len(jobs), cpus())) as ex:
-        got = list(ex.map(simulate, jobs))
+    got = tools.pmap(simulate, jobs, cpus())
     results = [{cn: {} for cn in corners} for _ in parts]
     for (n, _), res in zip(jobs, got):
         for cn in corners:
@@ -768,20 +768,26 @@ def split(cell, sp, ports):
     return parts + [Part(sp, ports, whole, {(i, 0) for i in range(7)}, idle=idle, devices=n)]
 
 
-def cell_dir(cell):
+def cell_dir(cell, libdir=None):
+    """The folder of a cell's characterisation: <libdir>/<cell> when a folder of results
+    is named (read only: not made), else build/lib/<cell> (made), where `vukka lib`
+    writes."""
+    if libdir is not None:
+        return Path(libdir) / cell
     return workdir("lib", cell)
 
 
 def run_cell(cell, corners):
-    """Characterise, then write the cell's JSON, per-corner Liberty and LEF under build/lib/."""
+    """Characterise, then write the cell's JSON, per-corner Liberty and LEF under
+    build/lib/, all of one run (swapped in together: tools.atomic_write_all)."""
     from . import liberty, lef
     t0 = time.time()
     data = characterise(cell, corners)
     d = cell_dir(cell)
-    for cn in data["corners"]:
-        atomic_write(d / f"{cell}__{corner_name(cn)}.lib", liberty.cell_group(data, cn))
-    atomic_write(d / f"{cell}.lef", lef.macro(cell))
-    atomic_write(d / f"{cell}.json", json.dumps(data, indent=1, sort_keys=True))
+    views = {d / f"{cell}__{corner_name(cn)}.lib": liberty.cell_group(data, cn) for cn in data["corners"]}
+    views[d / f"{cell}.lef"] = lef.macro(cell)
+    views[d / f"{cell}.json"] = json.dumps(data, indent=1, sort_keys=True)
+    atomic_write_all(views)
     return data, time.time() - t0
 
 
@@ -808,16 +814,17 @@ def run(cells, corners, jobs=None):
             progress(f"  {c}: {sum(len(r['arcs']) for r in data['corners'].values())} arc(s) ({secs:.0f} s)")
             return c, data
         except VukkaError as e:
+            if tools.STOP.is_set():      # interrupted: the command says so once
+                return c, None
             progress(f"  {c}: FAILED: {e}")
             errors.append(str(e))
             return c, None
     # the largest first: the long ones overlap whatever runs beside them, the short ones
     # fill in at the end
     order = sorted(cells, key=lambda c: -len(cdl_devices(c)))
-    with ThreadPoolExecutor(max_workers=jobs) as ex:
-        for c, data in ex.map(one, order):
-            if data:
-                out[c] = data
+    for c, data in tools.pmap(one, order, jobs):
+        if data:
+            out[c] = data
     progress(f"lib: {len(out)}/{len(cells)} cell(s) in {time.time() - t0:.0f} s")
     if errors:
         raise VukkaError(errors[0] + (f" (and {len(errors) - 1} more failure(s))" if len(errors) > 1 else ""))
@@ -825,9 +832,10 @@ def run(cells, corners, jobs=None):
 
 
 
-def load(cell):
-    """The cell's characterisation data from build/lib/<cell>/<cell>.json."""
-    p = cell_dir(cell) / f"{cell}.json"
+def load(cell, libdir=None):
+    """The cell's characterisation data from build/lib/<cell>/<cell>.json (or from the
+    folder of results libdir)."""
+    p = cell_dir(cell, libdir) / f"{cell}.json"
     if not p.exists():
         raise VukkaError(f"cell {cell} is not characterised (no {p}; run vukka lib)")
     return json.loads(p.read_text())

@@ -2,7 +2,7 @@
 import argparse
 import sys
 
-from . import library
+from . import library, rules, tools
 from .rules import RuleError
 from .tools import VukkaError, pdk, cpus
 
@@ -140,10 +140,17 @@ def main(argv=None):
     add_parsers(sub)
     args = ap.parse_args(argv)
     try:
+        rules.check()             # the rule table every command draws from
         return args.fn(args)
     except (VukkaError, RuleError) as e:
         print(f"vukka: error: {e}".replace("\n", " "), file=sys.stderr)
         return 2
+    except KeyboardInterrupt:
+        # the tools were stopped (tools.interrupt) and every file is whole: written by
+        # rename, or a set of views swapped all at once (tools.atomic_write_all)
+        tools.interrupt()
+        print("vukka: interrupted: no file was left half-written", file=sys.stderr)
+        return 130
 
 
 if __name__ == "__main__":

@@ -28,7 +28,15 @@ def picture(cell):
     return out
 
 
-def _data(cell):
+def _data(cell, libdir=None):
+    """The cell's characterisation at the Liberty corners: from build/lib/ (made now if
+    absent), or only read from the folder of results libdir (an error if absent there)."""
+    if libdir is not None:
+        data = ch.load(cell, libdir)
+        missing = [c for c in ch.LIB_CORNERS if c not in data["corners"]]
+        if missing:
+            raise VukkaError(f"cell {cell}: not characterised at {', '.join(missing)} in {libdir}")
+        return data
     try:
         data = ch.load(cell)
         if all(c in data["corners"] for c in ch.LIB_CORNERS):
@@ -52,8 +60,8 @@ def _model_words(cell):
     return " ".join(out)
 
 
-def text(cell, margins=True):
-    data = _data(cell)
+def text(cell, margins=True, libdir=None):
+    data = _data(cell, libdir)
     ins, outs, clk = ch.pins(cell)
     kind = {"domino": ("footless" if data["footless"] else "footed") + " domino",
             "static": "static", "latch": "static latch", "flop": "static flip-flop", "tie": "tie",

@@ -33,7 +33,7 @@ def magic_drc(gds, top, workdir):
     script = workdir / f"drc_{top}.tcl"
     script.write_text(MAGIC_DRC.format(gds=Path(gds).resolve(), top=top))
     p = run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(tech("magic", "sky130A.magicrc")),
-             str(script)], cwd=workdir, timeout=900)
+             str(script)], cwd=workdir, hang_guard=900)
     (workdir / f"drc_{top}.log").write_text(p.stdout)
     m = re.search(r"^VUKKA_DRC_COUNT (\d+)", p.stdout, re.M)
     if not m:
@@ -54,7 +54,7 @@ def klayout_drc(gds, top, workdir, threads=2):
     p = run([tool("klayout"), "-b", "-r", str(deck), "-rd", f"input={Path(gds).resolve()}",
              "-rd", f"top_cell={top}", "-rd", f"report={rep}", "-rd", "feol=true",
              "-rd", "beol=true", "-rd", "offgrid=true", "-rd", f"thr={threads}"],
-            cwd=workdir, timeout=1800)
+            cwd=workdir, hang_guard=1800)
     (workdir / f"klayout_{top}.log").write_text(p.stdout)
     if not rep.exists():
         raise VukkaError(f"KLayout DRC of {top} wrote no report (see {workdir}/klayout_{top}.log)")

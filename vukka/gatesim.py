@@ -86,7 +86,7 @@ def _bench(verilog_pwr, structs, cells, sdf, body, tag, top="ts_block"):
              str(wd / "tb.v"), str(v), *models], cwd=wd)
     if p.returncode:
         raise VukkaError(f"iverilog failed on the {tag} bench:\n{p.stdout[-2000:]}")
-    p = run([tool("vvp"), "-n", str(wd / "tb.vvp")], cwd=wd, timeout=1200)
+    p = run([tool("vvp"), "-n", str(wd / "tb.vvp")], cwd=wd, hang_guard=1200)
     (wd / "vvp.log").write_text(p.stdout)
     if re.search(r"SDF ERROR", p.stdout):
         raise VukkaError(f"SDF annotation failed:\n{p.stdout[-2000:]}")

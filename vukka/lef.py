@@ -108,10 +108,12 @@ def macro(cell):
     return "\n".join(L)
 
 
-def merged(cells):
+def merged(cells, libdir=None):
+    """The library's LEF from each cell's macro under build/lib/ (or the folder of
+    results libdir)."""
     parts = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""] + site()
     for c in sorted(cells):
-        p = ch.cell_dir(c) / f"{c}.lef"
+        p = ch.cell_dir(c, libdir) / f"{c}.lef"
         if not p.exists():
             raise VukkaError(f"cell {c}: no LEF macro ({p}; run vukka lib {c})")
         parts.append(p.read_text())

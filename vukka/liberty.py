@@ -26,7 +26,7 @@ Domino cells are dont_use: synthesis may not map plain logic onto them; their fu
 import itertools
 
 from . import characterize as ch, spice
-from .tools import VukkaError, atomic_write, ROOT
+from .tools import VukkaError, atomic_write_all, ROOT
 
 LIBNAME = "vukka"
 
@@ -383,26 +383,28 @@ def lib_path(corner, outdir=None):
     return (outdir or LIBDIR) / f"{LIBNAME}__{ch.corner_name(corner)}.lib"
 
 
-def merged(cells, corner):
-    """One library text from the per-cell groups under build/lib/ (all must exist)."""
+def merged(cells, corner, libdir=None):
+    """One library text from the per-cell groups under build/lib/ (or the folder of
+    results libdir; all must exist)."""
     parts = [header(corner)]
     for c in sorted(cells):
-        p = ch.cell_dir(c) / f"{c}__{ch.corner_name(corner)}.lib"
+        p = ch.cell_dir(c, libdir) / f"{c}__{ch.corner_name(corner)}.lib"
         if not p.exists():
             raise VukkaError(f"cell {c}, corner {corner}: not characterised (no {p}; run vukka lib -c {corner} {c})")
         parts.append(p.read_text())
     return "\n".join(parts) + "}\n"
 
 
-def merge(cells, corners, outdir=None):
-    """Write lib/vukka__<corner>.lib for each corner and lib/vukka.lef. Everything is
-    built in memory first: a missing cell or corner leaves the merged files untouched."""
+def merge(cells, corners, outdir=None, libdir=None):
+    """Write lib/vukka__<corner>.lib for each corner and lib/vukka.lef (in outdir if
+    given) from build/lib/ (or libdir). Everything is built in memory first: a missing
+    cell or corner leaves the merged files untouched. Then the views are swapped in as
+    one set (tools.atomic_write_all): a failed or interrupted rename puts the old ones
+    back, so lib/ never holds views of two generations."""
     from . import lef
-    texts = {lib_path(c, outdir): merged(cells, c) for c in corners}
-    texts[lef.lef_path(outdir)] = lef.merged(cells)
-    for p, t in texts.items():
-        atomic_write(p, t)
-        p.chmod(0o644)      # committed files: the temp file's 0600 is not wanted
+    texts = {lib_path(c, outdir): merged(cells, c, libdir) for c in corners}
+    texts[lef.lef_path(outdir)] = lef.merged(cells, libdir)
+    atomic_write_all(texts, mode=0o644)     # committed files: 0644, not the temp file's 0600
     return sorted(texts)
 
 

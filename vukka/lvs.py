@@ -49,10 +49,14 @@ def extract(gds, top, workdir, mode="lvs", cdl=None):
         # LVS needs devices and connectivity only: without parasitics a routed block's
         # extraction takes 3.5 s, not 105 s (the ts block, 3021 instances)
         extract_opts="extract no all" if mode == "lvs" else ""))
-    p = run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(tech("magic", "sky130A.magicrc")),
-             str(script)], cwd=priv, timeout=900)
+    try:
+        p = run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(tech("magic", "sky130A.magicrc")),
+                 str(script)], cwd=priv, hang_guard=900)
+    except BaseException:             # interrupted or hung: nothing of the run is kept
+        shutil.rmtree(priv, ignore_errors=True)
+        raise
     (wd / f"extract_{top}_{mode}.log").write_text(p.stdout)
-    if not tmp.exists():
+    if not tmp.exists():             # the private folder is kept to look at
         raise VukkaError(f"Magic extraction of {top} wrote no netlist (see {wd}/extract_{top}_{mode}.log)")
     os.replace(tmp, out)
     shutil.rmtree(priv, ignore_errors=True)
@@ -95,7 +99,7 @@ def netgen_lvs(layout_spice, top, cdl, workdir, cdl_top=None):
             f.unlink()
     layout_spice, cdl = Path(layout_spice).resolve(), Path(cdl).resolve()
     p = run([tool("netgen"), "-batch", "lvs", f"{layout_spice} {top}", f"{cdl} {cdl_top or top}",
-             str(tech("netgen", "sky130A_setup.tcl")), str(rep), "-json"], cwd=wd, timeout=900)
+             str(tech("netgen", "sky130A_setup.tcl")), str(rep), "-json"], cwd=wd, hang_guard=900)
     (wd / f"lvs_{top}.log").write_text(p.stdout)
     if not rep.exists():
         raise VukkaError(f"netgen wrote no report for {top} (see {wd})")

@@ -14,12 +14,11 @@ gate it (an inner gate net is the output of a rail measured itself).
 """
 import json
 import re
-from concurrent.futures import ThreadPoolExecutor
 
 from . import library, lvs, model, schematic, spice
 from .sim import SUPPLY_V, Wave
 from .spec import MARGIN, SIM
-from .tools import VukkaError, workdir, atomic_write, cpus
+from .tools import VukkaError, workdir, atomic_write, cpus, pmap
 
 DYN = "DYN"
 DC_STEPS = 200        # the quasi-static noise ramp in at least this many time steps (5 ps
@@ -159,8 +158,7 @@ def run(cell, corners="tt,ss,ff", edit=None, gds=None):
     if gds is None:                  # draw once; every rail extracts the same GDS
         library.draw(cell)
         gds = library.gds(cell)
-    with ThreadPoolExecutor(max_workers=min(len(rs), cpus())) as ex:
-        got = list(ex.map(lambda dy: run_rail(cell, corners, dy[0], dy[1], edit, gds), rs))
+    got = pmap(lambda dy: run_rail(cell, corners, dy[0], dy[1], edit, gds), rs, cpus())
     reps = {y: rep for (_, y), rep in zip(rs, got)}
     if len(reps) == 1:
         rep = next(iter(reps.values()))

@@ -109,13 +109,19 @@ def _evaluate(cell, steps):
     iverilog, vvp = tool("iverilog"), tool("vvp")
     tb, outs = _bench(cell, steps)
     d = tempfile.mkdtemp(dir=workdir("model"), prefix=f"{cell}.")  # parallel runs never collide
-    with open(f"{d}/tb.v", "w") as f:
-        f.write(tb)
-    r = run([iverilog, "-g2012", "-gspecify", "-o", f"{d}/tb.vvp", f"{d}/tb.v",
-             str(source(cell))], cwd=d)
+    try:
+        with open(f"{d}/tb.v", "w") as f:
+            f.write(tb)
+        r = run([iverilog, "-g2012", "-gspecify", "-o", f"{d}/tb.vvp", f"{d}/tb.v",
+                 str(source(cell))], cwd=d)
+        if not r.returncode:
+            r2 = run([vvp, "-n", f"{d}/tb.vvp"], cwd=d)
+    except BaseException:            # interrupted or hung: the bench folder goes
+        shutil.rmtree(d, ignore_errors=True)
+        raise
     if r.returncode:
         raise VukkaError(f"iverilog failed on cells/{cell}.v (bench kept in {d}): {r.stdout.strip()}")
-    r = run([vvp, "-n", f"{d}/tb.vvp"], cwd=d)
+    r = r2
     lines = [l.split()[1:] for l in r.stdout.splitlines() if l.startswith("S")]
     if r.returncode or len(lines) != len(steps):
         raise VukkaError(f"vvp failed on {cell} (bench kept in {d}): {r.stdout.strip()}")

@@ -3,13 +3,12 @@
 netgen LVS of the Magic-extracted cell against its hand-written CDL."""
 import time
 import xml.etree.ElementTree as ET
-from concurrent.futures import ThreadPoolExecutor
 
 import klayout.db as kdb
 
 from . import library, context, drc, lvs
 from .rules import r, DBU
-from .tools import workdir, progress, cpus
+from .tools import workdir, progress, cpus, pmap
 
 ARRAY = "vukka_array"
 
@@ -96,18 +95,17 @@ def verify(names, jobs=None, with_klayout=True):
         return res
 
     progress(f"verify: {len(names)} cell(s), {jobs} job(s)")
-    with ThreadPoolExecutor(max_workers=jobs) as ex:
-        futs = [ex.submit(one, n) for n in names]
-        if with_klayout:
-            kfut = ex.submit(klayout_array, names, max(1, jobs // 2))
-        for f in futs:
-            res = f.result()
-            results[res["cell"]] = res
-        if with_klayout:
-            _, per = kfut.result()
-            for n in names:
-                results[n]["klayout"] = len(per[n])
-                results[n]["klayout_rules"] = sorted(set(per[n]))
+    # the cells' checks, then the one KLayout run of all contexts, on the same threads
+    tasks = [(one, n) for n in names] + ([(lambda _: klayout_array(names, max(1, jobs // 2)), None)]
+                                         if with_klayout else [])
+    got = pmap(lambda t: t[0](t[1]), tasks, jobs)
+    for res in got[:len(names)]:
+        results[res["cell"]] = res
+    if with_klayout:
+        _, per = got[-1]
+        for n in names:
+            results[n]["klayout"] = len(per[n])
+            results[n]["klayout_rules"] = sorted(set(per[n]))
     return [results[n] for n in names], time.time() - t0
 
 
