@@ -3,8 +3,10 @@ import functools
 import importlib.util
 import os
 import tempfile
+import traceback
 
-from .tools import CELLS, BUILD, VukkaError
+from . import rules
+from .tools import CELLS, BUILD, ROOT, VukkaError
 
 
 def names():
@@ -16,18 +18,57 @@ def check(name):
         raise VukkaError(f"unknown cell '{name}' (no cells/{name}.py)")
 
 
+def _shown(path):
+    try:
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def _script_error(path, e, doing):
+    """A one-line VukkaError for an exception a cell script raised: the script's file and
+    its deepest line in the traceback, what it was doing, and the error."""
+    line = next((f.lineno for f in reversed(traceback.extract_tb(e.__traceback__))
+                 if f.filename == str(path)), None)
+    where = f"{_shown(path)}:{line}" if line else _shown(path)
+    text = str(e).replace("\n", " ").strip()
+    return VukkaError(f"{where}: {type(e).__name__} while {doing}" + (f": {text}" if text else ""))
+
+
 def load(name):
+    """The cell script cells/<name>.py as a module. A script that is not valid Python,
+    or that raises while it is read, is a one-line error naming its file and line."""
     check(name)
-    spec = importlib.util.spec_from_file_location(f"vukka_cell_{name}", CELLS / f"{name}.py")
+    path = CELLS / f"{name}.py"
+    spec = importlib.util.spec_from_file_location(f"vukka_cell_{name}", path)
     mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
+    try:
+        spec.loader.exec_module(mod)
+    except SyntaxError as e:
+        raise VukkaError(f"{_shown(path)}:{e.lineno}: syntax error: {e.msg}") from None
+    except (VukkaError, rules.RuleError):
+        raise
+    except Exception as e:
+        raise _script_error(path, e, "loading") from None
+    if not callable(getattr(mod, "build", None)):
+        raise VukkaError(f"{_shown(path)}: has no build() function")
     return mod
 
 
 def build(name):
-    c = load(name).build()
-    if c.name != name:
-        raise VukkaError(f"cells/{name}.py draws a cell named '{c.name}'")
+    """The cell drawn by its script. A script that raises while it draws is a one-line
+    error naming its file and line (Vukka's own errors, such as a rule the table lacks,
+    are passed on as they are)."""
+    rules.check()
+    mod = load(name)
+    try:
+        c = mod.build()
+    except (VukkaError, rules.RuleError):
+        raise
+    except Exception as e:
+        raise _script_error(CELLS / f"{name}.py", e, "drawing") from None
+    if getattr(c, "name", None) != name:
+        raise VukkaError(f"cells/{name}.py draws a cell named '{getattr(c, 'name', c)}'")
     return c
 
 

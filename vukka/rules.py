@@ -5,11 +5,16 @@ kit rule ID), the kit's GDS layers, the device types, and the 16-track template.
 Cell scripts and drawing helpers ask for values by name with `r(name)`; a name that
 is not in the table is an error, never a silent default.
 """
+import math
 from dataclasses import dataclass
 
 
 class RuleError(KeyError):
-    """A rule, layer or device that the table does not hold."""
+    """A rule, layer or device that the table does not hold, or a value in the table that
+    cannot be one (a width, space, size, enclosure or area that is not a positive number)."""
+
+    def __str__(self):           # one line as written, not KeyError's quoted repr
+        return str(self.args[0]) if self.args else ""
 
 
 @dataclass(frozen=True)
@@ -137,6 +142,36 @@ TEMPLATE = {
 
 DBU = 0.001  # um per database unit (the kit's GDS grid is 5 nm; we draw on 5 nm too)
 GRID = 0.005
+
+
+# template entries that are names, not dimensions or counts
+TEMPLATE_NAMES = ("site.name",)
+
+
+def _positive(v):
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) and v > 0
+
+
+def check(rules=None, template=None):
+    """Every value of the table is usable: each rule (a width, space, size, enclosure,
+    extension, area or reach) and each template dimension or count a positive finite
+    number (not a string, a bool or None), each template name a non-empty string.
+    Raises RuleError naming the first that is not, e.g. "rule 'poly.space' (poly.2) =
+    -0.21: not a positive number (vukka/rules.py)". rules/template: the tables to check
+    (default: this module's); the command line checks the table before every command."""
+    rules = RULES if rules is None else rules
+    template = TEMPLATE if template is None else template
+    for name, rule in rules.items():
+        if not isinstance(rule, Rule):
+            raise RuleError(f"rule '{name}' = {rule!r}: not a Rule(value, rule ID, text) (vukka/rules.py)")
+        if not _positive(rule.value):
+            raise RuleError(f"rule '{name}' ({rule.rid}) = {rule.value!r}: not a positive number (vukka/rules.py)")
+    for name, v in template.items():
+        if name in TEMPLATE_NAMES:
+            if not (isinstance(v, str) and v.strip()):
+                raise RuleError(f"template '{name}' = {v!r}: not a name (vukka/rules.py)")
+        elif not _positive(v):
+            raise RuleError(f"template '{name}' = {v!r}: not a positive number (vukka/rules.py)")
 
 
 def r(name):
