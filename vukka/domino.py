@@ -21,16 +21,18 @@ from .draw import (Cell, devrow, wire_rails, poly_pad, strap_to, m1_via, m1_wire
                    join_straps_m1, m1_line, m2_tracks, m2_join, tap_column)
 from .families import sites_for
 from .rules import r, snap
+from .tools import VukkaError
 
 KEEPER_L = 1.0
 
 
 def _track_above(y):
     """Centre of the first track whose contact clears y by licon.14."""
-    tp, k = r("track.pitch"), 0
-    while r("pin.y0") + k * tp - r("licon.size") / 2 < y + r("licon.poly_diff") - 1e-9:
-        k += 1
-    return snap(r("pin.y0") + k * tp)
+    tp = r("track.pitch")
+    for k in range(2 * r("tracks") + 1):         # a count, not a condition, ends the search
+        if r("pin.y0") + k * tp - r("licon.size") / 2 >= y + r("licon.poly_diff") - 1e-9:
+            return snap(r("pin.y0") + k * tp)
+    raise VukkaError(f"no track within {2 * r('tracks')} pitches clears y = {y:.3f} by licon.14")
 
 
 def _bar_y(level, ya):

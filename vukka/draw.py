@@ -12,6 +12,7 @@ on the first track a router can reach, pins on li1.
 import klayout.db as kdb
 
 from .rules import r, layer, snap, DEVICE_POLARITY, DEVICE_VT, DBU
+from .tools import VukkaError
 
 
 def _dbu(v):
@@ -114,11 +115,12 @@ class Cell:
 def track_clear_of_rail():
     """Lowest track on which a pin can take an mcon whose met1 landing keeps m1.space
     from the VGND rail (a pin on a lower track has no router access)."""
-    tp, k = r("track.pitch"), 0
+    tp = r("track.pitch")
     low = r("rail.m1_width") / 2 + r("m1.space") + r("mcon.size") / 2 + r("m1.mcon_enc1")
-    while r("pin.y0") + k * tp < low - 1e-9:
-        k += 1
-    return snap(r("pin.y0") + k * tp)
+    for k in range(r("tracks") + 1):             # a count, not a condition, ends the search
+        if r("pin.y0") + k * tp >= low - 1e-9:
+            return snap(r("pin.y0") + k * tp)
+    raise VukkaError(f"no track of the {r('tracks')} clears the VGND rail by m1.space")
 
 
 # ---- columns ---------------------------------------------------------------
@@ -181,7 +183,9 @@ def stack(c, kind, items, w):
                 prev = xs[-1]
                 need = prev[0] + prev[2] / 2 + ccl
                 x = xs[-1][0] + half
-                while x < need - 1e-9:
+                for _ in range(int(max(0.0, need - x) / half) + 2):   # the grid points up to need
+                    if x >= need - 1e-9:
+                        break
                     x += half
                 # contacts stay on site centres
                 x0 = col_x(0)
@@ -412,10 +416,12 @@ def m2_tracks(top):
     one track pitch apart, up to centre `top`."""
     tp = r("track.pitch")
     out, y = [], track_clear_of_rail()
-    while y <= top + 1e-9:
+    for _ in range(2 * r("tracks") + 1):         # a count, not a condition, ends the search
+        if y > top + 1e-9:
+            return out
         out.append(y)
         y = snap(y + tp)
-    return out
+    raise VukkaError(f"met2 tracks up to y = {top:.3f}: more than {2 * r('tracks')} pitches")
 
 
 def m2_join(c, xs, y0, yt, on_m1=()):

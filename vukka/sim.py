@@ -251,13 +251,17 @@ def flop_window(cell, corners):
     res = _flop_trials(cell, net, corners, [(k, off(i)) for k in FLOP_WINDOWS for i in (0, n)], "ends")
     iv = {(c, k): [0, n] for c in corners for k in FLOP_WINDOWS
           if not res[c][(k, off(0))] and res[c][(k, off(n))]}
-    rnd = 0
-    while any(hi - lo > 1 for lo, hi in iv.values()):
+    # bisection of n grid steps: every round halves each open interval, so it ends within
+    # n.bit_length() rounds; the loop is bounded by that count, not by its condition
+    for rnd in range(1, n.bit_length() + 1):
         mids = {key: (lo + hi) // 2 for key, (lo, hi) in iv.items() if hi - lo > 1}
-        rnd += 1
+        if not mids:
+            break
         got = _flop_trials(cell, net, corners, sorted({(k, off(i)) for (c, k), i in mids.items()}), f"r{rnd}")
         for (c, k), i in mids.items():
             iv[(c, k)][1 if got[c][(k, off(i))] else 0] = i
+    if any(hi - lo > 1 for lo, hi in iv.values()):
+        raise VukkaError(f"{cell}: flop window bisection not closed after {n.bit_length()} rounds")
     return {c: {k + "_ps": (round(off(iv[(c, k)][1]) * 1e12, 1) + 0.0 if (c, k) in iv else None)
                 for k in FLOP_WINDOWS} for c in corners}
 
