@@ -1,3 +1,5 @@
+import os
+import shutil
 import subprocess
 import sys
 import time
@@ -7,6 +9,11 @@ import pytest
 from vukka import library, verify
 from vukka.characterize import LIB_CORNERS
 from vukka.tools import BUILD, ROOT, cpus
+
+# The background characterisation's own build folder (its VUKKA_BUILD: its GDS, extractions,
+# decks and build/lib/<cell>/ results). Emptied when it starts; the tests read its results
+# only through the `characterised` fixture's path and write nothing into it.
+CHAR_BUILD = BUILD / "characterised"
 
 
 @pytest.fixture(scope="session")
@@ -28,21 +35,32 @@ def pytest_collection_finish(session):
     _lib["t0"] = time.time()
     if not session.config.option.collectonly and \
             any("characterised" in getattr(i, "fixturenames", ()) for i in session.items):
-        BUILD.mkdir(parents=True, exist_ok=True)
-        log = open(BUILD / "characterise.log", "w")
-        _lib["proc"] = subprocess.Popen([sys.executable, "-m", "vukka.cli", "lib", "-c", ",".join(LIB_CORNERS), "-j", "1"],
-                                        cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+        _lib["proc"] = _start_characterisation(["-j", "1"])
+
+
+def _start_characterisation(extra=()):
+    """`vukka lib` of every cell at the Liberty corners in a process of its own, with
+    VUKKA_BUILD = CHAR_BUILD (emptied first: what the tests read is this run's); its
+    output goes to build/characterise.log."""
+    shutil.rmtree(CHAR_BUILD, ignore_errors=True)
+    CHAR_BUILD.mkdir(parents=True)
+    log = open(BUILD / "characterise.log", "w")
+    env = dict(os.environ, VUKKA_BUILD=str(CHAR_BUILD))
+    return subprocess.Popen([sys.executable, "-m", "vukka.cli", "lib", "-c", ",".join(LIB_CORNERS), *extra],
+                            cwd=ROOT, env=env, stdout=log, stderr=subprocess.STDOUT)
 
 
 @pytest.fixture(scope="session")
 def characterised():
-    """Every cell characterised now at the Liberty corners (build/lib/), by the process
-    started at collection (or here, if none was)."""
-    p = _lib.get("proc") or subprocess.Popen([sys.executable, "-m", "vukka.cli", "lib", "-c", ",".join(LIB_CORNERS)], cwd=ROOT)
+    """The folder of every cell's characterisation at the Liberty corners (CHAR_BUILD/lib,
+    one folder per cell), made by the process started at collection (or here, if none
+    was). Tests read the results by this path (liberty.merged(..., libdir=...),
+    lef.merged, datasheet.text); none writes into it."""
+    p = _lib.get("proc") or _lib.setdefault("proc", _start_characterisation())
     if p.wait():
         log = (BUILD / "characterise.log")
         pytest.fail("characterisation failed:\n" + (log.read_text()[-3000:] if log.exists() else ""))
-    return True
+    return CHAR_BUILD / "lib"
 
 
 @pytest.fixture(scope="session")

@@ -3,20 +3,25 @@ read every Liberty and OpenSTA times a domino chain (evaluate and precharge); on
 cell re-simulated by the independent `vukka sim` bench lands within 10 % of its table;
 damaged copies (a LEF pin moved, a Liberty delay halved) are caught; bad input gives a
 clear error and leaves the merged files alone."""
+import os
 import re
+import shutil
 import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
-from vukka import characterize as ch, datasheet, lef, liberty, library, sim, spice, lvs
+from vukka import characterize as ch, datasheet, lef, liberty, library, sim
 from vukka.spec import SIM
-from vukka.tools import VukkaError, ROOT
+from vukka.tools import VukkaError, ROOT, pdk, run, tool
 
 CASES = ROOT / "tests" / "cases"
 CELLS = library.names()
 ARC_CELLS = [c for c in CELLS if ch.pins(c)[0]]
 CORNERS = list(ch.LIB_CORNERS)
 TOL = 0.10
+HANG_GUARD = 600     # s: stops a tool that hangs; no test passes or fails by time
 
 
 def committed(corner):
@@ -25,9 +30,10 @@ def committed(corner):
 
 @pytest.fixture(scope="session")
 def regenerated(characterised):
-    """The whole library characterised now (build/lib/, see conftest.py) and merged in memory."""
-    out = {liberty.lib_path(c).name: liberty.merged(CELLS, c) for c in CORNERS}
-    out[lef.lef_path().name] = lef.merged(CELLS)
+    """The whole library characterised now (by the background run, in its own build
+    folder: the `characterised` path, see conftest.py) and merged in memory."""
+    out = {liberty.lib_path(c).name: liberty.merged(CELLS, c, libdir=characterised) for c in CORNERS}
+    out[lef.lef_path().name] = lef.merged(CELLS, libdir=characterised)
     return out
 
 
@@ -42,7 +48,7 @@ def test_committed_equals_regenerated(regenerated, name):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_opensta_times_domino_chain(corner):
     tcl = f"set LIB {committed(corner)}\nsource {CASES / 'domino_chain.tcl'}\n"
-    p = subprocess.run(["sta", "-no_splash", "-exit"], input=tcl, text=True, capture_output=True, timeout=120)
+    p = run([tool("sta"), "-no_splash", "-exit"], stdin=tcl, split_stderr=True, hang_guard=HANG_GUARD)
     out = p.stdout + p.stderr
     assert not re.search(r"(?m)^(Error|Warning)", out), out
     # evaluate arc: CLK rise -> Y rise of the first stage, then the data arcs
@@ -58,8 +64,8 @@ def test_opensta_times_domino_chain(corner):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_yosys_reads_liberty(corner):
     for args in (["-lib"], []):
-        p = subprocess.run(["yosys", "-q", "-p", f"read_liberty {' '.join(args)} {committed(corner)}"],
-                           text=True, capture_output=True, timeout=120)
+        p = run([tool("yosys"), "-q", "-p", f"read_liberty {' '.join(args)} {committed(corner)}"],
+                split_stderr=True, hang_guard=HANG_GUARD)
         assert p.returncode == 0 and "ERROR" not in p.stdout + p.stderr, p.stdout + p.stderr
 
 
@@ -197,38 +203,94 @@ def test_moved_lef_pin_is_caught():
 
 # ---- bad input ----------------------------------------------------------------------
 def test_unknown_corner():
-    with pytest.raises(VukkaError, match="unknown corner 'xx'"):
-        ch.run(["inv_1"], "tt,xx")
+    with pytest.raises(VukkaError, match="unknown corner 'nokit'"):
+        ch.run(["inv_1"], "tt,nokit")
     with pytest.raises(VukkaError, match="not a Liberty corner"):
         ch.run(["inv_1"], "ff_hot")
 
 
-def test_failing_simulation_names_cell_and_corner(monkeypatch):
-    def fail(*a, **k):
-        raise VukkaError("corner ss: simulation failed (timestep too small; see build)")
-    monkeypatch.setattr(spice, "run_corners", fail)
-    with pytest.raises(VukkaError, match=r"cell inv_2: corner ss: simulation failed"):
-        ch.run(["inv_2"], "tt,ss")
+def vukka_lib(*args, env):
+    """`vukka lib` in a process of its own (its own build folder: env's VUKKA_BUILD)."""
+    return subprocess.run([sys.executable, "-m", "vukka.cli", "lib", *args], cwd=ROOT, capture_output=True,
+                          text=True, env=dict(os.environ, **env), timeout=HANG_GUARD)
 
 
-def test_lvs_failure_is_reported(monkeypatch):
-    monkeypatch.setattr(lvs, "netgen_lvs", lambda *a, **k: (False, "circuits do not match uniquely", None))
-    with pytest.raises(VukkaError, match=r"cell inv_1: LVS fails"):
-        ch.run(["inv_1"], "tt")
+def error_line(p):
+    """The one error line of a failed command (progress lines come before it), no traceback."""
+    assert "Traceback" not in p.stderr, p.stderr
+    errors = [ln for ln in p.stderr.splitlines() if ln.startswith("vukka:")]
+    assert len(errors) == 1 and p.stderr.strip().splitlines()[-1] == errors[0], p.stderr
+    return errors[0]
 
 
-def test_merge_is_all_or_nothing(tmp_path, regenerated):
+def no_views(build, cell):
+    d = build / "lib" / cell
+    return not d.exists() or not [q for q in d.iterdir() if q.name in (f"{cell}.json", f"{cell}.lef")
+                                  or re.fullmatch(rf"{cell}__.*\.lib", q.name)]
+
+
+def kit_with_broken_ss(dst):
+    """A kit (PDK_ROOT dst, sky130A) that is the real one but for its ss fet parameters,
+    where the nfet_01v8 threshold shift is not a number (inf * inf): ngspice cannot load
+    the models at ss; tt is untouched. Every other file is a link to the real kit."""
+    real, top = pdk(), Path(dst) / "sky130A"
+    own = [Path("."), Path("libs.tech"), Path("libs.tech/combined"), Path("libs.tech/combined/continuous")]
+    damaged = Path("libs.tech/combined/continuous/parameters_fet_ss.spice")
+    for rel in own:
+        (top / rel).mkdir(parents=True, exist_ok=True)
+        for e in (real / rel).iterdir():
+            if rel / e.name not in own and rel / e.name != damaged:
+                os.symlink(e, top / rel / e.name)
+    text, n = re.subn(r"(?m)^\.param sw_vth0_sky130_fd_pr__nfet_01v8 = .*$",
+                      ".param sw_vth0_sky130_fd_pr__nfet_01v8 = {1e300*1e300}", (real / damaged).read_text())
+    assert n == 1
+    (top / damaged).write_text(text)
+    return Path(dst)
+
+
+def test_failing_simulation_names_cell_and_corner(tmp_path):
+    """A real simulation failure: inv_2 at tt and ss on a kit whose ss models ngspice
+    cannot load; the error names the cell and the corner, and nothing is written."""
+    kit = kit_with_broken_ss(tmp_path / "kit")
+    build = tmp_path / "build"
+    p = vukka_lib("inv_2", "-c", "tt,ss", env={"PDK_ROOT": str(kit), "VUKKA_BUILD": str(build)})
+    assert p.returncode == 2, p.stderr
+    line = error_line(p)
+    assert re.match(r"vukka: error: cell inv_2, corner ss: ", line), line
+    assert no_views(build, "inv_2")
+
+
+def test_lvs_failure_is_reported(tmp_path):
+    """A real LVS failure: a copy of inv_1 (its own cells folder, VUKKA_ROOT) whose
+    hand-written schematic has the nmos's gate and drain swapped."""
+    root, build = tmp_path / "root", tmp_path / "build"
+    (root / "cells").mkdir(parents=True)
+    for ext in ("py", "v", "cdl"):
+        shutil.copy(ROOT / "cells" / f"inv_1.{ext}", root / "cells")
+    cdl = root / "cells" / "inv_1.cdl"
+    good = cdl.read_text()
+    bad = good.replace("XMN Y A VGND VNB", "XMN A Y VGND VNB")
+    assert bad != good
+    cdl.write_text(bad)
+    p = vukka_lib("inv_1", "-c", "tt", env={"VUKKA_ROOT": str(root), "VUKKA_BUILD": str(build)})
+    assert p.returncode == 2, p.stderr
+    line = error_line(p)
+    assert line.startswith("vukka: error: cell inv_1: LVS fails (") and line.endswith("; not characterised"), line
+    assert no_views(build, "inv_1")
+
+
+def test_merge_is_all_or_nothing(tmp_path, characterised):
     (tmp_path / "vukka__tt_025C_1v80.lib").write_text("old\n")
     # ff_hot was never characterised: the tt library must not be written either
     with pytest.raises(VukkaError, match="corner ff_hot"):
-        liberty.merge(CELLS, ["tt", "ff_hot"], outdir=tmp_path)
+        liberty.merge(CELLS, ["tt", "ff_hot"], outdir=tmp_path, libdir=characterised)
     assert (tmp_path / "vukka__tt_025C_1v80.lib").read_text() == "old\n"
     assert sorted(p.name for p in tmp_path.iterdir()) == ["vukka__tt_025C_1v80.lib"]
 
 
 # ---- datasheet ------------------------------------------------------------------------
-def test_datasheet(regenerated):
-    md = datasheet.text("dbuf_2", margins=False)
+def test_datasheet(characterised):
+    md = datasheet.text("dbuf_2", margins=False, libdir=characterised)
     for part in ("# dbuf_2", "## Pins", "## Devices", "XMFT", "nfet_01v8_lvt", "(evaluate)", "(precharge)",
                  "tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"):
         assert part in md
