@@ -3,15 +3,16 @@ import klayout.db as kdb
 import pytest
 
 from vukka import anticopy, library
-from vukka.tools import VukkaError
-
-try:
-    KIT = anticopy.kit_gds()
-except VukkaError as e:  # no kit on this machine: nothing to compare against
-    pytest.skip(str(e), allow_module_level=True)
 
 
-def test_no_vukka_cell_equals_a_kit_cell():
+@pytest.fixture(scope="module")
+def kit():
+    """The kit's sky130_fd_sc_hd GDS. A kit that cannot be read is an error (VukkaError:
+    the test fails), never a skip."""
+    return anticopy.kit_gds()
+
+
+def test_no_vukka_cell_equals_a_kit_cell(kit):
     paths = [library.draw(n)[1] for n in library.names()]
     res = anticopy.compare_all(paths)
     assert len(res) == len(paths)
@@ -21,10 +22,10 @@ def test_no_vukka_cell_equals_a_kit_cell():
         assert r["nearest"] and r["nearest_ratio"] > 0
 
 
-def _kit_copy(tmp_path, kit_name, new_name, trans=kdb.Trans.R0, as_vukka=False):
+def _kit_copy(kit, tmp_path, kit_name, new_name, trans=kdb.Trans.R0, as_vukka=False):
     # Kit geometry read at run time and written only under tmp_path, never the repo.
     ly = kdb.Layout()
-    ly.read(str(KIT))
+    ly.read(str(kit))
     src = ly.cell(kit_name)
     out = kdb.Layout()
     out.dbu = ly.dbu
@@ -43,21 +44,21 @@ def _kit_copy(tmp_path, kit_name, new_name, trans=kdb.Trans.R0, as_vukka=False):
     return p
 
 
-def test_must_catch_a_copied_kit_cell(tmp_path):
-    p = _kit_copy(tmp_path, "sky130_fd_sc_hd__inv_1", "stolen_inv")
+def test_must_catch_a_copied_kit_cell(kit, tmp_path):
+    p = _kit_copy(kit, tmp_path, "sky130_fd_sc_hd__inv_1", "stolen_inv")
     (r,) = anticopy.compare_all([p])
     assert r["cell"] == "stolen_inv"
     assert "sky130_fd_sc_hd__inv_1" in r["equal_to"]
     assert r["nearest_ratio"] == 0.0
 
 
-def test_must_catch_a_kit_cell_redrawn_with_prboundary(tmp_path):
-    p = _kit_copy(tmp_path, "sky130_fd_sc_hd__inv_1", "inv_like", as_vukka=True)
+def test_must_catch_a_kit_cell_redrawn_with_prboundary(kit, tmp_path):
+    p = _kit_copy(kit, tmp_path, "sky130_fd_sc_hd__inv_1", "inv_like", as_vukka=True)
     (r,) = anticopy.compare_all([p])
     assert "sky130_fd_sc_hd__inv_1" in r["equal_to"]
 
 
-def test_must_catch_a_mirrored_kit_cell(tmp_path):
-    p = _kit_copy(tmp_path, "sky130_fd_sc_hd__nand2_1", "flipped_nand", kdb.Trans.M90)
+def test_must_catch_a_mirrored_kit_cell(kit, tmp_path):
+    p = _kit_copy(kit, tmp_path, "sky130_fd_sc_hd__nand2_1", "flipped_nand", kdb.Trans.M90)
     (r,) = anticopy.compare_all([p])
     assert "sky130_fd_sc_hd__nand2_1" in r["equal_to"]

@@ -46,8 +46,8 @@ def test_rise_count_sees_glitches():
 
 
 def test_bad_corner():
-    with pytest.raises(VukkaError, match="unknown corner 'xx'"):
-        sim.run("inv_1", "tt,xx")
+    with pytest.raises(VukkaError, match="unknown corner 'nokit'"):
+        sim.run("inv_1", "tt,nokit")
 
 
 @pytest.mark.parametrize("cell", DOMINO)

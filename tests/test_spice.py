@@ -60,10 +60,10 @@ def test_corners_equal_full_library(tmp_path):
 
 
 def test_unknown_corner():
-    with pytest.raises(VukkaError, match=r"unknown corner 'xx' \(known: ff, ff_hot, ss, tt\)"):
-        spice.corner("xx")
-    with pytest.raises(VukkaError, match="unknown corner 'xx'"):
-        spice.parse_corners("tt,xx")
+    with pytest.raises(VukkaError, match=r"unknown corner 'nokit' \(known: ff, ff_hot, ss, tt\)"):
+        spice.corner("nokit")
+    with pytest.raises(VukkaError, match="unknown corner 'nokit'"):
+        spice.parse_corners("tt,nokit")
     assert spice.parse_corners("tt, ss") == ["tt", "ss"]
 
 
