@@ -13,9 +13,21 @@ On a fresh machine with the EDA tools and the kit (`PDK_ROOT`, sky130A) in place
 
     make all      # set up (pip install -e .) and draw + verify every cell
 
+`make` installs into the `python3` it finds. To keep Vukka and its two Python packages in a
+virtual environment instead, make one first and activate it before `make`:
+
+    python3 -m venv .venv && . .venv/bin/activate
+
 Run the tests (this is what `.ci/run` runs):
 
     make test     # set up (pip install -e '.[test]') and run pytest on the real tools
+
+The tests start the whole library's characterisation (`vukka lib -c tt,ss,ff`) in a process
+of its own at collection, with its own build folder, `build/characterised/` (its
+`VUKKA_BUILD`), emptied first; the tests that compare views read its results from
+`build/characterised/lib/` by that path, and no test writes there. Tests that need a failing
+run make it in a temporary folder of their own. `vukka lib` and `make lib` write to
+`build/lib/` as always.
 
 Commands:
 
@@ -131,9 +143,14 @@ compressor array reads right at all 260 reads.
     vukka/pnr.py, flow/pnr.tcl   OpenROAD place and route, GDS merge, block DRC and LVS
     vukka/ts.py, gatesim.py      test structures; OpenSTA and SDF gate-level simulation of them
     reports/            generated reports (`make report`)
-    tests/              pytest on the real tools; tests/cases: inputs we write; tests/fixtures: taken
+    tests/              pytest on the real tools; tests/cases: inputs we write
 
-Generated files (GDS, extraction, logs) go to `build/` and are never committed.
+Files a test takes from elsewhere would be kept in `tests/fixtures/`; there are none: the
+tests read the kit (its cells, models and decks) from `$PDK_ROOT` at run time and keep no
+copy of it.
+
+Generated files (GDS, extraction, SPEF, DEF, logs) go to `build/` and are never committed;
+`VUKKA_BUILD` names another build folder (and `VUKKA_ROOT` another tree of `cells/`).
 
 ## Checks and what a pass means
 - DRC: each cell is placed as OpenROAD tapcell would place it (tap, cell, tap) and in an
@@ -146,6 +163,18 @@ Generated files (GDS, extraction, logs) go to `build/` and are never committed.
 - Damaged copies the tests make and must catch: a poly spacing cut below poly.2, the only
   contact of a node removed, an inner node cut (in a CDL and in a layout), two pins swapped.
 - Anti-copy: an XOR of diff, poly, li1 and met1 finds no cell equal to any sky130_fd_sc_hd cell.
+- Bad input is a one-line error (`vukka: error: ...`, exit 2, no traceback): an unknown
+  cell or corner, a kit that is not sky130A, a missing tool, a rule value in
+  `vukka/rules.py` that is not a positive number (checked before every command), a cell
+  script with a syntax error or one that raises (its file and line are named).
+- Ctrl-C: the running tools are stopped and the command ends with one line (exit 130).
+  Every file is written whole (temp file, then rename); the merged views (`lib/*.lib`,
+  `lib/vukka.lef`) and a cell's own views are swapped in as one set, and a rename that
+  fails puts the old set back: never views of two generations.
+- Hang guards: every tool run has a time after which it is taken to hang and stopped
+  ("hang guard: <tool> stopped after N s"). It is not a pass mark: no verdict depends on
+  wall time, and every search (setup/hold windows, pulse heights, tracks) is bounded by a
+  count of steps or grid points.
 
 ## Notes
 - Python packages: `klayout` (PyPI) and `pytest`. Everything else is the machine's own tools.
