@@ -317,11 +317,15 @@ def eval_cycles(cell, drives):
     cands = [{**side, i: 1} for i, _, side, _ in drives]
     up = lambda h: {o for o in outs if rows[tuple(h[n] for n in ins)][o] == 1}
     todo, out = [o for o in outs], []
-    while todo:
+    for _ in range(len(outs)):          # each cycle takes todo[0] at least: at most one per output
+        if not todo:
+            break
         h = max((c for c in cands if todo[0] in up(c)), key=lambda c: len(up(c) & set(todo)))
         ys = [o for o in todo if o in up(h)]
         out.append((h, ys))
         todo = [o for o in todo if o not in ys]
+    if todo:
+        raise VukkaError(f"{cell}: no evaluate cycle raises {todo}")
     return out
 
 
@@ -334,13 +338,17 @@ def data_cycles(cell, drives):
     for i in dict.fromkeys(d[0] for d in drives):
         need = {d[1] for d in drives if d[0] == i}
         cands = [(side, up) for side, up in model.sides(cell, i)]
-        while need:
+        for _ in range(len(need)):      # each cycle measures one output at least (or raises)
+            if not need:
+                break
             side, up = min(cands, key=lambda c: (-len(c[1] & need), sum(c[0].values()),
                                                  tuple(c[0][n] for n in ins if n in c[0])))
             if not up & need:
                 raise VukkaError(f"{cell}: no side assignment lets {i} raise {sorted(need)}")
             out[(i, tuple(sorted(side.items())))] = [y for y in pins(cell)[1] if y in up & need]
             need -= up
+        if need:
+            raise VukkaError(f"{cell}: no side assignment lets {i} raise {sorted(need)}")
     return out
 
 
@@ -560,8 +568,7 @@ def output_netlist(cell, sp, y, cut=(), bring_out=()):
     devs = [ln.split() for ln in body.splitlines() if ln[:1] in "Xx"]
     caps = [ln.split() for ln in body.splitlines() if ln[:1] in "Cc"]
     comp, full = {y}, set()
-    grew = True
-    while grew:
+    for _ in range(len(devs) + 1):      # each pass that grows takes a device at least
         grew = False
         for k, t in enumerate(devs):
             if k not in full and (t[1] in comp or t[3] in comp):
@@ -569,6 +576,10 @@ def output_netlist(cell, sp, y, cut=(), bring_out=()):
                 new = {t[1], t[2], t[3]} - stop - comp
                 comp |= new
                 grew = True
+        if not grew:
+            break
+    else:
+        raise VukkaError(f"{cell}: the part of output {y} did not close")
     gnd = "VGND"
     lines = []
     for k, t in enumerate(devs):

@@ -74,7 +74,9 @@ def sop(ins, ones):
         return "1"
     terms = {tuple(m) for m in ones}
     primes = set()
-    while terms:
+    for _ in range(len(ins) + 1):       # each round joins terms by one more '-': len(ins) at most
+        if not terms:
+            break
         nxt, used = set(), set()
         for a, b in itertools.combinations(sorted(terms, key=str), 2):
             d = [k for k in range(len(a)) if a[k] != b[k]]
@@ -83,6 +85,8 @@ def sop(ins, ones):
                 used |= {a, b}
         primes |= terms - used
         terms = nxt
+    if terms:
+        raise VukkaError(f"prime implicants of {ins}: terms left after {len(ins) + 1} rounds")
     cover, left = [], set(ones)
 
     def covers(p, m):
@@ -428,7 +432,9 @@ def parse(text):
     tok = re.compile(r'\s*(?:(\w+)\s*\(([^)]*)\)\s*\{|(\w+)\s*:\s*("[^"]*"|[^;]*);|(\w+)\s*\(([^)]*)\)\s*;|(\}))')
     root = Group("root", None)
     stack, pos = [root], 0
-    while pos < len(text):
+    for _ in range(len(text)):          # every token takes a character at least
+        if pos >= len(text):
+            break
         m = tok.match(text, pos)
         if not m:
             if text[pos:].strip() == "":

@@ -9,6 +9,7 @@ import functools
 import itertools
 
 from . import library
+from .tools import VukkaError
 
 
 @functools.lru_cache(maxsize=None)
@@ -69,13 +70,16 @@ def levels(cell, high):
     """{rail output: 0/1} in evaluate with the nets in `high` high and every other input
     low (a rail output rises when one of its paths is all high; cascades resolved)."""
     val = set(high)
-    grew = True
-    while grew:
+    for _ in range(len(rails(cell)) + 1):   # each pass that grows raises a rail at least
         grew = False
         for dyn, y in rails(cell):
             if y not in val and any(p <= val for p in paths(cell, dyn)):
                 val.add(y)
                 grew = True
+        if not grew:
+            break
+    else:
+        raise VukkaError(f"{cell}: rail levels did not settle")
     return {y: int(y in val) for _, y in rails(cell)}
 
 

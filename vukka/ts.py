@@ -147,7 +147,9 @@ class Net:
     def and_(self, xs):
         """AND of active-high nets (an empty list is not allowed)."""
         xs = list(xs)
-        while len(xs) > 1:
+        for _ in range(len(xs)):        # each level halves the list
+            if len(xs) <= 1:
+                break
             xs = [self.inv(self.gate("nand2_1", A=xs[i], B=xs[i + 1])) if i + 1 < len(xs) else xs[i]
                   for i in range(0, len(xs), 2)]
         return xs[0]
@@ -156,7 +158,9 @@ class Net:
         """out = OR of active-low terms (each !t): a NAND/NOR tree, the polarity tracked;
         the last NAND drives out itself, a last NOR an inverter onto out."""
         level = [(t, True) for t in terms]          # (net, active_low)
-        while len(level) > 1:
+        for _ in range(len(level)):                 # each level halves the list
+            if len(level) <= 1:
+                break
             nxt = []
             for i in range(0, len(level), 2):
                 if i + 1 == len(level):
