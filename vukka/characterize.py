@@ -28,11 +28,11 @@ import json
 import re
 import os
 import time
-from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
-from . import library, lvs, model, schematic, spice, spec
+from . import library, lvs, model, schematic, spice, spec, tools
 from .spec import LIB_CORNERS, LIBERTY
-from .tools import VukkaError, workdir, atomic_write, progress, cpus
+from .tools import VukkaError, workdir, atomic_write_all, progress, cpus
 
 # The grid, limits and thresholds are the one table's (vukka/spec.py LIBERTY)
 SLEWS = LIBERTY["slews"]                  # index_1: input slews (ns)
@@ -317,11 +317,15 @@ def eval_cycles(cell, drives):
     cands = [{**side, i: 1} for i, _, side, _ in drives]
     up = lambda h: {o for o in outs if rows[tuple(h[n] for n in ins)][o] == 1}
     todo, out = [o for o in outs], []
-    while todo:
+    for _ in range(len(outs)):          # each cycle takes todo[0] at least: at most one per output
+        if not todo:
+            break
         h = max((c for c in cands if todo[0] in up(c)), key=lambda c: len(up(c) & set(todo)))
         ys = [o for o in todo if o in up(h)]
         out.append((h, ys))
         todo = [o for o in todo if o not in ys]
+    if todo:
+        raise VukkaError(f"{cell}: no evaluate cycle raises {todo}")
     return out
 
 
@@ -334,13 +338,17 @@ def data_cycles(cell, drives):
     for i in dict.fromkeys(d[0] for d in drives):
         need = {d[1] for d in drives if d[0] == i}
         cands = [(side, up) for side, up in model.sides(cell, i)]
-        while need:
+        for _ in range(len(need)):      # each cycle measures one output at least (or raises)
+            if not need:
+                break
             side, up = min(cands, key=lambda c: (-len(c[1] & need), sum(c[0].values()),
                                                  tuple(c[0][n] for n in ins if n in c[0])))
             if not up & need:
                 raise VukkaError(f"{cell}: no side assignment lets {i} raise {sorted(need)}")
             out[(i, tuple(sorted(side.items())))] = [y for y in pins(cell)[1] if y in up & need]
             need -= up
+        if need:
+            raise VukkaError(f"{cell}: no side assignment lets {i} raise {sorted(need)}")
     return out
 
 
@@ -560,8 +568,7 @@ def output_netlist(cell, sp, y, cut=(), bring_out=()):
     devs = [ln.split() for ln in body.splitlines() if ln[:1] in "Xx"]
     caps = [ln.split() for ln in body.splitlines() if ln[:1] in "Cc"]
     comp, full = {y}, set()
-    grew = True
-    while grew:
+    for _ in range(len(devs) + 1):      # each pass that grows takes a device at least
         grew = False
         for k, t in enumerate(devs):
             if k not in full and (t[1] in comp or t[3] in comp):
@@ -569,6 +576,10 @@ def output_netlist(cell, sp, y, cut=(), bring_out=()):
                 new = {t[1], t[2], t[3]} - stop - comp
                 comp |= new
                 grew = True
+        if not grew:
+            break
+    else:
+        raise VukkaError(f"{cell}: the part of output {y} did not close")
     gnd = "VGND"
     lines = []
     for k, t in enumerate(devs):
@@ -645,6 +656,7 @@ def characterise(cell, corners):
         sub = wd / (pt.sp.name.split(".")[1] if len(parts) > 1 else "all") / f"slew{i}"
         inc = [pt.sp] + ([pt.rail[2]] if pt.rail else [])
         try:
+            # timeout: spice.run_corners' name for its hang guard (no verdict rests on it)
             res = spice.run_corners("\n".join(body), corners, fill, sub, timeout=3600, includes=inc,
                                     options=("klu",) if pt.big else ())
         except VukkaError as e:
@@ -652,8 +664,7 @@ def characterise(cell, corners):
         if pt.rail:
             res = {cn: shared_upstream(m, len(pl.arcs), [i]) for cn, m in res.items()}
         return res
-    with ThreadPoolExecutor(max_workers=min(len(jobs), cpus())) as ex:
-        got = list(ex.map(simulate, jobs))
+    got = tools.pmap(simulate, jobs, cpus())
     results = [{cn: {} for cn in corners} for _ in parts]
     for (n, _), res in zip(jobs, got):
         for cn in corners:
@@ -769,20 +780,26 @@ def split(cell, sp, ports):
     return parts + [Part(sp, ports, whole, {(i, 0) for i in range(7)}, idle=idle, devices=n)]
 
 
-def cell_dir(cell):
+def cell_dir(cell, libdir=None):
+    """The folder of a cell's characterisation: <libdir>/<cell> when a folder of results
+    is named (read only: not made), else build/lib/<cell> (made), where `vukka lib`
+    writes."""
+    if libdir is not None:
+        return Path(libdir) / cell
     return workdir("lib", cell)
 
 
 def run_cell(cell, corners):
-    """Characterise, then write the cell's JSON, per-corner Liberty and LEF under build/lib/."""
+    """Characterise, then write the cell's JSON, per-corner Liberty and LEF under
+    build/lib/, all of one run (swapped in together: tools.atomic_write_all)."""
     from . import liberty, lef
     t0 = time.time()
     data = characterise(cell, corners)
     d = cell_dir(cell)
-    for cn in data["corners"]:
-        atomic_write(d / f"{cell}__{corner_name(cn)}.lib", liberty.cell_group(data, cn))
-    atomic_write(d / f"{cell}.lef", lef.macro(cell))
-    atomic_write(d / f"{cell}.json", json.dumps(data, indent=1, sort_keys=True))
+    views = {d / f"{cell}__{corner_name(cn)}.lib": liberty.cell_group(data, cn) for cn in data["corners"]}
+    views[d / f"{cell}.lef"] = lef.macro(cell)
+    views[d / f"{cell}.json"] = json.dumps(data, indent=1, sort_keys=True)
+    atomic_write_all(views)
     return data, time.time() - t0
 
 
@@ -809,16 +826,17 @@ def run(cells, corners, jobs=None):
             progress(f"  {c}: {sum(len(r['arcs']) for r in data['corners'].values())} arc(s) ({secs:.0f} s)")
             return c, data
         except VukkaError as e:
+            if tools.STOP.is_set():      # interrupted: the command says so once
+                return c, None
             progress(f"  {c}: FAILED: {e}")
             errors.append(str(e))
             return c, None
     # the largest first: the long ones overlap whatever runs beside them, the short ones
     # fill in at the end
     order = sorted(cells, key=lambda c: -len(cdl_devices(c)))
-    with ThreadPoolExecutor(max_workers=jobs) as ex:
-        for c, data in ex.map(one, order):
-            if data:
-                out[c] = data
+    for c, data in tools.pmap(one, order, jobs):
+        if data:
+            out[c] = data
     progress(f"lib: {len(out)}/{len(cells)} cell(s) in {time.time() - t0:.0f} s")
     if errors:
         raise VukkaError(errors[0] + (f" (and {len(errors) - 1} more failure(s))" if len(errors) > 1 else ""))
@@ -826,9 +844,10 @@ def run(cells, corners, jobs=None):
 
 
 
-def load(cell):
-    """The cell's characterisation data from build/lib/<cell>/<cell>.json."""
-    p = cell_dir(cell) / f"{cell}.json"
+def load(cell, libdir=None):
+    """The cell's characterisation data from build/lib/<cell>/<cell>.json (or from the
+    folder of results libdir)."""
+    p = cell_dir(cell, libdir) / f"{cell}.json"
     if not p.exists():
         raise VukkaError(f"cell {cell} is not characterised (no {p}; run vukka lib)")
     return json.loads(p.read_text())
