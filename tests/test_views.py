@@ -257,7 +257,7 @@ def test_failing_simulation_names_cell_and_corner(tmp_path):
     p = vukka_lib("inv_2", "-c", "tt,ss", env={"PDK_ROOT": str(kit), "VUKKA_BUILD": str(build)})
     assert p.returncode == 2, p.stderr
     line = error_line(p)
-    assert re.match(r"vukka: error: cell inv_2, corner ss: ", line), line
+    assert re.match(r"vukka: error: cell inv_2: corner ss: simulation failed \(circuit not parsed", line), line
     assert no_views(build, "inv_2")
 
 

@@ -656,8 +656,7 @@ def characterise(cell, corners):
         sub = wd / (pt.sp.name.split(".")[1] if len(parts) > 1 else "all") / f"slew{i}"
         inc = [pt.sp] + ([pt.rail[2]] if pt.rail else [])
         try:
-            # timeout: spice.run_corners' name for its hang guard (no verdict rests on it)
-            res = spice.run_corners("\n".join(body), corners, fill, sub, timeout=3600, includes=inc,
+            res = spice.run_corners("\n".join(body), corners, fill, sub, hang_guard=3600, includes=inc,
                                     options=("klu",) if pt.big else ())
         except VukkaError as e:
             raise VukkaError(f"cell {cell}: {e}") from None

@@ -133,7 +133,7 @@ def run_block(top, verilog, name=None, utilisation=PNR["utilisation"], tap_dista
     for f in (f"{top}.def", f"{top}.cdl", f"{top}.routed.v", f"{top}.gds", "drt.rpt"):
         (out / f).unlink(missing_ok=True)
     progress(f"pnr {top}: {len(used)} masters, openroad ...")
-    p = run([tool("openroad"), "-exit", "-no_init", str(FLOW)], cwd=out, env=env, timeout=3000)
+    p = run([tool("openroad"), "-exit", "-no_init", str(FLOW)], cwd=out, env=env, hang_guard=3000)
     (out / "openroad.log").write_text(p.stdout)
     err = next((l for l in p.stdout.splitlines() if re.match(r"\[ERROR|Error:", l)), None)
     if err or not (out / f"{top}.def").exists() or not (out / f"{top}.cdl").exists():

@@ -14,7 +14,6 @@ Temperature: `reset` re-reads the deck (and its .temp), so `option temp=T` is gi
 AFTER `reset`; given before, it is silently lost.
 """
 import re
-import subprocess
 from pathlib import Path
 
 from . import spec
@@ -84,9 +83,10 @@ def wrapper():
     return path
 
 
-def run_deck(deck, workdir, name="deck", timeout=300, what="ngspice"):
-    """ngspice -b on deck text in workdir (with the kit's .spiceinit); returns stdout,
-    also saved as workdir/<name>.log."""
+def run_deck(deck, workdir, name="deck", hang_guard=300, what="ngspice", split=False):
+    """ngspice -b on deck text in workdir (with the kit's .spiceinit); returns stdout and
+    stderr joined (or the pair, with split), also saved as workdir/<name>.log.
+    hang_guard: seconds after which ngspice is taken to hang and stopped (no verdict)."""
     wd = Path(workdir).resolve()
     wd.mkdir(parents=True, exist_ok=True)
     (wd / ".spiceinit").write_text(SPICEINIT)
@@ -95,12 +95,11 @@ def run_deck(deck, workdir, name="deck", timeout=300, what="ngspice"):
         exe = tool("ngspice")
     except VukkaError as e:
         raise VukkaError(f"{what}: {e}") from None
-    try:
-        p = run([exe, "-b", f"{name}.cir"], cwd=wd, timeout=timeout, split_stderr=True,
-                env={"OMP_NUM_THREADS": "1"})
-    except subprocess.TimeoutExpired:
-        raise VukkaError(f"{what}: ngspice timed out after {timeout} s (see {wd})") from None
+    p = run([exe, "-b", f"{name}.cir"], cwd=wd, hang_guard=hang_guard, split_stderr=True,
+            env={"OMP_NUM_THREADS": "1"})
     (wd / f"{name}.log").write_text(p.stdout + ("\n* stderr:\n" + p.stderr if p.stderr else ""))
+    if split:
+        return p.stdout, p.stderr
     # errors ngspice prints on stderr still reach the caller's checks, after the values
     return p.stdout + "\n" + p.stderr
 
@@ -113,7 +112,7 @@ def _fill(control, name, vdd, temp):
             .replace("{vdd/2}", f"{vdd / 2:g}").replace("{temp}", f"{temp:g}"))
 
 
-def run_corners(body, corners, control, workdir, timeout=1800, includes=(), names=(), save=(), options=()):
+def run_corners(body, corners, control, workdir, hang_guard=1800, includes=(), names=(), save=(), options=()):
     """Simulate one bench at several corners in ONE ngspice process.
 
     body: bench netlist text; supplies use {vdd} (a .param switched per corner).
@@ -148,14 +147,15 @@ def run_corners(body, corners, control, workdir, timeout=1800, includes=(), name
     deck = "\n".join(["* vukka.spice.run_corners", f".include {wrapper()}",
                       ".param vdd=1.8"] + [f".include {Path(i).resolve()}" for i in includes]
                      + [body.strip()] + [f".option {o}" for o in options] + [".control"] + ctl + [".endc", ".end", ""])
-    out = run_deck(deck, wd, "corners", timeout, what=f"corners {', '.join(corners)}")
+    out, err = run_deck(deck, wd, "corners", hang_guard, what=f"corners {', '.join(corners)}", split=True)
+    out_err = out + "\n" + err
 
     res = {}
     for c in corners:
         m = re.search(rf"^VUKKA-BEGIN {c}\n(.*?)^VUKKA-END {c}$", out, re.S | re.M)
         if not m:
-            err = next((ln.strip() for ln in out.splitlines() if ln.startswith("Error")), "no output")
-            raise VukkaError(f"corner {c}: ngspice stopped before finishing it ({err}; see {wd}/corners.log)")
+            first = next((ln.strip() for ln in out_err.splitlines() if ln.startswith("Error")), "no output")
+            raise VukkaError(f"corner {c}: ngspice stopped before finishing it ({first}; see {wd}/corners.log)")
         seg = m.group(1)
         bad = FAILED.search(seg)
         if bad:
@@ -167,5 +167,11 @@ def run_corners(body, corners, control, workdir, timeout=1800, includes=(), name
                 vals[n] = float(v.group(1)) if v and v.group(1) else None
             except ValueError:
                 vals[n] = None
+        # ngspice reports a corner whose circuit it could not set up (after `reset`) on
+        # stderr, apart from the corner markers on stdout: the corner is the one that
+        # measured nothing
+        bad = FAILED.search(err)
+        if bad and want[c] and all(v is None for v in vals.values()):
+            raise VukkaError(f"corner {c}: simulation failed ({bad.group(0)}; see {wd}/corners.log)")
         res[c] = vals
     return res

@@ -58,18 +58,15 @@ def tool(name):
     return path
 
 
-def run(cmd, cwd=None, hang_guard=600, env=None, stdin=None, split_stderr=False, timeout=None):
+def run(cmd, cwd=None, hang_guard=600, env=None, stdin=None, split_stderr=False):
     """Run a tool; its verdict is read from its reports, never from its exit code.
     hang_guard: seconds after which the tool is taken to hang: it is stopped and
     HangGuard ("hang guard: <tool> stopped after N s") is raised. It is never a pass
     mark (no verdict depends on wall time); set it far above the tool's longest normal
-    run. `timeout` is the old name of hang_guard, still given by callers written before
-    the rename (vukka/spice.py, vukka/pnr.py).
+    run.
     OpenMP threads (ngspice) sleep when idle: busy-waiting ones slow parallel runs on
     two cores several-fold. With split_stderr the tool's notes on stderr cannot land
     in the middle of its printed values."""
-    if timeout is not None:
-        hang_guard = timeout
     name = Path(str(cmd[0])).name
     if STOP.is_set():
         raise Interrupted(f"interrupted: {name} not started")

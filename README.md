@@ -43,9 +43,13 @@ Commands:
     vukka datasheet dbuf_2    # docs/dbuf_2.md (committed) and a layout picture under build/
     make report               # regenerate reports/cells.md and reports/compare.md
     make ci-report            # run the tests and write reports/ci.md (each check, count, time)
+    vukka status              # the open list: what the brief and the issues ask that the last
+                              # test run did not prove (--all: the met rows too)
+    make release              # tag v<version> + build/release/vukka-<version>.tar.gz of lib/,
+                              # docs/, cells/; refused while the open list holds a row
 
-Corners (vukka/spec.py): tt (1.80 V, 25 C), ss (1.60 V, 100 C), ff (1.95 V, -40 C), and ff_hot
-(1.95 V, 125 C) for the hold margin.
+Corners: tt, ss and ff (the Liberty corners) and ff_hot (the hold margin); each one's model
+section, VDD, temperature and RC corner are in vukka/spec.py, the one table of corners and limits.
 
     vukka ts ring | vukka ts chain --stages 8 | vukka ts array --rows 2 --cols 2
                               # test structures through a pipe; each step reads the structures
@@ -144,6 +148,8 @@ compressor array reads right at all 260 reads.
                         the template stays in rules.py
     vukka/sdc.py        SDC text of a bench or block from the table (OpenSTA reads it)
     vukka/speccheck.py  the table against the brief, lib/, the LEF, OpenROAD's DEF and the SDC
+    vukka/brief.py      the brief as rows, each with the tests and figures that prove it
+    vukka/status.py     vukka status: the rows the last test run did not prove; vukka/release.py
     vukka/sim.py        vukka sim; vukka/margin.py: vukka margin
     vukka/compare.py    the comparison with the kit's cells
     vukka/characterize.py, liberty.py, lef.py, datasheet.py   the views (lib/, docs/)
@@ -158,6 +164,19 @@ copy of it.
 
 Generated files (GDS, extraction, SPEF, DEF, logs) go to `build/` and are never committed;
 `VUKKA_BUILD` names another build folder (and `VUKKA_ROOT` another tree of `cells/`).
+
+## What is not yet met
+
+`vukka/brief.py` is the brief as one table: every cell of the first release, the phase 2
+items, the test structures, the nine checks of the CI list, the damaged copies and the four
+planted faults, the brief's commands as typed (the full-size pipe included), and the figures
+the open issues set as targets (cell widths in sites, area against the kit, chain speed-ups).
+Each row names the tests that prove it and the figures a test must measure. `vukka status`
+prints every row that the last test run (build/ci_times.json) did not prove, with the
+reason: a named test that did not run or failed, a figure not measured or short of its
+target. No row is marked met by hand. `.ci/run` prints the list after the tests, whatever
+they gave; in CI only results newer than the run's start count, and the run's wall time is
+the figure of the 60-minute row.
 
 ## Checks and what a pass means
 - DRC: each cell is placed as OpenROAD tapcell would place it (tap, cell, tap) and in an
