@@ -33,7 +33,8 @@ def cells_md(results, seconds, jobs):
 # pattern); a test counts under the first check that claims it.
 GATE = [
     ("1. every cell rebuilt from source (drawn, pins on the site/track grid)",
-     [("test_cells", r"foundation|pins_on_grid"), ("test_model", r"every_cell_has_a_model|ports_match")]),
+     [("test_cells", r"foundation|pins_on_grid|width|area|device_types"),
+      ("test_model", r"every_cell_has_a_model|ports_match|specify")]),
     ("2. Magic full DRC and the kit's KLayout deck: 0 on each cell between taps and in the abutment array",
      [("test_cells", r"drc")]),
     ("3. netgen LVS against the hand-written schematic (and schematic = model)",
@@ -51,6 +52,9 @@ GATE = [
     ("7. KLayout XOR: no cell equal to a kit cell", [("test_anticopy", r"")]),
     ("views, datasheets, comparison bench and bad input (clear errors)",
      [("test_views", r""), ("test_compare", r""), ("test_bad_input", r"")]),
+    ("the table of corners and limits against the brief and the views; the open list and the "
+     "release gate; the brief's commands as typed",
+     [("test_spec", r""), ("test_status", r""), ("test_commands", r"")]),
 ]
 
 
