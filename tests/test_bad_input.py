@@ -233,7 +233,10 @@ def test_ctrl_c_during_lib_leaves_nothing_half_written(tmp_path):
     running tools stopped, no temp file left and none of the cell's views written."""
     cell, build = "dffr_1", tmp_path / "build"
     e = dict(os.environ, VUKKA_BUILD=str(build))
+    # as from a terminal: SIGINT at its default in the child (a run started in the
+    # background of a non-interactive shell inherits it ignored, and Python keeps that)
     p = subprocess.Popen([sys.executable, "-m", "vukka.cli", "lib", cell, "-c", "tt"], cwd=ROOT, env=e,
+                         preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL),
                          stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     # the count of polls is this wait's hang guard
     for _ in range(HANG_GUARD * 20):
