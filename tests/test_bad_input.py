@@ -1,4 +1,5 @@
 """Bad input: one-line error, non-zero exit, nothing half-written."""
+import ctypes
 import math
 import os
 import re
@@ -227,10 +228,22 @@ def _procs_in(folder):
     return out
 
 
-def test_ctrl_c_during_lib_leaves_nothing_half_written(tmp_path):
+def _sigint_to_a_worker_thread(pid):
+    """SIGINT to one thread of pid other than its main thread (tgkill), as a kernel may
+    deliver a Ctrl-C meant for the process: Python acts on it only in the main thread,
+    which must then not sleep until the work is done."""
+    libc = ctypes.CDLL(None, use_errno=True)
+    tids = sorted(int(t) for t in os.listdir(f"/proc/{pid}/task") if int(t) != pid)
+    assert tids, "vukka lib runs no thread beside its main one"
+    assert libc.tgkill(pid, tids[-1], signal.SIGINT) == 0, os.strerror(ctypes.get_errno())
+
+
+@pytest.mark.parametrize("to", ["process", "worker thread"])
+def test_ctrl_c_during_lib_leaves_nothing_half_written(tmp_path, to):
     """SIGINT to a real `vukka lib dffr_1 -c tt` (about 20 s: its arcs, then its timing
-    checks' searches) once ngspice has its first deck: exit 130 with one line, the
-    running tools stopped, no temp file left and none of the cell's views written."""
+    checks' searches) once ngspice has its first deck, sent to the process or to one of
+    its worker threads: exit 130 with one line, the running tools stopped, no temp file
+    left and none of the cell's views written."""
     cell, build = "dffr_1", tmp_path / "build"
     e = dict(os.environ, VUKKA_BUILD=str(build))
     # as from a terminal: SIGINT at its default in the child (a run started in the
@@ -244,7 +257,10 @@ def test_ctrl_c_during_lib_leaves_nothing_half_written(tmp_path):
             break
         time.sleep(0.05)
     assert p.poll() is None, "vukka lib ended before it could be interrupted: " + p.communicate()[1]
-    p.send_signal(signal.SIGINT)
+    if to == "process":
+        p.send_signal(signal.SIGINT)
+    else:
+        _sigint_to_a_worker_thread(p.pid)
     out, err = p.communicate(timeout=HANG_GUARD)
     assert p.returncode == 130, err
     assert "Traceback" not in err, err

@@ -6,7 +6,7 @@ import subprocess
 import sys
 import tempfile
 import threading
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
 ROOT = Path(os.environ.get("VUKKA_ROOT", Path(__file__).resolve().parent.parent))
@@ -125,7 +125,7 @@ def pmap(fn, items, jobs):
     top = not STOP.is_set()
     try:
         futs = [ex.submit(fn, x) for x in items]
-        return [f.result() for f in futs]
+        return [_result(f) for f in futs]
     except KeyboardInterrupt:
         interrupt()
         raise
@@ -133,6 +133,19 @@ def pmap(fn, items, jobs):
         ex.shutdown(wait=True, cancel_futures=True)
         if top and threading.current_thread() is threading.main_thread():
             STOP.clear()     # every thread of this pool has ended: the process may run tools again
+
+
+# How often a thread waiting on others looks up: a kernel may hand Ctrl-C to any thread of
+# the process, and Python acts on it only when the main thread runs; a wait that never
+# wakes would let the work run to its end (and write its views) before the interrupt
+WAKE = 0.2
+
+
+def _result(f):
+    """f.result(), waking every WAKE s so that a pending Ctrl-C is acted on."""
+    while not wait([f], timeout=WAKE).done:
+        pass
+    return f.result()
 
 
 def atomic_write(path, data):
@@ -171,6 +184,8 @@ def atomic_write_all(texts, mode=0o644):
     if they did not exist), so the targets are all old or all new, and no temp file is
     left. Ctrl-C is held back while this runs (in the main thread)."""
     items = [(Path(p), t) for p, t in texts.items()]
+    if STOP.is_set():                # interrupted: a thread that ran on writes nothing
+        raise Interrupted(f"interrupted: none of the {len(items)} file(s) was written")
     tmps, backups, done, cur = {}, {}, [], None
     with _held_signals():
         try:
