@@ -1,20 +1,14 @@
 * dor4_4: footed domino OR4, drive 4: Y = A | B | C | D in evaluate (CLK high), 0 in precharge.
 * Hand-written schematic (not derived from the layout). Inputs must be monotonic rising
-* during evaluate. Each input has its own nfet_01v8_lvt footer; pairs share VGND; one
-* precharge pmos per footer; keeper: long hvt pmos.
+* during evaluate. Every input an nfet_01v8_lvt from DYN to the footer node N1, one
+* footer for all; one precharge pmos; keeper: long hvt pmos.
 .subckt dor4_4 A B C D CLK VGND VNB VPB VPWR Y
+XMF N1 CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
 XMEA DYN A N1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
-XMFA N1 CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
-XMPREA DYN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
-XMEB DYN B N2 VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
-XMFB N2 CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
-XMPREB DYN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
-XMEC DYN C N3 VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
-XMFC N3 CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
-XMPREC DYN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
-XMED DYN D N4 VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
-XMFD N4 CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
-XMPRED DYN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
+XMEB DYN B N1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
+XMEC DYN C N1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
+XMED DYN D N1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
+XMPRE DYN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMK DYN Y VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=1.0
 XMN Y DYN VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XMP Y DYN VPWR VPB sky130_fd_pr__pfet_01v8 w=1.95 l=0.15

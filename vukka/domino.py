@@ -19,6 +19,7 @@ poly.4 of the keeper's endcap); its length sets its strength.
 """
 from .draw import (Cell, devrow, wire_rails, poly_pad, strap_to, m1_via, m1_wire, track_clear_of_rail,
                    join_straps_m1, m1_line, m2_tracks, m2_join, tap_column)
+from . import dense
 from .families import sites_for
 from .rules import r, snap
 from .tools import VukkaError
@@ -402,39 +403,70 @@ def parallel_rail(inputs, w_eval, w_pre, n_inv, w_inv_n, w_inv_p, dyn="DYN", y="
     return rail(nev, pre, pads, P, last + 2 * P, w_pre / 2, n_inv, w_inv_n, w_inv_p, dyn=dyn, y=y)
 
 
+def _series_pull(inputs, footed, first):
+    """A footed (footless) AND's pull-down from the rail: footer, the inputs from the
+    last to the first (the first nearest DYN), DYN. Pads alternate under the nmos and
+    in the lower channel, the one beside the footer's CLK pad under the nmos; `first`
+    is where the pad of the input beside the rail side goes."""
+    pull = [dense.gate("CLK", "clk")] if footed else []
+    for k, a in enumerate(reversed(inputs)):
+        if k:
+            pull.append(dense.junction())
+        pull.append(dense.gate(a, first if k % 2 == 0 else ("above" if first == "below" else "below")))
+    return pull + [dense.contact("DYN", "up")]
+
+
+def dseries_dense(name, inputs, footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
+    """A single-rail domino AND of `inputs` (one input: a buffer) in the dense frame;
+    of the two ways the pads can alternate, the narrower cell."""
+    best = None
+    for first in ("below", "above"):
+        if first == "above" and len(inputs) < 2:
+            continue
+        try:
+            c = dense.build(name, _series_pull(inputs, footed, first), footed, w_eval, w_pre, w_pre,
+                            n_inv, w_inv_n, w_inv_p)
+        except ValueError:
+            continue
+        if best is None or c.sites < best.sites:
+            best = c
+    if best is None:
+        raise ValueError(f"{name}: the dense frame has no arrangement for inputs {inputs}")
+    return best
+
+
 def dbuf(name, footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
     """Domino buffer: a one-input domino AND."""
-    return dseries(name, ["A"], footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p)
+    return dseries_dense(name, ["A"], footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p)
 
 
 def dand(name, n, w_eval, w_pre, n_inv, w_inv_n, w_inv_p, footed=True):
     """Domino AND of inputs A, B, C, D (first n)."""
-    return dseries(name, list("ABCD"[:n]), footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p)
+    return dseries_dense(name, list("ABCD"[:n]), footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p)
 
 
-def dor(name, n, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
-    """Footed domino OR of inputs A, B, C, D (first n, even)."""
-    return dparallel(name, list("ABCD"[:n]), w_eval, w_pre, n_inv, w_inv_n, w_inv_p)
+def dor(name, n, w_eval, w_pre, n_inv, w_inv_n, w_inv_p, w_keep=None):
+    """Footed domino OR of inputs A, B, C, D (first n): every branch over one footer,
+    inputs between the footer node N1 and DYN contacts in turn:
+      nmos  VGND | CLK | N1 | A | DYN | B | N1 | C | DYN | D | N1   (N1 joined on met1)
+    One precharge device of w_pre; the keeper w_keep (default w_pre / 2)."""
+    pull = [dense.gate("CLK", "clk"), dense.contact("N1")]
+    for k, a in enumerate("ABCD"[:n]):
+        pull += [dense.gate(a, "below"), dense.contact("DYN", "up") if k % 2 == 0 else dense.contact("N1")]
+    if pull[-1][1] == "DYN":
+        pass
+    return dense.build(name, pull, True, w_eval, w_pre, w_keep or snap(w_pre / 2), n_inv, w_inv_n, w_inv_p)
 
 
-def dmaj(name, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
-    """Footed domino majority (carry) of A, B, C: three AND branches, each with its own
-    footer, so that no internal node needs a wire and every input sits in two of them.
-      nmos  DYN | A | B | CLK | VGND | CLK | C | B | DYN | A | C | CLK | VGND
-      pmos  DYN (b) DYN | CLK | VPWR | CLK | DYN (b) DYN | CLK | VPWR
-    The two gates of an input join on a poly bar: A under the pads, B on the pad track
-    (its pad on the bar), C between the rows (its pad in the lower channel)."""
-    P, H2, L0 = r("gate.pitch"), r("gate.pitch") / 2, r("poly.width")
-    g = lambda net, x: ("g", net, x, w_eval, L0, "nfet_lvt")
-    nev = [("c", "DYN", 0), g("A", H2), g("B", 3 * H2), g("CLK", 5 * H2), ("c", "VGND", 3 * P),
-           g("CLK", 7 * H2), g("C", 9 * H2), g("B", 11 * H2), ("c", "DYN", 6 * P),
-           g("A", 13 * H2), g("C", 15 * H2), g("CLK", 17 * H2), ("c", "VGND", 9 * P)]
-    pg = lambda x: ("g", "CLK", x, w_pre, L0, "pfet")
-    pre = [("c", "DYN", 0), ("b",), ("c", "DYN", 2 * P), pg(5 * H2), ("c", "VPWR", 3 * P), pg(7 * H2),
-           ("c", "DYN", 4 * P), ("b",), ("c", "DYN", 8 * P), pg(17 * H2), ("c", "VPWR", 9 * P)]
-    pads = {"A": ("below", 7 * P), "B": ("below", 2 * P), "C": ("lo", 4 * P)}
-    return domino(name, nev, pre, pads, P, 10 * P, w_pre, n_inv, w_inv_n, w_inv_p,
-                  joins={"A": "deep", "B": "pad", "C": "mid"})
+def dmaj(name, w_eval, w_pre, n_inv, w_inv_n, w_inv_p, w_keep=None):
+    """Footed domino majority (carry) of A, B, C on one shared tree over one footer:
+    DYN-A-B-N1 and DYN-C-Z, Z-(A | B)-N1, six evaluate devices:
+      nmos  VGND | CLK | N1 | B . A | DYN | C | Z | A | N1 | B | Z   (N1, Z on met1; A, B on met2)
+    One precharge device of w_pre; the keeper w_keep (default w_pre)."""
+    g, ct = dense.gate, dense.contact
+    pull = [g("CLK", "clk"), ct("N1"), g("B"), dense.junction(), g("A"), ct("DYN", "up"), g("C"), ct("Z"),
+            g("A"), ct("N1"), g("B"), ct("Z")]
+    return dense.build(name, pull, True, w_eval, w_pre, w_keep or w_pre, n_inv, w_inv_n, w_inv_p)
 
 
 def dand2_dual(name, w_and, w_or, w_pre_and, w_pre_or, n_inv, w_inv_n, w_inv_p):

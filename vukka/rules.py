@@ -56,6 +56,7 @@ RULES = {
     "licon.psdm_space":    _R(0.11, "licon.9", "poly licon spacing to psdm"),
     "licon.gate_space":    _R(0.055, "licon.11", "diff licon spacing to gate"),
     "licon.poly_diff":     _R(0.19, "licon.14", "poly licon spacing to diff"),
+    "licon.poly_pdiff":    _R(0.235, "licon.9+psdm.5a", "poly licon spacing to p+ diff"),
     "licon.npc_enc":       _R(0.10, "licon.15", "npc enclosure of poly licon"),
     "licon.npc_diffcon":   _R(0.09, "licon.13", "diff licon spacing to npc"),
     "npc.width":           _R(0.27, "npc.1", "min npc width"),
@@ -87,8 +88,10 @@ RULES = {
     "sdm.enc_diff":        _R(0.125, "nsd.5a/psd.5a", "n/psdm enclosure of diff"),
     "sdm.width":           _R(0.38, "nsd.1/psd.1", "min n/psdm width"),
     "vt.width":            _R(0.38, "hvtp.1/lvtn.1a", "min hvtp/lvtn width"),
+    "vt.space":            _R(0.38, "lvtn.2/hvtp.2", "min hvtp/lvtn spacing"),
     "vt.enc_gate":         _R(0.18, "hvtp.3/lvtn.4b", "hvtp/lvtn enclosure of gate"),
     "vt.fet_space":        _R(0.36, "lvtn.3a/hvtp.4", "spacing of a marked fet to an unmarked fet"),
+    "vt.sd_space":         _R(0.415, "lvtn.3b", "lvt fet to an unmarked fet on one diffusion, in the S/D direction"),
     # latch-up
     "lu.tap_reach":        _R(15.0, "LU.2/LU.3", "max distance of any diffusion to a tap"),
 }
