@@ -10,7 +10,7 @@ XMEB1 X B N1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.98 l=0.15
 XMEC DYN C Z VNB sky130_fd_pr__nfet_01v8_lvt w=0.98 l=0.15
 XMEA2 Z A N1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.98 l=0.15
 XMEB2 Z B N1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.98 l=0.15
-XMPRE DYN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XMPRE DYN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMK DYN Y VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.0
 XMN Y DYN VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XMP Y DYN VPWR VPB sky130_fd_pr__pfet_01v8 w=1.95 l=0.15

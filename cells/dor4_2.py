@@ -3,4 +3,4 @@ from vukka.domino import dor
 
 
 def build():
-    return dor("dor4_2", 4, w_eval=0.84, w_pre=0.84, n_inv=1, w_inv_n=0.42, w_inv_p=1.26)
+    return dor("dor4_2", 4, w_eval=0.84, w_pre=1.26, w_keep=0.42, w_foot=1.12, n_inv=1, w_inv_n=0.42, w_inv_p=1.26)

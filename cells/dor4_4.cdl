@@ -3,12 +3,12 @@
 * during evaluate. Every input an nfet_01v8_lvt from DYN to the footer node N1, one
 * footer for all; one precharge pmos; keeper: long hvt pmos.
 .subckt dor4_4 A B C D CLK VGND VNB VPB VPWR Y
-XMF N1 CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
+XMF N1 CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1.12 l=0.15
 XMEA DYN A N1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
 XMEB DYN B N1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
 XMEC DYN C N1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
 XMED DYN D N1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
-XMPRE DYN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+XMPRE DYN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
 XMK DYN Y VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=1.0
 XMN Y DYN VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XMP Y DYN VPWR VPB sky130_fd_pr__pfet_01v8 w=1.95 l=0.15

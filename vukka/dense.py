@@ -206,19 +206,27 @@ class Frame:
         cg, L0 = _cg(), r("poly.width")
         series = snap(L0 + r("poly.space"))
         self.items = []
-        prev, x_prev = ("c", "VGND", "rail"), 0.0
+        gw = lambda it: self.w_foot if it[2] == "clk" else self.w_eval
+        real = [it for it in self.pull if it[0] != "x"]
+
+        def col(k):
+            """A contact's column: as wide as the wider gate beside it."""
+            near = [real[j] for j in (k - 1, k + 1) if 0 <= j < len(real) and real[j][0] == "g"]
+            return max(gw(g) for g in near)
+        prev, x_prev, k = ("c", "VGND", "rail"), 0.0, -1
         for it in self.pull:
             if it[0] == "x":
                 self.items.append((it, None))
                 continue
-            w = self.w_foot if it[0] == "g" and it[2] == "clk" else self.w_eval
+            k += 1
+            w = gw(it) if it[0] == "g" else col(k)
             if it[0] == "g":
                 if prev[0] == "c":
-                    d = self.g_clk if prev[2] == "rail" else cg
+                    d = self.g_clk if prev[2] == "rail" else (_cg_wide() if col(k - 1) > w + 1e-9 else cg)
                 else:
                     d = series
             else:
-                d = cg
+                d = _cg_wide() if w > gw(prev) + 1e-9 else cg
             x = snap(x_prev + d)
             for _ in range(MAX_STEPS):
                 sh = self._gate_shapes(it[1], it[2], x, w) if it[0] == "g" else self._contact_shapes(it[1], it[2], x, w)

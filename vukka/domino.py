@@ -445,28 +445,29 @@ def dand(name, n, w_eval, w_pre, n_inv, w_inv_n, w_inv_p, footed=True):
     return dseries_dense(name, list("ABCD"[:n]), footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p)
 
 
-def dor(name, n, w_eval, w_pre, n_inv, w_inv_n, w_inv_p, w_keep=None):
+def dor(name, n, w_eval, w_pre, n_inv, w_inv_n, w_inv_p, w_keep=None, w_foot=None):
     """Footed domino OR of inputs A, B, C, D (first n): every branch over one footer,
     inputs between the footer node N1 and DYN contacts in turn:
       nmos  VGND | CLK | N1 | A | DYN | B | N1 | C | DYN | D | N1   (N1 joined on met1)
-    One precharge device of w_pre; the keeper w_keep (default w_pre / 2)."""
+    One precharge device of w_pre, the footer w_foot (default w_eval); the keeper w_keep
+    (default w_pre / 2)."""
     pull = [dense.gate("CLK", "clk"), dense.contact("N1")]
     for k, a in enumerate("ABCD"[:n]):
         pull += [dense.gate(a, "below"), dense.contact("DYN", "up") if k % 2 == 0 else dense.contact("N1")]
-    if pull[-1][1] == "DYN":
-        pass
-    return dense.build(name, pull, True, w_eval, w_pre, w_keep or snap(w_pre / 2), n_inv, w_inv_n, w_inv_p)
+    return dense.build(name, pull, True, w_eval, w_pre, w_keep or snap(w_pre / 2), n_inv, w_inv_n, w_inv_p,
+                       w_foot=w_foot)
 
 
-def dmaj(name, w_eval, w_pre, n_inv, w_inv_n, w_inv_p, w_keep=None):
+def dmaj(name, w_eval, w_pre, n_inv, w_inv_n, w_inv_p, w_keep=None, w_foot=None):
     """Footed domino majority (carry) of A, B, C on one shared tree over one footer:
     DYN-A-B-N1 and DYN-C-Z, Z-(A | B)-N1, six evaluate devices:
       nmos  VGND | CLK | N1 | B . A | DYN | C | Z | A | N1 | B | Z   (N1, Z on met1; A, B on met2)
-    One precharge device of w_pre; the keeper w_keep (default w_pre)."""
+    One precharge device of w_pre, the footer w_foot (default w_eval); the keeper w_keep
+    (default w_pre)."""
     g, ct = dense.gate, dense.contact
     pull = [g("CLK", "clk"), ct("N1"), g("B"), dense.junction(), g("A"), ct("DYN", "up"), g("C"), ct("Z"),
             g("A"), ct("N1"), g("B"), ct("Z")]
-    return dense.build(name, pull, True, w_eval, w_pre, w_keep or w_pre, n_inv, w_inv_n, w_inv_p)
+    return dense.build(name, pull, True, w_eval, w_pre, w_keep or w_pre, n_inv, w_inv_n, w_inv_p, w_foot=w_foot)
 
 
 def dand2_dual(name, w_and, w_or, w_pre_and, w_pre_or, n_inv, w_inv_n, w_inv_p):
