@@ -1,6 +1,10 @@
 """Domino cells: precharge pmos, nfet_01v8_lvt evaluation (and footer), HI-skew output
 inverter, long-channel pfet_01v8_hvt keeper fed back from the output.
 
+Single-rail cells (dbuf, dand, dor, dmaj) are drawn in the dense frame (vukka/dense.py):
+their builders here give only the pull-down. The multi-rail cells below still use the
+rail frame that follows.
+
 Every domino cell shares one frame (`domino`): x0 is the first dynamic-node (DYN)
 column; left of it the keeper (VPWR | keeper(Y) | DYN), right of the pull-down network
 the output inverter (rail | DYN gate | Y ...). A builder says only what sits between:
@@ -340,19 +344,9 @@ def _place(name, rails):
     return c
 
 
-def domino(name, n_items, p_items, pads, clk_pad, inv0, w_pre, n_inv, w_inv_n, w_inv_p, joins=None):
-    """A single-rail domino cell (see rail() for the arguments)."""
-    return _place(name, [rail(n_items, p_items, pads, clk_pad, inv0, w_pre, n_inv, w_inv_n, w_inv_p, joins)])
-
-
 def dual(name, rails):
     """A dual-rail (DCVS) domino cell: its rails side by side, sharing CLK."""
     return _place(name, rails)
-
-
-def dseries(name, inputs, footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
-    """Domino AND of `inputs` (one input: a buffer); see series_rail."""
-    return _place(name, [series_rail(inputs, footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p)])
 
 
 def series_rail(inputs, footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p, dyn="DYN", y="Y"):
@@ -371,11 +365,6 @@ def series_rail(inputs, footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p, dyn="DYN
     pre = [("c", "DYN", 0), ("c", "DYN", n * P), ("g", "CLK", xc, w_pre, L0, "pfet"), ("c", "VPWR", (n + 1) * P)]
     pads = {a: ("below" if k % 2 == 0 else "lo", k * P) for k, a in enumerate(inputs)}
     return rail(nev, pre, pads, n * P, (n + 2) * P, w_pre, n_inv, w_inv_n, w_inv_p, dyn=dyn, y=y)
-
-
-def dparallel(name, inputs, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
-    """Footed domino OR of `inputs`; see parallel_rail."""
-    return _place(name, [parallel_rail(inputs, w_eval, w_pre, n_inv, w_inv_n, w_inv_p)])
 
 
 def parallel_rail(inputs, w_eval, w_pre, n_inv, w_inv_n, w_inv_p, dyn="DYN", y="Y"):
