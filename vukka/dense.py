@@ -18,16 +18,17 @@ Wiring:
 - CLK: footer and precharge gates are one straight poly; the pad sits on it in the
   lower channel.
 - Inputs: a pad under the nmos (the first track a router reaches) or in the lower
-  channel; an input with two gates joins its pads on met2.
+  channel; an input with two gates has one pad and a poly bar under the pads.
 - Y: the inverter's drain straps join on met1, which runs over the pmos to the
-  keeper's gate pad above the keeper.
+  keeper's gate pad above the keeper; the pin is the nmos strap, carried down to the
+  pad track.
 - Inner nodes with two contacts (an OR's footer node) join on met1 over the nmos.
 Every pin is a li1 box holding an mcon square on a site/track crossing that a router's
 met1 landing can reach; the cell is as wide as its devices and the abutment spacing
 need, with the left margin chosen so that every pin reaches such a crossing.
 """
 from .draw import (Cell, devrow, wire_rails, poly_pad, strap_to, m1_via, m1_wire, join_straps_m1,
-                   m2_join, m2_tracks, track_clear_of_rail)
+                   track_clear_of_rail)
 from .rules import r, snap
 from .tools import VukkaError
 
@@ -84,9 +85,13 @@ class _Shapes:
         self.by = {k: [] for k in SPACE}
 
     def clear_of(self, shapes):
+        """poly keeps poly.2 from any other item's poly, of its own net too (a notch
+        between two pieces of one net that are joined elsewhere is a spacing error), unless
+        they touch; li1 keeps li.3 from other nets."""
         for lay, net, b in shapes:
             for n2, b2 in self.by[lay]:
-                if n2 != net and _gap(b, b2) < r(SPACE[lay]) - 1e-9:
+                g = _gap(b, b2)
+                if g < r(SPACE[lay]) - 1e-9 and (n2 != net or (lay == "poly" and g > 1e-9)):
                     return False
         return True
 
@@ -98,8 +103,9 @@ class _Shapes:
 # ---- the pull-down items ----------------------------------------------------------------
 def gate(net, pad="below"):
     """An nmos gate of the pull-down; pad: "below" (under the nmos), "above" (lower
-    channel), "clk" (the footer: straight up to the precharge gate), None (no pad: an
-    input's second gate joins on met2 from its own pad, so every gate has one)."""
+    channel), "clk" (the footer: straight up to the precharge gate), "bar" (no pad: its
+    line runs down to a poly bar under the pads that joins it to the input's gate with
+    a pad below)."""
     return ("g", net, pad)
 
 
@@ -174,6 +180,8 @@ class Frame:
                     ("li", net, (x - lh, self.lo - lv, x + lh, self.lo + lv))]
         elif pad == "clk":
             y1 = r("pdiff.bottom")
+        elif pad == "bar":
+            y0 = snap(self.ya - pv - r("poly.space") - L0)
         out.append(("poly", net, (x - L0 / 2, y0, x + L0 / 2, y1)))
         return out
 
@@ -247,7 +255,7 @@ class Frame:
 
 def _reach(c, box, net, m1_obs, edge):
     """Extend a pin's li1 box along x to hold an mcon square on a site/track crossing
-    whose met1 landing clears the rails and every met1 of another net; None if no
+    whose met1 landing clears the rails and every met1 of the cell; None if no
     crossing is reachable without coming within li.space of another net's li1."""
     hs = r("mcon.size") / 2
     lo_t = track_clear_of_rail()
@@ -266,7 +274,8 @@ def _reach(c, box, net, m1_obs, edge):
             if any(n2 != net and _gap(ext, b2) < r("li.space") - 1e-9 for n2, b2 in c._li):
                 continue
             land = (s - lx, t - ly, s + lx, t + ly)
-            if any(n2 != net and _gap(land, b2) < r("m1.space") - 1e-9 for n2, b2 in m1_obs):
+            # the LEF makes every in-cell met1 an obstruction, whatever its net
+            if any(_gap(land, b2) < r("m1.space") - 1e-9 for _, b2 in m1_obs):
                 continue
             cost = (ext[2] - ext[0]) - (box[2] - box[0])
             if best is None or cost < best[0]:
@@ -395,20 +404,26 @@ def _draw(name, f, sites, X):
     m1.append(("Y", m1_wire(c, xy, snap(yp[1] + hs), xy, yk)))
     m1.append(("Y", m1_wire(c, xy, yk, kg[0], yk)))
     m1.append(("Y", m1_wire(c, xy, snap(yn[3] - hs), xy, snap(yp[1] + hs))))
-    pins["Y"] = [yn, yp]
-    # an input with two pads joins them on met2
-    twice = {k: v for k, v in pins.items() if k not in ("CLK", "Y") and len(v) > 1}
-    if twice:
-        from .domino import _tracks_for
-        tracks = m2_tracks(f.nb)             # stubs stay under the inner nodes' met1
-        want = [(k, min(snap((b[0] + b[2]) / 2) for b in v), max(snap((b[0] + b[2]) / 2) for b in v), 0, hi)
-                for k, v in twice.items()]
-        for k, yt in _tracks_for(want, tracks).items():
-            xs = [snap((b[0] + b[2]) / 2) for b in twice[k]]
-            m2_join(c, xs, ya, yt)
-            hv = r("via.size") / 2 + r("m1.via_enc1")
-            for x in xs:
-                m1.append((k, (x - 0.115, ya - 0.145, x + 0.115, max(ya, yt) + hv)))
+    # the pin: the nmos drain strap carried down to the pad track under the inverter,
+    # where no met1 of the cell is (the pmos strap is covered by the Y run)
+    pins["Y"] = [c.li(yn[0], snap(ya - r("li.width") / 2), yn[2], yn[3], "Y")]
+    # an input with a gate without a pad ("bar") joins its gates on a poly bar under the
+    # pads; bars of different inputs keep poly.2
+    ybar = snap(ya - _pad_half()[1] - r("poly.space") - L0 / 2)
+    bars = {}
+    for it, x in f.items:
+        if it[0] == "g" and it[2] in ("bar", "below") and any(j[0] == "g" and j[1] == it[1] and j[2] == "bar"
+                                                            for j, _ in f.items):
+            bars.setdefault(it[1], []).append(snap(X + x))
+    spans = sorted((min(xs), max(xs), net) for net, xs in bars.items())
+    for (a0, a1, n0), (b0, b1, n1) in zip(spans, spans[1:]):
+        if b0 - a1 < L0 + r("poly.space") - 1e-9:
+            raise ValueError(f"the poly bars of {n0} and {n1} come within poly.2")
+    for net, xs in bars.items():
+        for x in xs:
+            g = ng_at[round(x, 3)]
+            c.poly_wire(x, g[3][0], x, ybar)
+        c.poly_wire(min(xs), ybar, max(xs), ybar)
     # npc over pads, and Vt markers over gates with a contact between them: shapes
     # closer than their spacing rule become one
     _close(c, "npc", "npc.space")

@@ -449,13 +449,14 @@ def dor(name, n, w_eval, w_pre, n_inv, w_inv_n, w_inv_p, w_keep=None, w_foot=Non
 
 def dmaj(name, w_eval, w_pre, n_inv, w_inv_n, w_inv_p, w_keep=None, w_foot=None):
     """Footed domino majority (carry) of A, B, C on one shared tree over one footer:
-    DYN-A-B-N1 and DYN-C-Z, Z-(A | B)-N1, six evaluate devices:
-      nmos  VGND | CLK | N1 | B . A | DYN | C | Z | A | N1 | B | Z   (N1, Z on met1; A, B on met2)
-    One precharge device of w_pre, the footer w_foot (default w_eval); the keeper w_keep
-    (default w_pre)."""
+    DYN-A-B-N1 (AB) and DYN-C-Z, Z-(A | B)-N1 (C(A+B)), six evaluate devices:
+      nmos  VGND | CLK | N1 | A | Z | C | DYN | A . B | N1 | B | Z   (N1, Z on met1)
+    Each input's second gate joins its first on a poly bar under the pads (A's passes
+    under C's pad, B's under nothing). One precharge device of w_pre, the footer w_foot
+    (default w_eval); the keeper w_keep (default w_pre)."""
     g, ct = dense.gate, dense.contact
-    pull = [g("CLK", "clk"), ct("N1"), g("B"), dense.junction(), g("A"), ct("DYN", "up"), g("C"), ct("Z"),
-            g("A"), ct("N1"), g("B"), ct("Z")]
+    pull = [g("CLK", "clk"), ct("N1"), g("A", "bar"), ct("Z"), g("C"), ct("DYN", "up"), g("A"), dense.junction(),
+            g("B"), ct("N1"), g("B", "bar"), ct("Z")]
     return dense.build(name, pull, True, w_eval, w_pre, w_keep or w_pre, n_inv, w_inv_n, w_inv_p, w_foot=w_foot)
 
 
