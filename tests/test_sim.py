@@ -1,6 +1,8 @@
 """ngspice on the Magic-extracted netlists: function against the Verilog models at a
 typical and a slow corner, and the behaviours the domino circuits must show."""
+import json
 import re
+from pathlib import Path
 
 import pytest
 
@@ -134,3 +136,39 @@ def test_flop_checks_found(cell, simulated):
         assert r["setup_r_ps"] + r["hold_r_ps"] > 0 and r["setup_f_ps"] + r["hold_f_ps"] > 0, r
         assert r["recovery_ps"] + r["removal_ps"] > 0, r
     assert rep["ss"]["clkq_r_ps"] > rep["tt"]["clkq_r_ps"]
+
+
+# ---- issue 15: the dense rows no slower and no hungrier than the cells they replace ----------
+BEFORE = json.loads((Path(__file__).parent / "cases" / "issue15_before.json").read_text())
+
+
+@pytest.mark.parametrize("cell", sorted(BEFORE["cells"]))
+def test_dense_rows_no_slower(cell, simulated, figure):
+    """At the bench (tt), the redrawn cell's slowest clock arc and slowest data arc are at
+    most 5 % slower and its energy per cycle not higher than before the dense rows
+    (tests/cases/issue15_before.json, measured the same way on commit e009c61)."""
+    ratios, bad = sim.against_before(BEFORE["cells"][cell], simulated(cell)["corners"]["tt"])
+    for k, v in ratios.items():
+        figure(f"redrawn.{cell}.{k}", v, "x")
+    assert bad == [], (cell, ratios)
+
+
+def test_against_before_limits():
+    """The redraw criterion at its limits: a slowest arc 1.05x passes, 1.0501x fails (each
+    kind: clock, data); energy 1.0x passes, 1.0001x fails; a footless cell (no clk_y) is
+    held by its precharge arc."""
+    from vukka.spec import REDRAWN
+    base = {"clk_y_ps": 100.0, "a_y_ps": 100.0, "pre_y_ps": 200.0, "energy_fJ": 100.0}
+    m = REDRAWN["arc_ratio_max"]
+    assert sim.against_before(base, dict(base))[1] == []
+    assert sim.against_before(base, dict(base, pre_y_ps=200.0 * m))[1] == []
+    assert sim.against_before(base, dict(base, pre_y_ps=200.0 * (m + 1e-4)))[1]
+    # the evaluate arc may grow up to the old slowest clock arc's limit, not past it
+    assert sim.against_before(base, dict(base, clk_y_ps=200.0 * m))[1] == []
+    assert sim.against_before(base, dict(base, clk_y_ps=200.0 * (m + 1e-4)))[1]
+    assert sim.against_before(base, dict(base, a_y_ps=100.0 * m))[1] == []
+    assert sim.against_before(base, dict(base, a_y_ps=100.0 * (m + 1e-4)))[1]
+    assert sim.against_before(base, dict(base, energy_fJ=100.0 * REDRAWN["energy_ratio_max"]))[1] == []
+    assert sim.against_before(base, dict(base, energy_fJ=100.0 * (REDRAWN["energy_ratio_max"] + 1e-4)))[1]
+    nf = {"clk_y_ps": None, "a_y_ps": 100.0, "pre_y_ps": 200.0, "energy_fJ": 100.0}
+    assert sim.against_before(nf, dict(nf, pre_y_ps=200.0 * (m + 1e-4)))[1]

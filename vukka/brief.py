@@ -261,6 +261,11 @@ ROWS += _width_rows("issue 15", {"dbuf_4": 10, "dbufnf_2": 10, "dbufnf_4": 10, "
 ROWS += [_area_row("dbuf_2", 4.47, "issue 15"), _area_row("dand2_2", 2.93, "issue 15"),
          _area_row("dor4_2", 4.2, "issue 15"), _area_row("dmaj3_2", 2.8, "issue 15")]
 ROWS += [
+    Item("redrawn.no_slower", "check",
+         "No dense single-rail cell's slowest data or clock arc at tt more than 5 % slower at the bench load "
+         "than before the dense rows, nor its energy per cycle higher",
+         _t("tests/test_sim.py::test_dense_rows_no_slower[*]", "tests/test_sim.py::test_against_before_limits"),
+         source="issue 15"),
     Item("margin.keeper_upper", "check",
          "The keeper may not slow the slowest evaluate arc at ss by more than the stated fraction "
          "(a keeper at L 0.15 must fail)", _t("tests/test_sim.py::test_keeper_slowdown_bounded[*]"), source="issue 15"),

@@ -568,3 +568,20 @@ def rises_per_evaluate(cell, corner="tt", cycles=3):
     res = spice.run_corners("\n".join(body), [corner], lambda c, vdd, tt: ctl.replace("{half}", f"{vdd / 2:g}"),
                             workdir("sim", cell, "rises"), includes=[sp])[corner]
     return [sum(res.get(f"w{k}r{r}") is not None for r in (1, 2, 3)) for k in range(len(windows))]
+
+
+def against_before(before, after, limits=None):
+    """A redrawn cell's bench figures (vukka sim at tt: clk_y_ps, a_y_ps, pre_y_ps,
+    energy_fJ) against the same figures before it was redrawn. Returns ({"clock", "data",
+    "energy": after / before}, [what exceeds spec.REDRAWN])."""
+    from .spec import REDRAWN
+    lim = limits or REDRAWN
+    slow = lambda f, ks: max(f[k] for k in ks if f.get(k) is not None)
+    ratios = {"clock": slow(after, ("clk_y_ps", "pre_y_ps")) / slow(before, ("clk_y_ps", "pre_y_ps")),
+              "data": after["a_y_ps"] / before["a_y_ps"],
+              "energy": after["energy_fJ"] / before["energy_fJ"]}
+    bad = [f"slowest {k} arc {v:.3f}x before (limit {lim['arc_ratio_max']}x)"
+           for k, v in ratios.items() if k != "energy" and v > lim["arc_ratio_max"] + 1e-12]
+    if ratios["energy"] > lim["energy_ratio_max"] + 1e-12:
+        bad.append(f"energy per cycle {ratios['energy']:.3f}x before (limit {lim['energy_ratio_max']}x)")
+    return {k: round(v, 4) for k, v in ratios.items()}, bad

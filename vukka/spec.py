@@ -66,6 +66,11 @@ def load_grid(drive_um, lib=LIBERTY):
     cmax = max(lib["c_per_um"] * drive_um, lib["c_floor"] * lib["c_min"])
     return geometric(lib["c_min"], cmax, lib["points"])
 
+# --- a redrawn cell against its figures before the redraw (issue 15's dense rows) -----
+# at the bench (vukka sim, tt): its slowest clock arc (evaluate, precharge) and its
+# slowest data arc no more than 5 % slower, its energy per cycle not higher
+REDRAWN = {"arc_ratio_max": 1.05, "energy_ratio_max": 1.0}
+
 # --- vukka sim: the stated bench -------------------------------------------------
 SIM = {
     "slew": 50e-12,        # s, 0-100 % ramp of every input edge
