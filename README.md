@@ -105,7 +105,12 @@ compressor array reads right at all 260 reads.
   beside a cell with them and tap_1, so that no cell is out of latch-up reach)
 - domino (pfet precharge, nfet_01v8_lvt evaluate, hvt long-channel keeper, HI-skew inverter):
   dbuf_2/4/8 (footed), dbufnf_2/4/8 (footless), dand2/3/4 and dor2/4 at drives 2 and 4,
-  the majority (carry) dmaj3_2, and the launch gate dlaunch_2 (Y = Q & CLK)
+  the majority (carry) dmaj3_2/4, and the launch gate dlaunch_2 (Y = Q & CLK). The
+  single-rail cells are drawn in one dense frame (vukka/dense.py): output inverter, one
+  rail column shared with the clocked footer/precharge pair, the pull-down placed item by
+  item as close as the rule table allows, the keeper in the pmos row over the pull-down,
+  no margin beyond the abutment spacing; dor has one footer for all branches, dmaj3 one
+  shared tree (DYN-A-B, DYN-C-(A|B)) over one footer
 - boundary latch dlatch_2: transparent while CLK is high, holds through precharge
   (setup/hold in reports/compare.md)
 - dual-rail (DCVS): drand2_2 (AND/NAND), drxor2_2 (XOR/XNOR), drxor3_2 (sum, 3-input
@@ -206,7 +211,9 @@ the figure of the 60-minute row.
 - Python packages: `klayout` (PyPI) and `pytest`. Everything else is the machine's own tools.
 - Simulation uses the kit's `combined/continuous` models (loads in ~0.1 s; the full
   `combined/sky130.lib.spice` takes ~4 s) and gives the same currents (tests/test_spice.py).
-- Domino cells are much larger than the kit's 2.72 um-tall cells: the template is 16 tracks
-  (5.44 um) and each domino cell has a keeper, precharge, stack and output inverter in one row.
+- Domino cells are larger than the kit's 2.72 um-tall cells: the template is 16 tracks
+  (5.44 um) and each domino cell has a keeper, precharge, stack and output inverter in one
+  row. In the dense frame the pmos row sets a single-rail cell's width: the L = 1.0 keeper
+  and its spacing from the precharge gate (hvtp.4) take 1.36 um of it.
 - Decaps are nmos-only (gate on VPWR): with full-span gates a pmos twin's gate pad cannot share
   the middle channel under poly.2.
