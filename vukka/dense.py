@@ -161,7 +161,45 @@ class Frame:
                   -cg + L0 / 2 + r("vt.fet_space") + kh)
         self.x_k = snap(self.x_dp + d_k)
         self.x_vk = snap(self.x_k + kh + r("licon.size") / 2 + r("licon.gate_space"))
+        self._keeper_above()
         self.place()
+
+    def _keeper_above(self):
+        """Where the pmos row leaves room above the inverter and the precharge device
+        (a drive-2 inverter), the keeper goes there instead, on a diffusion strip of its
+        own: VPWR (on the rail column's strap) | keeper | DYN, its gate pad below the strip.
+        Sets self.above (None: the keeper stays in the row) and the strip's x and y."""
+        self.above = None
+        kh, cg = KEEPER_L / 2, _cg()
+        low = max(self.w_inv_p, self.w_pre)
+        y0 = snap(r("pdiff.bottom") + low + r("diff.space"))
+        if y0 + self.w_keep > r("pdiff.top") + 1e-9:
+            return
+        ck = r("licon.size") / 2 + r("licon.gate_space") + kh
+        x_k = ck                                  # VPWR_k on the rail column
+        # the hvt gate keeps vt.fet_space from the unmarked gates under it, across x
+        # where the strip is not that far above them
+        L0, ec, ps = r("poly.width"), r("poly.endcap"), r("poly.space")
+        ph, pv = _pad_half()[:2]
+        hs = r("licon.size") / 2
+        yp = snap(y0 - r("licon.poly_pdiff") - hs)                     # the gate pad's centre
+        gates = [(g, self.w_inv_p) for g in self.inv_gates] + [(self.g_clk, self.w_pre)]
+        for xg, w in gates:
+            top = r("pdiff.bottom") + w
+            if y0 - top < r("vt.fet_space") - 1e-9:
+                x_k = max(x_k, xg + L0 / 2 + r("vt.fet_space") + kh)
+            # the long gate and its pad keep poly.2 from the endcaps under them
+            if y0 - ec - (top + ec) < ps - 1e-9:
+                x_k = max(x_k, xg + L0 / 2 + ps + kh)
+            if yp - pv - (top + ec) < ps - 1e-9:
+                x_k = max(x_k, xg + L0 / 2 + ps + ph)
+        # the pad's licon keeps licon.9 from the diffusions under it (rail, DYN columns)
+        e = r("licon.size") / 2 + r("licon.diff_enc")
+        for xc, w in [(0.0, low), (self.x_dp, self.w_pre)]:
+            if yp - hs - (r("pdiff.bottom") + w) < r("licon.poly_pdiff") - 1e-9:
+                x_k = max(x_k, xc + e + r("licon.poly_pdiff") + hs)
+        x_k = snap(x_k)
+        self.above = {"y0": y0, "x_k": x_k, "x_vk": snap(x_k - ck), "x_dk": snap(x_k + ck)}
 
     # shapes an item puts beside its neighbours, at x
     def _gate_shapes(self, net, pad, x, w):
@@ -250,7 +288,30 @@ class Frame:
             shapes.add(sh)
             self.items.append((it, x))
             prev, x_prev = it, x
-        self.x_right = max(x_prev, self.x_vk)
+        # the narrower of keeper in the row and keeper above (when there is room)
+        inrow = max(x_prev, self.x_vk)
+        if self.above is not None and max(x_prev, self.x_dp, self.above["x_dk"]) < inrow - 1e-9:
+            self.x_right = max(x_prev, self.x_dp, self.above["x_dk"])
+        else:
+            self.above = None
+            self.x_right = inrow
+
+
+def _keeper_strip(c, f, X):
+    """The keeper on its own pmos strip above the row (Frame._keeper_above): diffusion,
+    its two contact columns, the long gate and its hvtp marker, carried to the cell's top
+    edge where a mirrored row's marker meets it. Returns its contacts as devrow does."""
+    from .draw import contact_column
+    a = f.above
+    y0, y1 = a["y0"], snap(a["y0"] + f.w_keep)
+    e = r("licon.size") / 2 + r("licon.diff_enc")
+    xv, xk, xd = (snap(X + a[k]) for k in ("x_vk", "x_k", "x_dk"))
+    c.box("diff", xv - e, y0, xd + e, y1)
+    kh, ec, ev = KEEPER_L / 2, r("poly.endcap"), r("vt.enc_gate")
+    c.box("poly", xk - kh, y0 - ec, xk + kh, y1 + ec)
+    c.box("hvtp", xk - kh - ev, y0 - ev, xk + kh + ev, max(y1 + ev, c.H))
+    c.devices.append(("pfet_hvt", f.w_keep, KEEPER_L))
+    return [(xv, "VPWR", contact_column(c, xv, y0, y1)), (xd, "DYN", contact_column(c, xd, y0, y1))]
 
 
 def _reach(c, box, net, m1_obs, edge):
@@ -328,10 +389,13 @@ def _draw(name, f, sites, X):
             n_items.append(("g", it[1], x, w, L0, "nfet_lvt"))
     if n_items[-1][0] != "c":
         raise ValueError("the pull-down ends with a contact")
-    p_items = inv_p + [("c", "VPWR", 0.0), ("g", "CLK", f.g_clk, f.w_pre, L0, "pfet"), ("c", "DYN", f.x_dp),
-                       ("g", "Y", f.x_k, f.w_keep, KEEPER_L, "pfet_hvt"), ("c", "VPWR", f.x_vk)]
+    p_items = inv_p + [("c", "VPWR", 0.0), ("g", "CLK", f.g_clk, f.w_pre, L0, "pfet"), ("c", "DYN", f.x_dp)]
+    if f.above is None:
+        p_items += [("g", "Y", f.x_k, f.w_keep, KEEPER_L, "pfet_hvt"), ("c", "VPWR", f.x_vk)]
     nrow = devrow(c, "n", X, n_items)
     prow = devrow(c, "p", X, p_items)
+    if f.above is not None:
+        prow["contacts"] += _keeper_strip(c, f, X)
     wire_rails(c, nrow)
     wire_rails(c, prow)
     for x, net, st in nrow["contacts"] + prow["contacts"]:
@@ -392,10 +456,15 @@ def _draw(name, f, sites, X):
     xy = snap(X + f.x_y)
     join_straps_m1(c, xy, yn, yp, "Y")
     hs = r("mcon.size") / 2
-    yk = snap(r("pdiff.bottom") + f.w_keep + r("licon.poly_pdiff") + hs)
-    kg = [g for g in prow["gates"] if g[1] == "Y"][0]
     ph = _pad_half()[0]
-    c.box("poly", kg[0] - ph, kg[3][1], kg[0] + ph, yk)      # as wide as the pad: no notch under it
+    if f.above is None:          # the pad above the keeper, in the row
+        yk = snap(r("pdiff.bottom") + f.w_keep + r("licon.poly_pdiff") + hs)
+        kg = [g for g in prow["gates"] if g[1] == "Y"][0]
+        c.box("poly", kg[0] - ph, kg[3][1], kg[0] + ph, yk)      # as wide as the pad: no notch under it
+    else:                        # the pad under the keeper's strip
+        yk = snap(f.above["y0"] - r("licon.poly_pdiff") - hs)
+        kg = (snap(X + f.above["x_k"]),)
+        c.box("poly", kg[0] - ph, yk, kg[0] + ph, f.above["y0"] - r("poly.endcap"))
     poly_pad(c, kg[0], yk, "Y")
     m1.append(("Y", m1_via(c, kg[0], yk)))
     if yp[3] < yk + hs - 1e-9:
