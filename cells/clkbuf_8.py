@@ -2,5 +2,9 @@
 from vukka.families import static_buf
 
 
+KIND = "static"
+FUNCTION = {"Y": "A"}
+
+
 def build():
     return static_buf('clkbuf_8', s1=(1, 1.00, 1.95), s2=(4, 1.00, 1.95))

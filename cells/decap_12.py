@@ -2,5 +2,9 @@
 from vukka.physical import decap
 
 
+KIND = "physical"
+FUNCTION = {}
+
+
 def build():
     return decap("decap_12", 12, tapped=True)

@@ -2,5 +2,10 @@
 from vukka.static import dffr
 
 
+KIND = "flop"
+FUNCTION = {"Q": "D"}
+CLEAR = "R"
+
+
 def build():
     return dffr("dffr_1", wn=0.65, wp=0.84)

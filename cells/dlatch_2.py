@@ -2,5 +2,9 @@
 from vukka.latch import dlatch
 
 
+KIND = "latch"
+FUNCTION = {"Q": "D"}
+
+
 def build():
     return dlatch("dlatch_2", wn=0.65, wp=0.84, wn_out=0.84, wp_out=1.26)

@@ -2,5 +2,9 @@
 from vukka.physical import fill
 
 
+KIND = "physical"
+FUNCTION = {}
+
+
 def build():
     return fill("fill_2", 2)

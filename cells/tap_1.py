@@ -2,5 +2,9 @@
 from vukka.physical import tap
 
 
+KIND = "physical"
+FUNCTION = {}
+
+
 def build():
     return tap("tap_1")

@@ -114,3 +114,72 @@ def test_specify_check_catches_a_missing_path():
     assert specify_paths(text.replace("(B => Y) = tb_y;", "")) == {("A", "Y")}
     assert specify_paths(text.replace("specify", "")) is None
     assert specify_paths((CELLS / "nand2_1.v").read_text()) == {("A", "Y"), ("B", "Y")}     # (A -=> Y)
+
+
+# ---- the cell scripts' declarations (KIND, FUNCTION) --------------------------------
+@pytest.mark.parametrize("cell", library.names())
+def test_declared_kind_and_function_agree_with_model(cell):
+    """cells/X.py's KIND and FUNCTION against cells/X.v over the full truth table: the
+    kind's pins (clock, rail pairs, D/Q), every output's declared expression, footed or
+    not (every input high in precharge), a latch's transparency, a flop's edge."""
+    assert library.kind(cell) in library.KINDS
+    assert model.check_declaration(cell) == []
+
+
+def _decl(cell, **kw):
+    d = library.declaration(cell)
+    d.update(kw)
+    return d
+
+
+@pytest.mark.parametrize("cell, wrong", [
+    ("dand2_2", {"function": {"Y": "A | B"}}),
+    ("dbuf_2", {"kind": "footless domino"}),
+    ("dbufnf_2", {"kind": "footed domino"}),
+    ("dbuf_2", {"kind": "static"}),
+    ("dlatch_2", {"kind": "flop"}),
+    ("dffr_1", {"kind": "latch", "clear": None}),
+    ("dffr_1", {"clear": None}),
+    # the textbook carry: differs from the network as built where G and P are both high
+    ("dmcc4_2", {"function": {"C1": "G0 | P0 & CI", "C2": "G1 | P1 & (G0 | P0 & CI)",
+                              "C3": "G2 | P2 & (G1 | P1 & (G0 | P0 & CI))",
+                              "C4": "G3 | P3 & (G2 | P2 & (G1 | P1 & (G0 | P0 & CI)))"}}),
+    ("dcmp42_4", {"function": {"S": "X1 ^ X2 ^ X3 ^ X4 ^ CI", "C": "X4 & CI", "CO": "X1 & X2 | X1 & X3 | X2 & X3"}}),
+    ("drxor2_2", {"function": {"Y": "not (A ^ B)"}}),
+    ("drxor2_2", {"kind": "footed domino"}),
+    ("dand2_2", {"kind": "dual-rail domino", "footed": True}),
+    ("tie_1", {"function": {"HI": "1", "LO": "1"}}),
+    ("fill_1", {"kind": "static"}),
+    ("inv_1", {"function": {"Y": "not B"}}),
+    ("inv_1", {"function": {}}),
+    ("dlaunch_2", {"function": {"Y": "Q"}}),
+])
+def test_declaration_check_catches_a_wrong_declaration(cell, wrong):
+    assert model.check_declaration(cell, _decl(cell, **wrong)) != []
+
+
+@pytest.mark.parametrize("text, msg", [
+    ('FUNCTION = {"Y": "A"}\n', "declares no KIND"),
+    ('KIND = "domino"\nFUNCTION = {"Y": "A"}\n', "KIND 'domino' is not a kind"),
+    ('KIND = "static"\n', "declares no FUNCTION"),
+    ('KIND = "static"\nFUNCTION = {"Y": "A &"}\n', "is not an expression"),
+    ('KIND = "dual-rail domino"\nFUNCTION = {"Y": "A"}\n', "must state FOOTED"),
+    ('KIND = "footed domino"\nFOOTED = False\nFUNCTION = {"Y": "A"}\n', "FOOTED is stated by dual-rail cells only"),
+])
+def test_missing_or_unknown_kind_is_a_one_line_error(tmp_path, monkeypatch, text, msg):
+    src = (CELLS / "inv_1.py").read_text()
+    body = src[src.index("\ndef build"):]
+    (tmp_path / "inv_1.py").write_text('"""A copy."""\nfrom vukka.families import static_inv\n' + text + body)
+    monkeypatch.setattr(library, "CELLS", tmp_path)
+    with pytest.raises(VukkaError) as e:
+        library.is_domino("inv_1")
+    assert msg in str(e.value) and "inv_1.py" in str(e.value) and "\n" not in str(e.value)
+
+
+@pytest.mark.parametrize("cell", [c for c in library.names() if library.is_domino(c)])
+def test_declared_footer_is_in_the_schematic(cell):
+    """A cell declared footed has clocked footers in its hand-written schematic (an nfet
+    gated by CLK) and a footless one has none."""
+    from vukka import schematic
+    clocked_n = [n for n, d, g, s, b, m, p in schematic.devices(cell) if "nfet" in m and g == "CLK"]
+    assert bool(clocked_n) == library.is_footed(cell), clocked_n

@@ -57,21 +57,21 @@ def supplies(cell):
 
 
 def footless(cell):
-    """A domino cell without a clocked footer (library.is_footed reads the schematic)."""
+    """A domino cell without a clocked footer (as its script declares: library.is_footed)."""
     return library.is_domino(cell) and not library.is_footed(cell)
 
 
 def kind(cell):
-    ins, outs, clk = model.pins(cell)
+    """What the characterisation and the Liberty make of the cell, from its declared KIND
+    (library.kind): domino (single- or dual-rail), latch, flop, static, tie (a static
+    cell without inputs) or physical."""
+    k = library.kind(cell)
     if library.is_domino(cell):
         return "domino"
-    if library.is_latch(cell):
-        return "latch"
-    if library.is_flop(cell):
-        return "flop"
-    if ins or (clk and outs):
-        return "static"
-    return "tie" if outs else "physical"
+    if k in ("latch", "flop", "physical"):
+        return k
+    ins, outs, clk = model.pins(cell)
+    return "static" if ins or clk else "tie"
 
 
 def pins(cell):

@@ -100,39 +100,97 @@ def cdl(name):
     return p
 
 
-def _cdl_devices(name):
-    """(model, gate net) of every device of the cell's CDL."""
-    from . import schematic
-    return [(m, g) for _, d, g, s, b, m, p in schematic.devices(name)]
-
-
-def is_domino(name):
-    """A dynamic cell: its schematic has a keeper (the long-channel hvt pmos)."""
-    return any(m.endswith("pfet_01v8_hvt") for m, _ in _cdl_devices(name))
-
-
-def is_footed(name):
-    """A domino cell whose pull-down has a clocked footer (an nmos gated by CLK)."""
-    return any("nfet" in m and g == "CLK" for m, g in _cdl_devices(name))
-
-
-def _stores(name):
-    from . import model
-    ins, outs, clk = model.pins(name)
-    return bool(clk) and "Q" in outs and "D" in ins and not is_domino(name)
-
-
-def is_latch(name):
-    """A static cell that stores, transparent while its clock is high: a clock pin, D and
-    an output named Q, and Q follows D while CLK stays high (the model says how)."""
-    return _stores(name) and not is_flop(name)
+# ---- what a cell is: its script's declaration -----------------------------------
+# Every cells/X.py states, at module level, what the cell is and what it computes:
+#   KIND = "footed domino"            one of KINDS
+#   FUNCTION = {"Y": "A & B"}         per output, a Python expression over the input pins
+#                                     (each 0 or 1) whose truth is the output: &, |, ^, not,
+#                                     parentheses, + and comparisons (A + B + C >= 2)
+# What FUNCTION means depends on the kind:
+#   static       the output for every input combination (a launch gate's CLK is an input);
+#                a tie cell's outputs are constants ("1", "0")
+#   domino       the output at the end of an evaluate phase (CLK high) with those inputs;
+#                every output is 0 in precharge (CLK low)
+#   dual-rail    the same, and a key may name a rail pair: {"Y": "A ^ B"} states
+#                Y_h = A ^ B and Y_l = not (A ^ B), an input pair A being the level of A_h
+#                (only valid codes: one rail of each pair high); a dual-rail cell also
+#                states FOOTED = True or False (whether its rails have clocked footers)
+#   latch        the output follows the expression while CLK is high and holds while it
+#                is low
+#   flop         the output takes the expression's value at each CLK rise (and holds);
+#                CLEAR = "R" names an asynchronous active-high clear (Q 0 while it is high)
+#   physical     no logic: FUNCTION = {}
+# vukka/model.py (check_declaration) holds every declaration against the cell's Verilog
+# model; nothing in Vukka guesses the kind from the netlist.
+KINDS = ("footed domino", "footless domino", "dual-rail domino", "latch", "flop", "static", "physical")
+DOMINO_KINDS = ("footed domino", "footless domino", "dual-rail domino")
 
 
 @functools.lru_cache(maxsize=None)
+def _declared(name, text):
+    """(KIND, FUNCTION, FOOTED, CLEAR) of the script with this text (loaded once per text)."""
+    mod = load(name)
+    where = _shown(CELLS / f"{name}.py")
+    k = getattr(mod, "KIND", None)
+    if k is None:
+        raise VukkaError(f"{where}: declares no KIND (one of: {', '.join(KINDS)})")
+    if k not in KINDS:
+        raise VukkaError(f"{where}: KIND {k!r} is not a kind (one of: {', '.join(KINDS)})")
+    footed = getattr(mod, "FOOTED", None)
+    if k == "dual-rail domino" and not isinstance(footed, bool):
+        raise VukkaError(f"{where}: a dual-rail domino cell must state FOOTED = True or False")
+    if k != "dual-rail domino" and footed is not None:
+        raise VukkaError(f"{where}: FOOTED is stated by dual-rail cells only (KIND {k!r} says it)")
+    clear = getattr(mod, "CLEAR", None)
+    if clear is not None and (k != "flop" or not isinstance(clear, str)):
+        raise VukkaError(f"{where}: CLEAR (a pin name) is stated by flops only")
+    fn = getattr(mod, "FUNCTION", None)
+    if fn is None:
+        raise VukkaError(f"{where}: declares no FUNCTION (a dict: output -> expression; {{}} for a physical cell)")
+    if not isinstance(fn, dict) or not all(isinstance(o, str) and isinstance(e, str) for o, e in fn.items()):
+        raise VukkaError(f"{where}: FUNCTION must be a dict of output name -> expression text")
+    for o, e in fn.items():
+        try:
+            compile(e, f"{where} FUNCTION[{o!r}]", "eval")
+        except SyntaxError as x:
+            raise VukkaError(f"{where}: FUNCTION[{o!r}] is not an expression: {x.msg}") from None
+    return k, dict(fn), footed, clear
+
+
+def declaration(name):
+    """{"kind", "function", "footed", "clear"} as cells/<name>.py declares them."""
+    check(name)
+    k, fn, footed, clear = _declared(name, (CELLS / f"{name}.py").read_text())
+    return {"kind": k, "function": dict(fn), "footed": footed, "clear": clear}
+
+
+def kind(name):
+    """The cell's declared KIND (one of KINDS); a one-line error naming the script if it
+    declares none or one that is not a kind."""
+    return declaration(name)["kind"]
+
+
+def function(name):
+    """The cell's declared FUNCTION: {output or rail pair: expression}."""
+    return declaration(name)["function"]
+
+
+def is_domino(name):
+    """A dynamic (domino) cell, single- or dual-rail, as its script declares."""
+    return kind(name) in DOMINO_KINDS
+
+
+def is_footed(name):
+    """A domino cell whose pull-downs have clocked footers, as its script declares."""
+    d = declaration(name)
+    return d["kind"] == "footed domino" or (d["kind"] == "dual-rail domino" and d["footed"])
+
+
+def is_latch(name):
+    """A latch (transparent while CLK is high), as its script declares."""
+    return kind(name) == "latch"
+
+
 def is_flop(name):
-    """An edge-triggered static cell: a clock pin, D and Q, and (run in its model) Q keeps
-    the value D had at the CLK rise when D changes with CLK still high."""
-    if not _stores(name):
-        return False
-    from . import model
-    return model.evaluate(name, [{"CLK": 1}, {"D": 1}])[-1]["Q"] == 0
+    """An edge-triggered flip-flop, as its script declares."""
+    return kind(name) == "flop"

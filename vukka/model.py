@@ -250,3 +250,153 @@ def sides(cell, a):
         if up:
             out.append(({n: r[n] for n in ins if n != a}, up))
     return out
+
+
+# ---- the cell script's declaration (library.declaration) held against the model ------
+def value(expr, levels):
+    """The declared expression's value (0/1) with the pins at `levels` {name: 0/1}; an
+    expression naming anything else is an error."""
+    code = compile(expr, "<FUNCTION>", "eval")
+    unknown = sorted(set(code.co_names) - set(levels))
+    if unknown:
+        raise VukkaError(f"FUNCTION expression {expr!r} names {', '.join(unknown)}, not a pin "
+                         f"(pins: {', '.join(sorted(levels))})")
+    return int(bool(eval(code, {"__builtins__": {}}, dict(levels))))
+
+
+def declared_outputs(cell, decl=None):
+    """{output: (expression, polarity)} of the declaration: a key naming a rail pair Y of
+    a dual-rail cell gives Y_h the expression and Y_l its complement (polarity 0)."""
+    d = decl or library.declaration(cell)
+    outs = pins(cell)[1]
+    got = {}
+    for k, e in d["function"].items():
+        if k in outs:
+            got.setdefault(k, []).append((e, 1))
+        elif d["kind"] == "dual-rail domino" and k + "_h" in outs and k + "_l" in outs:
+            got.setdefault(k + "_h", []).append((e, 1))
+            got.setdefault(k + "_l", []).append((e, 0))
+        else:
+            raise VukkaError(f"cells/{cell}.py: FUNCTION names {k!r}, not an output "
+                             f"{'or rail pair ' if d['kind'] == 'dual-rail domino' else ''}of the cell (outputs: {outs})")
+    twice = sorted(o for o, v in got.items() if len(v) > 1)
+    missing = [o for o in outs if o not in got]
+    if twice or missing:
+        raise VukkaError(f"cells/{cell}.py: FUNCTION " + (f"states {', '.join(twice)} twice" if twice else
+                                                          f"leaves out {', '.join(missing)}"))
+    return {o: v[0] for o, v in got.items()}
+
+
+def _expect(outs_decl, levels):
+    return {o: (value(e, levels) if pol else 1 - value(e, levels)) for o, (e, pol) in outs_decl.items()}
+
+
+def _pair_levels(cell, row):
+    """Levels of a row's inputs, with each dual-rail pair A also named by its high rail."""
+    lv = {n: row[n] for n in pins(cell)[0]}
+    lv.update({p: row[h] for p, (h, l) in pairs(cell).items()})
+    return lv
+
+
+def check_declaration(cell, decl=None):
+    """Where the cell script's declaration (KIND, FUNCTION, FOOTED, CLEAR) disagrees with
+    its Verilog model, over the full truth table: [] when it agrees. `decl` replaces the
+    script's (a planted declaration in a test)."""
+    d = decl or library.declaration(cell)
+    k = d["kind"]
+    ins, outs, clk = pins(cell)
+    bad = []
+    # the pins a kind has
+    if k == "physical":
+        if ins or outs or clk:
+            bad.append(f"a physical cell has no logic pins (model: inputs {ins + ([clk] if clk else [])}, outputs {outs})")
+    elif not outs:
+        bad.append(f"a {k} cell has outputs (the model has none)")
+    if k in library.DOMINO_KINDS + ("latch", "flop") and clk is None:
+        bad.append(f"a {k} cell has a clock pin {CLOCK} (the model has none)")
+    prs, oprs = pairs(cell), output_pairs(cell)
+    if k == "dual-rail domino":
+        single = [n for n in ins if not any(n in p for p in prs.values())]
+        lone = [o for o in outs if not any(o in p for p in oprs)]
+        if single or lone:
+            bad.append(f"a dual-rail cell's inputs and outputs are rail pairs (not: {', '.join(single + lone)})")
+    elif prs or oprs:
+        bad.append(f"a {k} cell has no rail pairs (the model has {', '.join(list(prs) + [h[:-2] for h, _ in oprs])})")
+    if k == "latch" and (ins != ["D"] or outs != ["Q"]):
+        bad.append(f"a latch has pins D and Q besides CLK (model: {ins}, {outs})")
+    if k == "flop" and (outs != ["Q"] or "D" not in ins or set(ins) - {"D", d["clear"]}):
+        bad.append(f"a flop has pins D, Q{' and its CLEAR ' + d['clear'] if d['clear'] else ''} besides CLK "
+                   f"(model: {ins}, {outs})")
+    if bad:
+        return bad
+    try:
+        decl_outs = declared_outputs(cell, d)
+    except VukkaError as e:
+        return [str(e)]
+
+    def compare(what, got, want):
+        if got != want:
+            bad.append(f"{what}: model {got}, declared {want}")
+    try:
+        _check_function(cell, d, decl, decl_outs, compare, bad)
+    except VukkaError as e:      # an expression naming what is not a pin
+        bad.append(str(e))
+    return bad
+
+
+def _check_function(cell, d, decl, decl_outs, compare, bad):
+    k = d["kind"]
+    ins, outs, clk = pins(cell)
+    if k == "static":
+        names = ins + ([clk] if clk else [])
+        combos = [dict(zip(names, bits)) for bits in itertools.product((0, 1), repeat=len(names))]
+        for c, got in zip(combos, evaluate(cell, combos)):
+            compare(f"inputs {c}", got, _expect(decl_outs, c))
+    elif k in library.DOMINO_KINDS:
+        for row in truth(cell):
+            got = {o: row[o] for o in outs}
+            if row["phase"] == "pre":
+                compare("precharge", got, dict.fromkeys(outs, 0))
+            else:
+                compare(f"evaluate {dict((n, row[n]) for n in ins)}", got, _expect(decl_outs, _pair_levels(cell, row)))
+        # footed: every input high in precharge leaves the outputs low; footless: an input
+        # high in precharge is not allowed (the model gives x)
+        pre = evaluate(cell, [{clk: 0}, dict.fromkeys(ins, 1)])[-1]
+        footed = library.is_footed(cell) if decl is None else (k == "footed domino" or bool(d["footed"]))
+        if footed and any(v != 0 for v in pre.values()):
+            bad.append(f"declared footed, but with every input high in precharge the model gives {pre}")
+        if not footed and all(v == 0 for v in pre.values()):
+            bad.append(f"declared footless, but the model holds every output low with every input high in "
+                       f"precharge (a footed cell's behaviour)")
+    elif k == "latch":
+        (o, (e, pol)), = decl_outs.items()
+        for dv in (0, 1):
+            want = {o: value(e, {"D": dv}) if pol else 1 - value(e, {"D": dv})}
+            flip = {o: value(e, {"D": 1 - dv}) if pol else 1 - value(e, {"D": 1 - dv})}
+            res = evaluate(cell, [{clk: 1, "D": dv}, {clk: 0}, {"D": 1 - dv}, {clk: 1}])
+            compare(f"D {dv} while CLK is high", res[0], want)
+            compare(f"CLK low, then D {1 - dv}: held", res[2], want)
+            compare(f"CLK high again with D {1 - dv}: transparent", res[3], flip)
+    elif k == "flop":
+        (o, (e, pol)), = decl_outs.items()
+        clr = d["clear"]
+        others = {clr: 0} if clr else {}
+        for dv in (0, 1):
+            lv = {"D": dv, **others}
+            want = {o: value(e, lv) if pol else 1 - value(e, lv)}
+            start = {o: 1 - want[o]}
+            steps = [{clk: 0, "D": 1 - dv, **others}, {clk: 1}, {clk: 0, "D": dv}, {clk: 1}, {"D": 1 - dv}, {clk: 0}]
+            res = evaluate(cell, steps)
+            compare(f"CLK rise with D {1 - dv}", res[1], start)
+            compare(f"CLK rise with D {dv}", res[3], want)
+            compare(f"D {1 - dv} with CLK still high: not transparent", res[4], want)
+            compare("CLK fall: held", res[5], want)
+        if clr:
+            res = evaluate(cell, [{clk: 0, "D": 1, clr: 0}, {clk: 1}, {clk: 0}, {clr: 1}, {clk: 1}, {clk: 0, clr: 0}])
+            if res[2] != {o: 1}:
+                bad.append(f"the flop does not take D 1 at a CLK rise (model: {res[2]})")
+            compare(f"{clr} high with CLK low: cleared at once", res[3], {o: 0})
+            compare(f"CLK rise with {clr} high: stays cleared", res[4], {o: 0})
+    elif k == "physical":
+        if d["function"]:
+            bad.append(f"a physical cell declares no function (declared {d['function']})")
