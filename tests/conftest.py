@@ -78,6 +78,20 @@ def simulated():
     return get
 
 
+@pytest.fixture(scope="session")
+def bounded():
+    """vukka/bounds.py's report of a domino cell (one ngspice session: keeper slow-down,
+    precharge time, footed hold), run once per session for the three tests that read it."""
+    from vukka import bounds
+    runs = {}
+
+    def get(cell):
+        if cell not in runs:
+            runs[cell] = bounds.run(cell)
+        return runs[cell]
+    return get
+
+
 _times = {}
 _figures = {}
 

@@ -4,7 +4,9 @@ import re
 
 import pytest
 
-from vukka import library, model, sim, spice, margin
+import planted
+from vukka import bounds, library, lvs, model, sim, spice, margin
+from vukka.spec import LIB_CORNERS, MARGIN
 from vukka.tools import VukkaError
 
 CELLS = library.names()
@@ -134,3 +136,106 @@ def test_flop_checks_found(cell, simulated):
         assert r["setup_r_ps"] + r["hold_r_ps"] > 0 and r["setup_f_ps"] + r["hold_f_ps"] > 0, r
         assert r["recovery_ps"] + r["removal_ps"] > 0, r
     assert rep["ss"]["clkq_r_ps"] > rep["tt"]["clkq_r_ps"]
+
+
+# ---- bounds (vukka/bounds.py): keeper slow-down, precharge time, footed hold ----------
+FOOTED = [n for n in DOMINO if library.is_footed(n)]
+
+
+@pytest.mark.parametrize("cell", FOOTED)
+def test_footed_holds_in_precharge(cell, bounded):
+    """Every input high through a whole precharge phase: every output stays low, at every
+    Liberty corner, on the extracted netlist."""
+    rep = bounded(cell)
+    h = rep["hold"]
+    assert h is not None and set(h["corners"]) == set(LIB_CORNERS), h
+    assert h["pass"], bounds.table(rep)
+
+
+@pytest.mark.parametrize("cell", DOMINO)
+def test_keeper_slowdown_bounded(cell, bounded):
+    """Every dynamic node has a keeper, and the keeper slows the slowest evaluate arc at
+    the slow corner by at most keeper_slowdown_max (against the same extracted cell with
+    its keepers dropped). Its lower bound (keeper_ratio_min) is test_margins_pass's."""
+    rep = bounded(cell)
+    k = rep["keeper"]
+    assert all(k["keepers"].values()), k["keepers"]
+    assert k["arcs"] and not k["problems"], k["problems"]
+    assert k["pass"], bounds.table(rep)
+
+
+@pytest.mark.parametrize("cell", DOMINO)
+def test_precharge_in_time(cell, bounded):
+    """At the slow corner with the largest Liberty load the dynamic nodes are precharged
+    and the outputs low within precharge_max of CLK's fall, and the committed Liberty's
+    min_pulse_width_low of CLK covers that time."""
+    rep = bounded(cell)
+    p = rep["precharge"]
+    assert not p["problems"], p["problems"]
+    assert p["in_time"], bounds.table(rep)
+    assert p["covered"], bounds.table(rep)
+
+
+def _planted_lvs_clean(cell, gds, cdl, wd):
+    """The planted fault is drawn and in the schematic alike: LVS cannot see it."""
+    sp = lvs.extract(gds, cell, wd, cdl=cdl)
+    ok, msg, _ = lvs.netgen_lvs(sp, cell, cdl, wd)
+    assert ok, msg
+
+
+def test_shorted_footer_fails_the_hold(tmp_path):
+    """Planted: dand2_2 with its footer's source and drain joined, in the layout and the
+    CDL alike: LVS passes, the footed hold fails at every corner."""
+    gds, cdl = planted.short_footer("dand2_2", tmp_path)
+    _planted_lvs_clean("dand2_2", gds, cdl, tmp_path)
+    rep = bounds.run("dand2_2", gds=gds, cdl=cdl, wd=tmp_path / "bounds")
+    assert not rep["hold"]["pass"]
+    assert all(not h["pass"] for h in rep["hold"]["corners"].values()), rep["hold"]
+
+
+def test_short_keeper_fails_the_slowdown_bound(tmp_path):
+    """Planted: dbuf_2's keeper at L 0.15 (not 1.0), in the layout and the CDL alike: LVS
+    passes, the keeper is much stronger (its ratio), and the slow-down bound fails."""
+    gds, cdl = planted.keeper_length("dbuf_2", 0.15, tmp_path)
+    _planted_lvs_clean("dbuf_2", gds, cdl, tmp_path)
+    m = margin.run("dbuf_2", "ss", gds=gds)
+    assert m["corners"]["ss"]["keeper_ratio"] > 0.15, m["corners"]["ss"]
+    rep = bounds.run("dbuf_2", gds=gds, cdl=cdl, wd=tmp_path / "bounds")
+    assert not rep["keeper"]["problems"] and not rep["keeper"]["pass"], bounds.table(rep)
+
+
+def test_minimum_precharge_fails_the_precharge_bound(tmp_path, bounded):
+    """Planted: dbuf_8 with its precharge device at the minimum width (w_pre 0.42, not
+    0.84), drawn by its own script and in the CDL alike: LVS passes, its dynamic node
+    precharges slower than dbuf_8's, and the precharge bound fails."""
+    gds, cdl = planted.narrow_precharge("dbuf_8", 0.42, tmp_path)
+    _planted_lvs_clean("dbuf_8", gds, cdl, tmp_path)
+    rep = bounds.run("dbuf_8", gds=gds, cdl=cdl, wd=tmp_path / "bounds")
+    assert rep["precharge"]["dyn_ps"] > bounded("dbuf_8")["precharge"]["dyn_ps"]
+    assert not rep["precharge"]["in_time"], bounds.table(rep)
+
+
+def test_keeper_bound_gates_at_their_limits():
+    """The keeper is bounded both ways: its ratio at keeper_ratio_min passes and just
+    below fails; its slow-down at keeper_slowdown_max passes and just above fails."""
+    lo, hi = MARGIN["keeper_ratio_min"], MARGIN["keeper_slowdown_max"]
+    assert margin.keeper_ratio_ok(lo) and margin.keeper_ratio_ok(lo * 1.001)
+    assert not margin.keeper_ratio_ok(lo * 0.999) and not margin.keeper_ratio_ok(None)
+    assert bounds.keeper_slowdown_ok(hi) and bounds.keeper_slowdown_ok(hi * 0.999)
+    assert not bounds.keeper_slowdown_ok(hi * 1.001) and not bounds.keeper_slowdown_ok(None)
+
+
+def test_precharge_gates_at_their_limits():
+    """The precharge time at precharge_max passes and just above fails; a Liberty
+    min_pulse_width_low equal to the precharge time covers it and just below does not."""
+    t = MARGIN["precharge_max"]
+    assert bounds.precharge_ok(t) and bounds.precharge_ok(t * 0.999)
+    assert not bounds.precharge_ok(t * 1.001) and not bounds.precharge_ok(None)
+    assert bounds.pulse_covers(t, t) and bounds.pulse_covers(t * 1.001, t)
+    assert not bounds.pulse_covers(t * 0.999, t) and not bounds.pulse_covers(None, t)
+
+
+def test_footed_hold_gate_at_its_limit():
+    y = MARGIN["hold_pre_max"]
+    assert bounds.footed_hold_ok(y) and bounds.footed_hold_ok(y * 0.999)
+    assert not bounds.footed_hold_ok(y * 1.001) and not bounds.footed_hold_ok(None)

@@ -69,7 +69,7 @@ def cmd_margin(args):
     pdk()
     bad = 0
     for n in _names(args):
-        rep = margin.run(n, args.corners)
+        rep = margin.run(n, args.corners, bounds=True)
         print(margin.table(rep))
         bad += not rep["pass"]
     return 1 if bad else 0
@@ -129,7 +129,8 @@ def main(argv=None):
     p.add_argument("--rc", action="store_true", help="extract R as well as C")
     p.add_argument("--no-margin", action="store_true", help="skip the margin summary line")
     p.set_defaults(fn=cmd_sim)
-    p = sub.add_parser("margin", help="keeper, charge sharing, input noise, hold of a domino cell")
+    p = sub.add_parser("margin", help="keeper, charge sharing, input noise, hold of a domino cell; "
+                                         "keeper slow-down, precharge time, footed hold (vukka/bounds.py)")
     p.add_argument("cells", nargs="*")
     p.add_argument("--all", action="store_true")
     p.add_argument("-c", "--corners", default=",".join(LIB_CORNERS))

@@ -5,7 +5,9 @@ in vukka/spec.py (MARGIN):
 - charge sharing: internal stack nodes discharged by an earlier evaluate, then every
   input state whose output must stay low: worst DYN droop and output glitch;
 - input noise: the largest quasi-static level on a low input (where Y starts to rise) and the largest pulse that does not glitch the output;
-- hold: DYN with and without the keeper over a long evaluate at the hot fast corner.
+- hold: DYN with and without the keeper over a long evaluate at the hot fast corner;
+- with bounds=True (`vukka margin`) also vukka/bounds.py's: the keeper's slow-down of the
+  slowest evaluate arc, the precharge time at the largest load, the footed hold.
 Rails, their pull-down paths and the inputs that gate them come from the schematic
 (vukka/schematic.py); tests check that its paths equal the Verilog model's. An inner rail
 of a cascade (the compressor's inner sum, not a pin) is measured like the others, its
@@ -142,10 +144,17 @@ def keeper_bench(cell, ports, ins, y, dyn):
     return lines, "op\n" + "\n".join(meas), names, len(paths)
 
 
-def run(cell, corners="tt,ss,ff", edit=None, gds=None):
+def keeper_ratio_ok(ratio, m=MARGIN):
+    """The keeper exists electrically: its current at least keeper_ratio_min of the
+    weakest pull-down path's."""
+    return ratio is not None and ratio >= m["keeper_ratio_min"]
+
+
+def run(cell, corners="tt,ss,ff", edit=None, gds=None, bounds=False):
     """Margins of cell; returns a report dict (also build/margin/X/margin.json). A
     dual-rail cell is measured rail by rail; its report holds each rail's and, per
-    corner, the worst of them."""
+    corner, the worst of them. bounds=True adds vukka/bounds.py's report ("bounds"; on
+    the cell's own GDS or the given one with the cell's CDL), which the pass then needs."""
     library.check(cell)
     ins, outs, clk = model.pins(cell)
     if clk is None or not library.is_domino(cell):
@@ -174,6 +183,12 @@ def run(cell, corners="tt,ss,ff", edit=None, gds=None):
                                  for k, f in worst.items()}
             rep["corners"][c]["pass"] = all(r["pass"] for r in rs)
             rep["corners"][c]["failed"] = sorted({f for r in rs for f in r["failed"]})
+    if bounds:
+        from . import bounds as bounds_mod
+        if edit is not None:
+            raise VukkaError("margin: the bounds are measured on a GDS, not on an edited netlist")
+        rep["bounds"] = bounds_mod.run(cell, gds=gds)
+        rep["pass"] = rep["pass"] and rep["bounds"]["pass"]
     atomic_write(workdir("margin", cell) / "margin.json", json.dumps(rep, indent=1))
     return rep
 
@@ -229,7 +244,7 @@ def run_rail(cell, corners, dyn, y, edit=None, gds=None):
              "noise_dc": None if dcn is None else round(dcn, 3),
              "noise_pulse": pulse}
         checks = {
-            "keeper": fight is not None and ratio is not None and ratio >= MARGIN["keeper_ratio_min"]
+            "keeper": fight is not None and keeper_ratio_ok(ratio)
                       and (c != MARGIN["slow_corner"] or fight < MARGIN["fight_dyn_max"]),
             "sharing": glitch < MARGIN["glitch_max"] and droop < MARGIN["share_droop_max"],
             "noise": dcn is not None and dcn >= MARGIN["noise_dc_min"],
@@ -401,5 +416,8 @@ def table(rep):
     wo = (f"falls to {MARGIN['hold_dyn_min']} VDD after {h['without_keeper_s']:.3g} s" if h["without_keeper_s"]
           else f"still at {h['without_keeper_dyn_end']:.3f} V after {MARGIN['hold_time_min'] * 10 * 1e6:g} us")
     lines.append(f"hold at {h['corner']} {h['temp']} C: with keeper {h['with_keeper']}; without keeper DYN {wo}")
+    if rep.get("bounds"):
+        from . import bounds as bounds_mod
+        lines.append(bounds_mod.table(rep["bounds"]))
     lines.append("PASS" if rep["pass"] else "FAIL")
     return "\n".join(lines)

@@ -90,6 +90,10 @@ SIM = {
     "decap_min": 0.5,      # a decap's VPWR-VGND capacitance must reach this fraction of Cox*W*L
 }
 
+# The clock every bench and block is timed at (the SDC below): times in ns.
+_CLOCK = {"clock": "clk", "period": 4.0,      # 250 MHz: 2 ns evaluate and precharge phases
+          "uncertainty": 0.0, "derate": None}
+
 # --- vukka margin: pass criteria ---------------------------------------------------
 MARGIN = {
     # keeper fight: DYN with the pull-down on against the keeper on (Y held low), at
@@ -110,13 +114,32 @@ MARGIN = {
     "hold_time_min": 1e-6,
     "hold_corner": "ff_hot",
     "slow_corner": "ss",
+    # --- bounds (vukka/bounds.py), at the slow corner ---
+    # keeper upper bound: the keeper may slow the slowest evaluate arc by at most this
+    # fraction of its delay without the keeper (the same extracted cell, keepers dropped)
+    "keeper_slowdown_max": 0.10,
+    # precharge: from CLK's fall (50 %) the dynamic node must pass precharge_dyn_at of VDD
+    # and the output fall below precharge_out_at of VDD within precharge_max (s), with the
+    # largest Liberty load on the output. The limit is the clock's low phase (SDC: 2 ns at
+    # 250 MHz): when CLK rises again the next evaluate begins, and a dynamic node not yet
+    # precharged, or an output (the next stage's input) not yet low, evaluates wrongly;
+    # no margin is taken off it (the CLK edges are inside the phase already)
+    "precharge_dyn_at": 0.9,
+    "precharge_out_at": 0.1,
+    "precharge_max": _CLOCK["period"] / 2 * 1e-9,
+    # the bench: an evaluate this long before the measured precharge (the output rises
+    # fully at the largest load), and a precharge phase this long (a slow one is measured)
+    "precharge_eval": 3 * SIM["phase"],
+    "precharge_window": 3 * SIM["phase"],
+    # footed hold: with every input high through a whole precharge phase, every output
+    # stays at or below this fraction of VDD (as glitch_max: a glitch the next stage
+    # would not take for a rise)
+    "hold_pre_max": 0.1,
 }
 
 
 # ---- SDC: the clock and I/O constraints of each bench and block (vukka/sdc.py) -------
 # Times in ns, loads in pF. No derates (set_timing_derate) anywhere: "derate": None.
-_CLOCK = {"clock": "clk", "period": 4.0,      # 250 MHz: 2 ns evaluate and precharge phases
-          "uncertainty": 0.0, "derate": None}
 SDC = {
     # tests/cases/domino_chain.tcl (OpenSTA on the Liberty): its ports are fixed
     "domino_chain": {**_CLOCK, "input_delay": 0.1, "output_delay": 0.0, "load": 0.005,

@@ -1,0 +1,369 @@
+"""Bounds on a domino cell's keeper, precharge and footer (issue 15), measured on its
+Magic-extracted (C) netlist in ONE ngspice session per cell, against the criteria in
+vukka/spec.py MARGIN:
+
+- keeper slow-down: every evaluate arc (CLK rise -> output with the inputs high since
+  precharge, footed cells; each data arc input -> output as the Liberty measures it) at
+  the slow corner, on the cell and on the same extracted cell with its keepers dropped;
+  the slowest arc may not be slower with the keeper by more than keeper_slowdown_max.
+  (The keeper's lower bound, keeper_ratio_min, is vukka margin's keeper check.)
+- precharge time: at the slow corner with the largest Liberty load on every output, from
+  CLK's fall (50 %) until each dynamic node is above precharge_dyn_at of VDD and each rail
+  output below precharge_out_at of VDD, after an evaluate that raised the rail; inputs of
+  a footed cell stay high through the precharge (a chain's inputs fall only with their own
+  precharge, and the stack's inner nodes are charged too), a footless cell's fall first.
+  The longest of these must be within precharge_max, and the Liberty's min_pulse_width_low
+  of CLK at that corner (the committed lib/vukka__<corner>.lib) must cover it.
+- footed hold: a footed cell with every input high through a whole precharge phase (CLK
+  low) holds every output below hold_pre_max of VDD, at every Liberty corner (an inner
+  rail of a cascade is measured and reported too: its next stage is footed and in
+  precharge as well, so a glitch there reaches no pin).
+
+What a cell is comes from its declaration (library.kind, is_footed); its rails, inner
+rails and dynamic nodes from the schematic's net names (vukka/schematic.py), which the
+layout labels; the keeper is found in the extracted netlist by what it is (a pmos from
+VPWR to a dynamic node whose gate is not the clock), never by a device's name or place.
+"""
+import json
+import re
+
+from . import characterize, liberty, library, lvs, model, schematic, spice
+from .sim import SUPPLY_V, Wave
+from .spec import MARGIN, SIM, LIB_CORNERS
+from .tools import VukkaError, workdir, atomic_write
+
+NOKEEPER = "_nokeeper"       # suffix of the copy of the subckt without its keepers
+
+
+# ---- the criteria: each a gate on one measured value (tests hold them at their limits) ----
+def keeper_slowdown_ok(slowdown, m=MARGIN):
+    """The keeper slows the slowest evaluate arc by at most keeper_slowdown_max (a
+    fraction of the arc's delay without the keeper)."""
+    return slowdown is not None and slowdown <= m["keeper_slowdown_max"]
+
+
+def precharge_ok(t_pre, m=MARGIN):
+    """The precharge (dynamic node up, output down) is done within precharge_max seconds
+    of CLK's fall."""
+    return t_pre is not None and t_pre <= m["precharge_max"]
+
+
+def pulse_covers(mpw_low, t_pre):
+    """The Liberty's min_pulse_width_low of CLK is at least the measured precharge time."""
+    return mpw_low is not None and t_pre is not None and mpw_low >= t_pre
+
+
+def footed_hold_ok(y_max, m=MARGIN):
+    """Every rail output stays at or below hold_pre_max (fraction of VDD) through the
+    precharge phase with every input high."""
+    return y_max is not None and y_max <= m["hold_pre_max"]
+
+
+# ---- the netlist --------------------------------------------------------------------
+def _join(text):
+    return text.replace("\n+", " ")
+
+
+def keepers(text, cell, dyns):
+    """{dynamic node: [device names]} of the keepers in subckt `cell` of an extracted
+    netlist: a pmos with one side on VPWR and the other on the node, gated by anything
+    but the clock (the precharge devices are gated by CLK)."""
+    body = _join(text).split(f".subckt {cell} ", 1)[1].split("\n.ends", 1)[0]
+    found = {d: [] for d in dyns}
+    for ln in body.splitlines():
+        t = ln.split()
+        if len(t) >= 6 and t[0][0] in "Xx" and "pfet" in t[5] and t[2] != model.CLOCK:
+            for d in dyns:
+                if {t[1], t[3]} == {"VPWR", d}:
+                    found[d].append(t[0])
+    return found
+
+
+def netlist(cell, gds=None, cdl=None, wd=None):
+    """The extracted (C) netlist of the cell (its GDS, or a given one with its CDL: a
+    planted copy) with every dynamic node and inner rail output brought out as ports,
+    and beside it the same subckt without its keepers (<cell>_nokeeper). Returns (path,
+    ports, keepers {dynamic node: [device names]})."""
+    if gds is None:
+        library.draw(cell)
+        gds = library.gds(cell)
+    wd = wd or workdir("bounds", cell)
+    sp = lvs.extract(gds, cell, wd, mode="c", cdl=cdl or library.cdl(cell))
+    text = _join(sp.read_text())
+    rails = schematic.rails(cell)
+    extra = [d for d, _ in rails] + schematic.inner(cell)
+    body = text.split(".subckt", 1)[1]
+    for n in extra:
+        if not re.search(rf"(?<![\w#])\b{re.escape(n)}\b", body):
+            raise VukkaError(f"{cell}: no node named {n} in the extraction (its label is missing)")
+    text = re.sub(rf"^(\.subckt {cell} .*)$", rf"\1 {' '.join(extra)}", text, count=1, flags=re.M)
+    keep = keepers(text, cell, [d for d, _ in rails])
+    dropped = {n for ns in keep.values() for n in ns}
+    sub = text[text.index(f".subckt {cell} "):]
+    sub = sub[:sub.index("\n.ends") + len("\n.ends")]
+    nok = [ln for ln in sub.splitlines() if not (ln.split() and ln.split()[0] in dropped)]
+    nok[0] = nok[0].replace(f".subckt {cell} ", f".subckt {cell}{NOKEEPER} ", 1)
+    out = wd / f"{cell}.bounds.spice"
+    out.write_text(text.rstrip() + "\n\n" + "\n".join(nok) + "\n")
+    ports, _ = lvs._subckt(out, cell)
+    return out, ports, keep
+
+
+# ---- the stimulus -------------------------------------------------------------------
+def _rail_outputs(cell):
+    return [y for _, y in schematic.rails(cell)]
+
+
+def precharge_codes(cell):
+    """Evaluate codes (model truth rows) that together raise every rail once, inner rails
+    of a cascade included: each takes the row raising most rails not yet raised."""
+    ins = model.pins(cell)[0]
+    rows = [r for r in model.truth(cell) if r.get("phase") == "eval"]
+    todo, out = set(_rail_outputs(cell)), []
+    while todo:
+        best, up = None, set()
+        for r in rows:
+            lv = schematic.levels(cell, {n for n in ins if r[n]})
+            u = {y for y, v in lv.items() if v} & todo
+            if len(u) > len(up):
+                best, up = r, u
+        if best is None:
+            raise VukkaError(f"{cell}: no input code raises {sorted(todo)}")
+        out.append(({n: best[n] for n in ins}, sorted(up)))
+        todo -= up
+    return out
+
+
+def plan(cell):
+    """The schedule: (1, footed cells) the hold phase; (2) the evaluate arcs: CLK rise
+    with inputs high since precharge (footed cells) and each data arc; (3) per precharge
+    code a long evaluate, then CLK falls. Returns a dict: wave, arcs [(name, from, to,
+    t_edge)], hold (from, to) or None, hold_end, pre [(cycle, code, rails, t_fall)], t_end."""
+    ins, outs, clk = model.pins(cell)
+    ph, lag, slew = SIM["phase"], SIM["data_lag"], SIM["slew"]
+    footed = library.is_footed(cell)
+    wave = Wave(ins + [clk])
+    t = 0.0                  # the start of a precharge phase: CLK low, inputs low
+    hold = hold_end = None
+    if footed:
+        # an evaluate with every input low (outputs low), CLK falls, and right after it
+        # every input rises and stays high for a whole phase
+        wave.set(clk, t + ph, 1)
+        tf = wave.set(clk, t + 2 * ph, 0)
+        for n in ins:
+            wave.set(n, tf + slew, 1)
+        high = tf + 2 * slew
+        hold = (tf, high + ph)
+        for n in ins:
+            wave.set(n, high + ph, 0)
+        t = hold_end = high + ph
+    arcs = []
+    drives = [(i, o, *s) for i in ins for o in outs for s in [characterize.sensitize(cell, i, o)] if s]
+    if footed:
+        for high, ys in characterize.eval_cycles(cell, drives):
+            for n, v in high.items():
+                if v:
+                    wave.set(n, t + ph / 2, 1)
+            tc = wave.set(clk, t + ph, 1)
+            arcs += [(clk, y, tc) for y in ys]
+            for n in ins:
+                wave.set(n, t + 2 * ph, 0)
+            wave.set(clk, t + 2 * ph + lag, 0)
+            t += 2 * ph + lag
+    for (i, side), ys in characterize.data_cycles(cell, drives).items():
+        wave.set(clk, t + ph, 1)
+        for n, v in side:
+            if v:
+                wave.set(n, t + ph + lag, 1)
+        ta = wave.set(i, t + 1.5 * ph, 1)
+        arcs += [(i, y, ta) for y in ys]
+        for n in ins:
+            wave.set(n, t + 2 * ph, 0)
+        wave.set(clk, t + 2 * ph + lag, 0)
+        t += 2 * ph + lag
+    # precharge: a long evaluate (the rail outputs rise fully at the largest load), then
+    # CLK falls; a long precharge phase, so that a slow one is measured, not cut off
+    pre, ev, win = [], MARGIN["precharge_eval"], MARGIN["precharge_window"]
+    for k, (code, rails) in enumerate(precharge_codes(cell)):
+        wave.set(clk, t + ph, 1)
+        for n, v in code.items():
+            if v:
+                wave.set(n, t + ph + lag, 1)
+        tf = t + ph + ev
+        if not footed:
+            for n in ins:
+                wave.set(n, tf - lag, 0)
+        tf = wave.set(clk, tf, 0)
+        pre.append((k, code, rails, tf))
+        t = tf + win
+        for n in ins:
+            wave.set(n, t, 0)
+    return {"wave": wave, "arcs": arcs, "hold": hold, "hold_end": hold_end, "pre": pre, "t_end": t + lag}
+
+
+# ---- the bench ----------------------------------------------------------------------
+def _instance(tag, cell, ports, outs_probe, sub=None):
+    conn = {p: p for p in ports}
+    conn.update({p: f"{tag}_{p}" for p in outs_probe})
+    return f"X{tag} " + " ".join(conn[p] for p in ports) + f" {sub or cell}"
+
+
+def bench(cell, ports, pl):
+    """Three copies of the cell on the same inputs: k (the cell) and n (without its
+    keepers) with the bench load SIM['load'] on every output, p with the largest Liberty
+    load. Returns (body lines, control f(corner, vdd, temp), names per part)."""
+    ins, outs, clk = model.pins(cell)
+    rails = schematic.rails(cell)
+    probe = [d for d, _ in rails] + _rail_outputs(cell)      # dynamic nodes, rail outputs
+    big = characterize.loads(cell)[-1] * 1e-12                 # F: the output's max_capacitance
+    lines = [f"Vs{n} {n} 0 {v}" for n, v in SUPPLY_V.items() if n in ports]
+    lines += pl["wave"].sources()
+    lines += [_instance("k", cell, ports, probe), _instance("n", cell, ports, probe, cell + NOKEEPER),
+              _instance("p", cell, ports, probe)]
+    for o in outs:
+        lines += [f"CLk_{o} k_{o} 0 {SIM['load']:.3e}", f"CLn_{o} n_{o} 0 {SIM['load']:.3e}",
+                  f"CLp_{o} p_{o} 0 {big:.4e}"]
+    half = SIM["slew"] / 2
+    hold_lines = []
+    if pl["hold"]:
+        a, b = pl["hold"]
+        hold_lines = [f"meas tran h_{y} max v(k_{y}) from={a:.6e} to={b:.6e}" for y in _rail_outputs(cell)]
+    slow = []
+    for j, (frm, y, te) in enumerate(pl["arcs"]):
+        for tag in "kn":
+            slow.append(f"meas tran a{tag}{j} trig v({frm}) val={{hl}} rise=1 td={te:.6e} "
+                        f"targ v({tag}_{y}) val={{hl}} rise=1 td={te:.6e}")
+    for k, code, ys, tf in pl["pre"]:
+        for y in ys:
+            d = next(d for d, o in rails if o == y)
+            slow += [f"meas tran pv{k}_{y} find v(p_{y}) at={tf:.6e}",
+                     f"meas tran pd{k}_{y} when v(p_{d})={{dynat}} rise=1 td={tf:.6e}",
+                     f"meas tran py{k}_{y} when v(p_{y})={{outat}} fall=1 td={tf:.6e}"]
+    opts = f"0 {SIM['tmax']:.3e}"
+
+    def control(c, vdd, temp):
+        fill = lambda s: (s.replace("{hl}", f"{vdd * SIM['delay_at']:g}")
+                          .replace("{dynat}", f"{vdd * MARGIN['precharge_dyn_at']:g}")
+                          .replace("{outat}", f"{vdd * MARGIN['precharge_out_at']:g}"))
+        if c == MARGIN["slow_corner"]:
+            return "\n".join([f"tran {SIM['slew'] / 10:.3e} {pl['t_end']:.6e} {opts}"] + hold_lines + [fill(s) for s in slow])
+        return "\n".join([f"tran {SIM['slew'] / 10:.3e} {pl['hold_end'] + half:.6e} {opts}"] + hold_lines)
+    return lines, control, half
+
+
+def mpw_low(cell, corner, path=None):
+    """The min_pulse_width_low of CLK (s) the Liberty at `corner` states for the cell (the
+    committed lib/vukka__<corner>.lib unless a path is given); None if it states none."""
+    p = path or liberty.lib_path(corner)
+    if not p.exists():
+        return None
+    cells = liberty.parse(p.read_text()).find("cell", cell)
+    clk = cells[0].find("pin", model.CLOCK) if cells else []
+    v = clk[0].attrs.get("min_pulse_width_low") if clk else None
+    return None if v is None else float(v) * 1e-9
+
+
+def run(cell, gds=None, cdl=None, wd=None, lib=None):
+    """The three bounds of a domino cell (or of a planted copy: its GDS and CDL; lib: the
+    Liberty to hold the precharge against, default the committed one); returns the report
+    (also build/bounds/<cell>/bounds.json for the cell itself)."""
+    library.check(cell)
+    if not library.is_domino(cell):
+        raise VukkaError(f"{cell} is not a domino cell (cells/{cell}.py declares {library.kind(cell)!r})")
+    own = gds is None and cdl is None
+    wd = wd or workdir("bounds", cell)
+    sp, ports, keep = netlist(cell, gds, cdl, wd)
+    pl = plan(cell)
+    lines, control, half = bench(cell, ports, pl)
+    slow = MARGIN["slow_corner"]
+    corners = [slow] + ([c for c in LIB_CORNERS if c != slow] if pl["hold"] else [])
+    res = spice.run_corners("\n".join(lines), corners, control, wd / "bench", includes=[sp], options=("klu",))
+    m, vdd = res[slow], spice.corner(slow)[1]
+    outs = model.pins(cell)[1]
+    rep = {"cell": cell, "kind": library.kind(cell), "corner": slow,
+           "criteria": {k: MARGIN[k] for k in ("keeper_slowdown_max", "precharge_dyn_at", "precharge_out_at",
+                                               "precharge_max", "hold_pre_max")}}
+    # keeper slow-down
+    arcs = []
+    for j, (frm, y, te) in enumerate(pl["arcs"]):
+        dk, dn = m.get(f"ak{j}"), m.get(f"an{j}")
+        arcs.append({"from": frm, "to": y, "with_ps": None if dk is None else round(dk * 1e12, 1),
+                     "without_ps": None if dn is None else round(dn * 1e12, 1),
+                     "slowdown": None if not (dk and dn) else round(dk / dn - 1, 4)})
+    lost = [a for a in arcs if a["slowdown"] is None]
+    nokeeper = sorted(d for d, ns in keep.items() if not ns)
+    slowest = None if lost or not arcs else max(arcs, key=lambda a: a["with_ps"])
+    sd = None if slowest is None or nokeeper else slowest["slowdown"]
+    rep["keeper"] = {"keepers": keep, "arcs": arcs, "slowest": slowest, "slowdown": sd,
+                     "max_slowdown": None if lost or not arcs else max(a["slowdown"] for a in arcs),
+                     "pass": keeper_slowdown_ok(sd),
+                     "problems": [f"no keeper on {d}" for d in nokeeper] +
+                                 [f"arc {a['from']} -> {a['to']} not measured" for a in lost]}
+    # precharge
+    rails, t_dyn, t_out, probs = [], [], [], []
+    for k, code, ys, tf in pl["pre"]:
+        t50 = tf + half
+        for y in ys:
+            v0, td, ty = m.get(f"pv{k}_{y}"), m.get(f"pd{k}_{y}"), m.get(f"py{k}_{y}")
+            if v0 is None or v0 < SIM["high"] * vdd:
+                probs.append(f"{y} did not rise before the precharge ({v0} V)")
+            r = {"dyn": next(d for d, o in schematic.rails(cell) if o == y), "out": y,
+                 "dyn_ps": None if td is None else round((td - t50) * 1e12, 1),
+                 "out_ps": None if ty is None else round((ty - t50) * 1e12, 1)}
+            rails.append(r)
+            t_dyn.append(None if td is None else td - t50)
+            t_out.append(None if ty is None else ty - t50)
+    worst = lambda v: None if not v or None in v else max(v)
+    td, to = worst(t_dyn), worst(t_out)
+    if None in t_dyn or None in t_out:
+        probs.append(f"not precharged within {MARGIN['precharge_window'] * 1e9:g} ns")
+    tp = None if td is None or to is None else max(td, to)
+    mpw = mpw_low(cell, slow, lib)
+    rep["precharge"] = {"load_pF": characterize.loads(cell)[-1], "rails": rails,
+                        "dyn_ps": None if td is None else round(td * 1e12, 1),
+                        "out_ps": None if to is None else round(to * 1e12, 1),
+                        "time_ps": None if tp is None else round(tp * 1e12, 1),
+                        "in_time": not probs and precharge_ok(tp),
+                        "mpw_low_ps": None if mpw is None else round(mpw * 1e12, 1),
+                        "covered": pulse_covers(mpw, tp), "problems": probs}
+    rep["precharge"]["pass"] = rep["precharge"]["in_time"] and rep["precharge"]["covered"]
+    # footed hold
+    if pl["hold"]:
+        hc = {}
+        for c in corners:
+            v = spice.corner(c)[1]
+            ys = [res[c].get(f"h_{y}") for y in outs]
+            ymax = None if None in ys else max(ys) / v
+            inner = [res[c].get(f"h_{y}") for y in schematic.inner(cell)]
+            hc[c] = {"y_max": None if ymax is None else round(ymax, 4), "pass": footed_hold_ok(ymax)}
+            if inner:
+                hc[c]["inner_max"] = None if None in inner else round(max(inner) / v, 4)
+        rep["hold"] = {"corners": hc, "pass": all(h["pass"] for h in hc.values())}
+    else:
+        rep["hold"] = None
+    rep["pass"] = rep["keeper"]["pass"] and rep["precharge"]["pass"] and (rep["hold"] is None or rep["hold"]["pass"])
+    if own:
+        atomic_write(workdir("bounds", cell) / "bounds.json", json.dumps(rep, indent=1))
+    return rep
+
+
+def table(rep):
+    """The bounds as text lines (vukka margin prints them after the margins)."""
+    k, p, h = rep["keeper"], rep["precharge"], rep["hold"]
+    s = k["slowest"]
+    L = [f"bounds at {rep['corner']} (criteria: vukka/spec.py MARGIN)"]
+    L.append(f"keeper slow-down: slowest arc {s['from']} -> {s['to']} {s['with_ps']} ps with the keeper, "
+             f"{s['without_ps']} ps without: {k['slowdown']:+.1%} (max {MARGIN['keeper_slowdown_max']:.0%}) "
+             f"{'ok' if k['pass'] else 'FAIL'}" if s else f"keeper slow-down: FAIL ({'; '.join(k['problems'])})")
+    L.append(f"precharge at {p['load_pF'] * 1000:.0f} fF: dynamic node to {MARGIN['precharge_dyn_at']:.0%} VDD "
+             f"in {p['dyn_ps']} ps, output below {MARGIN['precharge_out_at']:.0%} in {p['out_ps']} ps: "
+             f"{p['time_ps']} ps (max {MARGIN['precharge_max'] * 1e12:.0f}) {'ok' if p['in_time'] else 'FAIL'}; "
+             f"Liberty min_pulse_width_low {p['mpw_low_ps']} ps {'covers it' if p['covered'] else 'does NOT cover it'}"
+             + (f" ({'; '.join(p['problems'])})" if p["problems"] else ""))
+    if h:
+        L.append("footed hold, every input high in precharge: output max " +
+                 ", ".join(f"{c} {r['y_max']} VDD" for c, r in h["corners"].items()) +
+                 f" (max {MARGIN['hold_pre_max']}) {'ok' if h['pass'] else 'FAIL'}" +
+                 ("; inner rails (not pins) " + ", ".join(f"{c} {r['inner_max']}" for c, r in h["corners"].items())
+                  if any("inner_max" in r for r in h["corners"].values()) else ""))
+    return "\n".join(L)
