@@ -3,9 +3,11 @@ Magic-extracted (C) netlist in ONE ngspice session per cell, against the criteri
 vukka/spec.py MARGIN:
 
 - keeper slow-down: every evaluate arc (CLK rise -> output with the inputs high since
-  precharge, footed cells; each data arc input -> output as the Liberty measures it) at
-  the slow corner, on the cell and on the same extracted cell with its keepers dropped;
-  the slowest arc may not be slower with the keeper by more than keeper_slowdown_max.
+  precharge, footed cells; each data arc input -> output under the side inputs the Liberty
+  measures it with) at the slow corner on vukka sim's bench (SIM slew and load), on the
+  cell and on the same extracted cell with its keepers dropped (their current and their
+  capacitance both gone); the slowest arc with the keeper may be slower than without it
+  by at most keeper_slowdown_max.
   (The keeper's lower bound, keeper_ratio_min, is vukka margin's keeper check.)
 - precharge time: at the slow corner with the largest Liberty load on every output, from
   CLK's fall (50 %) until each dynamic node is above precharge_dyn_at of VDD and each rail
@@ -367,3 +369,28 @@ def table(rep):
                  ("; inner rails (not pins) " + ", ".join(f"{c} {r['inner_max']}" for c, r in h["corners"].items())
                   if any("inner_max" in r for r in h["corners"].values()) else ""))
     return "\n".join(L)
+
+
+def markdown(reps):
+    """reports/bounds.md: the measured bounds of every domino cell, one row each."""
+    L = ["# Bounds of the domino cells (vukka/bounds.py)", "",
+         f"At {MARGIN['slow_corner']} (footed hold: every Liberty corner), on the Magic-extracted (C) netlists; "
+         f"criteria in vukka/spec.py MARGIN: keeper slow-down <= {MARGIN['keeper_slowdown_max']:.0%}, "
+         f"precharge (dynamic node to {MARGIN['precharge_dyn_at']:.0%} VDD, output below "
+         f"{MARGIN['precharge_out_at']:.0%}) within {MARGIN['precharge_max'] * 1e12:.0f} ps at the largest "
+         f"Liberty load and within the committed Liberty's min_pulse_width_low, footed hold <= "
+         f"{MARGIN['hold_pre_max']} VDD.", "",
+         "| cell | kind | slowest arc | with keeper ps | without ps | slow-down | max over arcs | load fF "
+         "| dyn ps | out ps | precharge ps | Liberty mpw_low ps | hold max VDD (tt/ss/ff) | pass |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for r in reps:
+        k, p, h = r["keeper"], r["precharge"], r["hold"]
+        s = k["slowest"] or {}
+        hold = "-" if h is None else "/".join(str(h["corners"][c]["y_max"]) for c in LIB_CORNERS) + \
+            (" ok" if h["pass"] else " FAIL")
+        L.append(f"| {r['cell']} | {r['kind']} | {s.get('from')} -> {s.get('to')} | {s.get('with_ps')} | "
+                 f"{s.get('without_ps')} | {k['slowdown']:+.1%} {'ok' if k['pass'] else 'FAIL'} | "
+                 f"{k['max_slowdown']:+.1%} | {p['load_pF'] * 1000:.0f} | {p['dyn_ps']} | {p['out_ps']} | "
+                 f"{p['time_ps']} {'ok' if p['in_time'] else 'FAIL'} | {p['mpw_low_ps']} "
+                 f"{'covers' if p['covered'] else 'FAIL'} | {hold} | {'yes' if r['pass'] else 'no'} |")
+    return "\n".join(L) + "\n"

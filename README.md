@@ -36,7 +36,8 @@ Commands:
     vukka verify --all        # every cell, in parallel (-j N); --report writes reports/cells.md
     vukka sim dbuf_2 -c tt,ss # extracted (C; --rc for R+C) netlist, ONE ngspice session for all corners:
                               # function against cells/dbuf_2.v (run in iverilog), arcs, energy, pin C
-    vukka margin dbuf_2       # keeper ratio and fight, charge sharing, input noise, hold (criteria: vukka/spec.py)
+    vukka margin dbuf_2       # keeper ratio and fight, charge sharing, input noise, hold (criteria: vukka/spec.py);
+                              # keeper slow-down, precharge time at the largest load, footed hold (vukka/bounds.py)
     vukka compare             # reports/compare.md: domino buffers vs sky130_fd_sc_hd, seed claims recomputed
     vukka lib -c tt,ss,ff     # characterise every cell (NLDM 7x7; data, evaluate, precharge arcs)
     make lib                  # ... and merge into lib/vukka__<corner>.lib and lib/vukka.lef (committed)
@@ -131,7 +132,12 @@ compressor array reads right at all 260 reads.
     vukka/draw.py       drawing helpers: frame, device stacks, contacts, pads, straps, pins
     vukka/families.py   static inverter/buffer families; vukka/physical.py: tap, fill, tie, decap
     vukka/static.py     static gates and the flip-flop of the test structures
-    cells/X.py, X.cdl   one cell: its devices, sizes and wiring; its hand-written schematic
+    cells/X.py, X.cdl   one cell: its devices, sizes and wiring; its hand-written schematic.
+                        X.py also declares what the cell is, KIND (footed domino, footless
+                        domino, dual-rail domino, latch, flop, static, physical) and FUNCTION
+                        (per output a Python expression over its input pins; the forms per
+                        kind in vukka/library.py); vukka.library.kind/is_domino/is_footed read
+                        it, tests hold it against the Verilog model over the full truth table
     vukka/schematic.py  what a schematic says: devices, domino rails, pull-down paths, levels
     vukka/context.py    a cell between taps and in a mirrored abutment array
     vukka/drc.py        Magic full DRC, KLayout sky130A_mr.drc (feol, beol)
@@ -150,7 +156,8 @@ compressor array reads right at all 260 reads.
     vukka/speccheck.py  the table against the brief, lib/, the LEF, OpenROAD's DEF and the SDC
     vukka/brief.py      the brief as rows, each with the tests and figures that prove it
     vukka/status.py     vukka status: the rows the last test run did not prove; vukka/release.py
-    vukka/sim.py        vukka sim; vukka/margin.py: vukka margin
+    vukka/sim.py        vukka sim; vukka/margin.py: vukka margin; vukka/bounds.py: the keeper's
+                        slow-down, the precharge time and the footed hold (one ngspice session)
     vukka/compare.py    the comparison with the kit's cells
     vukka/characterize.py, liberty.py, lef.py, datasheet.py   the views (lib/, docs/)
     vukka/pnr.py, flow/pnr.tcl   OpenROAD place and route, GDS merge, block DRC and LVS
