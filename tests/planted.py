@@ -65,15 +65,17 @@ def keeper_length(cell, length, wd):
 
 
 def _clk_poly(ly, top):
-    """The poly shapes on the CLK net (poly, licon1, li1, mcon, met1 and their labels)."""
+    """The poly shapes on the CLK net (poly up to met2 through their contacts and vias;
+    the CLK label on li1 or met1)."""
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
     mk = lambda n: l2n.make_layer(ly.layer(*layer(n)), n.replace(".", "_"))
-    poly, licon, li1, mcon, met1 = (mk(n) for n in ("poly", "licon1", "li1", "mcon", "met1"))
+    poly, licon, li1, mcon, met1, via, met2 = (mk(n) for n in ("poly", "licon1", "li1", "mcon", "met1", "via", "met2"))
     li_lbl = l2n.make_text_layer(ly.layer(*layer("li1.label")), "li1_label")
     m1_lbl = l2n.make_text_layer(ly.layer(*layer("met1.label")), "met1_label")
-    for a, b in ((poly, licon), (licon, li1), (li1, mcon), (mcon, met1), (li1, li_lbl), (met1, m1_lbl)):
+    for a, b in ((poly, licon), (licon, li1), (li1, mcon), (mcon, met1), (met1, via), (via, met2),
+                 (li1, li_lbl), (met1, m1_lbl)):
         l2n.connect(a, b)
-    for a in (poly, li1, met1):
+    for a in (poly, li1, met1, met2):
         l2n.connect(a)
     l2n.extract_netlist()
     circ = l2n.netlist().circuit_by_name(top.name)

@@ -263,14 +263,19 @@ ROWS += [_area_row("dbuf_2", 4.47, "issue 15"), _area_row("dand2_2", 2.93, "issu
 ROWS += [
     Item("margin.keeper_upper", "check",
          "The keeper may not slow the slowest evaluate arc at ss by more than the stated fraction "
-         "(a keeper at L 0.15 must fail)", _t("tests/test_sim.py::test_keeper_slowdown_bounded[*]"), source="issue 15"),
+         "(a keeper at L 0.15 must fail)", _t("tests/test_sim.py::test_keeper_slowdown_bounded[*]",
+                                              "tests/test_sim.py::test_short_keeper_fails_the_slowdown_bound"),
+         source="issue 15"),
     Item("margin.precharge", "check",
          "Precharge brings the dynamic node to 90 % VDD and the output below 10 % within the stated time at "
          "ss with the largest Liberty load (the minimum precharge in dbuf_8 must fail)",
-         _t("tests/test_sim.py::test_precharge_in_time[*]"), source="issue 15"),
+         _t("tests/test_sim.py::test_precharge_in_time[*]",
+            "tests/test_sim.py::test_minimum_precharge_fails_the_precharge_bound"), source="issue 15"),
     Item("kind.declared", "check",
          "Each cell script declares its kind; a footed cell holds Y low with every input high through a "
-         "precharge (a shorted footer must fail)", _t("tests/test_sim.py::test_footed_holds_in_precharge[*]"),
+         "precharge (a shorted footer must fail)", _t("tests/test_sim.py::test_footed_holds_in_precharge[*]",
+                                                       "tests/test_sim.py::test_shorted_footer_fails_the_hold",
+                                                       "tests/test_model.py::test_declared_kind_and_function_agree_with_model[*]"),
          source="issue 15"),
 ]
 ROWS += _width_rows("issue 17", {"drand2_2": 13, "drxor2_2": 15, "drxor3_2": 24, "drha_2": 27})
