@@ -1,6 +1,10 @@
 """Domino cells: precharge pmos, nfet_01v8_lvt evaluation (and footer), HI-skew output
 inverter, long-channel pfet_01v8_hvt keeper fed back from the output.
 
+Single-rail cells (dbuf, dand, dor, dmaj) are drawn in the dense frame (vukka/dense.py):
+their builders here give only the pull-down. The multi-rail cells below still use the
+rail frame that follows.
+
 Every domino cell shares one frame (`domino`): x0 is the first dynamic-node (DYN)
 column; left of it the keeper (VPWR | keeper(Y) | DYN), right of the pull-down network
 the output inverter (rail | DYN gate | Y ...). A builder says only what sits between:
@@ -19,6 +23,7 @@ poly.4 of the keeper's endcap); its length sets its strength.
 """
 from .draw import (Cell, devrow, wire_rails, poly_pad, strap_to, m1_via, m1_wire, track_clear_of_rail,
                    join_straps_m1, m1_line, m2_tracks, m2_join, tap_column)
+from . import dense
 from .families import sites_for
 from .rules import r, snap
 from .tools import VukkaError
@@ -339,19 +344,9 @@ def _place(name, rails):
     return c
 
 
-def domino(name, n_items, p_items, pads, clk_pad, inv0, w_pre, n_inv, w_inv_n, w_inv_p, joins=None):
-    """A single-rail domino cell (see rail() for the arguments)."""
-    return _place(name, [rail(n_items, p_items, pads, clk_pad, inv0, w_pre, n_inv, w_inv_n, w_inv_p, joins)])
-
-
 def dual(name, rails):
     """A dual-rail (DCVS) domino cell: its rails side by side, sharing CLK."""
     return _place(name, rails)
-
-
-def dseries(name, inputs, footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
-    """Domino AND of `inputs` (one input: a buffer); see series_rail."""
-    return _place(name, [series_rail(inputs, footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p)])
 
 
 def series_rail(inputs, footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p, dyn="DYN", y="Y"):
@@ -370,11 +365,6 @@ def series_rail(inputs, footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p, dyn="DYN
     pre = [("c", "DYN", 0), ("c", "DYN", n * P), ("g", "CLK", xc, w_pre, L0, "pfet"), ("c", "VPWR", (n + 1) * P)]
     pads = {a: ("below" if k % 2 == 0 else "lo", k * P) for k, a in enumerate(inputs)}
     return rail(nev, pre, pads, n * P, (n + 2) * P, w_pre, n_inv, w_inv_n, w_inv_p, dyn=dyn, y=y)
-
-
-def dparallel(name, inputs, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
-    """Footed domino OR of `inputs`; see parallel_rail."""
-    return _place(name, [parallel_rail(inputs, w_eval, w_pre, n_inv, w_inv_n, w_inv_p)])
 
 
 def parallel_rail(inputs, w_eval, w_pre, n_inv, w_inv_n, w_inv_p, dyn="DYN", y="Y"):
@@ -402,39 +392,72 @@ def parallel_rail(inputs, w_eval, w_pre, n_inv, w_inv_n, w_inv_p, dyn="DYN", y="
     return rail(nev, pre, pads, P, last + 2 * P, w_pre / 2, n_inv, w_inv_n, w_inv_p, dyn=dyn, y=y)
 
 
+def _series_pull(inputs, footed, first):
+    """A footed (footless) AND's pull-down from the rail: footer, the inputs from the
+    last to the first (the first nearest DYN), DYN. Pads alternate under the nmos and
+    in the lower channel, the one beside the footer's CLK pad under the nmos; `first`
+    is where the pad of the input beside the rail side goes."""
+    pull = [dense.gate("CLK", "clk")] if footed else []
+    for k, a in enumerate(reversed(inputs)):
+        if k:
+            pull.append(dense.junction())
+        pull.append(dense.gate(a, first if k % 2 == 0 else ("above" if first == "below" else "below")))
+    return pull + [dense.contact("DYN", "up")]
+
+
+def dseries_dense(name, inputs, footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
+    """A single-rail domino AND of `inputs` (one input: a buffer) in the dense frame;
+    of the two ways the pads can alternate, the narrower cell."""
+    best = None
+    for first in ("below", "above"):
+        if first == "above" and len(inputs) < 2:
+            continue
+        try:
+            c = dense.build(name, _series_pull(inputs, footed, first), footed, w_eval, w_pre, w_pre,
+                            n_inv, w_inv_n, w_inv_p)
+        except ValueError:
+            continue
+        if best is None or c.sites < best.sites:
+            best = c
+    if best is None:
+        raise ValueError(f"{name}: the dense frame has no arrangement for inputs {inputs}")
+    return best
+
+
 def dbuf(name, footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
     """Domino buffer: a one-input domino AND."""
-    return dseries(name, ["A"], footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p)
+    return dseries_dense(name, ["A"], footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p)
 
 
 def dand(name, n, w_eval, w_pre, n_inv, w_inv_n, w_inv_p, footed=True):
     """Domino AND of inputs A, B, C, D (first n)."""
-    return dseries(name, list("ABCD"[:n]), footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p)
+    return dseries_dense(name, list("ABCD"[:n]), footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p)
 
 
-def dor(name, n, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
-    """Footed domino OR of inputs A, B, C, D (first n, even)."""
-    return dparallel(name, list("ABCD"[:n]), w_eval, w_pre, n_inv, w_inv_n, w_inv_p)
+def dor(name, n, w_eval, w_pre, n_inv, w_inv_n, w_inv_p, w_keep=None, w_foot=None):
+    """Footed domino OR of inputs A, B, C, D (first n): every branch over one footer,
+    inputs between the footer node N1 and DYN contacts in turn:
+      nmos  VGND | CLK | N1 | A | DYN | B | N1 | C | DYN | D | N1   (N1 joined on met1)
+    One precharge device of w_pre, the footer w_foot (default w_eval); the keeper w_keep
+    (default w_pre / 2)."""
+    pull = [dense.gate("CLK", "clk"), dense.contact("N1")]
+    for k, a in enumerate("ABCD"[:n]):
+        pull += [dense.gate(a, "below"), dense.contact("DYN", "up") if k % 2 == 0 else dense.contact("N1")]
+    return dense.build(name, pull, True, w_eval, w_pre, w_keep or snap(w_pre / 2), n_inv, w_inv_n, w_inv_p,
+                       w_foot=w_foot)
 
 
-def dmaj(name, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
-    """Footed domino majority (carry) of A, B, C: three AND branches, each with its own
-    footer, so that no internal node needs a wire and every input sits in two of them.
-      nmos  DYN | A | B | CLK | VGND | CLK | C | B | DYN | A | C | CLK | VGND
-      pmos  DYN (b) DYN | CLK | VPWR | CLK | DYN (b) DYN | CLK | VPWR
-    The two gates of an input join on a poly bar: A under the pads, B on the pad track
-    (its pad on the bar), C between the rows (its pad in the lower channel)."""
-    P, H2, L0 = r("gate.pitch"), r("gate.pitch") / 2, r("poly.width")
-    g = lambda net, x: ("g", net, x, w_eval, L0, "nfet_lvt")
-    nev = [("c", "DYN", 0), g("A", H2), g("B", 3 * H2), g("CLK", 5 * H2), ("c", "VGND", 3 * P),
-           g("CLK", 7 * H2), g("C", 9 * H2), g("B", 11 * H2), ("c", "DYN", 6 * P),
-           g("A", 13 * H2), g("C", 15 * H2), g("CLK", 17 * H2), ("c", "VGND", 9 * P)]
-    pg = lambda x: ("g", "CLK", x, w_pre, L0, "pfet")
-    pre = [("c", "DYN", 0), ("b",), ("c", "DYN", 2 * P), pg(5 * H2), ("c", "VPWR", 3 * P), pg(7 * H2),
-           ("c", "DYN", 4 * P), ("b",), ("c", "DYN", 8 * P), pg(17 * H2), ("c", "VPWR", 9 * P)]
-    pads = {"A": ("below", 7 * P), "B": ("below", 2 * P), "C": ("lo", 4 * P)}
-    return domino(name, nev, pre, pads, P, 10 * P, w_pre, n_inv, w_inv_n, w_inv_p,
-                  joins={"A": "deep", "B": "pad", "C": "mid"})
+def dmaj(name, w_eval, w_pre, n_inv, w_inv_n, w_inv_p, w_keep=None, w_foot=None):
+    """Footed domino majority (carry) of A, B, C on one shared tree over one footer:
+    DYN-A-B-N1 (AB) and DYN-C-Z, Z-(A | B)-N1 (C(A+B)), six evaluate devices:
+      nmos  VGND | CLK | N1 | A | Z | C | DYN | A . B | N1 | B | Z   (N1, Z on met1)
+    Each input's second gate joins its first on a poly bar under the pads (A's passes
+    under C's pad, B's under nothing). One precharge device of w_pre, the footer w_foot
+    (default w_eval); the keeper w_keep (default w_pre)."""
+    g, ct = dense.gate, dense.contact
+    pull = [g("CLK", "clk"), ct("N1"), g("A", "bar"), ct("Z"), g("C"), ct("DYN", "up"), g("A"), dense.junction(),
+            g("B"), ct("N1"), g("B", "bar"), ct("Z")]
+    return dense.build(name, pull, True, w_eval, w_pre, w_keep or w_pre, n_inv, w_inv_n, w_inv_p, w_foot=w_foot)
 
 
 def dand2_dual(name, w_and, w_or, w_pre_and, w_pre_or, n_inv, w_inv_n, w_inv_p):
