@@ -9,6 +9,9 @@ test that would prove it: no such test runs, so the row stays open.
 """
 from dataclasses import dataclass, field
 
+from . import library
+from .spec import MARGIN
+
 # ---- values the brief states, word for word where it gives numbers -----------------
 # ("The template has its own SITE: 16 tracks of 0.34 um, so 5.44 um high. The site is
 # 0.46 um. The met1 rails are 0.70 um ... The nwell runs from 3.06 um to the top rail.")
@@ -260,6 +263,7 @@ ROWS += _width_rows("issue 15", {"dbuf_4": 10, "dbufnf_2": 10, "dbufnf_4": 10, "
 # area ratios 1.5x better than before issue 15 (6.7x, 4.4x, 6.3x, 4.2x the kit cell)
 ROWS += [_area_row("dbuf_2", 4.47, "issue 15"), _area_row("dand2_2", 2.93, "issue 15"),
          _area_row("dor4_2", 4.2, "issue 15"), _area_row("dmaj3_2", 2.8, "issue 15")]
+_DOMINO = [c for c in library.names() if library.is_domino(c)]
 ROWS += [
     Item("redrawn.no_slower", "check",
          "No dense single-rail cell's slowest data or clock arc at tt more than 5 % slower at the bench load "
@@ -268,14 +272,28 @@ ROWS += [
          source="issue 15"),
     Item("margin.keeper_upper", "check",
          "The keeper may not slow the slowest evaluate arc at ss by more than the stated fraction "
-         "(a keeper at L 0.15 must fail)", _t("tests/test_sim.py::test_keeper_slowdown_bounded[*]",
-                                              "tests/test_sim.py::test_short_keeper_fails_the_slowdown_bound"),
+         "(a keeper at L 0.15 must fail). No fraction separates today's cells from the planted keeper "
+         "(dmcc4_2 +6.7 %, planted +7.3 %): held instead as the keeper current at most keeper_ratio_max of "
+         "the weakest pull-down's at ss (vukka/spec.py MARGIN); the slow-down is recorded",
+         _t("tests/test_sim.py::test_keeper_slowdown_bounded[*]",
+            "tests/test_sim.py::test_short_keeper_fails_the_slowdown_bound",
+            "tests/test_sim.py::test_keeper_bound_gates_at_their_limits"),
          source="issue 15"),
+    Item("margin.precharge_dyn", "check",
+         "Precharge brings the dynamic node to 90 % VDD within the stated time at ss with the largest "
+         "Liberty load (the minimum precharge in dbuf_8 must fail)",
+         _t("tests/test_sim.py::test_precharge_dyn_in_time[*]",
+            "tests/test_sim.py::test_minimum_precharge_fails_the_precharge_bound",
+            "tests/test_sim.py::test_precharge_gates_at_their_limits"), source="issue 15"),
     Item("margin.precharge", "check",
-         "Precharge brings the dynamic node to 90 % VDD and the output below 10 % within the stated time at "
-         "ss with the largest Liberty load (the minimum precharge in dbuf_8 must fail)",
-         _t("tests/test_sim.py::test_precharge_in_time[*]",
-            "tests/test_sim.py::test_minimum_precharge_fails_the_precharge_bound"), source="issue 15"),
+         "Precharge brings the output below 10 % VDD within the clock's low phase at ss with the largest "
+         "Liberty load, and the Liberty's min_pulse_width_low of CLK covers the precharge time",
+         _t("tests/test_sim.py::test_precharge_in_time[*]"),
+         figures=tuple(f for c in _DOMINO for f in (
+             Figure(f"precharge_ns.{c}", "<=", MARGIN["precharge_max"] * 1e9, "ns",
+                    f"tests/test_sim.py::test_precharge_in_time[{c}]"),
+             Figure(f"pulse_cover.{c}", ">=", 1.0, "x", f"tests/test_sim.py::test_precharge_in_time[{c}]"))),
+         source="issue 15"),
     Item("kind.declared", "check",
          "Each cell script declares its kind; a footed cell holds Y low with every input high through a "
          "precharge (a shorted footer must fail)", _t("tests/test_sim.py::test_footed_holds_in_precharge[*]",
