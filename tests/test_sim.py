@@ -72,13 +72,20 @@ def test_widened_keeper_is_rejected():
 def test_keeper_gate_contact_removed_fails_margin():
     """Planted fault: the keeper's only gate contact removed (LVS catches it too, see
     test_damaged): the keeper is dead and the margin check says so."""
+    import klayout.db as kdb
     from test_damaged import _damaged_gds, _shapes
-    from vukka.rules import r as rule
+    from vukka.rules import layer
 
     def damage(c):
+        # the keeper's gate contact, found by what it is (not by its place, which the
+        # dense rows moved): a licon1 off the diffusion on the poly of the hvt gate
+        region = lambda n: kdb.Region(c.top.begin_shapes_rec(c.layout.layer(*layer(n))))
+        poly, diff = region("poly"), region("diff")
+        kpoly = poly.merged().interacting(poly & diff & region("hvtp"))
         sh = _shapes(c, "licon1")
-        lo = int(round(rule("chan.low") / c.layout.dbu))
-        pads = sorted((s for s in sh.each() if s.box.center().y == lo), key=lambda s: s.box.center().x)
+        pads = [s for s in sh.each() if not kdb.Region(s.box).inside(kpoly).is_empty()
+                and kdb.Region(s.box).interacting(diff).is_empty()]
+        assert len(pads) == 1, pads
         sh.erase(pads[0])
     _, gds = _damaged_gds("dbuf_2", "keeper_margin", damage)
     rep = margin.run("dbuf_2", "tt,ss", gds=gds)
