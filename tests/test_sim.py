@@ -6,7 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from vukka import library, model, sim, spice, margin
+import planted
+from vukka import bounds, library, lvs, model, sim, spice, margin
+from vukka.spec import LIB_CORNERS, MARGIN
 from vukka.tools import VukkaError
 
 CELLS = library.names()
@@ -70,13 +72,20 @@ def test_widened_keeper_is_rejected():
 def test_keeper_gate_contact_removed_fails_margin():
     """Planted fault: the keeper's only gate contact removed (LVS catches it too, see
     test_damaged): the keeper is dead and the margin check says so."""
+    import klayout.db as kdb
     from test_damaged import _damaged_gds, _shapes
-    from vukka.rules import r as rule
+    from vukka.rules import layer
 
     def damage(c):
+        # the keeper's gate contact, found by what it is (not by its place, which the
+        # dense rows moved): a licon1 off the diffusion on the poly of the hvt gate
+        region = lambda n: kdb.Region(c.top.begin_shapes_rec(c.layout.layer(*layer(n))))
+        poly, diff = region("poly"), region("diff")
+        kpoly = poly.merged().interacting(poly & diff & region("hvtp"))
         sh = _shapes(c, "licon1")
-        lo = int(round(rule("chan.low") / c.layout.dbu))
-        pads = sorted((s for s in sh.each() if s.box.center().y == lo), key=lambda s: s.box.center().x)
+        pads = [s for s in sh.each() if not kdb.Region(s.box).inside(kpoly).is_empty()
+                and kdb.Region(s.box).interacting(diff).is_empty()]
+        assert len(pads) == 1, pads
         sh.erase(pads[0])
     _, gds = _damaged_gds("dbuf_2", "keeper_margin", damage)
     rep = margin.run("dbuf_2", "tt,ss", gds=gds)
@@ -137,6 +146,142 @@ def test_flop_checks_found(cell, simulated):
         assert r["recovery_ps"] + r["removal_ps"] > 0, r
     assert rep["ss"]["clkq_r_ps"] > rep["tt"]["clkq_r_ps"]
 
+
+# ---- bounds (vukka/bounds.py): keeper slow-down, precharge time, footed hold ----------
+FOOTED = [n for n in DOMINO if library.is_footed(n)]
+
+
+@pytest.mark.parametrize("cell", FOOTED)
+def test_footed_holds_in_precharge(cell, bounded):
+    """Every input high through a whole precharge phase: every output stays low, at every
+    Liberty corner, on the extracted netlist."""
+    rep = bounded(cell)
+    h = rep["hold"]
+    assert h is not None and set(h["corners"]) == set(LIB_CORNERS), h
+    assert h["pass"], bounds.table(rep)
+
+
+@pytest.mark.parametrize("cell", DOMINO)
+def test_keeper_slowdown_bounded(cell, bounded, figure):
+    """Every dynamic node has a keeper, and the keeper is not too strong: its current at
+    most keeper_ratio_max of the weakest pull-down path's at the slow corner, every rail
+    (no slow-down fraction separates today's cells from a planted strong keeper: spec
+    MARGIN says why). The slow-down of the slowest evaluate arc caused by the keeper's
+    fight (against the same extracted cell whose keepers carry a thousandth of their
+    current, their gate load kept) is measured and recorded. Its lower bound
+    (keeper_ratio_min) is test_margins_pass's."""
+    rep = bounded(cell)
+    k = rep["keeper"]
+    assert all(k["keepers"].values()), k["keepers"]
+    assert k["arcs"] and not k["problems"], k["problems"]
+    # the reference's keepers did lose their current (read back from ngspice)
+    assert k["nofight_mulu0"] and all(v == pytest.approx(MARGIN["keeper_nofight_mu"]) for v in k["nofight_mulu0"])
+    s = k["slowest"]
+    assert s["with_ps"] > 0 and s["nofight_ps"] > 0 and abs(k["slowdown"]) < 1, s
+    figure(f"keeper_slowdown.{cell}", k["slowdown"], "x")
+    figure(f"keeper_ratio.{cell}", k["ratio"], "x")
+    assert k["pass"], bounds.table(rep)
+
+
+@pytest.mark.parametrize("cell", DOMINO)
+def test_precharge_dyn_in_time(cell, bounded):
+    """At the slow corner with the largest Liberty load every dynamic node is above
+    precharge_dyn_at of VDD within precharge_dyn_max of CLK's fall."""
+    rep = bounded(cell)
+    p = rep["precharge"]
+    assert not p["problems"], p["problems"]
+    assert p["dyn_in_time"], bounds.table(rep)
+
+
+@pytest.mark.parametrize("cell", DOMINO)
+def test_precharge_in_time(cell, bounded, figure):
+    """A measurement, not yet a gate: at the slow corner with the largest Liberty load,
+    the whole precharge (dynamic nodes up, every rail output below precharge_out_at of
+    VDD) from CLK's fall, and the committed Liberty's min_pulse_width_low of CLK against
+    it. Today neither fits the clock's low phase (brief row margin.precharge holds the
+    recorded figures against their targets: open). Here: the measurement succeeded and is
+    physically sane."""
+    rep = bounded(cell)
+    p = rep["precharge"]
+    assert not p["problems"], p["problems"]
+    assert p["dyn_ps"] and p["out_ps"] and p["mpw_low_ps"], p
+    # the output falls after its dynamic node rises (the inverter follows it), within
+    # the bench's precharge window
+    assert 0 < p["dyn_ps"] < p["out_ps"] == p["time_ps"] < MARGIN["precharge_window"] * 1e12, p
+    figure(f"precharge_ns.{cell}", p["time_ps"] / 1000, "ns")
+    figure(f"pulse_cover.{cell}", p["mpw_low_ps"] / p["time_ps"], "x")
+
+
+def _planted_lvs_clean(cell, gds, cdl, wd):
+    """The planted fault is drawn and in the schematic alike: LVS cannot see it."""
+    sp = lvs.extract(gds, cell, wd, cdl=cdl)
+    ok, msg, _ = lvs.netgen_lvs(sp, cell, cdl, wd)
+    assert ok, msg
+
+
+def test_shorted_footer_fails_the_hold(tmp_path):
+    """Planted: dand2_2 with its footer's source and drain joined, in the layout and the
+    CDL alike: LVS passes, the footed hold fails at every corner."""
+    gds, cdl = planted.short_footer("dand2_2", tmp_path)
+    _planted_lvs_clean("dand2_2", gds, cdl, tmp_path)
+    rep = bounds.run("dand2_2", gds=gds, cdl=cdl, wd=tmp_path / "bounds")
+    assert not rep["hold"]["pass"]
+    assert all(not h["pass"] for h in rep["hold"]["corners"].values()), rep["hold"]
+
+
+def test_short_keeper_fails_the_slowdown_bound(tmp_path, bounded):
+    """Planted: dbuf_2's keeper at L 0.15 (not 1.0), in the layout and the CDL alike: LVS
+    passes, the keeper is much stronger (its ratio), slows the slowest arc more than
+    dbuf_2's, and the keeper's upper bound fails."""
+    gds, cdl = planted.keeper_length("dbuf_2", 0.15, tmp_path)
+    _planted_lvs_clean("dbuf_2", gds, cdl, tmp_path)
+    m = margin.run("dbuf_2", "ss", gds=gds)
+    assert m["corners"]["ss"]["keeper_ratio"] > 0.15, m["corners"]["ss"]
+    rep = bounds.run("dbuf_2", gds=gds, cdl=cdl, wd=tmp_path / "bounds")
+    assert rep["keeper"]["slowdown"] > bounded("dbuf_2")["keeper"]["slowdown"], bounds.table(rep)
+    assert not rep["keeper"]["problems"] and not rep["keeper"]["pass"], bounds.table(rep)
+
+
+def test_minimum_precharge_fails_the_precharge_bound(tmp_path, bounded):
+    """Planted: dbuf_8 with its precharge device at the minimum width (w_pre 0.42, not
+    0.84), drawn by its own script and in the CDL alike: LVS passes, its dynamic node
+    precharges slower than dbuf_8's, and the dynamic node's precharge bound fails."""
+    gds, cdl = planted.narrow_precharge("dbuf_8", 0.42, tmp_path)
+    _planted_lvs_clean("dbuf_8", gds, cdl, tmp_path)
+    rep = bounds.run("dbuf_8", gds=gds, cdl=cdl, wd=tmp_path / "bounds")
+    assert rep["precharge"]["dyn_ps"] > bounded("dbuf_8")["precharge"]["dyn_ps"]
+    assert not rep["precharge"]["problems"] and not rep["precharge"]["dyn_in_time"], bounds.table(rep)
+
+
+def test_keeper_bound_gates_at_their_limits():
+    """The keeper is bounded both ways: its ratio at keeper_ratio_min passes and just
+    below fails; at keeper_ratio_max passes and just above fails."""
+    lo, hi = MARGIN["keeper_ratio_min"], MARGIN["keeper_ratio_max"]
+    assert margin.keeper_ratio_ok(lo) and margin.keeper_ratio_ok(lo * 1.001)
+    assert not margin.keeper_ratio_ok(lo * 0.999) and not margin.keeper_ratio_ok(None)
+    assert bounds.keeper_ratio_below(hi) and bounds.keeper_ratio_below(hi * 0.999)
+    assert not bounds.keeper_ratio_below(hi * 1.001) and not bounds.keeper_ratio_below(None)
+
+
+def test_precharge_gates_at_their_limits():
+    """The dynamic node's precharge time at precharge_dyn_max passes and just above fails;
+    the whole precharge at precharge_max (the low phase) is within it and just above is
+    not; a Liberty min_pulse_width_low equal to the precharge time covers it and just
+    below does not."""
+    d = MARGIN["precharge_dyn_max"]
+    assert bounds.precharge_dyn_ok(d) and bounds.precharge_dyn_ok(d * 0.999)
+    assert not bounds.precharge_dyn_ok(d * 1.001) and not bounds.precharge_dyn_ok(None)
+    t = MARGIN["precharge_max"]
+    assert bounds.precharge_ok(t) and bounds.precharge_ok(t * 0.999)
+    assert not bounds.precharge_ok(t * 1.001) and not bounds.precharge_ok(None)
+    assert bounds.pulse_covers(t, t) and bounds.pulse_covers(t * 1.001, t)
+    assert not bounds.pulse_covers(t * 0.999, t) and not bounds.pulse_covers(None, t)
+
+
+def test_footed_hold_gate_at_its_limit():
+    y = MARGIN["hold_pre_max"]
+    assert bounds.footed_hold_ok(y) and bounds.footed_hold_ok(y * 0.999)
+    assert not bounds.footed_hold_ok(y * 1.001) and not bounds.footed_hold_ok(None)
 
 # ---- issue 15: the dense rows no slower and no hungrier than the cells they replace ----------
 BEFORE = json.loads((Path(__file__).parent / "cases" / "issue15_before.json").read_text())
