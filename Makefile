@@ -18,6 +18,7 @@ verify:
 report:
 	vukka verify --all -j $(JOBS) --report
 	vukka compare -c tt,ss
+	vukka margin --all --report
 
 # characterise every cell at tt,ss,ff (build/lib/) and merge into lib/ (committed)
 lib:

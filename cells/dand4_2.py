@@ -7,4 +7,4 @@ FUNCTION = {"Y": "A & B & C & D"}
 
 
 def build():
-    return dand("dand4_2", 4, w_eval=1.12, w_pre=0.42, n_inv=1, w_inv_n=0.42, w_inv_p=1.26)
+    return dand("dand4_2", 4, w_eval=1.12, w_pre=0.63, w_keep=0.42, n_inv=1, w_inv_n=0.42, w_inv_p=1.26)

@@ -67,11 +67,18 @@ def cmd_sim(args):
 def cmd_margin(args):
     from . import margin
     pdk()
-    bad = 0
+    bad, reps = 0, []
     for n in _names(args):
         rep = margin.run(n, args.corners, bounds=True)
         print(margin.table(rep))
         bad += not rep["pass"]
+        reps.append(rep)
+    if args.report:
+        from . import bounds
+        from .tools import ROOT, atomic_write
+        out = ROOT / "reports" / "bounds.md"
+        atomic_write(out, bounds.markdown([r["bounds"] for r in reps]))
+        print(f"wrote {out}")
     return 1 if bad else 0
 
 
@@ -134,6 +141,7 @@ def main(argv=None):
     p.add_argument("cells", nargs="*")
     p.add_argument("--all", action="store_true")
     p.add_argument("-c", "--corners", default=",".join(LIB_CORNERS))
+    p.add_argument("--report", action="store_true", help="also write reports/bounds.md (with --all: every domino cell)")
     p.set_defaults(fn=cmd_margin)
     p = sub.add_parser("compare", help="write reports/compare.md (against sky130_fd_sc_hd)")
     p.add_argument("-c", "--corners", default=",".join(FUNCTION_CORNERS))

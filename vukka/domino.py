@@ -405,7 +405,7 @@ def _series_pull(inputs, footed, first):
     return pull + [dense.contact("DYN", "up")]
 
 
-def dseries_dense(name, inputs, footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
+def dseries_dense(name, inputs, footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p, w_keep=None):
     """A single-rail domino AND of `inputs` (one input: a buffer) in the dense frame;
     of the two ways the pads can alternate, the narrower cell."""
     best = None
@@ -413,7 +413,7 @@ def dseries_dense(name, inputs, footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
         if first == "above" and len(inputs) < 2:
             continue
         try:
-            c = dense.build(name, _series_pull(inputs, footed, first), footed, w_eval, w_pre, w_pre,
+            c = dense.build(name, _series_pull(inputs, footed, first), footed, w_eval, w_pre, w_keep or w_pre,
                             n_inv, w_inv_n, w_inv_p)
         except ValueError:
             continue
@@ -429,9 +429,9 @@ def dbuf(name, footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p):
     return dseries_dense(name, ["A"], footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p)
 
 
-def dand(name, n, w_eval, w_pre, n_inv, w_inv_n, w_inv_p, footed=True):
-    """Domino AND of inputs A, B, C, D (first n)."""
-    return dseries_dense(name, list("ABCD"[:n]), footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p)
+def dand(name, n, w_eval, w_pre, n_inv, w_inv_n, w_inv_p, footed=True, w_keep=None):
+    """Domino AND of inputs A, B, C, D (first n); the keeper w_keep (default w_pre)."""
+    return dseries_dense(name, list("ABCD"[:n]), footed, w_eval, w_pre, n_inv, w_inv_n, w_inv_p, w_keep)
 
 
 def dor(name, n, w_eval, w_pre, n_inv, w_inv_n, w_inv_p, w_keep=None, w_foot=None):

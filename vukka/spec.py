@@ -136,11 +136,12 @@ MARGIN = {
     "keeper_nofight_mu": 1e-3,
     # precharge, from CLK's fall (50 %) at the largest Liberty load on the output:
     # (a) enforced: every dynamic node above precharge_dyn_at of VDD within
-    #     precharge_dyn_max. 430 ps separates today's cells (slowest dand4_2, 415 ps) from
-    #     the planted minimum precharge in dbuf_8 (442 ps, the real dbuf_8 224 ps), but by
-    #     only 3.5 % and 2.7 %: no limit gives both sides a wide margin (reports/bounds.md)
+    #     precharge_dyn_max. Today's cells take 118-336 ps (dcmp42_4 the slowest, dand2_2
+    #     329 ps; dand3_2 and dand4_2 got a 0.63 um precharge device in the dense rows,
+    #     367 and 415 ps before), the planted minimum precharge in dbuf_8 442 ps (the real
+    #     dbuf_8 224 ps): 385 ps, their geometric mean, leaves 13-15 % on each side
     "precharge_dyn_at": 0.9,
-    "precharge_dyn_max": 430e-12,
+    "precharge_dyn_max": 385e-12,
     # (b) reported, not yet met (brief row margin.precharge): every rail output below
     #     precharge_out_at of VDD within precharge_max, the clock's low phase (SDC: 2 ns at
     #     250 MHz): when CLK rises again the next evaluate begins, and an output (the next
