@@ -9,6 +9,8 @@ Horizontal positions are contact columns on site centres with gates on site edge
 the template: nmos and pmos rows, two li1 channels between them, pads under the nmos
 on the first track a router can reach, pins on li1.
 """
+import math
+
 import klayout.db as kdb
 
 from .rules import r, layer, snap, DEVICE_POLARITY, DEVICE_VT, DBU
@@ -127,6 +129,47 @@ def track_clear_of_rail():
 def col_x(col):
     """x of contact column `col` (0 = first usable column, 1.5 sites in)."""
     return snap(r("diff.margin_sites") * r("site.width") + col * r("gate.pitch"))
+
+
+def edge_margin():
+    """The nearest a diffusion contact column or a poly pad may come to the cell edge
+    when the cell abuts itself, straight or mirrored: half the diff spacing outside the
+    contact's diffusion (licon.5a along the row), half the npc spacing outside the pad's
+    npc. (col_x keeps 1.5 sites; cells drawn with this margin check their other shapes
+    in context.)"""
+    d = r("diff.space") / 2 + r("licon.diff_enc") + r("licon.size") / 2
+    n = r("npc.space") / 2 + r("licon.npc_enc") + r("licon.size") / 2
+    return snap(max(d, n))
+
+
+def edge_col_x():
+    """x of the first site edge at least edge_margin() in: contact columns from here on
+    the gate pitch lie on site edges, the gates between them on site centres (pin
+    points, so a gate's own pad can be its pin)."""
+    s = r("site.width")
+    return snap(math.ceil(edge_margin() / s - 1e-9) * s)
+
+
+def sites_past(last_x):
+    """Cell width in sites that keeps edge_margin() past the last column at last_x."""
+    return int(math.ceil((last_x + edge_margin()) / r("site.width") - 1e-9))
+
+
+def pin_track_in(y0, y1, highest=False):
+    """The lowest (or highest) pin track whose centre lies within [y0, y1] (e.g. a contact
+    strap) and on which a pin's met1 landing clears the rails."""
+    tp, ylo = r("track.pitch"), track_clear_of_rail()
+    ys = [snap(r("pin.y0") + k * tp) for k in range(r("tracks") + 1)]
+    ys = [y for y in ys if max(y0, ylo) - 1e-9 <= y <= min(y1, r("height") - ylo) + 1e-9]
+    if not ys:
+        raise VukkaError(f"no pin track within y = {y0:.3f} .. {y1:.3f}")
+    return ys[-1] if highest else ys[0]
+
+
+def site_centre_below(x):
+    """The nearest site centre (pin x) at or left of x."""
+    s, p0 = r("site.width"), r("pin.x0")
+    return snap(p0 + math.floor((x - p0) / s + 1e-9) * s)
 
 
 def diff_span(pol, w):
@@ -339,8 +382,15 @@ def devrow(c, pol, x0, items):
     items: ("c", net, dx) contact columns, in order, ("g", net, dx, w, L, kind) gates
     between them, and ("b",) for a break in the diffusion. A segment between two
     contacts has the width of its gates (series gates in one segment share it), a
-    gateless segment the smaller of its neighbours'. Returns the same dict as stack()."""
+    gateless segment the smaller of its neighbours'. Returns the same dict as stack().
+    ("c", net, dx, "step"): a contact shared by segments of two widths (an output stage
+    on the previous stage's rail contact). Its licons stay in the narrower band, and the
+    wider segment's diffusion reaches only poly.7 past its own gate towards it, so that
+    the narrower side's gate and endcap can keep poly.4 from it (a ValueError says how
+    far that gate must move otherwise); without the marker a contact takes the wider
+    band and both segments its licon enclosure."""
     cont = [(i, it) for i, it in enumerate(items) if it[0] == "c"]
+    step = lambda it: len(it) > 3 and it[3] == "step"
     segs = []
     for (i, a), (j, b) in zip(cont, cont[1:]):
         if ("b",) in items[i + 1:j]:
@@ -358,9 +408,27 @@ def devrow(c, pol, x0, items):
     # neighbour segment then stops short of a gate at licon.11 and bends no transistor
     e = r("licon.size") / 2 + r("licon.diff_enc")
     out = {"contacts": [], "gates": [], "pol": pol, "segs": []}
+    widths = lambda ct: [s[3] for s in segs if s[0] is ct or s[1] is ct]
+
+    def stepped(ct, gates, w, side):
+        """x where the wider segment's diffusion ends at step contact ct (side -1: the
+        segment lies left of it), checking poly.4 to the narrower segment's gate."""
+        g = gates[0] if side > 0 else gates[-1]
+        x = snap(x0 + g[2] - side * (g[4] / 2 + r("poly.diff_ext")))
+        other = [t for t in segs if (t[0] is ct or t[1] is ct) and t[3] < w and t[2]]
+        for t in other:
+            h = t[2][-1] if side > 0 else t[2][0]
+            edge = x0 + h[2] + side * h[4] / 2
+            if side * (x - edge) < r("poly.space_diff") - 1e-9:
+                raise ValueError(f"gate at dx={h[2]:.3f} within poly.4 of the wider diffusion at the step "
+                                 f"contact dx={ct[2]:.3f}: move it {r('poly.space_diff') - side * (x - edge):.3f} away")
+        return x
+
     for a, b, gates, w in segs:
         y0, y1 = diff_span(pol, w)
-        d = c.box("diff", x0 + a[2] - e, y0, x0 + b[2] + e, y1)
+        xa = stepped(a, gates, w, 1) if step(a) and gates and w > min(widths(a)) else x0 + a[2] - e
+        xb = stepped(b, gates, w, -1) if step(b) and gates and w > min(widths(b)) else x0 + b[2] + e
+        d = c.box("diff", xa, y0, xb, y1)
         out["segs"].append(d)
         for g in gates:
             net, dx, _, L, kind = g[1:]
@@ -374,8 +442,8 @@ def devrow(c, pol, x0, items):
                 ev = r("vt.enc_gate")
                 c.box(vt, x - L / 2 - ev, y0 - ev, x + L / 2 + ev, y1 + ev)
     for k, (i, a) in enumerate(cont):
-        ws = [s[3] for s in segs if s[0] is a or s[1] is a]
-        y0, y1 = diff_span(pol, max(ws))
+        ws = widths(a)
+        y0, y1 = diff_span(pol, min(ws) if step(a) else max(ws))
         x = snap(x0 + a[2])
         out["contacts"].append((x, a[1], contact_column(c, x, y0, y1)))
     return out

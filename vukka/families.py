@@ -2,7 +2,7 @@
 import math
 
 from .draw import Cell, inverter, col_x
-from .rules import r
+from .rules import r, snap
 
 
 def sites_for(last_x):
@@ -47,14 +47,17 @@ def launch(name, wn, wp):
     whenever the clock is (precharge). One width per row: a wider neighbour segment would
     come within poly.4 of the next gate's endcap.
       nmos  X | Q | CLK | VGND | VGND | X | Y        pmos  VPWR | Q | X | CLK | VPWR | VPWR | X | Y
-    Q's pad sits under the nmos, CLK's in the lower channel; X runs in the upper channel
-    to the inverter's pad (a column further on, clear of CLK's pad); Y's straps join on met1."""
-    from .draw import devrow, poly_pad, strap_to, wire_rails, track_clear_of_rail, join_straps_m1
+    Contact columns on site edges from the edge margin, so the gates sit on site centres
+    and Q's pad under the nmos and CLK's in the lower channel are the pins themselves.
+    X runs in the upper channel to the inverter's pad (a column further on, clear of
+    CLK's pad); Y's straps join on met1, its pin a stub to the next site centre."""
+    from .draw import (devrow, poly_pad, strap_to, wire_rails, track_clear_of_rail, join_straps_m1,
+                       edge_col_x, sites_past, pin_track_in)
     P, H2, L0 = r("gate.pitch"), r("gate.pitch") / 2, r("poly.width")
     lo, hi = r("chan.low"), r("chan.high")
 
     def draw(c):
-        x0 = col_x(0)
+        x0 = edge_col_x()
         n = devrow(c, "n", x0, [("c", "X", 0), ("g", "Q", H2, wn, L0, "nfet"), ("g", "CLK", 3 * H2, wn, L0, "nfet"),
                                 ("c", "VGND", 2 * P), ("c", "VGND", 3 * P), ("g", "X", 7 * H2, wn, L0, "nfet"),
                                 ("c", "Y", 4 * P)])
@@ -65,30 +68,27 @@ def launch(name, wn, wp):
         wire_rails(c, p)
         for g in n["gates"]:
             c.box("poly", g[0] - L0 / 2, g[3][1], g[0] + L0 / 2, p["segs"][0][1])
-        nx = [s for x, net, s in n["contacts"] if net == "X"][0]
-        px = [s for x, net, s in p["contacts"] if net == "X"][0]
-        strap_to(c, nx, hi, "X")
-        strap_to(c, px, hi, "X")
+        strap = lambda row, net: [s for x, nn, s in row["contacts"] if nn == net][0]
+        strap_to(c, strap(n, "X"), hi, "X")
+        strap_to(c, strap(p, "X"), hi, "X")
         gx = x0 + 7 * H2
         poly_pad(c, gx, hi, "X")
         c.li_wire(x0, hi, gx, hi, "X")
-        # Q under the nmos, pin back to x0; CLK in the lower channel, pin back to x0 + P
+        # Q: pad under the nmos; CLK: pad in the lower channel (both on site centres)
         ya = track_clear_of_rail()
         gq = x0 + H2
         c.poly_wire(gq, n["segs"][0][1], gq, ya)
-        poly_pad(c, gq, ya, "Q")
-        pins = {"Q": [c.li_wire(x0, ya, gq, ya, "Q")]}
-        gc = x0 + 3 * H2
-        poly_pad(c, gc, lo, "CLK")
-        pins["CLK"] = [c.li_wire(x0 + P, lo, gc, lo, "CLK")]
-        sn = [s for x, net, s in n["contacts"] if net == "Y"][0]
-        sp = [s for x, net, s in p["contacts"] if net == "Y"][0]
+        pins = {"Q": [poly_pad(c, gq, ya, "Q")], "CLK": [poly_pad(c, x0 + 3 * H2, lo, "CLK")]}
+        # Y: the straps join on met1; the pin a stub from the nmos strap to the next site
+        # centre, on the lowest track the strap reaches (clear of the join's met1)
+        sn, sp = strap(n, "Y"), strap(p, "Y")
         xy = x0 + 4 * P
         join_straps_m1(c, xy, sn, sp, "Y")
-        pins["Y"] = [sn, sp]
+        yt = pin_track_in(sn[1], sn[3])
+        pins["Y"] = [sn, c.li_wire(xy, yt, xy + H2, yt, "Y"), sp]
         return pins, xy
 
-    c = Cell(name, sites_for(draw(Cell(name, 1))[1]))
+    c = Cell(name, sites_past(draw(Cell(name, 1))[1]))
     c.frame()
     pins, _ = draw(c)
     for net, boxes in pins.items():

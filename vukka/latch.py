@@ -17,9 +17,8 @@ clocks cross instead, on poly bars over and under the rows:
 One width per row over the latch (a wider neighbour segment would come within poly.4 of
 a gate's endcap); the output stage, past a gateless rail segment, has its own.
 """
-from .draw import (Cell, devrow, col_x, wire_rails, poly_pad, m1_via, m1_wire, join_straps_m1,
-                   track_clear_of_rail)
-from .families import sites_for
+from .draw import (Cell, devrow, wire_rails, poly_pad, m1_via, m1_wire, m1_line, join_straps_m1,
+                   track_clear_of_rail, edge_col_x, sites_past, site_centre_below, pin_track_in)
 from .rules import r, snap
 
 
@@ -28,70 +27,91 @@ def dlatch(name, wn, wp, wn_out, wp_out):
     lo, hi = r("chan.low"), r("chan.high")
 
     def draw(c):
-        x0 = col_x(0)
+        x0 = edge_col_x()
         X = lambda k: snap(x0 + k * P)
+        # the CB/CLK column before the shared rail contact: poly.4 from the output
+        # stage's wider diffusion, which reaches poly.7 past the output gate
+        x55 = snap(min(X(5.5), X(6.5) - L0 - r("poly.diff_ext") - r("poly.space_diff")))
         gn = lambda net, k, w=wn: ("g", net, k * P, w, L0, "nfet")
         gp = lambda net, k, w=wp: ("g", net, k * P, w, L0, "pfet")
         n = devrow(c, "n", x0, [("c", "CB", 0), gn("CLK", .5), ("c", "VGND", P), gn("CLK", 1.5), gn("D", 2.5),
-                                ("c", "X", 3 * P), gn("Q", 4.5), gn("CB", 5.5), ("c", "VGND", 6 * P),
-                                ("c", "VGND", 7 * P), gn("X", 7.5, wn_out), ("c", "Q", 8 * P)])
+                                ("c", "X", 3 * P), gn("Q", 4.5), gn("CB", (x55 - x0) / P), ("c", "VGND", 6 * P, "step"),
+                                gn("X", 6.5, wn_out), ("c", "Q", 7 * P)])
         p = devrow(c, "p", x0, [("c", "CB", 0), gp("CLK", .5), ("c", "VPWR", P), gp("CB", 1.5), gp("D", 2.5),
-                                ("c", "X", 3 * P), gp("Q", 4.5), gp("CLK", 5.5), ("c", "VPWR", 6 * P),
-                                ("c", "VPWR", 7 * P), gp("X", 7.5, wp_out), ("c", "Q", 8 * P)])
+                                ("c", "X", 3 * P), gp("Q", 4.5), gp("CLK", (x55 - x0) / P), ("c", "VPWR", 6 * P, "step"),
+                                gp("X", 6.5, wp_out), ("c", "Q", 7 * P)])
         wire_rails(c, n)
         wire_rails(c, p)
         ng = {round(g[0], 3): g for g in n["gates"]}
         pg = {round(g[0], 3): g for g in p["gates"]}
         strap = lambda row, net: [s for x, nn, s in row["contacts"] if nn == net][0]
         # columns with one net in both rows
-        for k in (.5, 2.5, 4.5, 7.5):
+        for k in (.5, 2.5, 4.5, 6.5):
             g = ng[X(k)]
             c.box("poly", g[0] - L0 / 2, g[3][1], g[0] + L0 / 2, pg[X(k)][3][0])
         ya = track_clear_of_rail()
-        # CLK: bar on the pad track under the nmos (pad and pin at column 0) ...
+        # CLK: bar on the pad track under the nmos (pad at column 0, its li on to the
+        # site centre before as the pin) ...
         for k in (.5, 1.5):
             c.poly_wire(X(k), ng[X(k)][3][0], X(k), ya)
         c.poly_wire(X(0), ya, X(1.5), ya)
-        pins = {"CLK": [poly_pad(c, X(0), ya, "CLK")]}
+        pad = poly_pad(c, X(0), ya, "CLK")
+        pins = {"CLK": [pad, c.li_wire(site_centre_below(X(0)), ya, X(0), ya, "CLK")]}
         # ... and a bar above the pmos, clear of the latch's pmos endcaps
         crossed = [pg[X(k)][3][1] for k in (1.5, 2.5, 4.5)]
         ytop = snap(max(crossed) + r("poly.endcap") + r("poly.space") + L0 / 2)
-        for k in (.5, 5.5):
-            c.poly_wire(X(k), pg[X(k)][3][1], X(k), ytop)
-        c.poly_wire(X(.5), ytop, X(5.5), ytop)
+        for x in (X(.5), x55):
+            c.poly_wire(x, pg[x][3][1], x, ytop)
+        c.poly_wire(X(.5), ytop, x55, ytop)
         # CB: drains through the middle, lower channel to the nmos gate, upper to the pmos gate
         sn, sp = strap(n, "CB"), strap(p, "CB")
         c.li(sn[0], sn[1], sn[2], sp[3], "CB")
-        c.poly_wire(X(5.5), ng[X(5.5)][3][1], X(5.5), lo)
-        poly_pad(c, X(5.5), lo, "CB")
+        c.poly_wire(x55, ng[x55][3][1], x55, lo)
+        poly_pad(c, X(5.5), lo, "CB")            # on the site centre: poly.2 to both neighbours
         c.li_wire(X(0), lo, X(5.5), lo, "CB")
         c.poly_wire(X(1.5), pg[X(1.5)][3][0], X(1.5), hi)
         poly_pad(c, X(1.5), hi, "CB")
         c.li_wire(X(0), hi, X(1.5), hi, "CB")
-        # D: pad under the nmos, pin back to the site centre before it
+        # D: pad under the nmos on its column, a site centre (the pin)
         c.poly_wire(X(2.5), ng[X(2.5)][3][0], X(2.5), ya)
-        poly_pad(c, X(2.5), ya, "D")
-        pins["D"] = [c.li_wire(X(2), ya, X(2.5), ya, "D")]
-        # X: straps on met1, down onto the upper channel, along it to the output stage's pad
+        pins["D"] = [poly_pad(c, X(2.5), ya, "D")]
+        # X: straps joined on met1, which branches along the upper channel (over CB's
+        # li in the lower one, not beside it) to the output stage's pad, just past its gate
+        # as near as poly.2 from CB's pad allows; one npc over both pads
         join_straps_m1(c, X(3), strap(n, "X"), strap(p, "X"), "X")
-        c.li_wire(X(3), hi, X(7), hi, "X")
-        m1_via(c, X(3), hi)
-        c.poly_wire(X(7), hi, X(7.5), hi)
-        poly_pad(c, X(7), hi, "X")
-        # Q: output drains through the middle (the pin); met1 on the pad track to the
-        # feedback column's pad
+        pe = r("licon.size") / 2 + r("licon.poly_enc1")
+        xp = snap(max(X(6.5), X(5.5) + 2 * pe + r("poly.space")))
+        c.poly_wire(X(6.5), hi, xp, hi)
+        poly_pad(c, xp, hi, "X")
+        c.li_wire(X(6), hi, xp, hi, "X")         # met1 down past CB's pad, clear of Q's met1
+        m1_via(c, X(6), hi)
+        m1_line(c, X(3), hi, X(6), hi)
+        ne = r("licon.size") / 2 + r("licon.npc_enc")
+        c.box("npc", X(5.5) - ne, lo - ne, xp + ne, hi + ne)
+        # Q: output straps join on met1 around X's pad (a jog on the next site centre),
+        # and run on along the pad track to the feedback column's pad under the nmos; the
+        # pin is the pmos strap up to the highest pin track and on to the next site centre
         sn, sp = strap(n, "Q"), strap(p, "Q")
-        pins["Q"] = [c.li(sn[0], sn[1], sn[2], sp[3], "Q")]
+        h = r("mcon.size") / 2
+        yn, yp, xj = snap(sn[3] - h), snap(sp[1] + h), X(7.5)
+        c.li(*sn, "Q")
+        m1_via(c, X(7), yn)
+        m1_via(c, X(7), yp)
+        hl = r("m1.width") / 2
+        ml = h + r("m1.mcon_enc")
+        for y in (yn, yp):                       # as tall as the landings (no met1 notch)
+            c.box("met1", X(7) - ml, y - h - r("m1.mcon_enc1"), xj + hl, y + h + r("m1.mcon_enc1"))
+        m1_line(c, xj, yn, xj, yp)
         c.poly_wire(X(4.5), ng[X(4.5)][3][0], X(4.5), ya)
         poly_pad(c, X(4.5), ya, "Q")
-        yq = snap(sn[1] + r("mcon.size") / 2)
         m1_via(c, X(4.5), ya)
-        m1_via(c, X(8), yq)
-        m1_wire(c, X(4.5), ya, X(8), ya)
-        m1_wire(c, X(8), ya, X(8), yq)
-        return pins, X(8)
+        m1_wire(c, X(4.5), ya, X(7), ya)
+        m1_wire(c, X(7), ya, X(7), yn)
+        yq = pin_track_in(sp[1], sp[3], highest=True)
+        pins["Q"] = [sn, c.li(*sp, "Q"), c.li_wire(X(7), yq, X(7.5), yq, "Q")]
+        return pins, X(7)
 
-    c = Cell(name, sites_for(draw(Cell(name, 1))[1]))
+    c = Cell(name, sites_past(draw(Cell(name, 1))[1]))
     c.frame()
     pins, _ = draw(c)
     for net, boxes in pins.items():
