@@ -415,6 +415,8 @@ def devrow(c, pol, x0, items):
         segment lies left of it), checking poly.4 to the narrower segment's gate."""
         g = gates[0] if side > 0 else gates[-1]
         x = snap(x0 + g[2] - side * (g[4] / 2 + r("poly.diff_ext")))
+        if side * (x - (x0 + ct[2])) > e:        # a gate far off: still overlap the contact's band
+            x = snap(x0 + ct[2] + side * e)
         other = [t for t in segs if (t[0] is ct or t[1] is ct) and t[3] < w and t[2]]
         for t in other:
             h = t[2][-1] if side > 0 else t[2][0]

@@ -5,17 +5,24 @@ A clocked-inverter (C2MOS) latch with its own clock inverter (CB = !CLK):
   X = !D while CLK = 1 (input branch), X = !Q while CLK = 0 (feedback branch), Q = !X.
 Data gates sit inside, clocks outside, so each data gate is one poly column and the
 clocks cross instead, on poly bars over and under the rows:
-  nmos  CB | CLK | VGND | CLK | D | X | . Q | CB | VGND | VGND | X | Q
-  pmos  CB | CLK | VPWR | CB  | D | X | . Q | CLK | VPWR | VPWR | X | Q
+  nmos  CB | CLK | VGND | CLK | D | X | . Q | CB  | VGND | X | Q
+  pmos  CB | CLK | VPWR | CB  | D | X | . Q | CLK | VPWR | X | Q
+Contact columns on site edges from the edge margin (draw.edge_col_x), so the gates, and
+the D pad on its column, sit on site centres.
 - CLK: the clock inverter's column joins the nmos CLK gate on a bar on the pad track
-  (the CLK pad at its left end) and the pmos CLK gate on a bar above the pmos.
+  (the CLK pad at its left end, its li on to the site centre before as the pin) and the
+  pmos CLK gate on a bar above the pmos.
 - CB: its drains join through the middle; the lower channel carries it to the nmos CB
   gate, the upper one to the pmos CB gate.
-- X: its straps join on met1, which drops onto the upper channel to the output stage.
-- Q: the output drains join through the middle (the pin); met1 on the pad track carries
-  Q back to the feedback column's pad under the nmos.
+- X: its straps join on met1, which runs along the upper channel (over CB's li, not
+  beside it) and drops onto li just before the output stage's pad.
+- Q: the output straps join on met1 in a jog around X's pad; met1 on the pad track
+  carries Q back to the feedback column's pad under the nmos; the pin is the pmos strap
+  with a stub to the next site centre.
 One width per row over the latch (a wider neighbour segment would come within poly.4 of
-a gate's endcap); the output stage, past a gateless rail segment, has its own.
+a gate's endcap); the output stage has its own and shares the latch's rail contacts (a
+devrow "step" contact: licons in the narrower band, the wider diffusion poly.7 past the
+output gate, the CB/CLK column before it poly.4 away).
 """
 from .draw import (Cell, devrow, wire_rails, poly_pad, m1_via, m1_wire, m1_line, join_straps_m1,
                    track_clear_of_rail, edge_col_x, sites_past, site_centre_below, pin_track_in)
