@@ -1,6 +1,6 @@
 # dand2_2
 
-footed domino cell, 5.06 x 5.44 um (11 sites of the vukka site).
+footed domino cell, 2.76 x 5.44 um (6 sites of the vukka site).
 
 Function: Y = (A&B)&CLK (outputs 0 in precharge, CLK low; inputs must rise monotonically in evaluate)
 
@@ -8,9 +8,9 @@ Function: Y = (A&B)&CLK (outputs 0 in precharge, CLK low; inputs must rise monot
 
 | pin | direction | C rise / fall (fF, tt) |
 |---|---|---|
-| A | input | 1.86 / 1.47 |
-| B | input | 1.87 / 1.52 |
-| CLK | input (clock) | 2.27 / 2.24 |
+| A | input | 1.97 / 1.51 |
+| B | input | 1.76 / 1.48 |
+| CLK | input (clock) | 2.14 / 2.14 |
 | Y | output | |
 | VGND | supply | |
 | VNB | supply | |
@@ -37,20 +37,20 @@ At input slew 0.053 ns and load 3.62 fF (delays 50-50 %, transitions 20-80 %, in
 
 | corner | arc | delay (ps) | transition (ps) | energy (fJ) |
 |---|---|---|---|---|
-| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 96.6 | 52.5 | 14.43 |
-| tt_025C_1v80 | A rise -> Y rise (data) | 90.3 | 52.7 | 15.22 |
-| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 177.3 | 69.1 | 21.07 |
-| tt_025C_1v80 | B rise -> Y rise (data) | 94.8 | 52.5 | 15.29 |
-| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 141.5 | 69.5 | 11.66 |
-| ss_100C_1v60 | A rise -> Y rise (data) | 128.1 | 69.6 | 12.31 |
-| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 272.0 | 113.3 | 16.87 |
-| ss_100C_1v60 | B rise -> Y rise (data) | 136.4 | 69.5 | 12.31 |
-| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 73.4 | 45.1 | 16.53 |
-| ff_n40C_1v95 | A rise -> Y rise (data) | 69.6 | 45.3 | 17.55 |
-| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 126.7 | 48.6 | 24.34 |
-| ff_n40C_1v95 | B rise -> Y rise (data) | 72.9 | 45.2 | 17.60 |
+| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 96.4 | 51.4 | 14.19 |
+| tt_025C_1v80 | A rise -> Y rise (data) | 90.4 | 51.4 | 14.89 |
+| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 179.9 | 68.5 | 21.06 |
+| tt_025C_1v80 | B rise -> Y rise (data) | 94.0 | 51.3 | 14.96 |
+| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 141.5 | 68.2 | 11.50 |
+| ss_100C_1v60 | A rise -> Y rise (data) | 128.4 | 68.5 | 12.04 |
+| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 276.2 | 111.9 | 17.09 |
+| ss_100C_1v60 | B rise -> Y rise (data) | 135.7 | 68.4 | 12.05 |
+| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 73.0 | 44.0 | 16.32 |
+| ff_n40C_1v95 | A rise -> Y rise (data) | 69.3 | 44.3 | 17.18 |
+| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 128.3 | 47.8 | 24.28 |
+| ff_n40C_1v95 | B rise -> Y rise (data) | 72.1 | 44.1 | 17.29 |
 
-Leakage (nW): tt_025C_1v80 2.84, ss_100C_1v60 4.19, ff_n40C_1v95 3.27
+Leakage (nW): tt_025C_1v80 3.41, ss_100C_1v60 4.14, ff_n40C_1v95 3.50
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 

@@ -1,6 +1,6 @@
 # dand2_4
 
-footed domino cell, 5.06 x 5.44 um (11 sites of the vukka site).
+footed domino cell, 3.22 x 5.44 um (7 sites of the vukka site).
 
 Function: Y = (A&B)&CLK (outputs 0 in precharge, CLK low; inputs must rise monotonically in evaluate)
 
@@ -8,9 +8,9 @@ Function: Y = (A&B)&CLK (outputs 0 in precharge, CLK low; inputs must rise monot
 
 | pin | direction | C rise / fall (fF, tt) |
 |---|---|---|
-| A | input | 1.88 / 1.47 |
-| B | input | 1.85 / 1.52 |
-| CLK | input (clock) | 2.50 / 2.45 |
+| A | input | 1.94 / 1.51 |
+| B | input | 1.77 / 1.49 |
+| CLK | input (clock) | 2.39 / 2.37 |
 | Y | output | |
 | VGND | supply | |
 | VNB | supply | |
@@ -37,21 +37,21 @@ At input slew 0.053 ns and load 4.18 fF (delays 50-50 %, transitions 20-80 %, in
 
 | corner | arc | delay (ps) | transition (ps) | energy (fJ) |
 |---|---|---|---|---|
-| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 101.3 | 46.4 | 20.35 |
-| tt_025C_1v80 | A rise -> Y rise (data) | 95.1 | 46.6 | 21.54 |
-| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 143.3 | 47.6 | 28.50 |
-| tt_025C_1v80 | B rise -> Y rise (data) | 99.1 | 46.6 | 21.61 |
-| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 151.7 | 63.6 | 16.60 |
-| ss_100C_1v60 | A rise -> Y rise (data) | 137.4 | 63.7 | 17.56 |
-| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 204.5 | 71.1 | 22.67 |
-| ss_100C_1v60 | B rise -> Y rise (data) | 145.9 | 63.7 | 17.58 |
-| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 74.4 | 38.2 | 23.07 |
-| ff_n40C_1v95 | A rise -> Y rise (data) | 71.7 | 38.4 | 24.57 |
-| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 106.7 | 35.1 | 33.02 |
-| ff_n40C_1v95 | B rise -> Y rise (data) | 74.1 | 38.4 | 24.61 |
+| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 99.0 | 45.4 | 19.92 |
+| tt_025C_1v80 | A rise -> Y rise (data) | 92.9 | 45.5 | 21.05 |
+| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 140.0 | 46.0 | 27.24 |
+| tt_025C_1v80 | B rise -> Y rise (data) | 96.4 | 45.4 | 21.14 |
+| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 148.0 | 61.8 | 16.28 |
+| ss_100C_1v60 | A rise -> Y rise (data) | 134.1 | 61.8 | 17.16 |
+| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 199.4 | 68.8 | 21.79 |
+| ss_100C_1v60 | B rise -> Y rise (data) | 141.5 | 61.8 | 17.20 |
+| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 72.8 | 37.3 | 22.61 |
+| ff_n40C_1v95 | A rise -> Y rise (data) | 70.0 | 37.4 | 24.00 |
+| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 104.5 | 33.9 | 31.59 |
+| ff_n40C_1v95 | B rise -> Y rise (data) | 72.1 | 37.4 | 24.11 |
 
-Leakage (nW): tt_025C_1v80 4.19, ss_100C_1v60 5.65, ff_n40C_1v95 2.90
+Leakage (nW): tt_025C_1v80 3.65, ss_100C_1v60 5.26, ff_n40C_1v95 2.80
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 
-margin PASS | tt: keeper 0.045 fight 0.015 share 0.002 noise dc 0.394 pulse 0.4 | ss: keeper 0.048 fight 0.015 share 0.004 noise dc 0.445 pulse 0.5 | hold holds > 10 us (no keeper: 1.95 V at end)
+margin PASS | tt: keeper 0.045 fight 0.015 share 0.003 noise dc 0.394 pulse 0.4 | ss: keeper 0.048 fight 0.015 share 0.005 noise dc 0.444 pulse 0.5 | hold holds > 10 us (no keeper: 1.95 V at end)

@@ -1,6 +1,6 @@
 # dand3_2
 
-footed domino cell, 5.52 x 5.44 um (12 sites of the vukka site).
+footed domino cell, 3.22 x 5.44 um (7 sites of the vukka site).
 
 Function: Y = (A&B&C)&CLK (outputs 0 in precharge, CLK low; inputs must rise monotonically in evaluate)
 
@@ -8,10 +8,10 @@ Function: Y = (A&B&C)&CLK (outputs 0 in precharge, CLK low; inputs must rise mon
 
 | pin | direction | C rise / fall (fF, tt) |
 |---|---|---|
-| A | input | 1.89 / 1.44 |
-| B | input | 1.84 / 1.42 |
-| C | input | 1.77 / 1.47 |
-| CLK | input (clock) | 2.26 / 2.22 |
+| A | input | 1.87 / 1.42 |
+| B | input | 1.81 / 1.41 |
+| C | input | 1.76 / 1.47 |
+| CLK | input (clock) | 2.42 / 2.36 |
 | Y | output | |
 | VGND | supply | |
 | VNB | supply | |
@@ -22,7 +22,7 @@ Function: Y = (A&B&C)&CLK (outputs 0 in precharge, CLK low; inputs must rise mon
 
 | name | d g s b | model | W (um) | L (um) | m |
 |---|---|---|---|---|---|
-| XMPRE | DYN CLK VPWR VPB | pfet_01v8 | 0.42 | 0.15 | 1 |
+| XMPRE | DYN CLK VPWR VPB | pfet_01v8 | 0.63 | 0.15 | 1 |
 | XMEA | DYN A N1 VNB | nfet_01v8_lvt | 1.12 | 0.15 | 1 |
 | XMEB | N1 B N2 VNB | nfet_01v8_lvt | 1.12 | 0.15 | 1 |
 | XMEC | N2 C N3 VNB | nfet_01v8_lvt | 1.12 | 0.15 | 1 |
@@ -39,24 +39,24 @@ At input slew 0.053 ns and load 3.62 fF (delays 50-50 %, transitions 20-80 %, in
 
 | corner | arc | delay (ps) | transition (ps) | energy (fJ) |
 |---|---|---|---|---|
-| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 115.3 | 56.0 | 14.52 |
-| tt_025C_1v80 | A rise -> Y rise (data) | 101.4 | 56.2 | 15.37 |
-| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 189.1 | 70.7 | 22.74 |
-| tt_025C_1v80 | B rise -> Y rise (data) | 108.7 | 56.4 | 15.41 |
-| tt_025C_1v80 | C rise -> Y rise (data) | 111.9 | 56.3 | 15.43 |
-| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 174.2 | 76.0 | 11.78 |
-| ss_100C_1v60 | A rise -> Y rise (data) | 146.7 | 76.2 | 12.43 |
-| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 289.7 | 116.0 | 18.29 |
-| ss_100C_1v60 | B rise -> Y rise (data) | 160.4 | 76.2 | 12.43 |
-| ss_100C_1v60 | C rise -> Y rise (data) | 167.6 | 76.4 | 12.44 |
-| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 84.8 | 47.2 | 16.70 |
-| ff_n40C_1v95 | A rise -> Y rise (data) | 77.2 | 47.5 | 17.72 |
-| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 134.4 | 49.7 | 25.98 |
-| ff_n40C_1v95 | B rise -> Y rise (data) | 82.1 | 47.5 | 17.78 |
-| ff_n40C_1v95 | C rise -> Y rise (data) | 83.5 | 47.4 | 17.81 |
+| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 113.0 | 54.2 | 13.75 |
+| tt_025C_1v80 | A rise -> Y rise (data) | 98.5 | 54.1 | 14.95 |
+| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 145.0 | 61.3 | 22.29 |
+| tt_025C_1v80 | B rise -> Y rise (data) | 105.7 | 54.4 | 15.01 |
+| tt_025C_1v80 | C rise -> Y rise (data) | 109.0 | 54.1 | 15.03 |
+| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 170.5 | 73.5 | 11.18 |
+| ss_100C_1v60 | A rise -> Y rise (data) | 141.8 | 73.2 | 12.10 |
+| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 215.2 | 100.9 | 17.85 |
+| ss_100C_1v60 | B rise -> Y rise (data) | 155.4 | 73.7 | 12.10 |
+| ss_100C_1v60 | C rise -> Y rise (data) | 162.5 | 73.8 | 12.11 |
+| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 83.2 | 45.7 | 15.81 |
+| ff_n40C_1v95 | A rise -> Y rise (data) | 75.1 | 45.9 | 17.22 |
+| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 106.2 | 42.8 | 25.52 |
+| ff_n40C_1v95 | B rise -> Y rise (data) | 80.0 | 45.9 | 17.32 |
+| ff_n40C_1v95 | C rise -> Y rise (data) | 81.4 | 45.8 | 17.33 |
 
-Leakage (nW): tt_025C_1v80 4.36, ss_100C_1v60 4.95, ff_n40C_1v95 3.23
+Leakage (nW): tt_025C_1v80 4.12, ss_100C_1v60 5.55, ff_n40C_1v95 3.22
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 
-margin PASS | tt: keeper 0.043 fight 0.014 share 0.003 noise dc 0.383 pulse 0.4 | ss: keeper 0.044 fight 0.014 share 0.005 noise dc 0.432 pulse 0.5 | hold holds > 10 us (no keeper: 1.95 V at end)
+margin PASS | tt: keeper 0.043 fight 0.014 share 0.005 noise dc 0.383 pulse 0.4 | ss: keeper 0.044 fight 0.014 share 0.007 noise dc 0.43 pulse 0.5 | hold holds > 10 us (no keeper: 1.95 V at end)

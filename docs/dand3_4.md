@@ -1,6 +1,6 @@
 # dand3_4
 
-footed domino cell, 5.52 x 5.44 um (12 sites of the vukka site).
+footed domino cell, 3.22 x 5.44 um (7 sites of the vukka site).
 
 Function: Y = (A&B&C)&CLK (outputs 0 in precharge, CLK low; inputs must rise monotonically in evaluate)
 
@@ -8,10 +8,10 @@ Function: Y = (A&B&C)&CLK (outputs 0 in precharge, CLK low; inputs must rise mon
 
 | pin | direction | C rise / fall (fF, tt) |
 |---|---|---|
-| A | input | 1.87 / 1.44 |
-| B | input | 1.83 / 1.43 |
-| C | input | 1.77 / 1.48 |
-| CLK | input (clock) | 2.45 / 2.44 |
+| A | input | 1.86 / 1.43 |
+| B | input | 1.82 / 1.42 |
+| C | input | 1.76 / 1.47 |
+| CLK | input (clock) | 2.38 / 2.37 |
 | Y | output | |
 | VGND | supply | |
 | VNB | supply | |
@@ -39,24 +39,24 @@ At input slew 0.053 ns and load 4.18 fF (delays 50-50 %, transitions 20-80 %, in
 
 | corner | arc | delay (ps) | transition (ps) | energy (fJ) |
 |---|---|---|---|---|
-| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 122.7 | 51.3 | 20.42 |
-| tt_025C_1v80 | A rise -> Y rise (data) | 108.6 | 51.3 | 21.69 |
-| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 151.9 | 48.8 | 30.40 |
-| tt_025C_1v80 | B rise -> Y rise (data) | 115.8 | 51.3 | 21.73 |
-| tt_025C_1v80 | C rise -> Y rise (data) | 119.0 | 51.3 | 21.75 |
-| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 189.5 | 71.6 | 16.65 |
-| ss_100C_1v60 | A rise -> Y rise (data) | 161.0 | 71.6 | 17.66 |
-| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 217.2 | 72.7 | 24.38 |
-| ss_100C_1v60 | B rise -> Y rise (data) | 174.8 | 71.4 | 17.66 |
-| ss_100C_1v60 | C rise -> Y rise (data) | 182.0 | 71.3 | 17.67 |
-| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 87.3 | 41.2 | 23.25 |
-| ff_n40C_1v95 | A rise -> Y rise (data) | 80.7 | 41.2 | 24.81 |
-| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 112.7 | 35.7 | 34.89 |
-| ff_n40C_1v95 | B rise -> Y rise (data) | 84.8 | 41.3 | 24.83 |
-| ff_n40C_1v95 | C rise -> Y rise (data) | 85.9 | 41.2 | 24.84 |
+| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 116.4 | 49.1 | 19.88 |
+| tt_025C_1v80 | A rise -> Y rise (data) | 102.2 | 49.1 | 21.10 |
+| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 142.0 | 45.6 | 27.18 |
+| tt_025C_1v80 | B rise -> Y rise (data) | 109.2 | 49.0 | 21.14 |
+| tt_025C_1v80 | C rise -> Y rise (data) | 112.5 | 49.2 | 21.16 |
+| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 178.3 | 68.2 | 16.22 |
+| ss_100C_1v60 | A rise -> Y rise (data) | 149.6 | 68.2 | 17.19 |
+| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 200.7 | 68.0 | 21.62 |
+| ss_100C_1v60 | B rise -> Y rise (data) | 163.4 | 68.4 | 17.18 |
+| ss_100C_1v60 | C rise -> Y rise (data) | 170.5 | 68.0 | 17.20 |
+| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 83.4 | 39.6 | 22.71 |
+| ff_n40C_1v95 | A rise -> Y rise (data) | 76.4 | 39.8 | 24.09 |
+| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 106.1 | 33.5 | 31.54 |
+| ff_n40C_1v95 | B rise -> Y rise (data) | 80.7 | 39.7 | 24.13 |
+| ff_n40C_1v95 | C rise -> Y rise (data) | 81.7 | 39.7 | 24.16 |
 
-Leakage (nW): tt_025C_1v80 4.44, ss_100C_1v60 5.89, ff_n40C_1v95 3.27
+Leakage (nW): tt_025C_1v80 4.26, ss_100C_1v60 5.82, ff_n40C_1v95 2.92
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 
-margin PASS | tt: keeper 0.058 fight 0.02 share 0.002 noise dc 0.398 pulse 0.4 | ss: keeper 0.063 fight 0.02 share 0.004 noise dc 0.45 pulse 0.5 | hold holds > 10 us (no keeper: 1.95 V at end)
+margin PASS | tt: keeper 0.058 fight 0.02 share 0.003 noise dc 0.398 pulse 0.4 | ss: keeper 0.063 fight 0.02 share 0.005 noise dc 0.449 pulse 0.5 | hold holds > 10 us (no keeper: 1.95 V at end)

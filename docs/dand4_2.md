@@ -1,6 +1,6 @@
 # dand4_2
 
-footed domino cell, 5.98 x 5.44 um (13 sites of the vukka site).
+footed domino cell, 3.68 x 5.44 um (8 sites of the vukka site).
 
 Function: Y = (A&B&C&D)&CLK (outputs 0 in precharge, CLK low; inputs must rise monotonically in evaluate)
 
@@ -8,11 +8,11 @@ Function: Y = (A&B&C&D)&CLK (outputs 0 in precharge, CLK low; inputs must rise m
 
 | pin | direction | C rise / fall (fF, tt) |
 |---|---|---|
-| A | input | 1.87 / 1.40 |
-| B | input | 1.85 / 1.40 |
-| C | input | 1.77 / 1.38 |
-| D | input | 1.83 / 1.48 |
-| CLK | input (clock) | 2.27 / 2.23 |
+| A | input | 1.94 / 1.41 |
+| B | input | 1.77 / 1.35 |
+| C | input | 1.80 / 1.38 |
+| D | input | 1.74 / 1.44 |
+| CLK | input (clock) | 2.42 / 2.37 |
 | Y | output | |
 | VGND | supply | |
 | VNB | supply | |
@@ -23,7 +23,7 @@ Function: Y = (A&B&C&D)&CLK (outputs 0 in precharge, CLK low; inputs must rise m
 
 | name | d g s b | model | W (um) | L (um) | m |
 |---|---|---|---|---|---|
-| XMPRE | DYN CLK VPWR VPB | pfet_01v8 | 0.42 | 0.15 | 1 |
+| XMPRE | DYN CLK VPWR VPB | pfet_01v8 | 0.63 | 0.15 | 1 |
 | XMEA | DYN A N1 VNB | nfet_01v8_lvt | 1.12 | 0.15 | 1 |
 | XMEB | N1 B N2 VNB | nfet_01v8_lvt | 1.12 | 0.15 | 1 |
 | XMEC | N2 C N3 VNB | nfet_01v8_lvt | 1.12 | 0.15 | 1 |
@@ -41,27 +41,27 @@ At input slew 0.053 ns and load 3.62 fF (delays 50-50 %, transitions 20-80 %, in
 
 | corner | arc | delay (ps) | transition (ps) | energy (fJ) |
 |---|---|---|---|---|
-| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 136.5 | 60.8 | 14.64 |
-| tt_025C_1v80 | A rise -> Y rise (data) | 112.2 | 60.8 | 15.52 |
-| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 200.3 | 72.5 | 24.50 |
-| tt_025C_1v80 | B rise -> Y rise (data) | 122.5 | 60.7 | 15.55 |
-| tt_025C_1v80 | C rise -> Y rise (data) | 128.5 | 61.0 | 15.56 |
-| tt_025C_1v80 | D rise -> Y rise (data) | 133.0 | 60.9 | 15.57 |
-| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 211.0 | 83.7 | 11.89 |
-| ss_100C_1v60 | A rise -> Y rise (data) | 165.1 | 83.8 | 12.56 |
-| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 304.4 | 118.3 | 19.66 |
-| ss_100C_1v60 | B rise -> Y rise (data) | 184.2 | 84.2 | 12.54 |
-| ss_100C_1v60 | C rise -> Y rise (data) | 196.1 | 83.9 | 12.55 |
-| ss_100C_1v60 | D rise -> Y rise (data) | 204.0 | 83.7 | 12.56 |
-| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 98.2 | 50.1 | 16.86 |
-| ff_n40C_1v95 | A rise -> Y rise (data) | 84.6 | 50.4 | 17.91 |
-| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 142.6 | 50.6 | 27.95 |
-| ff_n40C_1v95 | B rise -> Y rise (data) | 91.1 | 50.4 | 17.95 |
-| ff_n40C_1v95 | C rise -> Y rise (data) | 94.1 | 50.4 | 17.99 |
-| ff_n40C_1v95 | D rise -> Y rise (data) | 96.4 | 50.3 | 18.00 |
+| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 131.4 | 57.7 | 13.74 |
+| tt_025C_1v80 | A rise -> Y rise (data) | 106.8 | 57.7 | 14.99 |
+| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 148.9 | 60.8 | 23.11 |
+| tt_025C_1v80 | B rise -> Y rise (data) | 116.1 | 57.8 | 15.04 |
+| tt_025C_1v80 | C rise -> Y rise (data) | 122.8 | 57.8 | 15.03 |
+| tt_025C_1v80 | D rise -> Y rise (data) | 126.8 | 58.0 | 15.04 |
+| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 202.7 | 79.7 | 11.17 |
+| ss_100C_1v60 | A rise -> Y rise (data) | 156.4 | 79.3 | 12.14 |
+| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 219.6 | 100.1 | 18.44 |
+| ss_100C_1v60 | B rise -> Y rise (data) | 173.6 | 79.9 | 12.13 |
+| ss_100C_1v60 | C rise -> Y rise (data) | 186.6 | 79.7 | 12.13 |
+| ss_100C_1v60 | D rise -> Y rise (data) | 193.7 | 79.7 | 12.14 |
+| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 94.5 | 47.7 | 15.73 |
+| ff_n40C_1v95 | A rise -> Y rise (data) | 80.7 | 47.9 | 17.30 |
+| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 108.7 | 42.7 | 26.28 |
+| ff_n40C_1v95 | B rise -> Y rise (data) | 86.7 | 47.9 | 17.38 |
+| ff_n40C_1v95 | C rise -> Y rise (data) | 90.2 | 47.9 | 17.35 |
+| ff_n40C_1v95 | D rise -> Y rise (data) | 92.2 | 47.8 | 17.41 |
 
-Leakage (nW): tt_025C_1v80 4.79, ss_100C_1v60 5.31, ff_n40C_1v95 3.60
+Leakage (nW): tt_025C_1v80 5.03, ss_100C_1v60 6.52, ff_n40C_1v95 3.60
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 
-margin PASS | tt: keeper 0.053 fight 0.018 share 0.003 noise dc 0.387 pulse 0.4 | ss: keeper 0.055 fight 0.017 share 0.004 noise dc 0.435 pulse 0.5 | hold holds > 10 us (no keeper: 1.95 V at end)
+margin PASS | tt: keeper 0.053 fight 0.018 share 0.005 noise dc 0.386 pulse 0.4 | ss: keeper 0.055 fight 0.017 share 0.007 noise dc 0.434 pulse 0.5 | hold holds > 10 us (no keeper: 1.95 V at end)

@@ -1,6 +1,6 @@
 # dand4_4
 
-footed domino cell, 5.98 x 5.44 um (13 sites of the vukka site).
+footed domino cell, 3.68 x 5.44 um (8 sites of the vukka site).
 
 Function: Y = (A&B&C&D)&CLK (outputs 0 in precharge, CLK low; inputs must rise monotonically in evaluate)
 
@@ -8,11 +8,11 @@ Function: Y = (A&B&C&D)&CLK (outputs 0 in precharge, CLK low; inputs must rise m
 
 | pin | direction | C rise / fall (fF, tt) |
 |---|---|---|
-| A | input | 1.87 / 1.42 |
-| B | input | 1.85 / 1.40 |
-| C | input | 1.77 / 1.38 |
-| D | input | 1.81 / 1.48 |
-| CLK | input (clock) | 2.45 / 2.44 |
+| A | input | 1.93 / 1.43 |
+| B | input | 1.76 / 1.37 |
+| C | input | 1.79 / 1.38 |
+| D | input | 1.74 / 1.46 |
+| CLK | input (clock) | 2.43 / 2.37 |
 | Y | output | |
 | VGND | supply | |
 | VNB | supply | |
@@ -41,27 +41,27 @@ At input slew 0.053 ns and load 4.18 fF (delays 50-50 %, transitions 20-80 %, in
 
 | corner | arc | delay (ps) | transition (ps) | energy (fJ) |
 |---|---|---|---|---|
-| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 146.9 | 56.7 | 20.55 |
-| tt_025C_1v80 | A rise -> Y rise (data) | 122.1 | 56.6 | 21.85 |
-| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 161.4 | 49.7 | 32.41 |
-| tt_025C_1v80 | B rise -> Y rise (data) | 132.4 | 56.7 | 21.90 |
-| tt_025C_1v80 | C rise -> Y rise (data) | 138.3 | 56.8 | 21.90 |
-| tt_025C_1v80 | D rise -> Y rise (data) | 142.7 | 56.7 | 21.90 |
-| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 231.9 | 80.5 | 16.73 |
-| ss_100C_1v60 | A rise -> Y rise (data) | 184.5 | 80.4 | 17.78 |
-| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 229.3 | 74.2 | 25.91 |
-| ss_100C_1v60 | B rise -> Y rise (data) | 203.9 | 80.5 | 17.78 |
-| ss_100C_1v60 | C rise -> Y rise (data) | 215.7 | 80.5 | 17.79 |
-| ss_100C_1v60 | D rise -> Y rise (data) | 223.8 | 80.6 | 17.79 |
-| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 102.3 | 44.8 | 23.47 |
-| ff_n40C_1v95 | A rise -> Y rise (data) | 89.4 | 44.6 | 25.06 |
-| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 119.3 | 36.5 | 37.08 |
-| ff_n40C_1v95 | B rise -> Y rise (data) | 95.4 | 44.8 | 25.08 |
-| ff_n40C_1v95 | C rise -> Y rise (data) | 98.2 | 44.8 | 25.06 |
-| ff_n40C_1v95 | D rise -> Y rise (data) | 100.4 | 44.8 | 25.05 |
+| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 139.0 | 54.0 | 19.87 |
+| tt_025C_1v80 | A rise -> Y rise (data) | 114.7 | 53.9 | 21.14 |
+| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 151.0 | 46.4 | 29.10 |
+| tt_025C_1v80 | B rise -> Y rise (data) | 123.9 | 54.1 | 21.18 |
+| tt_025C_1v80 | C rise -> Y rise (data) | 130.4 | 54.0 | 21.17 |
+| tt_025C_1v80 | D rise -> Y rise (data) | 134.4 | 54.1 | 21.19 |
+| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 217.8 | 76.6 | 16.20 |
+| ss_100C_1v60 | A rise -> Y rise (data) | 171.3 | 76.2 | 17.21 |
+| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 212.8 | 68.9 | 23.10 |
+| ss_100C_1v60 | B rise -> Y rise (data) | 189.1 | 76.8 | 17.21 |
+| ss_100C_1v60 | C rise -> Y rise (data) | 202.0 | 76.6 | 17.20 |
+| ss_100C_1v60 | D rise -> Y rise (data) | 209.0 | 76.6 | 17.22 |
+| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 97.3 | 42.8 | 22.68 |
+| ff_n40C_1v95 | A rise -> Y rise (data) | 84.5 | 42.6 | 24.19 |
+| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 112.4 | 34.1 | 33.47 |
+| ff_n40C_1v95 | B rise -> Y rise (data) | 90.0 | 42.8 | 24.23 |
+| ff_n40C_1v95 | C rise -> Y rise (data) | 93.2 | 42.8 | 24.20 |
+| ff_n40C_1v95 | D rise -> Y rise (data) | 95.1 | 42.8 | 24.22 |
 
-Leakage (nW): tt_025C_1v80 4.92, ss_100C_1v60 6.96, ff_n40C_1v95 3.60
+Leakage (nW): tt_025C_1v80 5.30, ss_100C_1v60 6.81, ff_n40C_1v95 3.28
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 
-margin PASS | tt: keeper 0.072 fight 0.024 share 0.002 noise dc 0.398 pulse 0.4 | ss: keeper 0.079 fight 0.025 share 0.004 noise dc 0.453 pulse 0.5 | hold holds > 10 us (no keeper: 1.95 V at end)
+margin PASS | tt: keeper 0.072 fight 0.024 share 0.003 noise dc 0.397 pulse 0.4 | ss: keeper 0.079 fight 0.025 share 0.004 noise dc 0.452 pulse 0.5 | hold holds > 10 us (no keeper: 1.95 V at end)

@@ -1,6 +1,6 @@
 # dbuf_2
 
-footed domino cell, 4.60 x 5.44 um (10 sites of the vukka site).
+footed domino cell, 2.76 x 5.44 um (6 sites of the vukka site).
 
 Function: Y = (A)&CLK (outputs 0 in precharge, CLK low; inputs must rise monotonically in evaluate)
 
@@ -8,8 +8,8 @@ Function: Y = (A)&CLK (outputs 0 in precharge, CLK low; inputs must rise monoton
 
 | pin | direction | C rise / fall (fF, tt) |
 |---|---|---|
-| A | input | 1.46 / 1.24 |
-| CLK | input (clock) | 1.90 / 1.87 |
+| A | input | 1.46 / 1.23 |
+| CLK | input (clock) | 1.80 / 1.78 |
 | Y | output | |
 | VGND | supply | |
 | VNB | supply | |
@@ -35,17 +35,17 @@ At input slew 0.053 ns and load 3.62 fF (delays 50-50 %, transitions 20-80 %, in
 
 | corner | arc | delay (ps) | transition (ps) | energy (fJ) |
 |---|---|---|---|---|
-| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 88.0 | 50.9 | 14.20 |
-| tt_025C_1v80 | A rise -> Y rise (data) | 86.0 | 50.9 | 15.08 |
-| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 159.3 | 67.1 | 18.65 |
-| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 124.9 | 66.6 | 11.51 |
-| ss_100C_1v60 | A rise -> Y rise (data) | 119.8 | 66.9 | 12.18 |
-| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 241.8 | 110.0 | 14.71 |
-| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 68.9 | 44.1 | 16.31 |
-| ff_n40C_1v95 | A rise -> Y rise (data) | 67.5 | 44.2 | 17.37 |
-| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 115.7 | 47.0 | 21.75 |
+| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 88.3 | 50.0 | 14.14 |
+| tt_025C_1v80 | A rise -> Y rise (data) | 85.9 | 50.0 | 14.87 |
+| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 161.9 | 66.3 | 18.65 |
+| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 125.4 | 65.5 | 11.45 |
+| ss_100C_1v60 | A rise -> Y rise (data) | 119.9 | 65.9 | 12.02 |
+| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 244.9 | 109.3 | 14.83 |
+| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 69.1 | 43.2 | 16.21 |
+| ff_n40C_1v95 | A rise -> Y rise (data) | 67.5 | 43.4 | 17.17 |
+| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 117.6 | 46.7 | 21.80 |
 
-Leakage (nW): tt_025C_1v80 1.04, ss_100C_1v60 2.99, ff_n40C_1v95 0.34
+Leakage (nW): tt_025C_1v80 0.93, ss_100C_1v60 3.20, ff_n40C_1v95 0.42
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 

@@ -1,6 +1,6 @@
 # dbuf_4
 
-footed domino cell, 4.60 x 5.44 um (10 sites of the vukka site).
+footed domino cell, 3.22 x 5.44 um (7 sites of the vukka site).
 
 Function: Y = (A)&CLK (outputs 0 in precharge, CLK low; inputs must rise monotonically in evaluate)
 
@@ -8,8 +8,8 @@ Function: Y = (A)&CLK (outputs 0 in precharge, CLK low; inputs must rise monoton
 
 | pin | direction | C rise / fall (fF, tt) |
 |---|---|---|
-| A | input | 1.89 / 1.57 |
-| CLK | input (clock) | 2.45 / 2.45 |
+| A | input | 1.84 / 1.56 |
+| CLK | input (clock) | 2.40 / 2.37 |
 | Y | output | |
 | VGND | supply | |
 | VNB | supply | |
@@ -35,18 +35,18 @@ At input slew 0.053 ns and load 4.18 fF (delays 50-50 %, transitions 20-80 %, in
 
 | corner | arc | delay (ps) | transition (ps) | energy (fJ) |
 |---|---|---|---|---|
-| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 83.4 | 42.9 | 20.24 |
-| tt_025C_1v80 | A rise -> Y rise (data) | 81.4 | 42.9 | 21.42 |
-| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 134.2 | 46.7 | 26.66 |
-| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 118.8 | 57.1 | 16.58 |
-| ss_100C_1v60 | A rise -> Y rise (data) | 113.9 | 57.0 | 17.48 |
-| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 189.9 | 69.3 | 21.26 |
-| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 63.8 | 36.0 | 22.93 |
-| ff_n40C_1v95 | A rise -> Y rise (data) | 62.2 | 36.2 | 24.39 |
-| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 101.0 | 34.3 | 31.06 |
+| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 81.8 | 41.9 | 19.82 |
+| tt_025C_1v80 | A rise -> Y rise (data) | 79.4 | 41.8 | 20.92 |
+| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 130.7 | 45.0 | 25.45 |
+| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 116.0 | 55.4 | 16.25 |
+| ss_100C_1v60 | A rise -> Y rise (data) | 110.9 | 55.4 | 17.08 |
+| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 184.3 | 67.3 | 20.28 |
+| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 62.5 | 35.2 | 22.53 |
+| ff_n40C_1v95 | A rise -> Y rise (data) | 60.7 | 35.4 | 23.81 |
+| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 98.8 | 33.2 | 29.74 |
 
-Leakage (nW): tt_025C_1v80 1.47, ss_100C_1v60 4.34, ff_n40C_1v95 1.68
+Leakage (nW): tt_025C_1v80 1.45, ss_100C_1v60 4.96, ff_n40C_1v95 1.05
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 
-margin PASS | tt: keeper 0.033 fight 0.01 share 0.003 noise dc 0.389 pulse 0.4 | ss: keeper 0.033 fight 0.01 share 0.004 noise dc 0.439 pulse 0.5 | hold holds > 10 us (no keeper: 1.91 V at end)
+margin PASS | tt: keeper 0.033 fight 0.01 share 0.003 noise dc 0.389 pulse 0.4 | ss: keeper 0.033 fight 0.01 share 0.005 noise dc 0.439 pulse 0.5 | hold holds > 10 us (no keeper: 1.91 V at end)

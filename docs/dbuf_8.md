@@ -1,6 +1,6 @@
 # dbuf_8
 
-footed domino cell, 5.06 x 5.44 um (11 sites of the vukka site).
+footed domino cell, 3.68 x 5.44 um (8 sites of the vukka site).
 
 Function: Y = (A)&CLK (outputs 0 in precharge, CLK low; inputs must rise monotonically in evaluate)
 
@@ -8,8 +8,8 @@ Function: Y = (A)&CLK (outputs 0 in precharge, CLK low; inputs must rise monoton
 
 | pin | direction | C rise / fall (fF, tt) |
 |---|---|---|
-| A | input | 1.90 / 1.57 |
-| CLK | input (clock) | 2.75 / 2.71 |
+| A | input | 1.85 / 1.57 |
+| CLK | input (clock) | 2.66 / 2.63 |
 | Y | output | |
 | VGND | supply | |
 | VNB | supply | |
@@ -35,17 +35,17 @@ At input slew 0.053 ns and load 5.27 fF (delays 50-50 %, transitions 20-80 %, in
 
 | corner | arc | delay (ps) | transition (ps) | energy (fJ) |
 |---|---|---|---|---|
-| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 86.8 | 32.1 | 29.69 |
-| tt_025C_1v80 | A rise -> Y rise (data) | 84.7 | 32.2 | 31.37 |
-| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 138.1 | 39.2 | 37.74 |
-| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 126.1 | 44.4 | 24.27 |
-| ss_100C_1v60 | A rise -> Y rise (data) | 120.7 | 44.5 | 25.55 |
-| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 190.4 | 56.2 | 29.71 |
-| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 65.2 | 26.0 | 33.81 |
-| ff_n40C_1v95 | A rise -> Y rise (data) | 64.5 | 26.1 | 35.88 |
-| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 109.4 | 30.6 | 44.40 |
+| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 85.5 | 31.8 | 29.33 |
+| tt_025C_1v80 | A rise -> Y rise (data) | 83.2 | 32.0 | 30.87 |
+| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 135.3 | 38.4 | 36.91 |
+| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 123.8 | 43.9 | 23.95 |
+| ss_100C_1v60 | A rise -> Y rise (data) | 118.1 | 44.0 | 25.14 |
+| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 186.4 | 55.0 | 28.89 |
+| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 64.4 | 25.9 | 33.41 |
+| ff_n40C_1v95 | A rise -> Y rise (data) | 63.5 | 26.0 | 35.34 |
+| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 107.6 | 30.0 | 43.53 |
 
-Leakage (nW): tt_025C_1v80 1.40, ss_100C_1v60 6.12, ff_n40C_1v95 1.59
+Leakage (nW): tt_025C_1v80 2.12, ss_100C_1v60 6.19, ff_n40C_1v95 0.63
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 

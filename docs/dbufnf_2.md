@@ -1,6 +1,6 @@
 # dbufnf_2
 
-footless domino cell, 4.60 x 5.44 um (10 sites of the vukka site).
+footless domino cell, 2.76 x 5.44 um (6 sites of the vukka site).
 
 Function: Y = (A)&CLK (outputs 0 in precharge, CLK low; inputs must rise monotonically in evaluate)
 
@@ -8,8 +8,8 @@ Function: Y = (A)&CLK (outputs 0 in precharge, CLK low; inputs must rise monoton
 
 | pin | direction | C rise / fall (fF, tt) |
 |---|---|---|
-| A | input | 1.47 / 1.24 |
-| CLK | input (clock) | 0.71 / 0.70 |
+| A | input | 1.44 / 1.22 |
+| CLK | input (clock) | 0.73 / 0.72 |
 | Y | output | |
 | VGND | supply | |
 | VNB | supply | |
@@ -34,15 +34,15 @@ At input slew 0.053 ns and load 3.62 fF (delays 50-50 %, transitions 20-80 %, in
 
 | corner | arc | delay (ps) | transition (ps) | energy (fJ) |
 |---|---|---|---|---|
-| tt_025C_1v80 | A rise -> Y rise (data) | 74.0 | 49.3 | 15.10 |
-| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 157.6 | 67.3 | 18.33 |
-| ss_100C_1v60 | A rise -> Y rise (data) | 99.9 | 63.6 | 12.18 |
-| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 238.1 | 110.5 | 14.53 |
-| ff_n40C_1v95 | A rise -> Y rise (data) | 59.1 | 43.1 | 17.39 |
-| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 114.3 | 47.2 | 21.42 |
+| tt_025C_1v80 | A rise -> Y rise (data) | 73.8 | 48.3 | 14.89 |
+| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 160.5 | 66.3 | 18.52 |
+| ss_100C_1v60 | A rise -> Y rise (data) | 99.4 | 62.3 | 12.00 |
+| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 242.7 | 109.4 | 14.78 |
+| ff_n40C_1v95 | A rise -> Y rise (data) | 58.9 | 42.3 | 17.16 |
+| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 116.9 | 46.6 | 21.69 |
 
-Leakage (nW): tt_025C_1v80 0.96, ss_100C_1v60 1.70, ff_n40C_1v95 0.13
+Leakage (nW): tt_025C_1v80 0.00, ss_100C_1v60 1.54, ff_n40C_1v95 0.09
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 
-margin PASS | tt: keeper 0.021 fight 0.005 share 0.003 noise dc 0.384 pulse 0.4 | ss: keeper 0.019 fight 0.005 share 0.005 noise dc 0.434 pulse 0.5 | hold holds > 10 us (no keeper: 1.93 V at end)
+margin PASS | tt: keeper 0.021 fight 0.005 share 0.004 noise dc 0.384 pulse 0.4 | ss: keeper 0.019 fight 0.005 share 0.005 noise dc 0.435 pulse 0.5 | hold holds > 10 us (no keeper: 1.93 V at end)

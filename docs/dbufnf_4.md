@@ -1,6 +1,6 @@
 # dbufnf_4
 
-footless domino cell, 4.60 x 5.44 um (10 sites of the vukka site).
+footless domino cell, 3.22 x 5.44 um (7 sites of the vukka site).
 
 Function: Y = (A)&CLK (outputs 0 in precharge, CLK low; inputs must rise monotonically in evaluate)
 
@@ -8,8 +8,8 @@ Function: Y = (A)&CLK (outputs 0 in precharge, CLK low; inputs must rise monoton
 
 | pin | direction | C rise / fall (fF, tt) |
 |---|---|---|
-| A | input | 1.90 / 1.58 |
-| CLK | input (clock) | 0.93 / 0.93 |
+| A | input | 1.88 / 1.55 |
+| CLK | input (clock) | 0.97 / 0.97 |
 | Y | output | |
 | VGND | supply | |
 | VNB | supply | |
@@ -34,15 +34,15 @@ At input slew 0.053 ns and load 4.18 fF (delays 50-50 %, transitions 20-80 %, in
 
 | corner | arc | delay (ps) | transition (ps) | energy (fJ) |
 |---|---|---|---|---|
-| tt_025C_1v80 | A rise -> Y rise (data) | 69.0 | 40.9 | 21.50 |
-| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 132.8 | 46.7 | 26.40 |
-| ss_100C_1v60 | A rise -> Y rise (data) | 93.5 | 53.3 | 17.55 |
-| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 187.5 | 69.2 | 20.91 |
-| ff_n40C_1v95 | A rise -> Y rise (data) | 53.5 | 34.8 | 24.44 |
-| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 100.1 | 34.3 | 30.76 |
+| tt_025C_1v80 | A rise -> Y rise (data) | 67.4 | 39.9 | 20.98 |
+| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 129.6 | 45.1 | 25.30 |
+| ss_100C_1v60 | A rise -> Y rise (data) | 91.3 | 51.7 | 17.13 |
+| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 182.6 | 67.3 | 20.06 |
+| ff_n40C_1v95 | A rise -> Y rise (data) | 52.1 | 33.9 | 23.84 |
+| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 98.2 | 33.2 | 29.59 |
 
-Leakage (nW): tt_025C_1v80 1.53, ss_100C_1v60 3.22, ff_n40C_1v95 0.16
+Leakage (nW): tt_025C_1v80 0.32, ss_100C_1v60 2.53, ff_n40C_1v95 0.15
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 
-margin PASS | tt: keeper 0.021 fight 0.005 share 0.002 noise dc 0.384 pulse 0.4 | ss: keeper 0.019 fight 0.005 share 0.004 noise dc 0.434 pulse 0.4 | hold holds > 10 us (no keeper: 1.91 V at end)
+margin PASS | tt: keeper 0.021 fight 0.005 share 0.003 noise dc 0.383 pulse 0.4 | ss: keeper 0.019 fight 0.005 share 0.005 noise dc 0.434 pulse 0.4 | hold holds > 10 us (no keeper: 1.91 V at end)

@@ -1,6 +1,6 @@
 # dbufnf_8
 
-footless domino cell, 5.06 x 5.44 um (11 sites of the vukka site).
+footless domino cell, 3.68 x 5.44 um (8 sites of the vukka site).
 
 Function: Y = (A)&CLK (outputs 0 in precharge, CLK low; inputs must rise monotonically in evaluate)
 
@@ -8,8 +8,8 @@ Function: Y = (A)&CLK (outputs 0 in precharge, CLK low; inputs must rise monoton
 
 | pin | direction | C rise / fall (fF, tt) |
 |---|---|---|
-| A | input | 1.88 / 1.58 |
-| CLK | input (clock) | 1.18 / 1.18 |
+| A | input | 1.85 / 1.56 |
+| CLK | input (clock) | 1.21 / 1.22 |
 | Y | output | |
 | VGND | supply | |
 | VNB | supply | |
@@ -34,15 +34,15 @@ At input slew 0.053 ns and load 5.27 fF (delays 50-50 %, transitions 20-80 %, in
 
 | corner | arc | delay (ps) | transition (ps) | energy (fJ) |
 |---|---|---|---|---|
-| tt_025C_1v80 | A rise -> Y rise (data) | 68.2 | 27.7 | 31.40 |
-| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 136.2 | 39.3 | 37.42 |
-| ss_100C_1v60 | A rise -> Y rise (data) | 92.2 | 37.0 | 25.71 |
-| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 188.1 | 56.3 | 29.32 |
-| ff_n40C_1v95 | A rise -> Y rise (data) | 53.3 | 23.4 | 35.80 |
-| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 108.3 | 30.6 | 44.04 |
+| tt_025C_1v80 | A rise -> Y rise (data) | 67.2 | 27.8 | 30.93 |
+| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 134.1 | 38.4 | 36.70 |
+| ss_100C_1v60 | A rise -> Y rise (data) | 90.6 | 36.8 | 25.29 |
+| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 184.6 | 55.1 | 28.75 |
+| ff_n40C_1v95 | A rise -> Y rise (data) | 52.5 | 23.4 | 35.25 |
+| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 106.8 | 30.0 | 43.37 |
 
-Leakage (nW): tt_025C_1v80 0.97, ss_100C_1v60 4.93, ff_n40C_1v95 0.00
+Leakage (nW): tt_025C_1v80 1.19, ss_100C_1v60 4.20, ff_n40C_1v95 0.35
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 
-margin PASS | tt: keeper 0.026 fight 0.006 share 0.001 noise dc 0.394 pulse 0.4 | ss: keeper 0.025 fight 0.006 share 0.002 noise dc 0.445 pulse 0.5 | hold holds > 10 us (no keeper: 1.92 V at end)
+margin PASS | tt: keeper 0.026 fight 0.006 share 0.001 noise dc 0.395 pulse 0.4 | ss: keeper 0.025 fight 0.006 share 0.003 noise dc 0.444 pulse 0.5 | hold holds > 10 us (no keeper: 1.92 V at end)

@@ -1,6 +1,6 @@
 # dlatch_2
 
-static latch cell, 5.06 x 5.44 um (11 sites of the vukka site).
+static latch cell, 3.68 x 5.44 um (8 sites of the vukka site).
 
 Function: Q = D while CLK is high (transparent); held while CLK is low (the domino precharge).
 
@@ -8,8 +8,8 @@ Function: Q = D while CLK is high (transparent); held while CLK is low (the domi
 
 | pin | direction | C rise / fall (fF, tt) |
 |---|---|---|
-| D | input | 2.41 / 2.42 |
-| CLK | input (clock) | 4.98 / 4.98 |
+| D | input | 2.34 / 2.35 |
+| CLK | input (clock) | 4.94 / 4.92 |
 | Q | output | |
 | VGND | supply | |
 | VNB | supply | |
@@ -41,19 +41,19 @@ At input slew 0.053 ns and load 3.62 fF (delays 50-50 %, transitions 20-80 %, in
 
 | corner | arc | delay (ps) | transition (ps) | energy (fJ) |
 |---|---|---|---|---|
-| tt_025C_1v80 | D rise -> Q rise (comb) | 122.2 | 53.8 | 16.36 |
-| tt_025C_1v80 | D fall -> Q fall (comb) | 183.1 | 47.7 | 24.59 |
-| tt_025C_1v80 | CLK rise -> Q rise (open) | 121.5 | 53.5 | 16.32 |
-| tt_025C_1v80 | CLK rise -> Q fall (open) | 222.0 | 46.9 | 23.42 |
-| ss_100C_1v60 | D rise -> Q rise (comb) | 182.6 | 73.6 | 13.34 |
-| ss_100C_1v60 | D fall -> Q fall (comb) | 261.9 | 70.4 | 20.07 |
-| ss_100C_1v60 | CLK rise -> Q rise (open) | 183.4 | 73.1 | 13.50 |
-| ss_100C_1v60 | CLK rise -> Q fall (open) | 321.5 | 68.2 | 19.19 |
-| ff_n40C_1v95 | D rise -> Q rise (comb) | 90.9 | 45.1 | 18.57 |
-| ff_n40C_1v95 | D fall -> Q fall (comb) | 139.0 | 36.1 | 27.96 |
-| ff_n40C_1v95 | CLK rise -> Q rise (open) | 89.9 | 45.0 | 18.46 |
-| ff_n40C_1v95 | CLK rise -> Q fall (open) | 164.6 | 35.6 | 26.63 |
+| tt_025C_1v80 | D rise -> Q rise (comb) | 117.1 | 53.8 | 16.84 |
+| tt_025C_1v80 | D fall -> Q fall (comb) | 171.1 | 46.4 | 22.67 |
+| tt_025C_1v80 | CLK rise -> Q rise (open) | 117.4 | 53.8 | 16.90 |
+| tt_025C_1v80 | CLK rise -> Q fall (open) | 208.4 | 45.5 | 21.18 |
+| ss_100C_1v60 | D rise -> Q rise (comb) | 172.3 | 72.7 | 13.77 |
+| ss_100C_1v60 | D fall -> Q fall (comb) | 241.8 | 68.2 | 18.32 |
+| ss_100C_1v60 | CLK rise -> Q rise (open) | 174.9 | 72.4 | 14.00 |
+| ss_100C_1v60 | CLK rise -> Q fall (open) | 299.1 | 66.0 | 17.14 |
+| ff_n40C_1v95 | D rise -> Q rise (comb) | 88.1 | 45.4 | 19.11 |
+| ff_n40C_1v95 | D fall -> Q fall (comb) | 131.3 | 35.2 | 26.08 |
+| ff_n40C_1v95 | CLK rise -> Q rise (open) | 87.8 | 45.3 | 19.08 |
+| ff_n40C_1v95 | CLK rise -> Q fall (open) | 155.6 | 34.8 | 24.25 |
 
-Setup (D rise before CLK fall) / hold (D fall after CLK fall), ps, at the bench slew: tt_025C_1v80 90 / -110, ss_100C_1v60 130 / -160, ff_n40C_1v95 60 / -80
+Setup (D rise before CLK fall) / hold (D fall after CLK fall), ps, at the bench slew: tt_025C_1v80 80 / -100, ss_100C_1v60 120 / -150, ff_n40C_1v95 60 / -80
 
-Leakage (nW): tt_025C_1v80 1.82, ss_100C_1v60 2.38, ff_n40C_1v95 3.09
+Leakage (nW): tt_025C_1v80 2.05, ss_100C_1v60 2.22, ff_n40C_1v95 2.83

@@ -1,6 +1,6 @@
 # dlaunch_2
 
-static cell, 3.22 x 5.44 um (7 sites of the vukka site).
+static cell, 2.76 x 5.44 um (6 sites of the vukka site).
 
 Function: Y = Q&CLK
 
@@ -8,8 +8,8 @@ Function: Y = Q&CLK
 
 | pin | direction | C rise / fall (fF, tt) |
 |---|---|---|
-| Q | input | 2.90 / 2.91 |
-| CLK | input | 2.85 / 2.83 |
+| Q | input | 2.88 / 2.89 |
+| CLK | input | 2.79 / 2.80 |
 | Y | output | |
 | VGND | supply | |
 | VNB | supply | |
@@ -35,17 +35,17 @@ At input slew 0.053 ns and load 3.35 fF (delays 50-50 %, transitions 20-80 %, in
 
 | corner | arc | delay (ps) | transition (ps) | energy (fJ) |
 |---|---|---|---|---|
-| tt_025C_1v80 | Q rise -> Y rise (comb) | 85.5 | 42.8 | 6.95 |
-| tt_025C_1v80 | Q fall -> Y fall (comb) | 80.8 | 22.3 | 16.39 |
-| tt_025C_1v80 | CLK rise -> Y rise (comb) | 88.6 | 42.8 | 7.01 |
-| tt_025C_1v80 | CLK fall -> Y fall (comb) | 91.5 | 23.0 | 20.30 |
-| ss_100C_1v60 | Q rise -> Y rise (comb) | 122.0 | 58.0 | 5.96 |
-| ss_100C_1v60 | Q fall -> Y fall (comb) | 108.4 | 32.7 | 13.36 |
-| ss_100C_1v60 | CLK rise -> Y rise (comb) | 128.4 | 57.9 | 6.03 |
-| ss_100C_1v60 | CLK fall -> Y fall (comb) | 122.1 | 33.8 | 16.46 |
-| ff_n40C_1v95 | Q rise -> Y rise (comb) | 66.5 | 36.9 | 7.50 |
-| ff_n40C_1v95 | Q fall -> Y fall (comb) | 66.7 | 17.2 | 18.87 |
-| ff_n40C_1v95 | CLK rise -> Y rise (comb) | 68.2 | 36.8 | 7.55 |
-| ff_n40C_1v95 | CLK fall -> Y fall (comb) | 76.2 | 18.0 | 23.17 |
+| tt_025C_1v80 | Q rise -> Y rise (comb) | 85.6 | 43.0 | 6.99 |
+| tt_025C_1v80 | Q fall -> Y fall (comb) | 80.7 | 22.5 | 16.37 |
+| tt_025C_1v80 | CLK rise -> Y rise (comb) | 88.5 | 43.0 | 7.10 |
+| tt_025C_1v80 | CLK fall -> Y fall (comb) | 91.3 | 23.2 | 20.27 |
+| ss_100C_1v60 | Q rise -> Y rise (comb) | 122.0 | 58.0 | 6.02 |
+| ss_100C_1v60 | Q fall -> Y fall (comb) | 108.1 | 33.0 | 13.35 |
+| ss_100C_1v60 | CLK rise -> Y rise (comb) | 128.4 | 58.3 | 6.09 |
+| ss_100C_1v60 | CLK fall -> Y fall (comb) | 121.9 | 34.0 | 16.39 |
+| ff_n40C_1v95 | Q rise -> Y rise (comb) | 66.5 | 36.9 | 7.59 |
+| ff_n40C_1v95 | Q fall -> Y fall (comb) | 66.6 | 17.3 | 18.78 |
+| ff_n40C_1v95 | CLK rise -> Y rise (comb) | 68.2 | 36.9 | 7.67 |
+| ff_n40C_1v95 | CLK fall -> Y fall (comb) | 76.1 | 18.0 | 23.03 |
 
-Leakage (nW): tt_025C_1v80 3.48, ss_100C_1v60 7.14, ff_n40C_1v95 2.46
+Leakage (nW): tt_025C_1v80 3.46, ss_100C_1v60 7.22, ff_n40C_1v95 2.42

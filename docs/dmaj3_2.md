@@ -1,6 +1,6 @@
 # dmaj3_2
 
-footed domino cell, 7.82 x 5.44 um (17 sites of the vukka site).
+footed domino cell, 4.14 x 5.44 um (9 sites of the vukka site).
 
 Function: Y = ((A&B)|(A&C)|(B&C))&CLK (outputs 0 in precharge, CLK low; inputs must rise monotonically in evaluate)
 
@@ -8,10 +8,10 @@ Function: Y = ((A&B)|(A&C)|(B&C))&CLK (outputs 0 in precharge, CLK low; inputs m
 
 | pin | direction | C rise / fall (fF, tt) |
 |---|---|---|
-| A | input | 3.75 / 3.09 |
-| B | input | 3.27 / 2.89 |
-| C | input | 3.17 / 2.82 |
-| CLK | input (clock) | 6.31 / 6.20 |
+| A | input | 3.39 / 2.75 |
+| B | input | 2.93 / 2.73 |
+| C | input | 1.72 / 1.43 |
+| CLK | input (clock) | 2.53 / 2.49 |
 | Y | output | |
 | VGND | supply | |
 | VNB | supply | |
@@ -22,18 +22,13 @@ Function: Y = ((A&B)|(A&C)|(B&C))&CLK (outputs 0 in precharge, CLK low; inputs m
 
 | name | d g s b | model | W (um) | L (um) | m |
 |---|---|---|---|---|---|
-| XMEAB1 | DYN A N1 VNB | nfet_01v8_lvt | 0.98 | 0.15 | 1 |
-| XMEAB2 | N1 B N2 VNB | nfet_01v8_lvt | 0.98 | 0.15 | 1 |
-| XMFAB | N2 CLK VGND VNB | nfet_01v8_lvt | 0.98 | 0.15 | 1 |
-| XMEBC1 | DYN B N3 VNB | nfet_01v8_lvt | 0.98 | 0.15 | 1 |
-| XMEBC2 | N3 C N4 VNB | nfet_01v8_lvt | 0.98 | 0.15 | 1 |
-| XMFBC | N4 CLK VGND VNB | nfet_01v8_lvt | 0.98 | 0.15 | 1 |
-| XMECA1 | DYN A N5 VNB | nfet_01v8_lvt | 0.98 | 0.15 | 1 |
-| XMECA2 | N5 C N6 VNB | nfet_01v8_lvt | 0.98 | 0.15 | 1 |
-| XMFCA | N6 CLK VGND VNB | nfet_01v8_lvt | 0.98 | 0.15 | 1 |
-| XMPRE1 | DYN CLK VPWR VPB | pfet_01v8 | 0.42 | 0.15 | 1 |
-| XMPRE2 | DYN CLK VPWR VPB | pfet_01v8 | 0.42 | 0.15 | 1 |
-| XMPRE3 | DYN CLK VPWR VPB | pfet_01v8 | 0.42 | 0.15 | 1 |
+| XMF | N1 CLK VGND VNB | nfet_01v8_lvt | 0.98 | 0.15 | 1 |
+| XMEA1 | DYN A X VNB | nfet_01v8_lvt | 0.98 | 0.15 | 1 |
+| XMEB1 | X B N1 VNB | nfet_01v8_lvt | 0.98 | 0.15 | 1 |
+| XMEC | DYN C Z VNB | nfet_01v8_lvt | 0.98 | 0.15 | 1 |
+| XMEA2 | Z A N1 VNB | nfet_01v8_lvt | 0.98 | 0.15 | 1 |
+| XMEB2 | Z B N1 VNB | nfet_01v8_lvt | 0.98 | 0.15 | 1 |
+| XMPRE | DYN CLK VPWR VPB | pfet_01v8 | 0.84 | 0.15 | 1 |
 | XMK | DYN Y VPWR VPB | pfet_01v8_hvt | 0.42 | 1 | 1 |
 | XMN | Y DYN VGND VNB | nfet_01v8 | 0.42 | 0.15 | 1 |
 | XMP | Y DYN VPWR VPB | pfet_01v8 | 1.26 | 0.15 | 1 |
@@ -46,24 +41,24 @@ At input slew 0.053 ns and load 3.62 fF (delays 50-50 %, transitions 20-80 %, in
 
 | corner | arc | delay (ps) | transition (ps) | energy (fJ) |
 |---|---|---|---|---|
-| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 123.2 | 59.4 | 13.20 |
-| tt_025C_1v80 | A rise -> Y rise (data) | 112.2 | 59.6 | 16.07 |
-| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 127.3 | 60.8 | 31.87 |
-| tt_025C_1v80 | B rise -> Y rise (data) | 107.9 | 57.1 | 16.04 |
-| tt_025C_1v80 | C rise -> Y rise (data) | 112.4 | 57.2 | 16.06 |
-| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 185.9 | 81.7 | 10.83 |
-| ss_100C_1v60 | A rise -> Y rise (data) | 162.4 | 81.4 | 12.99 |
-| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 192.3 | 101.7 | 25.90 |
-| ss_100C_1v60 | B rise -> Y rise (data) | 156.5 | 77.3 | 12.94 |
-| ss_100C_1v60 | C rise -> Y rise (data) | 165.7 | 77.4 | 12.95 |
-| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 91.4 | 49.7 | 15.04 |
-| ff_n40C_1v95 | A rise -> Y rise (data) | 86.1 | 49.8 | 18.56 |
-| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 93.0 | 42.1 | 36.26 |
-| ff_n40C_1v95 | B rise -> Y rise (data) | 83.0 | 48.6 | 18.51 |
-| ff_n40C_1v95 | C rise -> Y rise (data) | 85.4 | 48.5 | 18.56 |
+| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 116.8 | 54.6 | 13.54 |
+| tt_025C_1v80 | A rise -> Y rise (data) | 107.2 | 54.6 | 15.16 |
+| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 128.9 | 58.1 | 23.64 |
+| tt_025C_1v80 | B rise -> Y rise (data) | 104.8 | 53.0 | 15.15 |
+| tt_025C_1v80 | C rise -> Y rise (data) | 95.2 | 52.7 | 15.07 |
+| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 174.1 | 75.1 | 11.03 |
+| ss_100C_1v60 | A rise -> Y rise (data) | 155.6 | 75.0 | 12.25 |
+| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 188.7 | 96.2 | 19.13 |
+| ss_100C_1v60 | B rise -> Y rise (data) | 152.4 | 71.4 | 12.23 |
+| ss_100C_1v60 | C rise -> Y rise (data) | 135.4 | 71.2 | 12.20 |
+| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 87.1 | 45.8 | 15.48 |
+| ff_n40C_1v95 | A rise -> Y rise (data) | 81.9 | 46.0 | 17.47 |
+| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 98.2 | 41.0 | 26.97 |
+| ff_n40C_1v95 | B rise -> Y rise (data) | 80.2 | 44.9 | 17.47 |
+| ff_n40C_1v95 | C rise -> Y rise (data) | 73.4 | 44.8 | 17.36 |
 
-Leakage (nW): tt_025C_1v80 4.17, ss_100C_1v60 5.73, ff_n40C_1v95 3.50
+Leakage (nW): tt_025C_1v80 2.73, ss_100C_1v60 5.12, ff_n40C_1v95 1.45
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 
-margin PASS | tt: keeper 0.039 fight 0.012 share 0.007 noise dc 0.394 pulse 0.4 | ss: keeper 0.039 fight 0.012 share 0.01 noise dc 0.441 pulse 0.5 | hold holds > 10 us (no keeper: 1.95 V at end)
+margin PASS | tt: keeper 0.039 fight 0.012 share 0.006 noise dc 0.389 pulse 0.4 | ss: keeper 0.039 fight 0.012 share 0.009 noise dc 0.437 pulse 0.5 | hold holds > 10 us (no keeper: 1.95 V at end)

@@ -1,6 +1,6 @@
 # dmaj3_4
 
-footed domino cell, 7.82 x 5.44 um (17 sites of the vukka site).
+footed domino cell, 4.14 x 5.44 um (9 sites of the vukka site).
 
 Function: Y = ((A&B)|(A&C)|(B&C))&CLK (outputs 0 in precharge, CLK low; inputs must rise monotonically in evaluate)
 
@@ -8,10 +8,10 @@ Function: Y = ((A&B)|(A&C)|(B&C))&CLK (outputs 0 in precharge, CLK low; inputs m
 
 | pin | direction | C rise / fall (fF, tt) |
 |---|---|---|
-| A | input | 3.74 / 3.10 |
-| B | input | 3.26 / 2.90 |
-| C | input | 3.18 / 2.82 |
-| CLK | input (clock) | 6.26 / 6.16 |
+| A | input | 3.37 / 2.77 |
+| B | input | 2.93 / 2.73 |
+| C | input | 1.72 / 1.43 |
+| CLK | input (clock) | 3.00 / 2.97 |
 | Y | output | |
 | VGND | supply | |
 | VNB | supply | |
@@ -22,18 +22,13 @@ Function: Y = ((A&B)|(A&C)|(B&C))&CLK (outputs 0 in precharge, CLK low; inputs m
 
 | name | d g s b | model | W (um) | L (um) | m |
 |---|---|---|---|---|---|
-| XMEAB1 | DYN A N1 VNB | nfet_01v8_lvt | 0.98 | 0.15 | 1 |
-| XMEAB2 | N1 B N2 VNB | nfet_01v8_lvt | 0.98 | 0.15 | 1 |
-| XMFAB | N2 CLK VGND VNB | nfet_01v8_lvt | 0.98 | 0.15 | 1 |
-| XMEBC1 | DYN B N3 VNB | nfet_01v8_lvt | 0.98 | 0.15 | 1 |
-| XMEBC2 | N3 C N4 VNB | nfet_01v8_lvt | 0.98 | 0.15 | 1 |
-| XMFBC | N4 CLK VGND VNB | nfet_01v8_lvt | 0.98 | 0.15 | 1 |
-| XMECA1 | DYN A N5 VNB | nfet_01v8_lvt | 0.98 | 0.15 | 1 |
-| XMECA2 | N5 C N6 VNB | nfet_01v8_lvt | 0.98 | 0.15 | 1 |
-| XMFCA | N6 CLK VGND VNB | nfet_01v8_lvt | 0.98 | 0.15 | 1 |
-| XMPRE1 | DYN CLK VPWR VPB | pfet_01v8 | 0.42 | 0.15 | 1 |
-| XMPRE2 | DYN CLK VPWR VPB | pfet_01v8 | 0.42 | 0.15 | 1 |
-| XMPRE3 | DYN CLK VPWR VPB | pfet_01v8 | 0.42 | 0.15 | 1 |
+| XMF | N1 CLK VGND VNB | nfet_01v8_lvt | 0.98 | 0.15 | 1 |
+| XMEA1 | DYN A X VNB | nfet_01v8_lvt | 0.98 | 0.15 | 1 |
+| XMEB1 | X B N1 VNB | nfet_01v8_lvt | 0.98 | 0.15 | 1 |
+| XMEC | DYN C Z VNB | nfet_01v8_lvt | 0.98 | 0.15 | 1 |
+| XMEA2 | Z A N1 VNB | nfet_01v8_lvt | 0.98 | 0.15 | 1 |
+| XMEB2 | Z B N1 VNB | nfet_01v8_lvt | 0.98 | 0.15 | 1 |
+| XMPRE | DYN CLK VPWR VPB | pfet_01v8 | 1.26 | 0.15 | 1 |
 | XMK | DYN Y VPWR VPB | pfet_01v8_hvt | 0.42 | 1 | 1 |
 | XMN | Y DYN VGND VNB | nfet_01v8 | 0.84 | 0.15 | 1 |
 | XMP | Y DYN VPWR VPB | pfet_01v8 | 1.95 | 0.15 | 1 |
@@ -46,24 +41,24 @@ At input slew 0.053 ns and load 4.18 fF (delays 50-50 %, transitions 20-80 %, in
 
 | corner | arc | delay (ps) | transition (ps) | energy (fJ) |
 |---|---|---|---|---|
-| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 118.7 | 49.7 | 17.29 |
-| tt_025C_1v80 | A rise -> Y rise (data) | 107.6 | 49.4 | 20.12 |
-| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 115.7 | 38.3 | 34.97 |
-| tt_025C_1v80 | B rise -> Y rise (data) | 104.1 | 47.2 | 20.10 |
-| tt_025C_1v80 | C rise -> Y rise (data) | 108.5 | 47.1 | 20.13 |
-| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 181.7 | 70.4 | 14.27 |
-| ss_100C_1v60 | A rise -> Y rise (data) | 158.0 | 69.7 | 16.38 |
-| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 165.6 | 58.2 | 28.19 |
-| ss_100C_1v60 | B rise -> Y rise (data) | 153.6 | 65.5 | 16.35 |
-| ss_100C_1v60 | C rise -> Y rise (data) | 162.6 | 65.5 | 16.36 |
-| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 85.6 | 39.7 | 19.50 |
-| ff_n40C_1v95 | A rise -> Y rise (data) | 80.7 | 39.8 | 22.96 |
-| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 86.8 | 27.7 | 40.05 |
-| ff_n40C_1v95 | B rise -> Y rise (data) | 77.9 | 38.2 | 22.95 |
-| ff_n40C_1v95 | C rise -> Y rise (data) | 80.1 | 38.2 | 22.94 |
+| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 115.6 | 46.5 | 16.72 |
+| tt_025C_1v80 | A rise -> Y rise (data) | 105.4 | 46.4 | 19.27 |
+| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 102.1 | 34.6 | 28.98 |
+| tt_025C_1v80 | B rise -> Y rise (data) | 103.4 | 44.2 | 19.28 |
+| tt_025C_1v80 | C rise -> Y rise (data) | 94.1 | 44.2 | 19.22 |
+| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 175.2 | 65.8 | 13.72 |
+| ss_100C_1v60 | A rise -> Y rise (data) | 155.6 | 65.1 | 15.72 |
+| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 139.3 | 51.8 | 23.36 |
+| ss_100C_1v60 | B rise -> Y rise (data) | 153.7 | 61.3 | 15.70 |
+| ss_100C_1v60 | C rise -> Y rise (data) | 136.6 | 61.3 | 15.68 |
+| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 83.6 | 37.1 | 18.93 |
+| ff_n40C_1v95 | A rise -> Y rise (data) | 78.4 | 37.2 | 22.00 |
+| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 82.2 | 26.0 | 33.18 |
+| ff_n40C_1v95 | B rise -> Y rise (data) | 76.9 | 35.8 | 21.94 |
+| ff_n40C_1v95 | C rise -> Y rise (data) | 71.0 | 35.8 | 21.87 |
 
-Leakage (nW): tt_025C_1v80 4.21, ss_100C_1v60 5.65, ff_n40C_1v95 3.42
+Leakage (nW): tt_025C_1v80 1.87, ss_100C_1v60 5.78, ff_n40C_1v95 1.30
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 
-margin PASS | tt: keeper 0.039 fight 0.012 share 0.004 noise dc 0.394 pulse 0.4 | ss: keeper 0.039 fight 0.012 share 0.006 noise dc 0.445 pulse 0.5 | hold holds > 10 us (no keeper: 1.95 V at end)
+margin PASS | tt: keeper 0.039 fight 0.012 share 0.003 noise dc 0.393 pulse 0.4 | ss: keeper 0.039 fight 0.012 share 0.006 noise dc 0.44 pulse 0.5 | hold holds > 10 us (no keeper: 1.95 V at end)

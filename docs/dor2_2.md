@@ -1,6 +1,6 @@
 # dor2_2
 
-footed domino cell, 5.98 x 5.44 um (13 sites of the vukka site).
+footed domino cell, 2.76 x 5.44 um (6 sites of the vukka site).
 
 Function: Y = (A|B)&CLK (outputs 0 in precharge, CLK low; inputs must rise monotonically in evaluate)
 
@@ -8,9 +8,9 @@ Function: Y = (A|B)&CLK (outputs 0 in precharge, CLK low; inputs must rise monot
 
 | pin | direction | C rise / fall (fF, tt) |
 |---|---|---|
-| A | input | 1.45 / 1.24 |
-| B | input | 1.48 / 1.24 |
-| CLK | input (clock) | 3.56 / 3.54 |
+| A | input | 1.49 / 1.26 |
+| B | input | 1.47 / 1.25 |
+| CLK | input (clock) | 2.31 / 2.27 |
 | Y | output | |
 | VGND | supply | |
 | VNB | supply | |
@@ -21,12 +21,10 @@ Function: Y = (A|B)&CLK (outputs 0 in precharge, CLK low; inputs must rise monot
 
 | name | d g s b | model | W (um) | L (um) | m |
 |---|---|---|---|---|---|
+| XMF | N1 CLK VGND VNB | nfet_01v8_lvt | 0.84 | 0.15 | 1 |
 | XMEA | DYN A N1 VNB | nfet_01v8_lvt | 0.84 | 0.15 | 1 |
-| XMFA | N1 CLK VGND VNB | nfet_01v8_lvt | 0.84 | 0.15 | 1 |
-| XMPREA | DYN CLK VPWR VPB | pfet_01v8 | 0.42 | 0.15 | 1 |
-| XMEB | DYN B N2 VNB | nfet_01v8_lvt | 0.84 | 0.15 | 1 |
-| XMFB | N2 CLK VGND VNB | nfet_01v8_lvt | 0.84 | 0.15 | 1 |
-| XMPREB | DYN CLK VPWR VPB | pfet_01v8 | 0.42 | 0.15 | 1 |
+| XMEB | DYN B N1 VNB | nfet_01v8_lvt | 0.84 | 0.15 | 1 |
+| XMPRE | DYN CLK VPWR VPB | pfet_01v8 | 0.84 | 0.15 | 1 |
 | XMK | DYN Y VPWR VPB | pfet_01v8_hvt | 0.42 | 1 | 1 |
 | XMN | Y DYN VGND VNB | nfet_01v8 | 0.42 | 0.15 | 1 |
 | XMP | Y DYN VPWR VPB | pfet_01v8 | 1.26 | 0.15 | 1 |
@@ -39,21 +37,21 @@ At input slew 0.053 ns and load 3.62 fF (delays 50-50 %, transitions 20-80 %, in
 
 | corner | arc | delay (ps) | transition (ps) | energy (fJ) |
 |---|---|---|---|---|
-| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 96.8 | 52.6 | 13.72 |
-| tt_025C_1v80 | A rise -> Y rise (data) | 94.1 | 52.8 | 15.49 |
-| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 131.2 | 62.0 | 24.53 |
-| tt_025C_1v80 | B rise -> Y rise (data) | 94.1 | 52.8 | 15.49 |
-| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 139.5 | 69.7 | 11.15 |
-| ss_100C_1v60 | A rise -> Y rise (data) | 132.8 | 69.7 | 12.51 |
-| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 198.8 | 102.6 | 19.80 |
-| ss_100C_1v60 | B rise -> Y rise (data) | 132.9 | 69.5 | 12.51 |
-| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 75.1 | 45.4 | 15.67 |
-| ff_n40C_1v95 | A rise -> Y rise (data) | 73.4 | 45.5 | 17.89 |
-| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 95.8 | 42.8 | 28.20 |
-| ff_n40C_1v95 | B rise -> Y rise (data) | 73.5 | 45.4 | 17.88 |
+| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 94.9 | 50.4 | 13.40 |
+| tt_025C_1v80 | A rise -> Y rise (data) | 89.8 | 50.5 | 14.99 |
+| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 122.6 | 58.7 | 22.30 |
+| tt_025C_1v80 | B rise -> Y rise (data) | 89.8 | 50.6 | 15.00 |
+| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 136.2 | 66.8 | 10.89 |
+| ss_100C_1v60 | A rise -> Y rise (data) | 125.9 | 66.9 | 12.13 |
+| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 179.8 | 97.0 | 17.90 |
+| ss_100C_1v60 | B rise -> Y rise (data) | 125.9 | 66.9 | 12.13 |
+| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 73.6 | 43.6 | 15.36 |
+| ff_n40C_1v95 | A rise -> Y rise (data) | 70.3 | 43.7 | 17.32 |
+| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 93.7 | 41.3 | 25.79 |
+| ff_n40C_1v95 | B rise -> Y rise (data) | 70.3 | 43.7 | 17.32 |
 
-Leakage (nW): tt_025C_1v80 0.85, ss_100C_1v60 3.54, ff_n40C_1v95 0.44
+Leakage (nW): tt_025C_1v80 0.96, ss_100C_1v60 2.75, ff_n40C_1v95 0.13
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 
-margin PASS | tt: keeper 0.033 fight 0.01 share 0.006 noise dc 0.394 pulse 0.4 | ss: keeper 0.032 fight 0.01 share 0.007 noise dc 0.443 pulse 0.5 | hold holds > 10 us (no keeper: 1.93 V at end)
+margin PASS | tt: keeper 0.033 fight 0.01 share 0.005 noise dc 0.39 pulse 0.4 | ss: keeper 0.032 fight 0.01 share 0.008 noise dc 0.442 pulse 0.5 | hold holds > 10 us (no keeper: 1.92 V at end)

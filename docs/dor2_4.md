@@ -1,6 +1,6 @@
 # dor2_4
 
-footed domino cell, 5.98 x 5.44 um (13 sites of the vukka site).
+footed domino cell, 3.22 x 5.44 um (7 sites of the vukka site).
 
 Function: Y = (A|B)&CLK (outputs 0 in precharge, CLK low; inputs must rise monotonically in evaluate)
 
@@ -8,9 +8,9 @@ Function: Y = (A|B)&CLK (outputs 0 in precharge, CLK low; inputs must rise monot
 
 | pin | direction | C rise / fall (fF, tt) |
 |---|---|---|
-| A | input | 1.47 / 1.25 |
-| B | input | 1.46 / 1.25 |
-| CLK | input (clock) | 4.01 / 3.98 |
+| A | input | 1.47 / 1.27 |
+| B | input | 1.45 / 1.24 |
+| CLK | input (clock) | 2.74 / 2.73 |
 | Y | output | |
 | VGND | supply | |
 | VNB | supply | |
@@ -21,12 +21,10 @@ Function: Y = (A|B)&CLK (outputs 0 in precharge, CLK low; inputs must rise monot
 
 | name | d g s b | model | W (um) | L (um) | m |
 |---|---|---|---|---|---|
+| XMF | N1 CLK VGND VNB | nfet_01v8_lvt | 0.84 | 0.15 | 1 |
 | XMEA | DYN A N1 VNB | nfet_01v8_lvt | 0.84 | 0.15 | 1 |
-| XMFA | N1 CLK VGND VNB | nfet_01v8_lvt | 0.84 | 0.15 | 1 |
-| XMPREA | DYN CLK VPWR VPB | pfet_01v8 | 0.63 | 0.15 | 1 |
-| XMEB | DYN B N2 VNB | nfet_01v8_lvt | 0.84 | 0.15 | 1 |
-| XMFB | N2 CLK VGND VNB | nfet_01v8_lvt | 0.84 | 0.15 | 1 |
-| XMPREB | DYN CLK VPWR VPB | pfet_01v8 | 0.63 | 0.15 | 1 |
+| XMEB | DYN B N1 VNB | nfet_01v8_lvt | 0.84 | 0.15 | 1 |
+| XMPRE | DYN CLK VPWR VPB | pfet_01v8 | 1.26 | 0.15 | 1 |
 | XMK | DYN Y VPWR VPB | pfet_01v8_hvt | 0.63 | 1 | 1 |
 | XMN | Y DYN VGND VNB | nfet_01v8 | 0.84 | 0.15 | 1 |
 | XMP | Y DYN VPWR VPB | pfet_01v8 | 1.95 | 0.15 | 1 |
@@ -39,21 +37,21 @@ At input slew 0.053 ns and load 4.18 fF (delays 50-50 %, transitions 20-80 %, in
 
 | corner | arc | delay (ps) | transition (ps) | energy (fJ) |
 |---|---|---|---|---|
-| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 102.2 | 46.2 | 19.16 |
-| tt_025C_1v80 | A rise -> Y rise (data) | 98.9 | 46.1 | 21.84 |
-| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 103.8 | 40.0 | 33.05 |
-| tt_025C_1v80 | B rise -> Y rise (data) | 98.9 | 46.2 | 21.84 |
-| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 150.6 | 63.1 | 15.75 |
-| ss_100C_1v60 | A rise -> Y rise (data) | 142.5 | 62.8 | 17.78 |
-| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 145.1 | 60.6 | 26.53 |
-| ss_100C_1v60 | B rise -> Y rise (data) | 142.7 | 63.1 | 17.78 |
-| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 76.9 | 38.0 | 21.70 |
-| ff_n40C_1v95 | A rise -> Y rise (data) | 75.5 | 38.2 | 24.93 |
-| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 79.0 | 29.1 | 38.02 |
-| ff_n40C_1v95 | B rise -> Y rise (data) | 75.5 | 38.2 | 24.94 |
+| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 98.6 | 44.4 | 18.89 |
+| tt_025C_1v80 | A rise -> Y rise (data) | 93.0 | 44.3 | 21.35 |
+| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 97.3 | 37.6 | 29.49 |
+| tt_025C_1v80 | B rise -> Y rise (data) | 93.0 | 44.3 | 21.33 |
+| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 144.3 | 60.1 | 15.47 |
+| ss_100C_1v60 | A rise -> Y rise (data) | 132.7 | 60.2 | 17.39 |
+| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 132.3 | 56.5 | 23.55 |
+| ss_100C_1v60 | B rise -> Y rise (data) | 132.6 | 60.2 | 17.39 |
+| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 74.5 | 36.6 | 21.34 |
+| ff_n40C_1v95 | A rise -> Y rise (data) | 71.5 | 36.7 | 24.35 |
+| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 78.5 | 28.0 | 34.11 |
+| ff_n40C_1v95 | B rise -> Y rise (data) | 71.4 | 36.7 | 24.36 |
 
-Leakage (nW): tt_025C_1v80 1.38, ss_100C_1v60 5.22, ff_n40C_1v95 1.21
+Leakage (nW): tt_025C_1v80 0.67, ss_100C_1v60 3.39, ff_n40C_1v95 0.75
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 
-margin PASS | tt: keeper 0.045 fight 0.013 share 0.004 noise dc 0.408 pulse 0.4 | ss: keeper 0.046 fight 0.014 share 0.006 noise dc 0.461 pulse 0.5 | hold holds > 10 us (no keeper: 1.94 V at end)
+margin PASS | tt: keeper 0.045 fight 0.013 share 0.004 noise dc 0.404 pulse 0.4 | ss: keeper 0.046 fight 0.014 share 0.007 noise dc 0.46 pulse 0.5 | hold holds > 10 us (no keeper: 1.93 V at end)

@@ -1,6 +1,6 @@
 # dor4_2
 
-footed domino cell, 8.74 x 5.44 um (19 sites of the vukka site).
+footed domino cell, 3.68 x 5.44 um (8 sites of the vukka site).
 
 Function: Y = (A|B|C|D)&CLK (outputs 0 in precharge, CLK low; inputs must rise monotonically in evaluate)
 
@@ -8,11 +8,11 @@ Function: Y = (A|B|C|D)&CLK (outputs 0 in precharge, CLK low; inputs must rise m
 
 | pin | direction | C rise / fall (fF, tt) |
 |---|---|---|
-| A | input | 1.47 / 1.24 |
-| B | input | 1.47 / 1.25 |
-| C | input | 1.48 / 1.25 |
-| D | input | 1.48 / 1.25 |
-| CLK | input (clock) | 7.38 / 7.20 |
+| A | input | 1.48 / 1.26 |
+| B | input | 1.49 / 1.27 |
+| C | input | 1.47 / 1.27 |
+| D | input | 1.48 / 1.27 |
+| CLK | input (clock) | 3.16 / 3.10 |
 | Y | output | |
 | VGND | supply | |
 | VNB | supply | |
@@ -23,18 +23,12 @@ Function: Y = (A|B|C|D)&CLK (outputs 0 in precharge, CLK low; inputs must rise m
 
 | name | d g s b | model | W (um) | L (um) | m |
 |---|---|---|---|---|---|
+| XMF | N1 CLK VGND VNB | nfet_01v8_lvt | 1.12 | 0.15 | 1 |
 | XMEA | DYN A N1 VNB | nfet_01v8_lvt | 0.84 | 0.15 | 1 |
-| XMFA | N1 CLK VGND VNB | nfet_01v8_lvt | 0.84 | 0.15 | 1 |
-| XMPREA | DYN CLK VPWR VPB | pfet_01v8 | 0.42 | 0.15 | 1 |
-| XMEB | DYN B N2 VNB | nfet_01v8_lvt | 0.84 | 0.15 | 1 |
-| XMFB | N2 CLK VGND VNB | nfet_01v8_lvt | 0.84 | 0.15 | 1 |
-| XMPREB | DYN CLK VPWR VPB | pfet_01v8 | 0.42 | 0.15 | 1 |
-| XMEC | DYN C N3 VNB | nfet_01v8_lvt | 0.84 | 0.15 | 1 |
-| XMFC | N3 CLK VGND VNB | nfet_01v8_lvt | 0.84 | 0.15 | 1 |
-| XMPREC | DYN CLK VPWR VPB | pfet_01v8 | 0.42 | 0.15 | 1 |
-| XMED | DYN D N4 VNB | nfet_01v8_lvt | 0.84 | 0.15 | 1 |
-| XMFD | N4 CLK VGND VNB | nfet_01v8_lvt | 0.84 | 0.15 | 1 |
-| XMPRED | DYN CLK VPWR VPB | pfet_01v8 | 0.42 | 0.15 | 1 |
+| XMEB | DYN B N1 VNB | nfet_01v8_lvt | 0.84 | 0.15 | 1 |
+| XMEC | DYN C N1 VNB | nfet_01v8_lvt | 0.84 | 0.15 | 1 |
+| XMED | DYN D N1 VNB | nfet_01v8_lvt | 0.84 | 0.15 | 1 |
+| XMPRE | DYN CLK VPWR VPB | pfet_01v8 | 1.26 | 0.15 | 1 |
 | XMK | DYN Y VPWR VPB | pfet_01v8_hvt | 0.42 | 1 | 1 |
 | XMN | Y DYN VGND VNB | nfet_01v8 | 0.42 | 0.15 | 1 |
 | XMP | Y DYN VPWR VPB | pfet_01v8 | 1.26 | 0.15 | 1 |
@@ -47,27 +41,27 @@ At input slew 0.053 ns and load 3.62 fF (delays 50-50 %, transitions 20-80 %, in
 
 | corner | arc | delay (ps) | transition (ps) | energy (fJ) |
 |---|---|---|---|---|
-| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 113.8 | 56.3 | 12.46 |
-| tt_025C_1v80 | A rise -> Y rise (data) | 109.4 | 56.4 | 16.31 |
-| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 118.5 | 61.3 | 36.24 |
-| tt_025C_1v80 | B rise -> Y rise (data) | 109.3 | 56.4 | 16.31 |
-| tt_025C_1v80 | C rise -> Y rise (data) | 109.3 | 56.4 | 16.31 |
-| tt_025C_1v80 | D rise -> Y rise (data) | 109.4 | 56.4 | 16.31 |
-| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 168.3 | 76.1 | 10.34 |
-| ss_100C_1v60 | A rise -> Y rise (data) | 158.6 | 76.2 | 13.15 |
-| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 179.4 | 102.0 | 29.62 |
-| ss_100C_1v60 | B rise -> Y rise (data) | 158.5 | 75.7 | 13.15 |
-| ss_100C_1v60 | C rise -> Y rise (data) | 158.6 | 76.0 | 13.15 |
-| ss_100C_1v60 | D rise -> Y rise (data) | 158.6 | 76.2 | 13.15 |
-| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 86.6 | 48.1 | 14.20 |
-| ff_n40C_1v95 | A rise -> Y rise (data) | 84.4 | 48.3 | 18.85 |
-| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 86.4 | 42.3 | 41.10 |
-| ff_n40C_1v95 | B rise -> Y rise (data) | 84.5 | 48.2 | 18.85 |
-| ff_n40C_1v95 | C rise -> Y rise (data) | 84.4 | 48.2 | 18.84 |
-| ff_n40C_1v95 | D rise -> Y rise (data) | 84.5 | 48.2 | 18.85 |
+| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 96.5 | 50.1 | 12.89 |
+| tt_025C_1v80 | A rise -> Y rise (data) | 91.6 | 50.3 | 15.31 |
+| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 113.2 | 56.4 | 26.95 |
+| tt_025C_1v80 | B rise -> Y rise (data) | 91.6 | 50.2 | 15.31 |
+| tt_025C_1v80 | C rise -> Y rise (data) | 91.6 | 50.3 | 15.30 |
+| tt_025C_1v80 | D rise -> Y rise (data) | 91.5 | 50.3 | 15.30 |
+| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 140.1 | 66.1 | 10.50 |
+| ss_100C_1v60 | A rise -> Y rise (data) | 128.2 | 66.6 | 12.38 |
+| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 165.6 | 93.3 | 21.86 |
+| ss_100C_1v60 | B rise -> Y rise (data) | 128.1 | 66.4 | 12.38 |
+| ss_100C_1v60 | C rise -> Y rise (data) | 128.0 | 66.3 | 12.39 |
+| ss_100C_1v60 | D rise -> Y rise (data) | 128.1 | 66.6 | 12.38 |
+| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 73.7 | 43.2 | 14.72 |
+| ff_n40C_1v95 | A rise -> Y rise (data) | 72.0 | 43.3 | 17.64 |
+| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 87.2 | 39.6 | 30.84 |
+| ff_n40C_1v95 | B rise -> Y rise (data) | 72.0 | 43.3 | 17.67 |
+| ff_n40C_1v95 | C rise -> Y rise (data) | 72.0 | 43.2 | 17.65 |
+| ff_n40C_1v95 | D rise -> Y rise (data) | 71.9 | 43.3 | 17.67 |
 
-Leakage (nW): tt_025C_1v80 1.78, ss_100C_1v60 4.22, ff_n40C_1v95 0.74
+Leakage (nW): tt_025C_1v80 0.62, ss_100C_1v60 3.26, ff_n40C_1v95 0.38
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 
-margin PASS | tt: keeper 0.033 fight 0.01 share 0.008 noise dc 0.395 pulse 0.4 | ss: keeper 0.032 fight 0.01 share 0.01 noise dc 0.447 pulse 0.5 | hold holds > 10 us (no keeper: 1.93 V at end)
+margin PASS | tt: keeper 0.029 fight 0.008 share 0.006 noise dc 0.39 pulse 0.4 | ss: keeper 0.028 fight 0.008 share 0.009 noise dc 0.443 pulse 0.5 | hold holds > 10 us (no keeper: 1.90 V at end)

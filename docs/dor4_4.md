@@ -1,6 +1,6 @@
 # dor4_4
 
-footed domino cell, 8.74 x 5.44 um (19 sites of the vukka site).
+footed domino cell, 3.68 x 5.44 um (8 sites of the vukka site).
 
 Function: Y = (A|B|C|D)&CLK (outputs 0 in precharge, CLK low; inputs must rise monotonically in evaluate)
 
@@ -8,11 +8,11 @@ Function: Y = (A|B|C|D)&CLK (outputs 0 in precharge, CLK low; inputs must rise m
 
 | pin | direction | C rise / fall (fF, tt) |
 |---|---|---|
-| A | input | 1.46 / 1.25 |
-| B | input | 1.46 / 1.25 |
-| C | input | 1.46 / 1.25 |
-| D | input | 1.46 / 1.25 |
-| CLK | input (clock) | 8.28 / 8.15 |
+| A | input | 1.47 / 1.26 |
+| B | input | 1.47 / 1.28 |
+| C | input | 1.48 / 1.28 |
+| D | input | 1.47 / 1.27 |
+| CLK | input (clock) | 3.62 / 3.54 |
 | Y | output | |
 | VGND | supply | |
 | VNB | supply | |
@@ -23,18 +23,12 @@ Function: Y = (A|B|C|D)&CLK (outputs 0 in precharge, CLK low; inputs must rise m
 
 | name | d g s b | model | W (um) | L (um) | m |
 |---|---|---|---|---|---|
+| XMF | N1 CLK VGND VNB | nfet_01v8_lvt | 1.12 | 0.15 | 1 |
 | XMEA | DYN A N1 VNB | nfet_01v8_lvt | 0.84 | 0.15 | 1 |
-| XMFA | N1 CLK VGND VNB | nfet_01v8_lvt | 0.84 | 0.15 | 1 |
-| XMPREA | DYN CLK VPWR VPB | pfet_01v8 | 0.63 | 0.15 | 1 |
-| XMEB | DYN B N2 VNB | nfet_01v8_lvt | 0.84 | 0.15 | 1 |
-| XMFB | N2 CLK VGND VNB | nfet_01v8_lvt | 0.84 | 0.15 | 1 |
-| XMPREB | DYN CLK VPWR VPB | pfet_01v8 | 0.63 | 0.15 | 1 |
-| XMEC | DYN C N3 VNB | nfet_01v8_lvt | 0.84 | 0.15 | 1 |
-| XMFC | N3 CLK VGND VNB | nfet_01v8_lvt | 0.84 | 0.15 | 1 |
-| XMPREC | DYN CLK VPWR VPB | pfet_01v8 | 0.63 | 0.15 | 1 |
-| XMED | DYN D N4 VNB | nfet_01v8_lvt | 0.84 | 0.15 | 1 |
-| XMFD | N4 CLK VGND VNB | nfet_01v8_lvt | 0.84 | 0.15 | 1 |
-| XMPRED | DYN CLK VPWR VPB | pfet_01v8 | 0.63 | 0.15 | 1 |
+| XMEB | DYN B N1 VNB | nfet_01v8_lvt | 0.84 | 0.15 | 1 |
+| XMEC | DYN C N1 VNB | nfet_01v8_lvt | 0.84 | 0.15 | 1 |
+| XMED | DYN D N1 VNB | nfet_01v8_lvt | 0.84 | 0.15 | 1 |
+| XMPRE | DYN CLK VPWR VPB | pfet_01v8 | 1.68 | 0.15 | 1 |
 | XMK | DYN Y VPWR VPB | pfet_01v8_hvt | 0.63 | 1 | 1 |
 | XMN | Y DYN VGND VNB | nfet_01v8 | 0.84 | 0.15 | 1 |
 | XMP | Y DYN VPWR VPB | pfet_01v8 | 1.95 | 0.15 | 1 |
@@ -47,27 +41,27 @@ At input slew 0.053 ns and load 4.18 fF (delays 50-50 %, transitions 20-80 %, in
 
 | corner | arc | delay (ps) | transition (ps) | energy (fJ) |
 |---|---|---|---|---|
-| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 120.6 | 50.0 | 17.06 |
-| tt_025C_1v80 | A rise -> Y rise (data) | 114.7 | 50.0 | 22.69 |
-| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 90.5 | 38.1 | 47.07 |
-| tt_025C_1v80 | B rise -> Y rise (data) | 114.8 | 50.0 | 22.69 |
-| tt_025C_1v80 | C rise -> Y rise (data) | 114.7 | 50.0 | 22.69 |
-| tt_025C_1v80 | D rise -> Y rise (data) | 114.8 | 50.0 | 22.69 |
-| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 181.9 | 69.1 | 14.19 |
-| ss_100C_1v60 | A rise -> Y rise (data) | 169.8 | 69.2 | 18.45 |
-| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 126.2 | 58.1 | 38.35 |
-| ss_100C_1v60 | B rise -> Y rise (data) | 169.7 | 69.2 | 18.44 |
-| ss_100C_1v60 | C rise -> Y rise (data) | 169.9 | 69.3 | 18.44 |
-| ss_100C_1v60 | D rise -> Y rise (data) | 169.7 | 69.2 | 18.44 |
-| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 89.1 | 40.5 | 19.25 |
-| ff_n40C_1v95 | A rise -> Y rise (data) | 86.1 | 40.6 | 26.02 |
-| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 69.2 | 27.6 | 53.48 |
-| ff_n40C_1v95 | B rise -> Y rise (data) | 86.1 | 40.6 | 26.02 |
-| ff_n40C_1v95 | C rise -> Y rise (data) | 86.1 | 40.7 | 26.01 |
-| ff_n40C_1v95 | D rise -> Y rise (data) | 86.2 | 40.6 | 26.01 |
+| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 100.5 | 44.3 | 18.39 |
+| tt_025C_1v80 | A rise -> Y rise (data) | 95.3 | 44.4 | 21.69 |
+| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 93.9 | 36.7 | 35.15 |
+| tt_025C_1v80 | B rise -> Y rise (data) | 95.3 | 44.4 | 21.69 |
+| tt_025C_1v80 | C rise -> Y rise (data) | 95.3 | 44.4 | 21.70 |
+| tt_025C_1v80 | D rise -> Y rise (data) | 95.3 | 44.4 | 21.69 |
+| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 147.9 | 60.0 | 15.13 |
+| ss_100C_1v60 | A rise -> Y rise (data) | 135.6 | 60.3 | 17.69 |
+| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 127.9 | 55.2 | 28.35 |
+| ss_100C_1v60 | B rise -> Y rise (data) | 135.6 | 60.1 | 17.68 |
+| ss_100C_1v60 | C rise -> Y rise (data) | 135.4 | 60.2 | 17.68 |
+| ss_100C_1v60 | D rise -> Y rise (data) | 135.6 | 60.3 | 17.68 |
+| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 74.5 | 36.6 | 20.92 |
+| ff_n40C_1v95 | A rise -> Y rise (data) | 73.4 | 36.7 | 24.80 |
+| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 74.8 | 27.1 | 40.45 |
+| ff_n40C_1v95 | B rise -> Y rise (data) | 73.4 | 36.7 | 24.80 |
+| ff_n40C_1v95 | C rise -> Y rise (data) | 73.4 | 36.7 | 24.80 |
+| ff_n40C_1v95 | D rise -> Y rise (data) | 73.4 | 36.7 | 24.80 |
 
-Leakage (nW): tt_025C_1v80 1.74, ss_100C_1v60 8.19, ff_n40C_1v95 0.88
+Leakage (nW): tt_025C_1v80 1.13, ss_100C_1v60 3.44, ff_n40C_1v95 0.19
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 
-margin PASS | tt: keeper 0.045 fight 0.013 share 0.006 noise dc 0.409 pulse 0.5 | ss: keeper 0.046 fight 0.014 share 0.009 noise dc 0.465 pulse 0.6 | hold holds > 10 us (no keeper: 1.94 V at end)
+margin PASS | tt: keeper 0.04 fight 0.012 share 0.004 noise dc 0.404 pulse 0.4 | ss: keeper 0.04 fight 0.012 share 0.007 noise dc 0.46 pulse 0.5 | hold holds > 10 us (no keeper: 1.91 V at end)
