@@ -36,7 +36,7 @@ VPWR to a dynamic node whose gate is not the clock), never by a device's name or
 import json
 import re
 
-from . import characterize, liberty, library, lvs, model, schematic, spice
+from . import characterize, liberty, library, lvs, model, precharge, schematic, spice
 from .sim import SUPPLY_V, Wave
 from .spec import MARGIN, SIM, LIB_CORNERS
 from .tools import VukkaError, workdir, atomic_write
@@ -157,28 +157,8 @@ def keeper_ratios(cell, sp, ports, wd):
 
 
 # ---- the stimulus -------------------------------------------------------------------
-def _rail_outputs(cell):
-    return [y for _, y in schematic.rails(cell)]
-
-
-def precharge_codes(cell):
-    """Evaluate codes (model truth rows) that together raise every rail once, inner rails
-    of a cascade included: each takes the row raising most rails not yet raised."""
-    ins = model.pins(cell)[0]
-    rows = [r for r in model.truth(cell) if r.get("phase") == "eval"]
-    todo, out = set(_rail_outputs(cell)), []
-    while todo:
-        best, up = None, set()
-        for r in rows:
-            lv = schematic.levels(cell, {n for n in ins if r[n]})
-            u = {y for y, v in lv.items() if v} & todo
-            if len(u) > len(up):
-                best, up = r, u
-        if best is None:
-            raise VukkaError(f"{cell}: no input code raises {sorted(todo)}")
-        out.append(({n: best[n] for n in ins}, sorted(up)))
-        todo -= up
-    return out
+_rail_outputs = precharge.rail_outputs
+precharge_codes = precharge.codes
 
 
 def plan(cell):
@@ -255,7 +235,7 @@ def _instance(tag, cell, ports, outs_probe, sub=None):
     return f"X{tag} " + " ".join(conn[p] for p in ports) + f" {sub or cell}"
 
 
-def bench(cell, ports, pl, models):
+def bench(cell, ports, pl, models, lib=None):
     """Three copies of the cell on the same inputs: k (the cell) and n (its keepers
     carrying no current at the slow corner, nofight()) with the bench load SIM['load'] on
     every output, p with the largest Liberty load. Returns (body lines, control f(corner,
@@ -263,7 +243,7 @@ def bench(cell, ports, pl, models):
     ins, outs, clk = model.pins(cell)
     rails = schematic.rails(cell)
     probe = [d for d, _ in rails] + _rail_outputs(cell)      # dynamic nodes, rail outputs
-    big = characterize.loads(cell)[-1] * 1e-12                 # F: the output's max_capacitance
+    big = max_load(cell, lib) * 1e-12                               # F: the output's max_capacitance
     lines = [f"Vs{n} {n} 0 {v}" for n, v in SUPPLY_V.items() if n in ports]
     lines += pl["wave"].sources()
     lines += [_instance("k", cell, ports, probe), _instance("n", cell, ports, probe),
@@ -301,6 +281,17 @@ def bench(cell, ports, pl, models):
     return lines, control, half, [b.split()[1] for b in back]
 
 
+def max_load(cell, path=None):
+    """The largest load (pF) the committed Liberty at the slow corner (or the one at path)
+    lets the cell's outputs drive: the least max_capacitance of its output pins; the
+    table's rule (characterize.loads) when there is no Liberty yet."""
+    p = path or liberty.lib_path(MARGIN["slow_corner"])
+    cells = liberty.parse(p.read_text()).find("cell", cell) if p.exists() else []
+    caps = [float(q.attrs["max_capacitance"]) for q in (cells[0].find("pin") if cells else [])
+            if q.attrs.get("direction") == "output" and "max_capacitance" in q.attrs]
+    return min(caps) if caps else characterize.loads(cell)[-1]
+
+
 def mpw_low(cell, corner, path=None):
     """The min_pulse_width_low of CLK (s) the Liberty at `corner` states for the cell (the
     committed lib/vukka__<corner>.lib unless a path is given); None if it states none."""
@@ -324,7 +315,7 @@ def run(cell, gds=None, cdl=None, wd=None, lib=None):
     wd = wd or workdir("bounds", cell)
     sp, ports, keep, models = netlist(cell, gds, cdl, wd)
     pl = plan(cell)
-    lines, control, half, mus = bench(cell, ports, pl, models)
+    lines, control, half, mus = bench(cell, ports, pl, models, lib)
     slow = MARGIN["slow_corner"]
     corners = [slow] + ([c for c in LIB_CORNERS if c != slow] if pl["hold"] else [])
     res = spice.run_corners("\n".join(lines), corners, control, wd / "bench", includes=[sp], names=mus,
@@ -379,7 +370,7 @@ def run(cell, gds=None, cdl=None, wd=None, lib=None):
     mpw = mpw_low(cell, slow, lib)
     # (a) enforced: the dynamic nodes; (b) reported: the outputs within the low phase and
     # the Liberty's min_pulse_width_low covering the whole precharge (brief: margin.precharge)
-    rep["precharge"] = {"load_pF": characterize.loads(cell)[-1], "rails": rails,
+    rep["precharge"] = {"load_pF": max_load(cell, lib), "rails": rails,
                         "dyn_ps": None if td is None else round(td * 1e12, 1),
                         "out_ps": None if to is None else round(to * 1e12, 1),
                         "time_ps": None if tp is None else round(tp * 1e12, 1),

@@ -621,6 +621,12 @@ def characterise(cell, corners):
     corners = spice.parse_corners(corners)
     ins, outs, clk = pins(cell)
     k, ld = kind(cell), loads(cell)
+    pre_net = None
+    if k == "domino":           # its outputs' largest load: what its precharge allows
+        from . import precharge
+        pre_wd = workdir("lib", cell) / "precharge"
+        pre_net = precharge.netlist(cell, wd=pre_wd)
+        ld = spec.load_grid(drive_width(cell), cmax=precharge.max_load(cell, ld[-1], pre_net, pre_wd))
     c = library.build(cell)
     data = {"cell": cell, "kind": k, "footless": footless(cell), "width": round(c.W, 3),
             "height": round(c.H, 3), "inputs": ins, "outputs": outs, "clock": clk,
@@ -680,6 +686,12 @@ def characterise(cell, corners):
             order = [(a["frm"], a["to"], a["kind"]) for a in plan(cell).arcs]
             r["arcs"].sort(key=lambda a: order.index((a["frm"], a["to"], a["kind"])))
         data["corners"][cn] = r
+    if pre_net is not None:    # the precharge at the largest load: min_pulse_width_low of CLK
+        t = precharge.times(cell, pre_net, [ld[-1]], corners, pre_wd / "mpw")
+        for cn in corners:
+            if t[cn][0] is None:
+                raise VukkaError(f"cell {cell}, corner {cn}: not precharged at {ld[-1] * 1000:.1f} fF")
+            data["corners"][cn]["precharge_ns"] = round(t[cn][0] * 1e9, 5)
     if k == "flop":        # setup/hold/recovery/removal at the bench slew (vukka sim's bisection)
         from .sim import flop_window
         for cn, w in flop_window(cell, corners).items():

@@ -25,9 +25,10 @@ Domino cells are dont_use: synthesis may not map plain logic onto them; their fu
 (inputs AND CLK) is Y at the end of each phase.
 """
 import itertools
+import math
 
 from . import characterize as ch, spice
-from .spec import LIBERTY
+from .spec import LIBERTY, MARGIN
 from .tools import VukkaError, atomic_write_all, ROOT
 
 LIBNAME = "vukka"
@@ -257,8 +258,13 @@ def cell_group(data, corner):
             ev = [a for a in arcs if a["kind"] == "evaluate"] or [a for a in arcs if a["kind"] == "data"]
             pre = [a for a in arcs if a["kind"] == "precharge"]
             width = lambda group: max(_point(a["delay"]) + _point(a["transition"]) for a in group)
+            # low: the precharge at the largest load with its margin (vukka/precharge.py),
+            # rounded up to the digits written
+            low = width(pre)
+            if r.get("precharge_ns") is not None:
+                low = max(low, math.ceil(r["precharge_ns"] * (1 + MARGIN["precharge_mpw_margin"]) * 1e4) / 1e4)
             L += [f"            min_pulse_width_high : {ft(width(ev))};",
-                  f"            min_pulse_width_low : {ft(width(pre))};"]
+                  f"            min_pulse_width_low : {ft(low)};"]
             L += _clk_power(r, xs)
         elif clk and kind == "latch":
             L += _latch_checks(data, r, p)

@@ -43,7 +43,8 @@ LIBERTY = {
     # max_capacitance rule: an output's last load index (its max_capacitance) is c_per_um pF
     # per um of pmos width driving it (a stack counts w / depth, the weaker of pmos and
     # nmos/2; characterize.drive_width), at least c_floor x c_min; the loads run
-    # geometrically from c_min to it
+    # geometrically from c_min to it. A domino output's is less where its precharge needs
+    # it: the largest load it precharges in the clock's low phase (MARGIN, precharge_*)
     "c_per_um": 0.15,
     "c_floor": 10,
     "process": 1,               # nom_process and operating_conditions process (the kit's)
@@ -60,10 +61,12 @@ LIBERTY = {
 LIBERTY["slews"] = geometric(LIBERTY["slew_min"], LIBERTY["max_transition"], LIBERTY["points"])
 
 
-def load_grid(drive_um, lib=LIBERTY):
+def load_grid(drive_um, lib=LIBERTY, cmax=None):
     """index_2 (pF) of an output driven by drive_um of (effective) pmos width; its last
-    value is the output's max_capacitance."""
-    cmax = max(lib["c_per_um"] * drive_um, lib["c_floor"] * lib["c_min"])
+    value is the output's max_capacitance: the rule's, or cmax when given (a domino
+    output's, where its precharge sets it lower: vukka/precharge.py)."""
+    if cmax is None:
+        cmax = max(lib["c_per_um"] * drive_um, lib["c_floor"] * lib["c_min"])
     return geometric(lib["c_min"], cmax, lib["points"])
 
 # --- a redrawn cell against its figures before the redraw (issue 15's dense rows) -----
@@ -150,6 +153,12 @@ MARGIN = {
     #     covering that precharge time
     "precharge_out_at": 0.1,
     "precharge_max": _CLOCK["period"] / 2 * 1e-9,
+    # a domino cell's min_pulse_width_low of CLK is its precharge at its largest load
+    # (vukka/precharge.py) times 1 + this, at each corner (a guard band: vukka/bounds.py's
+    # bench of its own measures the same precharge to the picosecond on dbuf_2, dand4_2 and
+    # dbuf_8); the largest load is the one whose precharge at the slow corner, times the
+    # same, fits precharge_max
+    "precharge_mpw_margin": 0.02,
     # the bench: an evaluate this long before the measured precharge (the output rises
     # fully at the largest load), and a precharge phase this long (a slow one is measured)
     "precharge_eval": 3 * SIM["phase"],

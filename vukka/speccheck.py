@@ -110,11 +110,15 @@ def _nums(s):
     return [float(x) for x in s.replace('"', " ").replace(",", " ").split()]
 
 
-def against_liberty(t, libs, drive=characterize.drive_width):
+def against_liberty(t, libs, drive=characterize.drive_width, domino=None):
     """The table against parsed Liberty libraries {corner: liberty.parse(text)}: names,
     operating conditions, units, thresholds, max_transition (default and every input),
-    max_capacitance (the table's rule, recomputed from each cell's drive width) and the
-    index of every table (slews; loads on the output tables)."""
+    max_capacitance (the table's rule, recomputed from each cell's drive width; a domino
+    output's may be less, the load its precharge allows: vukka/precharge.py, held by
+    vukka/bounds.py) and the index of every table (slews; loads on the output tables,
+    geometric from c_min to the max_capacitance)."""
+    if domino is None:
+        from .library import is_domino as domino
     p = []
     L = t["liberty"]
     for corner in t["lib_corners"]:
@@ -162,7 +166,12 @@ def against_liberty(t, libs, drive=characterize.drive_width):
                     p.append(f"{pw}: max_transition {pin.attrs.get('max_transition')}, the table says "
                              f"{L['max_transition']}")
                 if d == "output" and (pin.find("timing") or "max_capacitance" in pin.attrs):
-                    grid = grid or spec.load_grid(drive(cell.arg), L)
+                    rule = spec.load_grid(drive(cell.arg), L)
+                    mc = pin.attrs.get("max_capacitance")
+                    mc = float(mc) if mc is not None else None
+                    if grid is None and mc is not None and 0 < mc < rule[-1] - 1e-9 and domino(cell.arg):
+                        grid = spec.load_grid(drive(cell.arg), L, cmax=mc)
+                    grid = grid or rule
                     if not _same(pin.attrs.get("max_capacitance"), grid[-1]):
                         p.append(f"{pw}: max_capacitance {pin.attrs.get('max_capacitance')}, the table's rule "
                                  f"gives {grid[-1]}")
