@@ -195,12 +195,10 @@ def test_precharge_dyn_in_time(cell, bounded):
 
 @pytest.mark.parametrize("cell", DOMINO)
 def test_precharge_in_time(cell, bounded, figure):
-    """A measurement, not yet a gate: at the slow corner with the largest Liberty load,
-    the whole precharge (dynamic nodes up, every rail output below precharge_out_at of
-    VDD) from CLK's fall, and the committed Liberty's min_pulse_width_low of CLK against
-    it. Today neither fits the clock's low phase (brief row margin.precharge holds the
-    recorded figures against their targets: open). Here: the measurement succeeded and is
-    physically sane."""
+    """At the slow corner with the largest Liberty load, the whole precharge (dynamic
+    nodes up, every rail output below precharge_out_at of VDD) from CLK's fall fits the
+    clock's low phase, and the committed Liberty's min_pulse_width_low of CLK covers it
+    (the figures also go to the open list, brief row margin.precharge)."""
     rep = bounded(cell)
     p = rep["precharge"]
     assert not p["problems"], p["problems"]
@@ -210,6 +208,7 @@ def test_precharge_in_time(cell, bounded, figure):
     assert 0 < p["dyn_ps"] < p["out_ps"] == p["time_ps"] < MARGIN["precharge_window"] * 1e12, p
     figure(f"precharge_ns.{cell}", p["time_ps"] / 1000, "ns")
     figure(f"pulse_cover.{cell}", p["mpw_low_ps"] / p["time_ps"], "x")
+    assert p["in_phase"] and p["covered"], bounds.table(rep)
 
 
 def _planted_lvs_clean(cell, gds, cdl, wd):
@@ -317,3 +316,17 @@ def test_against_before_limits():
     assert sim.against_before(base, dict(base, energy_fJ=100.0 * (REDRAWN["energy_ratio_max"] + 1e-4)))[1]
     nf = {"clk_y_ps": None, "a_y_ps": 100.0, "pre_y_ps": 200.0, "energy_fJ": 100.0}
     assert sim.against_before(nf, dict(nf, pre_y_ps=200.0 * (m + 1e-4)))[1]
+
+
+def test_max_capacitance_is_the_largest_load_precharged_in_the_phase():
+    """dbuf_2's committed max_capacitance (below the table's rule: its precharge sets it)
+    is precharged within the limit at the slow corner, and 5 % more load is not."""
+    from vukka import characterize, precharge
+    from vukka.tools import workdir
+    cell, slow = "dbuf_2", MARGIN["slow_corner"]
+    load = bounds.max_load(cell)
+    assert load < characterize.loads(cell)[-1] - 1e-9, "dbuf_2's max_capacitance is the rule's"
+    t = precharge.times(cell, precharge.netlist(cell), [load, load * 1.05], [slow],
+                        workdir("precharge", cell, "largest"))[slow]
+    assert t[0] is not None and t[0] <= precharge.limit(), t
+    assert t[1] is not None and t[1] > precharge.limit(), t

@@ -135,3 +135,24 @@ def test_gate_pdn_and_tracks(routed):
     for d, ok in ((-0.005, False), (0, True), (0.005, False)):
         t = table(("pnr", "tracks", "met2"), (xo, xp, yo, yp + d))
         assert (sc.against_def(t, routed) == []) == ok, d
+
+
+def test_domino_max_capacitance_only_below_the_rule():
+    """A domino output's max_capacitance may be below the table's rule (what its
+    precharge allows) with its loads geometric up to it; a static output's may not, and a
+    domino output's may not exceed the rule."""
+    def lib_with(cell, factor):
+        text = liberty.lib_path("tt").read_text()
+        lib = liberty.parse(text)
+        pin = [q for q in lib.find("cell", cell)[0].find("pin") if q.attrs.get("direction") == "output"][0]
+        pin.attrs["max_capacitance"] = f"{float(pin.attrs['max_capacitance']) * factor:.7f}"
+        return {"tt": lib}
+    t = table(("lib_corners",), ["tt"])
+    assert sc.against_liberty(t, lib_with("inv_1", 1.0)) == []
+    assert any("inv_1/Y: max_capacitance" in x for x in sc.against_liberty(t, lib_with("inv_1", 0.9)))
+    # dbuf_2's (below the rule already): its loads no longer end at it
+    assert any("dbuf_2/Y" in x for x in sc.against_liberty(t, lib_with("dbuf_2", 0.9)))
+    rule = spec.load_grid(sc.characterize.drive_width("dbuf_2"))[-1]
+    big = rule * 1.01 / float([q for q in liberty.parse(liberty.lib_path("tt").read_text()).find("cell", "dbuf_2")[0]
+                               .find("pin") if q.attrs.get("direction") == "output"][0].attrs["max_capacitance"])
+    assert any("dbuf_2/Y: max_capacitance" in x for x in sc.against_liberty(t, lib_with("dbuf_2", big)))

@@ -287,8 +287,11 @@ ROWS += [
             "tests/test_sim.py::test_precharge_gates_at_their_limits"), source="issue 15"),
     Item("margin.precharge", "check",
          "Precharge brings the output below 10 % VDD within the clock's low phase at ss with the largest "
-         "Liberty load, and the Liberty's min_pulse_width_low of CLK covers the precharge time",
-         _t("tests/test_sim.py::test_precharge_in_time[*]"),
+         "Liberty load, and the Liberty's min_pulse_width_low of CLK covers the precharge time (a domino "
+         "output's max_capacitance is the largest load it precharges in the phase)",
+         _t("tests/test_sim.py::test_precharge_in_time[*]",
+            "tests/test_sim.py::test_max_capacitance_is_the_largest_load_precharged_in_the_phase",
+            "tests/test_spec.py::test_domino_max_capacitance_only_below_the_rule"),
          figures=tuple(f for c in _DOMINO for f in (
              Figure(f"precharge_ns.{c}", "<=", MARGIN["precharge_max"] * 1e9, "ns",
                     f"tests/test_sim.py::test_precharge_in_time[{c}]"),
