@@ -20,7 +20,11 @@ Domino cells (timing groups on the output, and checks on the inputs against CLK)
   rises) and setup_falling, fall_constraint 0 (it falls before CLK falls): the input
   is low throughout precharge;
 - min_pulse_width on CLK: high >= evaluate (or data) delay + rise transition, low >=
-  precharge delay + fall transition, both at the middle slew and the smallest load.
+  precharge delay + fall transition, both at the middle slew and the smallest load; low
+  also >= the whole precharge at the output's max_capacitance (vukka/precharge.py) with
+  its guard band.
+- max_capacitance of a domino output: the table's rule or, where less, the largest load
+  its precharge brings below 10 % VDD within the clock's low phase at the slow corner.
 Domino cells are dont_use: synthesis may not map plain logic onto them; their function
 (inputs AND CLK) is Y at the end of each phase.
 """

@@ -149,6 +149,10 @@ compressor array reads right at all 260 reads.
     vukka/lvs.py        Magic extraction, netgen LVS
     vukka/verify.py     the verify command; vukka/anticopy.py: XOR against sky130_fd_sc_hd
     vukka/domino.py     domino cells (series/parallel/majority pull-downs; buffers are one-input ANDs)
+    vukka/dense.py      the dense single-rail frame those pull-downs are placed in
+    vukka/precharge.py  a domino cell's precharge at a load: its outputs' max_capacitance (the
+                        largest load precharged within the clock's low phase at ss) and CLK's
+                        min_pulse_width_low (that precharge at each corner, with a guard band)
     vukka/latch.py      the domino-to-static boundary latch (clocked-inverter latch, own clock inverter)
     cells/X.v           Verilog model with specify; vukka/model.py runs it in iverilog
     vukka/spice.py      ngspice 45: one session, all corners (cornersel wrapper of the kit models)
