@@ -19,10 +19,10 @@ vukka/spec.py MARGIN:
   through the precharge (a chain's inputs fall only with their own precharge, and the
   stack's inner nodes are charged too), a footless cell's fall first:
   (a) enforced: each dynamic node above precharge_dyn_at of VDD within precharge_dyn_max;
-  (b) measured and reported, not yet met (an open item of the brief, vukka/brief.py
-      margin.precharge): each rail output below precharge_out_at of VDD within the
-      clock's low phase (precharge_max), and the Liberty's min_pulse_width_low of CLK at
-      that corner (the committed lib/vukka__<corner>.lib) covering that precharge time.
+  (b) enforced: each rail output below precharge_out_at of VDD within the clock's low
+      phase (precharge_max), and the Liberty's min_pulse_width_low of CLK at that corner
+      (the committed lib/vukka__<corner>.lib) covering that precharge time. The largest
+      load is the Liberty's max_capacitance, which vukka/precharge.py sets for this.
 - footed hold: a footed cell with every input high through a whole precharge phase (CLK
   low) holds every output below hold_pre_max of VDD, at every Liberty corner (an inner
   rail of a cascade is measured and reported too: its next stage is footed and in
@@ -58,7 +58,7 @@ def precharge_dyn_ok(t_dyn, m=MARGIN):
 
 def precharge_ok(t_pre, m=MARGIN):
     """The whole precharge (dynamic node up, output down) is done within precharge_max
-    seconds of CLK's fall, the clock's low phase (reported: brief row margin.precharge)."""
+    seconds of CLK's fall, the clock's low phase (enforced)."""
     return t_pre is not None and t_pre <= m["precharge_max"]
 
 
@@ -368,8 +368,8 @@ def run(cell, gds=None, cdl=None, wd=None, lib=None):
         probs.append(f"not precharged within {MARGIN['precharge_window'] * 1e9:g} ns")
     tp = None if td is None or to is None else max(td, to)
     mpw = mpw_low(cell, slow, lib)
-    # (a) enforced: the dynamic nodes; (b) reported: the outputs within the low phase and
-    # the Liberty's min_pulse_width_low covering the whole precharge (brief: margin.precharge)
+    # (a) the dynamic nodes in time; (b) the outputs within the low phase and the
+    # Liberty's min_pulse_width_low covering the whole precharge: both enforced
     rep["precharge"] = {"load_pF": max_load(cell, lib), "rails": rails,
                         "dyn_ps": None if td is None else round(td * 1e12, 1),
                         "out_ps": None if to is None else round(to * 1e12, 1),
@@ -378,7 +378,8 @@ def run(cell, gds=None, cdl=None, wd=None, lib=None):
                         "in_phase": not probs and precharge_ok(tp),
                         "mpw_low_ps": None if mpw is None else round(mpw * 1e12, 1),
                         "covered": pulse_covers(mpw, tp), "problems": probs}
-    rep["precharge"]["pass"] = rep["precharge"]["dyn_in_time"]
+    rep["precharge"]["pass"] = rep["precharge"]["dyn_in_time"] and rep["precharge"]["in_phase"] \
+        and rep["precharge"]["covered"]
     # footed hold
     if pl["hold"]:
         hc = {}
@@ -412,7 +413,7 @@ def table(rep):
     L.append(f"precharge at {p['load_pF'] * 1000:.0f} fF: dynamic node to {MARGIN['precharge_dyn_at']:.0%} VDD "
              f"in {p['dyn_ps']} ps (max {MARGIN['precharge_dyn_max'] * 1e12:.0f}) "
              f"{'ok' if p['dyn_in_time'] else 'FAIL'}" + (f" ({'; '.join(p['problems'])})" if p["problems"] else ""))
-    L.append(f"  reported, not yet met (brief margin.precharge): output below {MARGIN['precharge_out_at']:.0%} in "
+    L.append(f"  output below {MARGIN['precharge_out_at']:.0%} in "
              f"{p['out_ps']} ps, precharge {p['time_ps']} ps against the low phase "
              f"{MARGIN['precharge_max'] * 1e12:.0f} ps: {'within' if p['in_phase'] else 'NOT within'}; Liberty "
              f"min_pulse_width_low {p['mpw_low_ps']} ps {'covers it' if p['covered'] else 'does NOT cover it'}")
@@ -432,9 +433,10 @@ def markdown(reps):
          f"criteria in vukka/spec.py MARGIN. Enforced: keeper current <= "
          f"{MARGIN['keeper_ratio_max']} of the weakest pull-down path's (worst rail); dynamic node to {MARGIN['precharge_dyn_at']:.0%} VDD within "
          f"{MARGIN['precharge_dyn_max'] * 1e12:.0f} ps of CLK's fall at the largest Liberty load; footed hold "
-         f"<= {MARGIN['hold_pre_max']} VDD. Reported, not yet met (brief row margin.precharge): the output below "
-         f"{MARGIN['precharge_out_at']:.0%} VDD within the clock's low phase ({MARGIN['precharge_max'] * 1e12:.0f} "
-         f"ps) and the committed Liberty's min_pulse_width_low of CLK covering the precharge; the keeper's "
+         f"<= {MARGIN['hold_pre_max']} VDD; the output below {MARGIN['precharge_out_at']:.0%} VDD within the "
+         f"clock's low phase ({MARGIN['precharge_max'] * 1e12:.0f} ps) at the largest Liberty load (the output's "
+         f"max_capacitance, vukka/precharge.py) and the committed Liberty's min_pulse_width_low of CLK covering "
+         f"the precharge. Reported: the keeper's "
          f"slow-down of the slowest evaluate arc (against the same cell whose keepers carry a thousandth of "
          f"their current, their charges and so their gate load kept) - no fraction separates today's cells "
          f"from the planted keeper at L 0.15 (dbuf_2: +7.3 %), see vukka/spec.py MARGIN.", "",

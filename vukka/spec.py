@@ -145,7 +145,7 @@ MARGIN = {
     #     dbuf_8 224 ps): 385 ps, their geometric mean, leaves 13-15 % on each side
     "precharge_dyn_at": 0.9,
     "precharge_dyn_max": 385e-12,
-    # (b) reported, not yet met (brief row margin.precharge): every rail output below
+    # (b) enforced: every rail output below
     #     precharge_out_at of VDD within precharge_max, the clock's low phase (SDC: 2 ns at
     #     250 MHz): when CLK rises again the next evaluate begins, and an output (the next
     #     stage's input) not yet low evaluates wrongly; no margin is taken off it (the CLK
