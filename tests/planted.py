@@ -93,7 +93,11 @@ def short_footer(cell, wd):
     nmos = diff - _region(ly, top, "nwell")
     footers = (_clk_poly(ly, top) & nmos).merged()
     assert footers.count() >= 1, f"{cell}: no footer drawn"
-    _replace(ly, top, "poly", poly - footers)
+    # a poly piece the cut leaves with no contact and no gate (the endcap past the
+    # diffusion) goes too: a floating node would leave the DC solution singular
+    left = (poly - footers).merged()
+    keep = left.interacting(_region(ly, top, "licon1")) + left.overlapping(diff)
+    _replace(ly, top, "poly", keep.merged())
     lines = library.cdl(cell).read_text().splitlines()
     out, joined = [], []
     for ln in lines:
