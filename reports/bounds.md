@@ -1,6 +1,6 @@
 # Bounds of the domino cells (vukka/bounds.py)
 
-At ss (footed hold: every Liberty corner), on the Magic-extracted (C) netlists; criteria in vukka/spec.py MARGIN. Enforced: keeper current <= 0.12 of the weakest pull-down path's (worst rail); dynamic node to 90% VDD within 385 ps of CLK's fall at the largest Liberty load; footed hold <= 0.1 VDD. Reported, not yet met (brief row margin.precharge): the output below 10% VDD within the clock's low phase (2000 ps) and the committed Liberty's min_pulse_width_low of CLK covering the precharge; the keeper's slow-down of the slowest evaluate arc (against the same cell whose keepers carry a thousandth of their current, their charges and so their gate load kept) - no fraction separates today's cells from the planted keeper at L 0.15 (dbuf_2: +7.3 %), see vukka/spec.py MARGIN.
+At ss (footed hold: every Liberty corner), on the Magic-extracted (C) netlists; criteria in vukka/spec.py MARGIN. Enforced: keeper current <= 0.12 of the weakest pull-down path's (worst rail); dynamic node to 90% VDD within 385 ps of CLK's fall at the largest Liberty load; footed hold <= 0.1 VDD; the output below 10% VDD within the clock's low phase (2000 ps) at the largest Liberty load (the output's max_capacitance, vukka/precharge.py) and the committed Liberty's min_pulse_width_low of CLK covering the precharge. Reported: the keeper's slow-down of the slowest evaluate arc (against the same cell whose keepers carry a thousandth of their current, their charges and so their gate load kept) - no fraction separates today's cells from the planted keeper at L 0.15 (dbuf_2: +7.3 %), see vukka/spec.py MARGIN.
 
 | cell | kind | keeper ratio | slowest arc | with keeper ps | no fight ps | slow-down | max over arcs | load fF | dyn ps | out ps | precharge ps | Liberty mpw_low ps | mpw/precharge | hold max VDD (tt/ss/ff) | enforced pass |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
