@@ -158,7 +158,6 @@ def keeper_ratios(cell, sp, ports, wd):
 
 # ---- the stimulus -------------------------------------------------------------------
 _rail_outputs = precharge.rail_outputs
-precharge_codes = precharge.codes
 
 
 def plan(cell):
@@ -208,23 +207,8 @@ def plan(cell):
             wave.set(n, t + 2 * ph, 0)
         wave.set(clk, t + 2 * ph + lag, 0)
         t += 2 * ph + lag
-    # precharge: a long evaluate (the rail outputs rise fully at the largest load), then
-    # CLK falls; a long precharge phase, so that a slow one is measured, not cut off
-    pre, ev, win = [], MARGIN["precharge_eval"], MARGIN["precharge_window"]
-    for k, (code, rails) in enumerate(precharge_codes(cell)):
-        wave.set(clk, t + ph, 1)
-        for n, v in code.items():
-            if v:
-                wave.set(n, t + ph + lag, 1)
-        tf = t + ph + ev
-        if not footed:
-            for n in ins:
-                wave.set(n, tf - lag, 0)
-        tf = wave.set(clk, tf, 0)
-        pre.append((k, code, rails, tf))
-        t = tf + win
-        for n in ins:
-            wave.set(n, t, 0)
+    # precharge: per code a long evaluate, then CLK falls, and a long precharge phase
+    pre, t = precharge.cycles(cell, wave, t)
     return {"wave": wave, "arcs": arcs, "hold": hold, "hold_end": hold_end, "pre": pre, "t_end": t + lag}
 
 

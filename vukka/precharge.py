@@ -74,17 +74,17 @@ def netlist(cell, gds=None, cdl=None, wd=None):
     return out, ports, text
 
 
-def times(cell, net, loads_pF, corners, wd):
-    """{corner: [precharge time (s) or None, per load]}: one ngspice session, a copy of
-    the cell per load (on each of its outputs), every copy on the same inputs: per code a
-    long evaluate (the outputs rise fully), then CLK falls and a long precharge phase."""
-    sp, ports = net[0], net[1]
-    ins, outs, clk = model.pins(cell)
+def cycles(cell, wave, t):
+    """Add to wave, from t (CLK low, inputs low), per code of codes() a long evaluate (the
+    rail outputs rise fully at the largest load), then CLK's fall and a long precharge
+    phase, so that a slow one is measured, not cut off; a footless cell's inputs fall
+    first. Returns ([(k, code, rails, t of CLK's fall)], t at the end)."""
+    ins, _, clk = model.pins(cell)
     footed = library.is_footed(cell)
-    ph, lag, half = SIM["phase"], SIM["data_lag"], SIM["slew"] / 2
+    ph, lag = SIM["phase"], SIM["data_lag"]
     ev, win = MARGIN["precharge_eval"], MARGIN["precharge_window"]
-    wave, t, pre = Wave(ins + [clk]), 0.0, []
-    for k, (code, ys) in enumerate(codes(cell)):
+    pre = []
+    for k, (code, rails) in enumerate(codes(cell)):
         wave.set(clk, t + ph, 1)
         for n, v in code.items():
             if v:
@@ -94,10 +94,22 @@ def times(cell, net, loads_pF, corners, wd):
             for n in ins:
                 wave.set(n, tf - lag, 0)
         tf = wave.set(clk, tf, 0)
-        pre.append((k, ys, tf))
+        pre.append((k, code, rails, tf))
         t = tf + win
         for n in ins:
             wave.set(n, t, 0)
+    return pre, t
+
+
+def times(cell, net, loads_pF, corners, wd):
+    """{corner: [precharge time (s) or None, per load]}: one ngspice session, a copy of
+    the cell per load (on each of its outputs), every copy on the same inputs: per code a
+    long evaluate (the outputs rise fully), then CLK falls and a long precharge phase."""
+    sp, ports = net[0], net[1]
+    ins, outs, clk = model.pins(cell)
+    lag, half = SIM["data_lag"], SIM["slew"] / 2
+    wave = Wave(ins + [clk])
+    pre, t = cycles(cell, wave, 0.0)
     rails = schematic.rails(cell)
     probe = [d for d, _ in rails] + [y for _, y in rails]
     lines = [f"Vs{n} {n} 0 {v}" for n, v in SUPPLY_V.items() if n in ports] + wave.sources()
@@ -108,7 +120,7 @@ def times(cell, net, loads_pF, corners, wd):
         lines += [f"CL{j}_{o} c{j}_{o} 0 {c * 1e-12:.5e}" for o in outs]
     meas, names = [], {}
     for j in range(len(loads_pF)):
-        for k, ys, tf in pre:
+        for k, _, ys, tf in pre:
             for y in ys:
                 d = next(d for d, o in rails if o == y)
                 a, b, v = f"d{j}_{k}_{y}", f"o{j}_{k}_{y}", f"v{j}_{k}_{y}"
