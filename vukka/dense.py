@@ -30,7 +30,6 @@ need, with the left margin chosen so that every pin reaches such a crossing.
 from .draw import (Cell, devrow, wire_rails, poly_pad, strap_to, m1_via, m1_wire, join_straps_m1,
                    track_clear_of_rail)
 from .rules import r, snap
-from .tools import VukkaError
 
 KEEPER_L = 1.0
 STEP = 0.005            # the placement grid (the manufacturing grid)
@@ -170,7 +169,7 @@ class Frame:
         own: VPWR (on the rail column's strap) | keeper | DYN, its gate pad below the strip.
         Sets self.above (None: the keeper stays in the row) and the strip's x and y."""
         self.above = None
-        kh, cg = KEEPER_L / 2, _cg()
+        kh = KEEPER_L / 2
         low = max(self.w_inv_p, self.w_pre)
         y0 = snap(r("pdiff.bottom") + low + r("diff.space"))
         if y0 + self.w_keep > r("pdiff.top") + 1e-9:
@@ -366,8 +365,6 @@ def _draw(name, f, sites, X):
     c = Cell(name, sites)
     c.frame()
     L0 = r("poly.width")
-    H2 = r("li.width") / 2
-    cg = _cg()
     # the inverter's items, left to right
     xs_inv = sorted(f.inv_gates)
     if f.n_inv == 1:
