@@ -34,9 +34,8 @@ layout labels; the keeper is found in the extracted netlist by what it is (a pmo
 VPWR to a dynamic node whose gate is not the clock), never by a device's name or place.
 """
 import json
-import re
 
-from . import characterize, liberty, library, lvs, model, precharge, schematic, spice
+from . import characterize, liberty, library, model, precharge, schematic, spice
 from .sim import SUPPLY_V, Wave
 from .spec import MARGIN, SIM, LIB_CORNERS
 from .tools import VukkaError, workdir, atomic_write
@@ -74,8 +73,7 @@ def footed_hold_ok(y_max, m=MARGIN):
 
 
 # ---- the netlist --------------------------------------------------------------------
-def _join(text):
-    return text.replace("\n+", " ")
+_join = precharge.join_lines
 
 
 def keepers(text, cell, dyns):
@@ -102,25 +100,11 @@ def keeper_models(text, cell, keep):
 
 def netlist(cell, gds=None, cdl=None, wd=None):
     """The extracted (C) netlist of the cell (its GDS, or a given one with its CDL: a
-    planted copy) with every dynamic node and inner rail output brought out as ports.
-    Returns (path, ports, keepers {dynamic node: [device names]}, {keeper: model})."""
-    if gds is None:
-        library.draw(cell)
-        gds = library.gds(cell)
-    wd = wd or workdir("bounds", cell)
-    sp = lvs.extract(gds, cell, wd, mode="c", cdl=cdl or library.cdl(cell))
-    text = _join(sp.read_text())
-    rails = schematic.rails(cell)
-    extra = [d for d, _ in rails] + schematic.inner(cell)
-    body = text.split(".subckt", 1)[1]
-    for n in extra:
-        if not re.search(rf"(?<![\w#])\b{re.escape(n)}\b", body):
-            raise VukkaError(f"{cell}: no node named {n} in the extraction (its label is missing)")
-    text = re.sub(rf"^(\.subckt {cell} .*)$", rf"\1 {' '.join(extra)}", text, count=1, flags=re.M)
-    keep = keepers(text, cell, [d for d, _ in rails])
-    out = wd / f"{cell}.bounds.spice"
-    out.write_text(text)
-    ports, _ = lvs._subckt(out, cell)
+    planted copy) with every dynamic node and inner rail output brought out as ports
+    (precharge.netlist). Returns (path, ports, keepers {dynamic node: [device names]},
+    {keeper: model})."""
+    out, ports, text = precharge.netlist(cell, gds, cdl, wd or workdir("bounds", cell))
+    keep = keepers(text, cell, [d for d, _ in schematic.rails(cell)])
     return out, ports, keep, keeper_models(text, cell, keep)
 
 
