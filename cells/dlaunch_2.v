@@ -4,7 +4,9 @@
 // are low through precharge.
 // Supplies: VPWR VGND VPB VNB are inout ports (functional with power pins, as the
 // other Vukka models), named and ordered as in the CDL subckt. Outputs are x unless
-// VPWR = 1 and VGND = 0. Timing arcs: tclk_y (CLK -> Y), tq_y (Q -> Y). Placeholders.
+// VPWR = 1 and VGND = 0. Timing arcs: tclk_y (CLK -> Y at CLK's edges: Y rises with
+// CLK when Q is 1 and falls with CLK, as the Liberty's rising_edge and falling_edge
+// arcs), tq_y (Q -> Y). Placeholders.
 `timescale 1ns / 1ps
 `default_nettype none
 module dlaunch_2 (
@@ -21,7 +23,8 @@ module dlaunch_2 (
 
     specify
         specparam tclk_y = 0.1, tq_y = 0.1;
-        (CLK +=> Y) = tclk_y;
+        (posedge CLK => (Y +: Q)) = tclk_y;
+        (negedge CLK => (Y -: CLK)) = tclk_y;
         (Q +=> Y) = tq_y;
     endspecify
 endmodule

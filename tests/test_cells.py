@@ -56,6 +56,48 @@ def test_pins_on_grid(cell):
         assert ok, f"{cell}.{net} has no grid point"
 
 
+def _vt_at_row_edges(gds):
+    """Vt marker shapes (hvtp, lvtn) of a cell's GDS within half vt.space of its top or
+    bottom edge."""
+    import klayout.db as kdb
+    from vukka.rules import r, layer, DBU
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.top_cell()
+    H, keep = round(r("height") / DBU), round(r("vt.space") / 2 / DBU)
+    bad = []
+    for lname in ("hvtp", "lvtn"):
+        for p in kdb.Region(top.begin_shapes_rec(ly.layer(*layer(lname)))).merged().each():
+            b = p.bbox()
+            if b.bottom < keep or b.top > H - keep:
+                bad.append(f"{lname} {b}")
+    return bad
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_vt_markers_clear_the_row_edges(cell):
+    """A Vt marker (hvtp, lvtn) keeps half vt.space from the cell's top and bottom edges:
+    there a mirrored row's cell, any cell at any site, meets it, and two markers carried
+    to the edge end a few nm apart at some offset (hvtp.2 in a routed block: dbuf_2's
+    keeper strip, issue 16). No spacing between the ends works at every site offset."""
+    assert _vt_at_row_edges(library.draw(cell)[1]) == [], cell
+
+
+def test_vt_edge_check_catches_a_marker_at_the_edge(tmp_path):
+    """The other side: dbuf_2 with its keeper's hvtp carried to the top edge, as it was
+    drawn before, fails it."""
+    import klayout.db as kdb
+    from vukka.rules import r, layer, DBU
+    ly = kdb.Layout()
+    ly.read(str(library.draw("dbuf_2")[1]))
+    top = ly.top_cell()
+    li = ly.layer(*layer("hvtp"))
+    b = kdb.Region(top.shapes(li)).bbox()
+    top.shapes(li).insert(kdb.Box(b.left, b.bottom, b.right, round(r("height") / DBU)))
+    ly.write(str(tmp_path / "dbuf_2.gds"))
+    assert _vt_at_row_edges(tmp_path / "dbuf_2.gds"), "a marker at the top edge passed"
+
+
 # ---- widths and areas (figures of the open list, vukka/brief.py) ---------------------------
 def _outline(cell):
     """The drawn cell's prBoundary (um) from its GDS."""

@@ -172,7 +172,11 @@ class Frame:
         kh = KEEPER_L / 2
         low = max(self.w_inv_p, self.w_pre)
         y0 = snap(r("pdiff.bottom") + low + r("diff.space"))
-        if y0 + self.w_keep > r("pdiff.top") + 1e-9:
+        # its hvtp keeps half vt.space from the top edge, so that a mirrored row's marker
+        # is vt.space away whatever cell lies there at whatever site (a marker carried to
+        # the edge meets another's end at any site offset: no spacing works for all)
+        if y0 + self.w_keep > r("pdiff.top") + 1e-9 or \
+                y0 + self.w_keep + r("vt.enc_gate") > r("height") - r("vt.space") / 2 + 1e-9:
             return
         ck = r("licon.size") / 2 + r("licon.gate_space") + kh
         x_k = ck                                  # VPWR_k on the rail column
@@ -298,8 +302,8 @@ class Frame:
 
 def _keeper_strip(c, f, X):
     """The keeper on its own pmos strip above the row (Frame._keeper_above): diffusion,
-    its two contact columns, the long gate and its hvtp marker, carried to the cell's top
-    edge where a mirrored row's marker meets it. Returns its contacts as devrow does."""
+    its two contact columns, the long gate and its hvtp marker. Returns its contacts as
+    devrow does."""
     from .draw import contact_column
     a = f.above
     y0, y1 = a["y0"], snap(a["y0"] + f.w_keep)
@@ -308,7 +312,7 @@ def _keeper_strip(c, f, X):
     c.box("diff", xv - e, y0, xd + e, y1)
     kh, ec, ev = KEEPER_L / 2, r("poly.endcap"), r("vt.enc_gate")
     c.box("poly", xk - kh, y0 - ec, xk + kh, y1 + ec)
-    c.box("hvtp", xk - kh - ev, y0 - ev, xk + kh + ev, max(y1 + ev, c.H))
+    c.box("hvtp", xk - kh - ev, y0 - ev, xk + kh + ev, y1 + ev)
     c.devices.append(("pfet_hvt", f.w_keep, KEEPER_L))
     return [(xv, "VPWR", contact_column(c, xv, y0, y1)), (xd, "DYN", contact_column(c, xd, y0, y1))]
 

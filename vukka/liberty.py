@@ -31,7 +31,7 @@ Domino cells are dont_use: synthesis may not map plain logic onto them; their fu
 import itertools
 import math
 
-from . import characterize as ch, spice
+from . import characterize as ch, model, spice
 from .spec import LIBERTY, MARGIN
 from .tools import VukkaError, atomic_write_all, ROOT
 
@@ -243,6 +243,9 @@ def cell_group(data, corner):
     L += _pg(sups)
     arcs = r["arcs"]
     clk = data["clock"]
+    launch = model.pins(cell)[2] if kind == "static" else None
+    if launch:
+        arcs = _launch_arcs(arcs, launch)
     for p in data["inputs"] + ([clk] if clk else []):
         cap = r["cap"].get(p, {})
         cr, cf = cap.get("rise", 0.0), cap.get("fall", 0.0)
@@ -316,6 +319,18 @@ def cell_group(data, corner):
         L.append("        }")
     L += ["    }", ""]
     return "\n".join(L)
+
+
+def _launch_arcs(arcs, clk):
+    """A static cell with a clock (the launch gate, Y = Q & CLK) launches its output at
+    the clock's edges: its clock arcs are rising_edge (Y rises as CLK rises) and
+    falling_edge (Y falls as CLK falls), not combinational, so that the clock ends at its
+    CLK pin as at a domino cell's: a combinational arc would carry the clock into every
+    domino input it drives (STA would take the data nets for clock network, and the
+    clock-tree and buffering tools would leave them alone)."""
+    edge = {"rise": "evaluate", "fall": "precharge"}
+    return [dict(a, kind=edge[a["out_edge"]]) if a["frm"] == clk and a.get("sense", "positive_unate") == "positive_unate"
+            else a for a in arcs]
 
 
 def _timing_groups(arcs):

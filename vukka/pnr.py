@@ -11,7 +11,7 @@ import klayout.db as kdb
 
 from . import library, drc, lvs, lef, liberty
 from .rules import r, snap
-from .spec import PNR, density
+from .spec import CORNERS, LIB_CORNERS, PNR, density
 from .tools import VukkaError, pdk, tool, run, workdir, progress
 
 FLOW = Path(__file__).parent / "flow" / "pnr.tcl"
@@ -100,11 +100,32 @@ def flow_env(pnr=PNR):
             "VK_PADDING": str(pnr["padding_sites"])}
 
 
+def rcx_rules(rc, pnr=PNR):
+    """The kit's OpenRCX rules of an RC corner (nom, min, max)."""
+    f = pdk() / pnr["timed"]["rcx_rules"].format(rc=rc)
+    if not f.exists():
+        raise VukkaError(f"no OpenRCX rules for RC corner '{rc}' in the kit ({f})")
+    return f
+
+
+def timed_env(sdc, clocks, pnr=PNR):
+    """The VK_* of a block with a clock: buffers, clock tree, one SPEF per RC corner."""
+    t = pnr["timed"]
+    rcs = dict.fromkeys(CORNERS[c]["rc"] for c in LIB_CORNERS)
+    return {"VK_SDC": str(sdc), "VK_RC_SIGNAL": t["rc_signal"], "VK_RC_CLOCK": t["rc_clock"],
+            "VK_BUFFERS": " ".join(t["buffers"]), "VK_CTS_ROOT": t["cts_root"],
+            "VK_CTS_BUFFERS": " ".join(t["cts_buffers"]), "VK_CTS_NETS": " ".join(clocks),
+            "VK_RCX": ";".join(f"{rc} {rcx_rules(rc)}" for rc in rcs)}
+
+
 def run_block(top, verilog, name=None, utilisation=PNR["utilisation"], tap_distance=PNR["tap_distance"],
-              threads=PNR["threads"]):
-    """Place, route, merge and check a block; returns a result dict."""
+              threads=PNR["threads"], out=None, sdc=None, clocks=("clk",)):
+    """Place, route, merge and check a block in out (default build/pnr/<name>); with an
+    SDC (a block with a clock) also buffer, build the clock tree and extract the routed
+    wires (<top>.<rc>.spef, <top>.pwr.v). Returns a result dict."""
     t0 = time.time()
-    out = workdir("pnr", name or top)
+    out = Path(out) if out else workdir("pnr", name or top)
+    out.mkdir(parents=True, exist_ok=True)
     used = masters(verilog)
     for m in used:
         library.check(m)
@@ -122,15 +143,18 @@ def run_block(top, verilog, name=None, utilisation=PNR["utilisation"], tap_dista
     tap_distance = max(tap_distance, snap((widest + PNR["tap_slack_sites"] * r("site.width")) / 2))
     die, core = floorplan(verilog, utilisation, min_width=4 * tap_distance)
     libf = liberty.lib_path(PNR["corner"])
+    if sdc and not libf.exists():
+        raise VukkaError(f"a block with a clock needs the Liberty ({libf}): run make lib")
     env = {"VK_THREADS": str(threads), "VK_TECH_LEF": str(tech_lef()), "VK_LEF": str(lef_path),
            "VK_LIB": str(libf) if libf.exists() else "", "VK_VERILOG": str(vpath), "VK_TOP": top,
            "VK_DIE": die, "VK_CORE": core, "VK_TAP": TAP, "VK_TAP_DISTANCE": str(tap_distance),
            "VK_DENSITY": f"{density(utilisation):.2f}", "VK_FILLERS": " ".join(FILLERS),
            "VK_GAPFILL": " ".join(GAPFILL),
            "VK_OUT": str(out), "VK_CDLS": " ".join(str(library.cdl(m)) for m in library.names()),
-           **flow_env()}
+           **flow_env(), **(timed_env(sdc, clocks) if sdc else {"VK_SDC": ""})}
     # a run that stops early must not leave an earlier run's results to be checked
-    for f in (f"{top}.def", f"{top}.cdl", f"{top}.routed.v", f"{top}.gds", "drt.rpt"):
+    for f in (f"{top}.def", f"{top}.cdl", f"{top}.routed.v", f"{top}.pwr.v", f"{top}.gds", "drt.rpt",
+              *(p.name for p in out.glob(f"{top}.*.spef"))):
         (out / f).unlink(missing_ok=True)
     progress(f"pnr {top}: {len(used)} masters, openroad ...")
     p = run([tool("openroad"), "-exit", "-no_init", str(FLOW)], cwd=out, env=env, hang_guard=3000)
@@ -141,6 +165,12 @@ def run_block(top, verilog, name=None, utilisation=PNR["utilisation"], tap_dista
         raise VukkaError(f"OpenROAD failed on {top}: {err} (see {out}/openroad.log)")
     m = re.findall(r"Number of violations = (\d+)", p.stdout)
     res = {"top": top, "router_violations": int(m[-1]) if m else None, "die": die, "tap_distance": tap_distance}
+    if sdc:
+        res["spef"] = {rc: out / f"{top}.{rc}.spef" for rc in dict.fromkeys(CORNERS[c]["rc"] for c in LIB_CORNERS)}
+        res["netlist"] = out / f"{top}.pwr.v"
+        missing = [p.name for p in [res["netlist"], *res["spef"].values()] if not p.exists()]
+        if missing:
+            raise VukkaError(f"OpenROAD wrote no {', '.join(missing)} for {top} (see {out}/openroad.log)")
     gds = merge(top, out, lef_path)
     progress(f"pnr {top}: DRC and LVS ...")
     res["magic"], errs = drc.magic_drc(gds, top, out)

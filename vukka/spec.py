@@ -172,15 +172,26 @@ MARGIN = {
 
 # ---- SDC: the clock and I/O constraints of each bench and block (vukka/sdc.py) -------
 # Times in ns, loads in pF. No derates (set_timing_derate) anywhere: "derate": None.
+# output_edge: the clock edge the output delay is taken from; propagated: the clock's
+# arrival through its tree (a routed block) instead of an ideal clock.
 SDC = {
     # tests/cases/domino_chain.tcl (OpenSTA on the Liberty): its ports are fixed
     "domino_chain": {**_CLOCK, "input_delay": 0.1, "output_delay": 0.0, "load": 0.005,
-                     "inputs": ("q",), "outputs": ("y",)},
-    # the test-structure block (vukka/gatesim.py sta()): inputs are every port but the
-    # clock, outputs the arrays' readouts (the caller names them); ideal clock, no wires
+                     "inputs": ("q",), "outputs": ("y",), "output_edge": "rise", "propagated": False},
+    # the routed test-structure block (vukka/tstiming.py): inputs are every port but the
+    # clock, outputs the arrays' readouts (the caller names them), read by the tester
+    # before the clock falls (the end of evaluate); the clock through its tree, the wires
+    # from their SPEF
     "ts_block": {**_CLOCK, "input_delay": 0.0, "output_delay": 0.0, "load": 0.0,
-                 "inputs": None, "outputs": None},
+                 "inputs": None, "outputs": None, "output_edge": "fall", "propagated": True},
 }
+
+# ---- the test structures' benches (vukka/tstiming.py, vukka/gatesim.py) ----------------
+# Each bench's clock comes from the STA of the routed block at tt: the shortest period
+# (50 % duty, as a tester sweeps it) at which every timing check of the structure has
+# slack >= 0 (its "limit"); the gate-level run must pass at limit x (1 + margin) and must
+# fail (the checker flag set, the readout wrong) at limit x fast_fraction.
+TS = {"margin": 0.10, "fast_fraction": 0.80, "corner": "tt"}
 
 
 # ---- place and route (vukka/pnr.py passes these to vukka/flow/pnr.tcl as VK_*) ---------
@@ -218,7 +229,15 @@ PNR = {
                                             # placement, filled with tapped cells after
     "margin": {"sites": 10, "rows": 1},     # die margin around the core (pins, no PDN ring)
     "threads": 2,                           # OpenROAD threads (all cores by default: too many)
-    "corner": "tt",                         # the Liberty OpenROAD reads (nothing is timing-driven)
+    "corner": "tt",                         # the Liberty OpenROAD reads (buffering, clock tree)
+    # a block with a clock (the test structures): nets past the Liberty's max_transition
+    # or max_capacitance get these buffers (repair_design, on the placement's wire
+    # estimate from the tech LEF's RC of the named layers); the clock a tree of the
+    # library's clock buffers (clock_tree_synthesis); the routed wires their parasitics
+    # (OpenRCX with the kit's rules of each corner's RC: CORNERS[...]["rc"]), one SPEF each
+    "timed": {"rc_signal": "met2", "rc_clock": "met3", "buffers": ("buf_4", "buf_8", "buf_16"),
+              "cts_root": "clkbuf_16", "cts_buffers": ("clkbuf_4", "clkbuf_8", "clkbuf_16"),
+              "rcx_rules": "libs.tech/openlane/rules.openrcx.sky130A.{rc}.calibre"},
 }
 
 
@@ -228,4 +247,4 @@ def density(utilisation, pnr=PNR):
 
 # Everything above as one table, for checks that take it as an argument (vukka/speccheck.py)
 TABLE = {"template": TEMPLATE, "corners": CORNERS, "lib_corners": LIB_CORNERS, "liberty": LIBERTY,
-         "sim": SIM, "margin": MARGIN, "sdc": SDC, "pnr": PNR}
+         "sim": SIM, "margin": MARGIN, "sdc": SDC, "pnr": PNR, "ts": TS}

@@ -323,6 +323,12 @@ def against_sdc(t, bench, text):
     ld = one(rf"^set_load {num} \[get_ports \{{([^}}]*)\}}\]", "set_load", need=s["outputs"] is not None)
     if ld and not _same(ld[0], s["load"]):
         p.append(f"SDC {bench}: load {ld[0]}, the table's {s['load']}")
+    prop = re.findall(r"^set_propagated_clock \[get_clocks (\S+)\]", text, re.M)
+    if bool(prop) != bool(s["propagated"]) or (prop and prop != [s["clock"]]):
+        p.append(f"SDC {bench}: propagated clock {prop}, the table's {s['propagated']}")
+    if re.search(r"^set_output_delay .* -clock_fall ", text, re.M) and s["output_edge"] != "fall" or \
+            re.search(r"^set_output_delay (?!.* -clock_fall )", text, re.M) and s["output_edge"] != "rise":
+        p.append(f"SDC {bench}: output delay from the other clock edge than the table's {s['output_edge']}")
     if s["derate"] is None and re.search(r"^set_timing_derate", text, re.M):
         p.append(f"SDC {bench}: set_timing_derate, the table says none")
     return p
