@@ -2,7 +2,7 @@
 PY ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: setup all draw verify report test clean lib datasheet ci-report status release
+.PHONY: setup all draw verify report test clean lib datasheet ci-report status release ts-report
 
 setup:
 	$(PY) -m pip install -q -e '.[test]'
@@ -30,6 +30,12 @@ datasheet:
 
 test: setup
 	$(PY) -m pytest -q
+
+# the brief's full-size test structures in a new run folder; their report as reports/ts.md
+ts-report:
+	rm -rf build/ts/report
+	vukka ts chain --stages 32 | vukka ts array --rows 8 --cols 8 | vukka ts ring --out build/ts/report > build/ts-report.log
+	cp build/ts/report/ts.md reports/ts.md
 
 # reports/ci.md: each check of the test run with its count and time
 ci-report: test

@@ -3,6 +3,7 @@ import shutil
 import subprocess
 import sys
 import time
+from pathlib import Path
 
 import pytest
 
@@ -90,6 +91,43 @@ def bounded():
             runs[cell] = bounds.run(cell)
         return runs[cell]
     return get
+
+
+def vukka_shell(cmd, cwd=None):
+    """Run cmd in bash with the `vukka` that `pip install` put beside this Python first on
+    PATH (a venv's bin, or the interpreter's own), as a user types it."""
+    bindir = os.path.dirname(sys.executable)
+    env = dict(os.environ, PATH=bindir + os.pathsep + os.environ.get("PATH", ""))
+    assert shutil.which("vukka", path=env["PATH"]), "the vukka command is not installed (pip install -e .)"
+    return subprocess.run(["bash", "-c", cmd], cwd=cwd or ROOT, env=env, capture_output=True, text=True)
+
+
+def _ts_run(cmd, log):
+    """A `vukka ts` pipe whose last step writes to the file log (so it builds); returns
+    (exit code, its output, result.json, the run folder)."""
+    import json
+    import re
+    p = vukka_shell(f"{cmd} > {log}")
+    text = log.read_text() + p.stderr
+    m = re.search(r"results in (\S+)", text)
+    run = Path(m.group(1)) if m else None
+    res = json.loads((run / "result.json").read_text()) if run and (run / "result.json").exists() else None
+    return p.returncode, text, res, run
+
+
+@pytest.fixture(scope="session")
+def full_ts(tmp_path_factory):
+    """The brief's full-size pipe exactly as typed, its output redirected to a file: one
+    run per session (place, route, DRC, LVS, SPEF, STA at three corners, benches)."""
+    from vukka.tsreport import CMD
+    return _ts_run(CMD, tmp_path_factory.mktemp("ts") / "log")
+
+
+@pytest.fixture(scope="session")
+def chains_ts(tmp_path_factory):
+    """A carry chain and a compressor chain in one routed block."""
+    return _ts_run("vukka ts chain --carry --stages 4 | vukka ts chain --compressor --stages 3",
+                   tmp_path_factory.mktemp("ts") / "log")
 
 
 _times = {}

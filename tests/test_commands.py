@@ -8,6 +8,7 @@ import sys
 import pytest
 
 from vukka.tools import BUILD, ROOT
+from conftest import vukka_shell
 
 # command -> what its output must show
 AS_TYPED = {
@@ -19,12 +20,7 @@ AS_TYPED = {
 
 
 def shell(cmd):
-    """Run cmd in bash with the `vukka` that `pip install` put beside this Python first on
-    PATH (a venv's bin, or the interpreter's own)."""
-    bindir = os.path.dirname(sys.executable)
-    env = dict(os.environ, PATH=bindir + os.pathsep + os.environ.get("PATH", ""))
-    assert shutil.which("vukka", path=env["PATH"]), "the vukka command is not installed (pip install -e .)"
-    return subprocess.run(["bash", "-c", cmd], cwd=ROOT, env=env, capture_output=True, text=True)
+    return vukka_shell(cmd)
 
 
 @pytest.mark.parametrize("cmd", list(AS_TYPED))
@@ -45,3 +41,22 @@ def test_a_failing_command_exits_non_zero():
         p = shell(cmd)
         assert p.returncode == 2 and p.stderr.strip() == "vukka: error: unknown cell 'nand9_7' (no cells/nand9_7.py)", \
             (cmd, p.stderr)
+
+
+def test_full_size_pipe(full_ts):
+    """The brief's full-size pipe as typed, its output redirected to a file (no flag):
+    exits 0, builds in a folder of its own, every structure passes at its safe clock and
+    fails at its fast one, and the report it writes is reports/ts.md but for the line
+    that holds the run's time and memory."""
+    from vukka.tsreport import RUN_LINE
+    rc, log, res, run = full_ts
+    assert rc == 0, log[-3000:]
+    assert res and res["ok"], (res or {}).get("problems")
+    assert "ts: PASS" in log and run.is_dir() and run.parent.name == "ts"
+    assert {s["name"] for s in res["structures"]} == {"chain32", "arr8x8", "ring_inv_1", "ring_buf_4",
+                                                       "ring_buf_8", "ring_buf_16"}
+    assert set(res["benches"]) == {"chain32", "arr8x8"}
+    assert all(b["pass_safe"] and b["fail_fast"] for b in res["benches"].values())
+    keep = lambda t: [l for l in t.splitlines() if not l.startswith(RUN_LINE)]
+    assert keep((run / "ts.md").read_text()) == keep((ROOT / "reports" / "ts.md").read_text()), \
+        "reports/ts.md is not the report of this run (make ts-report)"

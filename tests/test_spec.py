@@ -7,7 +7,7 @@ import re
 
 import pytest
 
-from vukka import brief, gatesim, liberty, pnr, sdc, spec, speccheck as sc, ts
+from vukka import brief, liberty, pnr, sdc, spec, speccheck as sc
 from vukka.lef import lef_path
 from vukka.tools import BUILD, ROOT
 
@@ -66,13 +66,24 @@ def test_table_against_sdc_of_domino_chain():
     assert sc.against_sdc(spec.TABLE, "domino_chain", sdc.text("domino_chain")) == []
 
 
-def test_table_against_sdc_of_ts_block():
-    """The file OpenSTA read for a test-structure block (gatesim.sta)."""
-    st = ts.chain(2) + ts.array(1, 1)
-    gatesim.sta(ts.verilog(st), "ts_block", st)
-    text = (BUILD / "gatesim" / "ts_block.sdc").read_text()
+def test_table_against_sdc_of_ts_block(full_ts):
+    """The file OpenROAD and OpenSTA read for the brief's test-structure block."""
+    text = (full_ts[3] / "ts_block.sdc").read_text()
     assert sc.against_sdc(spec.TABLE, "ts_block", text) == []
-    assert "arr1x1_out0" in text.split("set_output_delay")[1]
+    assert "arr8x8_out0" in text.split("set_output_delay")[1]
+    assert (full_ts[3] / "sta" / "ts_block.tt.sdc").read_text() == text
+
+
+@pytest.mark.parametrize("bench", ["domino_chain", "ts_block"])
+def test_gate_sdc_edges_and_clock(bench):
+    """The SDC's input and output edges and its propagated clock against the table: the
+    table's other value for each fails, its own passes."""
+    text = sdc.text(bench, inputs=["clk", "a"], outputs=["y"])
+    assert sc.against_sdc(spec.TABLE, bench, text) == []
+    other = {"rise": "fall", "fall": "rise"}
+    for key in ("input_edge", "output_edge"):
+        assert sc.against_sdc(table(("sdc", bench, key), other[spec.SDC[bench][key]]), bench, text), key
+    assert sc.against_sdc(table(("sdc", bench, "propagated"), not spec.SDC[bench]["propagated"]), bench, text)
 
 
 def test_tools_start_without_init():

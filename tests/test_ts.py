@@ -1,21 +1,27 @@
-"""vukka ts: structures composed through a pipe, placed and routed clean; the on-chip
-checker, the ring dividers and the array readout shown working (and failing when they
-must) in SDF-annotated gate-level runs."""
+"""vukka ts: structures composed through a pipe; the last step builds a block of them in a
+run folder of its own: placed and routed with a clock tree and buffered fan-out, DRC in
+both decks, LVS, SPEF-based STA at tt, ss and ff, and gate-level runs at clocks taken
+from that STA (passing at the safe one, failing at the fast one). The brief's full-size
+pipe is one session fixture (tests/conftest.py full_ts); a carry and a compressor chain
+another (chains_ts)."""
 import json
+import os
 import re
 import subprocess
 import sys
 
 import pytest
 
-from vukka import gatesim, ts
-from vukka.tools import BUILD, VukkaError
+from vukka import gatesim, liberty, ts, tsflow, tstiming
+from vukka.spec import CORNERS, LIB_CORNERS, TS
+from vukka.tools import VukkaError
 
 
 def vukka(*args, stdin=None):
     return subprocess.run([sys.executable, "-m", "vukka.cli", *args], input=stdin, capture_output=True, text=True)
 
 
+# ---- the pipe ------------------------------------------------------------------------
 def test_ring_passes_structures_on():
     p = vukka("ts", "ring", "--stages", "5", stdin="")
     assert p.returncode == 0, p.stderr
@@ -40,97 +46,28 @@ def test_array_element_default_and_unknown_element():
     assert p.returncode == 2 and "unknown cell 'nand9_7'" in p.stderr
 
 
-@pytest.fixture(scope="module")
-def piped():
-    """ring | chain | array (of 4:2 compressors), the last one running the flow (one block,
-    routed once)."""
-    ring = vukka("ts", "ring", "--stages", "9", "--div", "2", stdin="")
-    chain = vukka("ts", "chain", "--stages", "4", stdin=ring.stdout)
-    p = vukka("ts", "array", "--rows", "1", "--cols", "2", "--run", stdin=chain.stdout)
-    res = json.loads((BUILD / "ts" / "result.json").read_text())
-    return p, res
+def test_a_step_builds_unless_its_output_feeds_a_pipe(tmp_path):
+    """A step passes the structures on when its standard output is a pipe; it builds when
+    that is a terminal, a file or /dev/null (a script's `> log`)."""
+    r, w = os.pipe()
+    with os.fdopen(w, "w") as pw, os.fdopen(r) as _:
+        assert not ts._builds_here(pw)
+    with open(tmp_path / "log", "w") as f:
+        assert ts._builds_here(f)
+    with open(os.devnull, "w") as f:
+        assert ts._builds_here(f)
 
 
-def test_pipe_routes_clean(piped):
-    p, res = piped
-    assert p.returncode == 0, p.stdout + p.stderr
-    b = res["block"]
-    assert b["router_violations"] == 0 and b["magic"] == 0 and b["klayout"] == 0 and b["lvs_ok"], b
-    assert "Magic DRC 0, KLayout DRC 0, LVS match" in p.stdout
-    used = set(re.findall(r"^\s+(\w+) \w+ \(", (BUILD / "pnr" / "ts" / "ts_block.v").read_text(), re.M))
-    assert {"dffr_1", "xor2_1", "nor2_1", "nand2_1", "dlatch_2", "dlaunch_2", "dbuf_2", "dcmp42_4"} <= used
-    # the gaps beside the cells are filled with taps and tapped decaps
-    placed = re.findall(r"^\s*- GAPFILL_\S+ (\w+)", (BUILD / "pnr" / "ts" / "ts_block.def").read_text(), re.M)
-    assert {"tap_1", "decap_8", "decap_12"} <= set(placed), sorted(set(placed))
-
-
-def test_pipe_chain_checker_flags(piped):
-    """The on-chip sticky fail flag stays clear at a slow clock and is set (1, not x) at
-    an evaluate phase shorter than the chain."""
-    t = piped[1]["timing"]
-    assert t["slow_flags"] == {"chain4": "0"} and t["fast_flags"] == {"chain4": "1"}, t
-
-
-def test_pipe_ring_dividers_divide(piped):
-    rings = piped[1]["timing"]["rings"]
-    assert set(rings) == {"ring_inv_1", "ring_buf_4", "ring_buf_8", "ring_buf_16"}
-    for name, r in rings.items():
-        assert r["ratio"] == 4, (name, r)
-        assert r["div_period_ns"] == pytest.approx(4 * r["period_ns"], rel=1e-3)
-
-
-def test_pipe_array_readout(piped):
-    """Both 4:2 compressors of the 1 x 2 array at every input code, and the reference, read
-    through the shared outputs as the element's model says; all low in precharge."""
-    a = piped[1]["timing"]["arrays"]["arr1x2"]
-    assert a["errors"] == 0 and a["checks"] == 2 * (2 * 2 ** 5 + 2), a
-
-
-def test_chain_timing_paths_and_gate_level_pass_fail():
-    """OpenSTA reports the chain's evaluate path (CLK rise through the launch gate and the
-    stages into the capture latch) and its precharge path (last stage CLK fall -> Y fall
-    against the latch's hold); the fail flag stays clear just above the STA arrival (plus
-    the latch's setup), which the models' placeholder delays could not give: the SDF's
-    Liberty delays are what the run reads."""
-    st = ts.chain(4)
-    t = ts.timing(st)
-    sta = t["sta"]
-    ev = sta.split("== chain4 evaluate")[1].split("== chain4 precharge")[0]
-    pre = sta.split("== chain4 precharge")[1].split("== chain4 checker")[0]
-    assert "chain4_cap/D (dlatch_2)" in ev and "data arrival time" in ev, ev
-    assert re.search(r"v chain4_s3/CLK \(dbuf_2\)\n.*v chain4_s3/Y \(dbuf_2\)", pre), pre
-    assert "library hold time" in pre and "(MET)" in pre, pre
-    assert t["slow_flags"] == {"chain4": "0"} and t["fast_flags"] == {"chain4": "1"}, t
-    near = round(t["arrival_ns"]["chain4"] + 0.15, 3)
-    assert near < 0.6
-    sdf = gatesim.workdir("gatesim") / "ts_block.tt.sdf"
-    got = gatesim.chain_run(ts.verilog(st, power=True), st, ts.cells_of(st), sdf, near, 2.0)
-    assert got == {"chain4": "0"}, (near, got)
-
-
-def test_carry_chain_ripples_through_c():
-    """--carry: the evaluate path runs through every stage's C input; the flag stays clear
-    slow and is set fast."""
-    st = ts.chain(4, carry=True)
-    t = ts.timing(st)
-    ev = t["sta"].split("== carry4 evaluate")[1].split("== carry4 precharge")[0]
-    for k in range(1, 4):
-        assert f"^ carry4_s{k}/C (dmaj3_2)" in ev, ev
-    assert t["slow_flags"] == {"carry4": "0"} and t["fast_flags"] == {"carry4": "1"}, t
-
-
-def test_compressor_chain_runs_through_both_adders():
-    """--compressor: the evaluate path runs X3 -> S of every stage (X3 of a later stage is
-    the sum before it; inside the cell the arc runs through both adders, X3 -> S1 -> S);
-    the flag stays clear slow and is set fast."""
-    st = ts.chain(3, compressor=True)
-    t = ts.timing(st)
-    ev = t["sta"].split("== cmp3 evaluate")[1].split("== cmp3 precharge")[0]
-    for k in range(3):
-        if k:
-            assert re.search(rf"\^ cmp3_s{k}/X3_[hl] \(dcmp42_4\)", ev), ev
-        assert re.search(rf"\^ cmp3_s{k}/S_[hl] \(dcmp42_4\)", ev), ev
-    assert t["slow_flags"] == {"cmp3": "0"} and t["fast_flags"] == {"cmp3": "1"}, t
+def test_run_folders_never_overwrite(tmp_path):
+    """Two runs of the same structures get two folders; --out must be new."""
+    st = ts.chain(2)
+    a, b = tsflow.run_folder(st), tsflow.run_folder(st)
+    assert a != b and a.name == "chain2" and b.name.startswith("chain2.")
+    (tmp_path / "old").mkdir()
+    (tmp_path / "old" / "result.json").write_text("{}")
+    with pytest.raises(VukkaError, match="already holds a run"):
+        tsflow.run_folder(st, out=tmp_path / "old")
+    assert tsflow.run_folder(st, out=tmp_path / "new") == tmp_path / "new"
 
 
 def test_carry_and_compressor_chain_refused():
@@ -148,22 +85,219 @@ def test_compressor_element_adds_up():
         assert all(r[f"{y}_h"] + r[f"{y}_l"] == 1 for y in ("S", "C", "CO")), r
 
 
-def test_array_readout_catches_swapped_rails():
+# ---- the brief's full-size block ------------------------------------------------------
+def test_full_routes_clean(full_ts):
+    rc, log, res, run = full_ts
+    b = res["block"]
+    assert b["router_violations"] == 0 and b["magic"] == 0 and b["klayout"] == 0 and b["lvs_ok"], b
+    used = set(gatesim.masters((run / "pnr" / "ts_block.routed.v").read_text()))
+    assert {"dffr_1", "xor2_1", "nor2_1", "nand2_1", "dlatch_2", "dlaunch_2", "dbuf_2", "dcmp42_4", "inv_1",
+            "buf_4", "buf_8", "buf_16"} <= used, used
+    # a clock tree of the library's clock buffers; the gaps filled with taps and tapped decaps
+    assert {"clkbuf_16"} <= used, used
+    placed = re.findall(r"^\s*- GAPFILL_\S+ (\w+)", (run / "pnr" / "ts_block.def").read_text(), re.M)
+    assert {"tap_1", "decap_8", "decap_12"} <= set(placed), sorted(set(placed))
+
+
+def test_full_timed_with_spef_at_three_corners(full_ts):
+    """One SPEF per RC corner, read by OpenSTA at the corner that pairs with it; no net past
+    the Liberty's max_transition or max_capacitance at any corner; ss slower than tt
+    slower than ff on every path that bounds a clock."""
+    rc, log, res, run = full_ts
+    for rcn in ("nom", "max", "min"):
+        assert (run / "pnr" / f"ts_block.{rcn}.spef").stat().st_size > 100000
+    for c in LIB_CORNERS:
+        txt = (run / "sta" / f"ts_block.{c}.sta.txt").read_text()
+        assert not re.search(r"(?m)^Warning", txt), txt[:2000]
+        assert res["timing"][c]["net_violations"] == 0
+    for c in LIB_CORNERS:          # each corner with the RC the table pairs it with
+        tcl = (run / "sta" / f"ts_block.{c}.sta.tcl").read_text()
+        assert re.findall(r"read_spef (\S+)", tcl) == [str(run / "pnr" / f"ts_block.{CORNERS[c]['rc']}.spef")], tcl
+        assert f"read_liberty {liberty.lib_path(c)}" in tcl
+    t = res["timing"]
+    for n, checks in t["tt"]["checks"].items():
+        for check, p in checks.items():
+            if p["scale"]:
+                assert t["ss"]["checks"][n][check]["arrival"] > p["arrival"] > t["ff"]["checks"][n][check]["arrival"], \
+                    (n, check)
+
+
+def test_full_chain_checker_flags(full_ts):
+    """The chain's sticky fail flag stays clear at the safe clock and is set (1, not x) at
+    the fast one; both clocks come from the STA's limit."""
+    b = full_ts[2]["benches"]["chain32"]
+    assert b["safe"] == "0" and b["fast"] == "1", b
+    assert b["set_by"] == "evaluate", b
+    lim = b["limit_ns"]
+    assert b["safe_ns"] == pytest.approx(lim * (1 + TS["margin"]), abs=1e-3)
+    assert b["fast_ns"] == pytest.approx(lim * TS["fast_fraction"], abs=1e-3)
+    assert b["slack_safe"] > 0 > b["slack_fast"], b
+
+
+def test_full_array_reads_every_element(full_ts):
+    """All 64 compressors of the 8 x 8 array at every input code, and the reference, read
+    through the shared outputs as the element's model says (and all low in precharge) at
+    the safe clock; reads go wrong at the fast one."""
+    b = full_ts[2]["benches"]["arr8x8"]
+    assert b["safe"]["errors"] == 0 and b["safe"]["checks"] == 2 * (64 * 2 ** 5 + 2), b["safe"]
+    assert b["fast"]["errors"] > 0, b["fast"]
+
+
+def test_full_ring_dividers_divide(full_ts):
+    rings = full_ts[2]["rings"]
+    assert set(rings) == {"ring_inv_1", "ring_buf_4", "ring_buf_8", "ring_buf_16"}
+    for name, r in rings.items():
+        assert r["ratio"] == 16, (name, r)
+        assert r["div_period_ns"] == pytest.approx(16 * r["period_ns"], rel=1e-3)
+
+
+# ---- gates just past their limits, on the full-size block -----------------------------
+def _worst(run, corner="tt"):
+    """The worst slew and load of the routed block (OpenSTA's report_check_types)."""
+    txt = (run / "sta" / f"ts_block.{corner}.sta.txt").read_text()
+    sec = txt.split("== | worst")[1].split("== | end")[0]
+    slew = re.search(r"max slew.*?\n-+\n(\S+)\s+([\d.]+)\s+([\d.]+)\s+(-?[\d.]+)", sec, re.S)
+    cap = re.search(r"max capacitance.*?\n-+\n(\S+)\s+([\d.]+)\s+([\d.]+)\s+(-?[\d.]+)", sec, re.S)
+    return float(slew.group(3)), float(cap.group(3))
+
+
+@pytest.mark.parametrize("check,cmd", [("slew", "set_max_transition"), ("cap", "set_max_capacitance")])
+def test_net_limit_gate_just_past(full_ts, check, cmd):
+    """A limit just below the block's worst slew (load) finds a violator; one just above
+    finds none (the Liberty's own limits are far above both)."""
+    rc, log, res, run = full_ts
+    structs = res["structures"]
+    slew, cap = _worst(run)
+    worst = slew if check == "slew" else cap
+    spef = run / "pnr" / "ts_block.nom.spef"
+    routed = run / "pnr" / "ts_block.routed.v"
+    got = {}
+    for k, f in (("below", 0.99), ("above", 1.01)):
+        t = tstiming.sta(routed, structs, run / "gate" / check / k, "tt", spef=spef,
+                         limits=f"{cmd} {worst * f:.6f} [current_design]")
+        got[k] = t["block"]["violations"]
+    assert got["below"] > 0 and got["above"] == 0, got
+
+
+def test_clock_gate_just_past_the_limit(full_ts):
+    """The chain's bench just above its STA limit passes, just below fails: the gate-level
+    run and the STA agree about where the evaluate path breaks."""
+    rc, log, res, run = full_ts
+    b = res["benches"]["chain32"]
+    structs = res["structures"]
+    sdf = run / "sta" / "ts_block.tt.sdf"
+    net = run / "pnr" / "ts_block.pwr.v"
+    got = {f: gatesim.chain_run(net, structs, sdf, run / "gate" / "clock", *(2 * [round(b["limit_ns"] * f / 2, 4)]))
+           for f in (0.97, 1.03)}
+    assert got[1.03]["chain32"] == "0" and got[0.97]["chain32"] == "1", (b["limit_ns"], got)
+
+
+def test_judge_fails_either_side():
+    """A bench that fails at its safe clock, or passes at its fast one, fails the run."""
+    chain, array = {"kind": "chain"}, {"kind": "array"}
+    assert tsflow.judge(chain, "0", "1") == (True, True)
+    assert tsflow.judge(chain, "1", "1") == (False, True)
+    assert tsflow.judge(chain, "0", "0") == (True, False)
+    assert tsflow.judge(chain, "x", "1")[0] is False
+    assert tsflow.judge(chain, "0", "x") == (True, True)
+    ok, bad = {"checks": 10, "errors": 0}, {"checks": 10, "errors": 1}
+    assert tsflow.judge(array, ok, bad) == (True, True)
+    assert tsflow.judge(array, bad, bad) == (False, True)
+    assert tsflow.judge(array, ok, ok) == (True, False)
+    assert tsflow.judge(array, {"checks": 0, "errors": 0}, bad)[0] is False
+
+
+# ---- carry and compressor chains (one routed block) ----------------------------------
+def test_carry_chain_ripples_through_c(chains_ts):
+    """--carry: the evaluate path runs through every stage's C input; the flag stays clear
+    at the safe clock and is set at the fast one."""
+    rc, log, res, run = chains_ts
+    assert rc == 0, log[-3000:]
+    ev = (run / "sta" / "ts_block.tt.sta.txt").read_text().split("== carry4 | evaluate")[1].split("==")[0]
+    for k in range(1, 4):
+        assert f"^ carry4_s{k}/C (dmaj3_2)" in ev, ev
+    b = res["benches"]["carry4"]
+    assert b["safe"] == "0" and b["fast"] == "1", b
+
+
+def test_compressor_chain_runs_through_both_adders(chains_ts):
+    """--compressor: the evaluate path runs X3 -> S of every stage (X3 of a later stage is
+    the sum before it; inside the cell the arc runs through both adders, X3 -> S1 -> S);
+    the flag stays clear at the safe clock and is set at the fast one."""
+    rc, log, res, run = chains_ts
+    ev = (run / "sta" / "ts_block.tt.sta.txt").read_text().split("== cmp3 | evaluate")[1].split("==")[0]
+    for k in range(3):
+        if k:
+            assert re.search(rf"\^ cmp3_s{k}/X3_[hl] \(dcmp42_4\)", ev), ev
+        assert re.search(rf"\^ cmp3_s{k}/S_[hl] \(dcmp42_4\)", ev), ev
+    b = res["benches"]["cmp3"]
+    assert b["safe"] == "0" and b["fast"] == "1", b
+
+
+@pytest.mark.parametrize("damage", ["drc", "lvs"])
+def test_block_checks_catch_damage(chains_ts, damage, tmp_path):
+    """DRC 0 and LVS match, the other side: the routed block's merged GDS with one met1
+    shape too close to another fails both decks; its netlist with two nets of a stage
+    swapped fails LVS."""
+    import klayout.db as kdb
+    from vukka import drc, library, lvs
+    rc, log, res, run = chains_ts
+    src = run / "pnr"
+    if damage == "drc":
+        ly = kdb.Layout()
+        ly.read(str(src / "ts_block.gds"))
+        top = ly.top_cell()
+        m1 = ly.layer(68, 20)
+        b = top.bbox()
+        x, y = b.center().x, b.center().y
+        top.shapes(m1).insert(kdb.Box(x, y, x + 140, y + 2000))
+        top.shapes(m1).insert(kdb.Box(x + 140 + 100, y, x + 380, y + 2000))     # 0.10 apart: m1.2 is 0.14
+        ly.write(str(tmp_path / "ts_block.gds"))
+        n_magic, _ = drc.magic_drc(tmp_path / "ts_block.gds", "ts_block", tmp_path)
+        n_kl, _ = drc.klayout_drc(tmp_path / "ts_block.gds", "ts_block", tmp_path)
+        assert n_magic > 0 and n_kl > 0, (n_magic, n_kl)
+    else:
+        # carry4_s1's A (a launch gate's net) and C (the carry from stage 0) swapped
+        ports = library.cdl("dmaj3_2").read_text().split(".subckt", 1)[1].split("\n")[0].split()[1:]
+        full = (src / "ts_block.full.cdl").read_text()
+        line = re.search(r"^Xcarry4_s1 .*(?:\n\+.*)*", full, re.M).group(0)
+        nets = line.replace("\n+", " ").split()[1:-1]
+        assert len(nets) == len(ports), (line, ports)
+        a, c = ports.index("A"), ports.index("C")
+        assert nets[a] != nets[c]
+        nets[a], nets[c] = nets[c], nets[a]
+        (tmp_path / "ts_block.full.cdl").write_text(full.replace(line, f"Xcarry4_s1 {' '.join(nets)} dmaj3_2"))
+        ok, why, _ = lvs.netgen_lvs(src / "ts_block.spice", "ts_block", tmp_path / "ts_block.full.cdl", tmp_path)
+        assert not ok, why
+
+
+# ---- the benches' own checks can fail (pre-layout netlists, SDF of the Liberty) -------
+def _prelayout(st, tmp_path):
+    v = tmp_path / "ts_block.v"
+    v.write_text(ts.verilog(st))
+    pw = tmp_path / "ts_block.pwr.v"
+    pw.write_text(ts.verilog(st, power=True))
+    t = tstiming.sta(v, st, tmp_path / "sta", "tt", sdf=True)
+    return pw, t["sdf"]
+
+
+def test_array_readout_catches_swapped_rails(tmp_path):
     """The readout check can fail: one element with two output rails swapped in the
     netlist is read wrong."""
     st = ts.array(2, 2, element="drha_2")
     swap = lambda v: v.replace(".S_h(arr2x2_y1_1_S_h), .S_l(arr2x2_y1_1_S_l)",
                                ".S_h(arr2x2_y1_1_S_l), .S_l(arr2x2_y1_1_S_h)")
     assert swap(ts.verilog(st)) != ts.verilog(st)
-    _, _, sdf = gatesim.sta(swap(ts.verilog(st)), "ts_block", st)
-    got = gatesim.array_run(swap(ts.verilog(st, power=True)), st, ts.cells_of(st), sdf, 2.0)
+    pw, sdf = _prelayout(st, tmp_path)
+    pw.write_text(swap(pw.read_text()))
+    got = gatesim.array_run(pw, st, sdf, tmp_path / "sim", 4.0)
     assert got["arr2x2"]["errors"] > 0
 
 
-def test_divider_outrun_by_a_fast_ring_is_reported():
+def test_divider_outrun_by_a_fast_ring_is_reported(tmp_path):
     """A 5-stage inv_1 ring outruns the first divider stage (clk->Q + inverter + setup);
     the run says the divider does not divide instead of reporting a ratio."""
     st = ts.ring(5, 2)[:1]
-    _, _, sdf = gatesim.sta(ts.verilog(st), "ts_block", st)
+    pw, sdf = _prelayout(st, tmp_path)
     with pytest.raises(VukkaError, match="does not divide"):
-        gatesim.ring_run(ts.verilog(st, power=True), st, ts.cells_of(st), sdf, limit_ns=500)
+        gatesim.ring_run(pw, st, sdf, tmp_path / "sim", limit_ns=500)

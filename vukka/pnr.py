@@ -129,7 +129,9 @@ def run_block(top, verilog, name=None, utilisation=PNR["utilisation"], tap_dista
     used = masters(verilog)
     for m in used:
         library.check(m)
-    for m in sorted(set(used) | PHYSICAL):
+    t = PNR["timed"]
+    inserted = {*t["buffers"], t["cts_root"], *t["cts_buffers"]} if sdc else set()   # the flow may place them
+    for m in sorted(set(used) | PHYSICAL | inserted):
         library.draw(m)
     lef_path = out / "vukka.lef"
     write_lef(lef_path)

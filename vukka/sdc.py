@@ -37,7 +37,8 @@ def text(bench, inputs=None, outputs=None, table=SDC, period=None):
             L.append(f"set_propagated_clock [get_clocks {clk}]")
         data = [p for p in ins if p != clk]
         if data:
-            L.append(f"set_input_delay {_n(t['input_delay'])} -clock {clk} {_ports(data)}")
+            edge = " -clock_fall" if t["input_edge"] == "fall" else ""
+            L.append(f"set_input_delay {_n(t['input_delay'])} -clock {clk}{edge} {_ports(data)}")
         if outs:
             edge = " -clock_fall" if t["output_edge"] == "fall" else ""
             L += [f"set_output_delay {_n(t['output_delay'])} -clock {clk}{edge} {_ports(outs)}",

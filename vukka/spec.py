@@ -172,18 +172,21 @@ MARGIN = {
 
 # ---- SDC: the clock and I/O constraints of each bench and block (vukka/sdc.py) -------
 # Times in ns, loads in pF. No derates (set_timing_derate) anywhere: "derate": None.
-# output_edge: the clock edge the output delay is taken from; propagated: the clock's
-# arrival through its tree (a routed block) instead of an ideal clock.
+# input_edge, output_edge: the clock edge the input (output) delay is taken from;
+# propagated: the clock's arrival through its tree (a routed block), not an ideal clock.
 SDC = {
     # tests/cases/domino_chain.tcl (OpenSTA on the Liberty): its ports are fixed
     "domino_chain": {**_CLOCK, "input_delay": 0.1, "output_delay": 0.0, "load": 0.005,
-                     "inputs": ("q",), "outputs": ("y",), "output_edge": "rise", "propagated": False},
+                     "inputs": ("q",), "outputs": ("y",), "input_edge": "rise", "output_edge": "rise",
+                     "propagated": False},
     # the routed test-structure block (vukka/tstiming.py): inputs are every port but the
-    # clock, outputs the arrays' readouts (the caller names them), read by the tester
-    # before the clock falls (the end of evaluate); the clock through its tree, the wires
-    # from their SPEF
+    # clock, set by the tester as the clock falls (an array's address for the next read,
+    # its inputs for the launch flops to take at the fall after); outputs the arrays'
+    # readouts (the caller names them), read before the clock falls (the end of
+    # evaluate); the clock through its tree, the wires from their SPEF
     "ts_block": {**_CLOCK, "input_delay": 0.0, "output_delay": 0.0, "load": 0.0,
-                 "inputs": None, "outputs": None, "output_edge": "fall", "propagated": True},
+                 "inputs": None, "outputs": None, "input_edge": "fall", "output_edge": "fall",
+                 "propagated": True},
 }
 
 # ---- the test structures' benches (vukka/tstiming.py, vukka/gatesim.py) ----------------
@@ -191,7 +194,9 @@ SDC = {
 # (50 % duty, as a tester sweeps it) at which every timing check of the structure has
 # slack >= 0 (its "limit"); the gate-level run must pass at limit x (1 + margin) and must
 # fail (the checker flag set, the readout wrong) at limit x fast_fraction.
-TS = {"margin": 0.10, "fast_fraction": 0.80, "corner": "tt"}
+# An array's launch gate drives as many elements as load its output up to launch_fill of
+# its max_capacitance at that corner's Liberty (the rest is left to the wire).
+TS = {"margin": 0.10, "fast_fraction": 0.80, "corner": "tt", "launch_fill": 0.5}
 
 
 # ---- place and route (vukka/pnr.py passes these to vukka/flow/pnr.tcl as VK_*) ---------

@@ -311,24 +311,24 @@ def against_sdc(t, bench, text):
     u = one(rf"^set_clock_uncertainty {num} \[get_clocks (\S+)\]", "set_clock_uncertainty")
     if u and not _same(u[0], s["uncertainty"]):
         p.append(f"SDC {bench}: uncertainty {u[0]}, the table's {s['uncertainty']}")
-    for cmd, key, fixed in (("set_input_delay", "input_delay", s["inputs"]),
-                            ("set_output_delay", "output_delay", s["outputs"])):
+    for cmd, key, fixed, edge in (("set_input_delay", "input_delay", s["inputs"], s["input_edge"]),
+                                  ("set_output_delay", "output_delay", s["outputs"], s["output_edge"])):
         # a block's ports are the caller's (None in the table): it may have no outputs to time
-        m = one(rf"^{cmd} {num} -clock (\S+) \[get_ports \{{([^}}]*)\}}\]", cmd, need=fixed is not None)
+        m = one(rf"^{cmd} {num} -clock (\S+)( -clock_fall)? \[get_ports \{{([^}}]*)\}}\]", cmd,
+                need=fixed is not None)
         if m:
             if not _same(m[0], s[key]):
                 p.append(f"SDC {bench}: {key} {m[0]}, the table's {s[key]}")
-            if fixed is not None and sorted(ports(m[2])) != sorted(fixed):
-                p.append(f"SDC {bench}: {cmd} on {ports(m[2])}, the table's {list(fixed)}")
+            if fixed is not None and sorted(ports(m[3])) != sorted(fixed):
+                p.append(f"SDC {bench}: {cmd} on {ports(m[3])}, the table's {list(fixed)}")
+            if ("fall" if m[2] else "rise") != edge:
+                p.append(f"SDC {bench}: {cmd} from the clock's {'fall' if m[2] else 'rise'}, the table's {edge}")
     ld = one(rf"^set_load {num} \[get_ports \{{([^}}]*)\}}\]", "set_load", need=s["outputs"] is not None)
     if ld and not _same(ld[0], s["load"]):
         p.append(f"SDC {bench}: load {ld[0]}, the table's {s['load']}")
     prop = re.findall(r"^set_propagated_clock \[get_clocks (\S+)\]", text, re.M)
     if bool(prop) != bool(s["propagated"]) or (prop and prop != [s["clock"]]):
         p.append(f"SDC {bench}: propagated clock {prop}, the table's {s['propagated']}")
-    if re.search(r"^set_output_delay .* -clock_fall ", text, re.M) and s["output_edge"] != "fall" or \
-            re.search(r"^set_output_delay (?!.* -clock_fall )", text, re.M) and s["output_edge"] != "rise":
-        p.append(f"SDC {bench}: output delay from the other clock edge than the table's {s['output_edge']}")
     if s["derate"] is None and re.search(r"^set_timing_derate", text, re.M):
         p.append(f"SDC {bench}: set_timing_derate, the table says none")
     return p

@@ -2,11 +2,13 @@
 through a pipe.
 
 Each command reads the structures written before it (JSON on stdin, if any), adds its
-own and passes the list on; the last one (stdout a terminal, or --run) writes the
-block's Verilog (one flat module, the netlist as written: no buffering), places,
-routes and checks it with vukka.pnr (Magic and KLayout DRC, netgen LVS), then runs
-OpenSTA with the Vukka Liberty and an SDF-annotated gate-level simulation of the block
-(vukka/gatesim.py). Every structure resets through the block's `rst` (asynchronous,
+own and passes the list on while its standard output is a pipe; the last one (its output
+a terminal or a file, or --run) builds the block of them in a run folder of its own
+(vukka/tsflow.py): the block's Verilog (one flat module, as written here), placed and
+routed with buffered fan-out and a clock tree, checked (Magic and KLayout DRC, netgen
+LVS), its wires extracted per RC corner, timed with OpenSTA at tt, ss and ff
+(vukka/tstiming.py), and run gate-level with the SDF of that timing at clocks taken from
+it (vukka/gatesim.py). Every structure resets through the block's `rst` (asynchronous,
 active high, into the dffr_1 flops).
 
 - ring: one static ring oscillator per drive (the project's inverter, and each static
@@ -27,12 +29,12 @@ active high, into the dffr_1 flops).
   expected-value flop samples the launched value at the clock's rise, xor2_1 compares it
   with the captured one, and a sticky fail flop (fail_<chain>: set by a mismatch, cleared
   only by rst) gives the tester one pin to watch while it sweeps the clock. The gate-
-  level run shows the flag clear at a slow clock and set at an evaluate phase shorter
-  than the chain's OpenSTA arrival.
+  level run shows the flag clear at the safe clock and set at the fast one.
 - array: an R x C array of an element cell taken from the library (its pins from its
   Verilog model; default the 4:2 compressor dcmp42_4), inputs from launch flops (pins
-  <array>_in<k>) through launch gates (one set per row; a dual-rail input gets both
-  rails, from Q and its inverse),
+  <array>_in<k>), each through a buf_8 beside it (a dual-rail input's other rail through
+  an inverter and a buf_8) to launch gates in every row, one per group of elements that
+  loads it to TS launch_fill of its max_capacitance (vukka/spec.py),
   row and column addresses (<array>_ra<i>, <array>_ca<j>) decoded with nand2/nor2/inv,
   and one shared output per element output (<array>_out<m>): an AND-OR (NAND/NOR tree)
   readout of the addressed element; <array>_ref selects instead a static reference path
@@ -40,6 +42,7 @@ active high, into the dffr_1 flops).
   can subtract the readout's own delay. The gate-level run reads every element at every
   input combination and the reference and compares with the element's Verilog model.
 """
+import functools
 import json
 import math
 import re
@@ -51,6 +54,7 @@ from .tools import VukkaError
 RING_DRIVES = ["inv_1", "buf_4", "buf_8", "buf_16"]
 ELEMENT = "dcmp42_4"          # the 4:2 compressor: the array element, and a chain option
 REFERENCE = "buf_4"
+FANOUT_BUF = "buf_8"          # an array input's flop drives the launch gates of every row through it
 CARRY_FANOUT = 4              # carry-chain stages that share one A and one B launch gate
 
 
@@ -263,6 +267,28 @@ def array_io(s):
     return logical, rb, cb, outs
 
 
+@functools.lru_cache(maxsize=None)
+def _lib():
+    """The Liberty of the corner the benches run at (the pin loads the fan-out is sized by)."""
+    from . import liberty
+    from .spec import TS
+    return liberty.parse(liberty.lib_path(TS["corner"]).read_text())
+
+
+def _pin(cell, pin, attr):
+    (c,) = _lib().find("cell", cell)
+    (p,) = c.find("pin", pin)
+    return float(p.attrs[attr])
+
+
+def per_launch_gate(el, pins):
+    """How many elements one launch gate drives: element input loads up to the fraction
+    TS launch_fill of the launch gate's max_capacitance (the rest is the wire's)."""
+    from .spec import TS
+    load = max(_pin(el, p, "capacitance") for p in pins)
+    return max(1, int(TS["launch_fill"] * _pin("dlaunch_2", "Y", "max_capacitance") / load))
+
+
 def _array_lines(s):
     n, cell, R, C = s["name"], s["cell"], s["rows"], s["cols"]
     logical, rb, cb, outs = array_io(s)
@@ -272,13 +298,15 @@ def _array_lines(s):
     ports_out = [f"{n}_out{m}" for m in range(len(outs))]
     clkb = g.wire(f"{n}_clkb")
     g.inst("inv_1", f"{n}_ckb", A="clk", Y=clkb)
-    rails = {}                                  # element pin -> the flop net that drives it
+    rails = {}                                  # element pin -> the net that drives its launch gates
     for k, (name, pins) in enumerate(logical):
         q = g.wire(f"{n}_q{k}")
         g.inst("dffr_1", f"{n}_lf{k}", CLK=clkb, D=f"{n}_in{k}", R="rst", Q=q)
-        rails[pins[0]] = q
+        # the flop drives a buffer (and the complement's inverter) beside it; the buffers
+        # drive the launch gates of every row, across the array
+        rails[pins[0]] = g.gate(FANOUT_BUF, g.wire(f"{n}_qb{k}"), A=q)
         if len(pins) == 2:
-            rails[pins[1]] = g.inv(q, g.wire(f"{n}_qn{k}"))
+            rails[pins[1]] = g.gate(FANOUT_BUF, g.wire(f"{n}_qnb{k}"), A=g.inv(q, g.wire(f"{n}_qn{k}")))
     # decode: row lines (also gated by !ref) and column lines
     refn = g.inv(f"{n}_ref", g.wire(f"{n}_refn"))
     lit = {}
@@ -292,15 +320,18 @@ def _array_lines(s):
     rsel = [g.and_([literal("ra", i, (r >> i) & 1) for i in range(rb)] + [refn]) for r in range(R)]
     csel = [g.and_([literal("ca", j, (c >> j) & 1) for j in range(cb)]) if cb else None for c in range(C)]
     terms = {m: [] for m in range(len(outs))}
+    K = per_launch_gate(cell, list(rails))
     for r in range(R):
-        rowpins = {}
-        for p, q in rails.items():
-            rowpins[p] = g.wire(f"{n}_r{r}_{p}")
-            g.inst("dlaunch_2", f"{n}_launch{r}_{p}", CLK="clk", Q=q, Y=rowpins[p])
+        groups = {}                             # (column group, pin) -> its launch gate's net
+        for c0 in range(0, C, K):
+            for p, q in rails.items():
+                tag = f"{r}_{p}" if K >= C else f"{r}_{c0 // K}_{p}"
+                groups[c0 // K, p] = g.wire(f"{n}_r{tag}")
+                g.inst("dlaunch_2", f"{n}_launch{tag}", CLK="clk", Q=q, Y=groups[c0 // K, p])
         for c in range(C):
             sel = rsel[r] if csel[c] is None else g.and_([rsel[r], csel[c]])
             ys = {o: g.wire(f"{n}_y{r}_{c}_{o}") for o in outs}
-            element_inst(g, cell, f"{n}_e{r}_{c}", {**rowpins, **ys})
+            element_inst(g, cell, f"{n}_e{r}_{c}", {**{p: groups[c // K, p] for p in rails}, **ys})
             for m, o in enumerate(outs):
                 terms[m].append(g.gate("nand2_1", A=sel, B=ys[o]))
     # the static reference: the first input's launch gate through the reference cell
@@ -359,57 +390,36 @@ def cells_of(structs):
     return sorted({m for m in re.findall(r"^\s+(\w+) \w+ \(", verilog(structs), re.M)})
 
 
-# ---- timing and gate-level runs ---------------------------------------------------
-def timing(structs, slow_half=2.0):
-    """OpenSTA on the block, then the gate-level runs: every chain's fail flag at a slow
-    clock (must stay clear) and at an evaluate phase of half its evaluate arrival (must
-    be set); every ring's divider ratio; every array's readout. Returns a result dict."""
-    from . import gatesim
-    report, arrival, sdf = gatesim.sta(verilog(structs), "ts_block", structs)
-    pw = verilog(structs, power=True)
-    cells = cells_of(structs)
-    res = {"sta": report, "arrival_ns": arrival, "ok": True}
-    chains = [s for s in structs if s["kind"] == "chain"]
-    if chains:
-        slow = max([slow_half] + [round(2 * arrival[s["name"]], 2) for s in chains])
-        fast = round(min(arrival[s["name"]] for s in chains) / 2, 4)
-        res.update(slow_half_ns=slow, fast_high_ns=fast,
-                   slow_flags=gatesim.chain_run(pw, structs, cells, sdf, slow, slow),
-                   fast_flags=gatesim.chain_run(pw, structs, cells, sdf, fast, slow))
-        res["ok"] &= all(v == "0" for v in res["slow_flags"].values()) and \
-            all(v == "1" for v in res["fast_flags"].values())
-    rings = [s for s in structs if s["kind"] == "ring"]
-    if rings:
-        res["rings"] = gatesim.ring_run(pw, structs, cells, sdf)
-        res["ok"] &= all(r["ratio"] == 2 ** s["div"] for s, r in zip(rings, res["rings"].values()))
-    arrays = [s for s in structs if s["kind"] == "array"]
-    if arrays:
-        res["arrays"] = gatesim.array_run(pw, structs, cells, sdf, slow_half)
-        res["ok"] &= all(a["checks"] > 0 and a["errors"] == 0 for a in res["arrays"].values())
-    return res
+# ---- the pipe -----------------------------------------------------------------------
+def _builds_here(stream=None):
+    """The last step builds: its standard output is a terminal, a file or /dev/null, not a
+    pipe or socket that feeds another step."""
+    import os
+    import stat
+    try:
+        mode = os.fstat((stream or sys.stdout).fileno()).st_mode
+    except (OSError, ValueError):
+        return True
+    return not (stat.S_ISFIFO(mode) or stat.S_ISSOCK(mode))
 
 
-def report(t):
-    """Lines for the terminal from timing()'s result."""
-    L = []
-    for name, a in t["arrival_ns"].items():
-        L.append(f"{name}: OpenSTA arrival {a:.4f} ns (tt)")
-    if "slow_flags" in t:
-        for name in t["slow_flags"]:
-            L.append(f"{name}: fail flag {t['slow_flags'][name]} at a {t['slow_half_ns']} ns evaluate phase, "
-                     f"{t['fast_flags'][name]} at {t['fast_high_ns']} ns (low phase {t['slow_half_ns']} ns)")
-    for name, r in t.get("rings", {}).items():
-        L.append(f"{name}: ring period {r['period_ns']:.4f} ns, divider output period {r['div_period_ns']:.3f} ns, "
-                 f"{r['ratio']} ring cycles per divider cycle")
-    for name, a in t.get("arrays", {}).items():
-        L.append(f"{name}: readout of {a['checks']} element/reference reads, {a['errors']} wrong")
-    L.append("gate-level: " + ("as it must (flags clear slow and set fast, dividers divide, readout right)"
-                               if t["ok"] else "UNEXPECTED (see build/gatesim/)"))
-    return L
+def label(structs):
+    """A run's name from its structures: chain32_arr8x8_ring11d4."""
+    out = []
+    for s in structs:
+        if s["kind"] == "ring":
+            tag = f"ring{s['stages']}d{s['div']}"
+        elif s["kind"] == "array":
+            tag = s["name"] + ("" if s["cell"] == ELEMENT else f"_{s['cell']}")
+        else:
+            tag = s["name"]
+        if tag not in out:
+            out.append(tag)
+    return "_".join(out)
 
 
 def main(args, new):
-    """Pipe step: read the earlier structures, add `new`, pass on or run the flow."""
+    """Pipe step: read the earlier structures, add `new`, pass on or build."""
     structs = []
     if not sys.stdin.isatty():
         text = sys.stdin.read().strip()
@@ -422,21 +432,12 @@ def main(args, new):
     names = [s["name"] for s in structs]
     if len(set(names)) != len(names):
         raise VukkaError(f"ts: two structures share a name ({', '.join(sorted({n for n in names if names.count(n) > 1}))})")
-    if not (args.run or sys.stdout.isatty()):
+    if not (args.run or _builds_here()):
         print(json.dumps(structs))
         return 0
-    from . import pnr
+    from . import tsflow
     for c in cells_of(structs):
         library.check(c)
-    v = verilog(structs)
-    res = pnr.run_block("ts_block", v, name="ts")
-    print(f"ts_block: {res['instances']} instances, {res['area_um2']} um^2, router violations "
-          f"{res['router_violations']}, Magic DRC {res['magic']}, KLayout DRC {res['klayout']}, "
-          f"LVS {res['lvs']}, {res['seconds']} s")
-    ok = res["router_violations"] == 0 and res["magic"] == 0 and res["klayout"] == 0 and res["lvs_ok"]
-    t = timing(structs)
-    print("\n".join(report(t)))
-    from .tools import workdir, atomic_write
-    atomic_write(workdir("ts") / "result.json",
-                 json.dumps({"block": res, "timing": {k: v for k, v in t.items() if k != "sta"}}, indent=1))
-    return 0 if ok and t["ok"] else 1
+    res = tsflow.build(structs, out=args.out)
+    print("\n".join(tsflow.lines(res)))
+    return 0 if res["ok"] else 1

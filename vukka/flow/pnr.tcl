@@ -53,11 +53,10 @@ if {$timed} {
 set_placement_padding -global -right $::env(VK_PADDING)
 detailed_placement
 check_placement
-if {$timed} {
+if {$timed && $::env(VK_CTS_NETS) ne ""} {
   unset_dont_use [get_lib_cells [split "$::env(VK_CTS_ROOT) $::env(VK_CTS_BUFFERS)"]]
   clock_tree_synthesis -root_buf $::env(VK_CTS_ROOT) -buf_list [split $::env(VK_CTS_BUFFERS)] \
     -clk_nets [split $::env(VK_CTS_NETS)] -sink_clustering_enable
-  set_propagated_clock [all_clocks]
   detailed_placement
   check_placement
 }

@@ -52,48 +52,52 @@ Commands:
 Corners: tt, ss and ff (the Liberty corners) and ff_hot (the hold margin); each one's model
 section, VDD, temperature and RC corner are in vukka/spec.py, the one table of corners and limits.
 
-    vukka ts ring | vukka ts chain --stages 8 | vukka ts array --rows 2 --cols 2
-                              # test structures through a pipe; each step reads the structures
-                              # before it (JSON on stdin) and adds its own; the last one writes the
-                              # block's Verilog, places and routes it (OpenROAD, vukka/pnr.py) and
-                              # checks it (Magic + KLayout DRC, netgen LVS); --run forces that
-                              # without a tty; then OpenSTA (SDF of the Liberty delays) and
-                              # SDF-annotated gate-level runs in iverilog (vukka/gatesim.py)
+    vukka ts chain --stages 32 | vukka ts array --rows 8 --cols 8 | vukka ts ring
+                              # the brief's test structures through a pipe: each step reads the
+                              # structures before it (JSON on stdin) and adds its own; a step whose
+                              # output is a pipe passes them on, the last one (output a terminal or
+                              # a file; --run forces it) builds them in a folder of its own,
+                              # build/ts/<structures>[.N] (or --out DIR, which must be new):
+                              # OpenROAD places and routes the block with buffers on nets past the
+                              # Liberty's limits and a clock tree of clkbuf_4/8/16 (vukka/pnr.py),
+                              # Magic + KLayout DRC, netgen LVS, OpenRCX SPEF per RC corner, OpenSTA
+                              # at tt/ss/ff with it (vukka/tstiming.py), and gate-level runs with
+                              # its SDF at clocks taken from the STA (vukka/gatesim.py); it writes
+                              # result.json and ts.md there and exits 1 if anything fails, saying
+                              # which path, by how much, and the STA's slack for it
+    make ts-report            # the same run into build/ts/report, its ts.md to reports/ts.md
 
 What the structures are (vukka/ts.py); every flop resets through the block's `rst`:
 - `ts ring [--stages 11] [--div 4]`: one ring per static drive (inv_1, and buf_4/8/16 closed by
   an inv_1) behind a dlaunch_2 enable (`en`), each followed by `div` dffr_1 toggle stages, so
   its pin `div_<ring>` runs at f / 2^div. The gate-level run counts the ring's edges per divider
-  edge: it must be 2^div. At tt the first divider stage follows an 11- or 9-stage inv_1 ring
-  (0.78 / 0.65 ns); a 7-stage ring outruns it, and the run says so.
+  edge: it must be 2^div; a ring that outruns the first divider stage is reported as such.
 - `ts chain --stages N [--carry | --compressor]`: a launch flop (dffr_1 on the clock's fall,
   toggling every cycle) into dlaunch_2, N dbuf_2 stages (or, with --carry, dmaj3_2 with the
   carry rippling through C, A and B from launch flops so that every stage propagates; or,
   with --compressor, N 4:2 compressors dcmp42_4 with X3 the previous sum and the other
   inputs the launched value, so that the path runs X3 -> S1 -> S through both full adders
-  inside every stage), the capture latch
-  dlatch_2, and an on-chip checker: an expected-value flop, xor2_1, and a sticky fail flop
-  (`fail_<chain>`, set by a mismatch, cleared only by `rst`). OpenSTA reports the evaluate
-  path (launch gate through every stage into the latch), the precharge path and the checker
-  path; the gate-level run reads the fail flag: clear at a slow clock, set at an evaluate
-  phase of half the STA arrival.
+  inside every stage), the capture latch dlatch_2, and an on-chip checker: an
+  expected-value flop, xor2_1, and a sticky fail flop (`fail_<chain>`, set by a mismatch,
+  cleared only by `rst`).
 - `ts array --rows R --cols C [--element X] [--reference buf_4]`: an R x C array of a library
-  domino cell (pins from its Verilog model), by default the 4:2 compressor dcmp42_4, inputs
-  from launch flops through one set of launch
-  gates per row (both rails of a dual-rail input), row/column address decode and one shared
-  output per element output through a NAND/NOR AND-OR readout; `<array>_ref` selects a
-  static reference path (launch gate + the reference cell) instead. The gate-level run reads
-  every element at every input code and the reference against the element's model, and
-  checks every output low in precharge.
+  domino cell (pins from its Verilog model), by default the 4:2 compressor dcmp42_4; each
+  input from a launch flop through a buf_8 (and an inverter for the other rail of a
+  dual-rail input) to launch gates in every row, one per as many elements as load it to half
+  its max_capacitance (4 compressors); row/column address decode and one shared output per
+  element output through a NAND/NOR AND-OR readout; `<array>_ref` selects a static
+  reference path (launch gate + the reference cell) instead. The gate-level run reads every
+  element at every input code and the reference against the element's model at the end of
+  each evaluate phase, and every output low at the end of each precharge phase.
 
-Measured (tt, this tree): `ts ring | ts chain --stages 8 | ts chain --stages 8 --carry |
-ts chain --stages 4 --compressor | ts array --rows 2 --cols 2` places and routes 247 logic
-cells (1533 instances with the 725 taps and 561 tapped decaps that fill the gaps) on
-31280 um^2 clean (0 router violations, Magic 0, KLayout 0, LVS match) in 61 s on 8 cores;
-OpenSTA evaluate arrival 0.64 ns (8 x dbuf_2), 1.04 ns (8 x dmaj3_2) and 2.27 ns
-(4 x dcmp42_4); the fail flags are clear at 4.54 ns phases and set at a 0.32 ns evaluate
-phase; ring periods 0.78 ns (inv_1) and 1.84-1.94 ns (buf rings), divided by 16; the 2 x 2
-compressor array reads right at all 260 reads.
+How the clocks are set (vukka/tstiming.py): OpenSTA at tt with the routed wires gives each
+check of a structure its slack at the SDC's clock (the chain's evaluate path into the
+latch, its checker path, the launch flops' Q at the launch gates, the array's readout and
+its precharge, every clocked cell's min_pulse_width); the shortest period (50 % duty) at
+which all have slack >= 0 is the structure's limit. Its gate-level run must pass at
+limit x 1.1 and fail at limit x 0.8 (vukka/spec.py TS), with the STA's slack at both clocks
+reported. The brief's full-size run and its figures (cells, area, arrivals at tt/ss/ff,
+the clocks, the ring periods, wall time and peak memory) are in reports/ts.md.
 
 ## Cells
 

@@ -1,6 +1,6 @@
 # dand2_2
 
-footed domino cell, 2.76 x 5.44 um (6 sites of the vukka site).
+footed domino cell, 3.22 x 5.44 um (7 sites of the vukka site).
 
 Function: Y = (A&B)&CLK (outputs 0 in precharge, CLK low; inputs must rise monotonically in evaluate)
 
@@ -8,7 +8,7 @@ Function: Y = (A&B)&CLK (outputs 0 in precharge, CLK low; inputs must rise monot
 
 | pin | direction | C rise / fall (fF, tt) |
 |---|---|---|
-| A | input | 1.97 / 1.50 |
+| A | input | 1.95 / 1.51 |
 | B | input | 1.76 / 1.47 |
 | CLK | input (clock) | 2.14 / 2.14 |
 | Y | output | |
@@ -37,21 +37,21 @@ At input slew 0.053 ns and load 2.79 fF (delays 50-50 %, transitions 20-80 %, in
 
 | corner | arc | delay (ps) | transition (ps) | energy (fJ) |
 |---|---|---|---|---|
-| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 92.4 | 46.2 | 14.11 |
-| tt_025C_1v80 | A rise -> Y rise (data) | 86.4 | 46.3 | 14.80 |
-| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 174.2 | 62.9 | 21.00 |
-| tt_025C_1v80 | B rise -> Y rise (data) | 90.0 | 46.3 | 14.87 |
-| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 136.4 | 62.0 | 11.43 |
-| ss_100C_1v60 | A rise -> Y rise (data) | 123.1 | 61.9 | 11.98 |
-| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 267.1 | 102.6 | 16.94 |
-| ss_100C_1v60 | B rise -> Y rise (data) | 130.4 | 61.9 | 12.00 |
-| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 69.5 | 39.4 | 16.17 |
-| ff_n40C_1v95 | A rise -> Y rise (data) | 65.8 | 39.7 | 17.04 |
-| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 124.3 | 44.3 | 24.19 |
-| ff_n40C_1v95 | B rise -> Y rise (data) | 68.6 | 39.4 | 17.14 |
+| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 90.6 | 45.8 | 14.02 |
+| tt_025C_1v80 | A rise -> Y rise (data) | 84.4 | 45.9 | 14.72 |
+| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 168.3 | 61.2 | 19.96 |
+| tt_025C_1v80 | B rise -> Y rise (data) | 88.2 | 45.7 | 14.81 |
+| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 133.5 | 61.1 | 11.39 |
+| ss_100C_1v60 | A rise -> Y rise (data) | 120.1 | 61.2 | 11.93 |
+| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 257.8 | 100.4 | 16.08 |
+| ss_100C_1v60 | B rise -> Y rise (data) | 127.6 | 61.1 | 11.96 |
+| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 68.3 | 39.0 | 16.08 |
+| ff_n40C_1v95 | A rise -> Y rise (data) | 64.2 | 39.4 | 16.93 |
+| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 120.3 | 43.0 | 23.02 |
+| ff_n40C_1v95 | B rise -> Y rise (data) | 67.3 | 39.0 | 17.06 |
 
-Leakage (nW): tt_025C_1v80 3.33, ss_100C_1v60 3.90, ff_n40C_1v95 3.58
+Leakage (nW): tt_025C_1v80 3.44, ss_100C_1v60 4.55, ff_n40C_1v95 3.13
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 
-margin PASS | tt: keeper 0.033 fight 0.011 share 0.004 noise dc 0.379 pulse 0.4 | ss: keeper 0.033 fight 0.01 share 0.005 noise dc 0.426 pulse 0.5 | hold holds > 10 us (no keeper: 1.95 V at end)
+margin PASS | tt: keeper 0.033 fight 0.011 share 0.004 noise dc 0.379 pulse 0.4 | ss: keeper 0.033 fight 0.01 share 0.006 noise dc 0.426 pulse 0.5 | hold holds > 10 us (no keeper: 1.95 V at end)

@@ -1,6 +1,6 @@
 # dbufnf_2
 
-footless domino cell, 2.76 x 5.44 um (6 sites of the vukka site).
+footless domino cell, 3.22 x 5.44 um (7 sites of the vukka site).
 
 Function: Y = (A)&CLK (outputs 0 in precharge, CLK low; inputs must rise monotonically in evaluate)
 
@@ -8,8 +8,8 @@ Function: Y = (A)&CLK (outputs 0 in precharge, CLK low; inputs must rise monoton
 
 | pin | direction | C rise / fall (fF, tt) |
 |---|---|---|
-| A | input | 1.45 / 1.22 |
-| CLK | input (clock) | 0.73 / 0.72 |
+| A | input | 1.45 / 1.23 |
+| CLK | input (clock) | 0.73 / 0.73 |
 | Y | output | |
 | VGND | supply | |
 | VNB | supply | |
@@ -34,15 +34,15 @@ At input slew 0.053 ns and load 2.86 fF (delays 50-50 %, transitions 20-80 %, in
 
 | corner | arc | delay (ps) | transition (ps) | energy (fJ) |
 |---|---|---|---|---|
-| tt_025C_1v80 | A rise -> Y rise (data) | 70.3 | 43.4 | 14.81 |
-| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 155.6 | 61.5 | 18.45 |
-| ss_100C_1v60 | A rise -> Y rise (data) | 95.1 | 56.4 | 11.96 |
-| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 235.1 | 100.5 | 14.58 |
-| ff_n40C_1v95 | A rise -> Y rise (data) | 55.8 | 37.9 | 17.05 |
-| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 113.6 | 43.2 | 21.62 |
+| tt_025C_1v80 | A rise -> Y rise (data) | 68.4 | 42.8 | 14.58 |
+| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 148.7 | 59.7 | 17.26 |
+| ss_100C_1v60 | A rise -> Y rise (data) | 92.6 | 55.2 | 11.78 |
+| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 223.4 | 97.6 | 13.63 |
+| ff_n40C_1v95 | A rise -> Y rise (data) | 54.1 | 37.6 | 16.80 |
+| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 108.6 | 41.9 | 20.22 |
 
-Leakage (nW): tt_025C_1v80 0.00, ss_100C_1v60 1.32, ff_n40C_1v95 0.14
+Leakage (nW): tt_025C_1v80 0.17, ss_100C_1v60 1.56, ff_n40C_1v95 0.00
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 
-margin PASS | tt: keeper 0.021 fight 0.005 share 0.004 noise dc 0.384 pulse 0.4 | ss: keeper 0.019 fight 0.005 share 0.005 noise dc 0.435 pulse 0.5 | hold holds > 10 us (no keeper: 1.93 V at end)
+margin PASS | tt: keeper 0.021 fight 0.005 share 0.004 noise dc 0.384 pulse 0.4 | ss: keeper 0.019 fight 0.005 share 0.006 noise dc 0.434 pulse 0.4 | hold holds > 10 us (no keeper: 1.93 V at end)

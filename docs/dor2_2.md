@@ -1,6 +1,6 @@
 # dor2_2
 
-footed domino cell, 2.76 x 5.44 um (6 sites of the vukka site).
+footed domino cell, 3.22 x 5.44 um (7 sites of the vukka site).
 
 Function: Y = (A|B)&CLK (outputs 0 in precharge, CLK low; inputs must rise monotonically in evaluate)
 
@@ -9,8 +9,8 @@ Function: Y = (A|B)&CLK (outputs 0 in precharge, CLK low; inputs must rise monot
 | pin | direction | C rise / fall (fF, tt) |
 |---|---|---|
 | A | input | 1.49 / 1.27 |
-| B | input | 1.46 / 1.25 |
-| CLK | input (clock) | 2.31 / 2.28 |
+| B | input | 1.45 / 1.25 |
+| CLK | input (clock) | 2.31 / 2.27 |
 | Y | output | |
 | VGND | supply | |
 | VNB | supply | |
@@ -37,21 +37,21 @@ At input slew 0.053 ns and load 2.89 fF (delays 50-50 %, transitions 20-80 %, in
 
 | corner | arc | delay (ps) | transition (ps) | energy (fJ) |
 |---|---|---|---|---|
-| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 91.5 | 45.9 | 13.33 |
-| tt_025C_1v80 | A rise -> Y rise (data) | 86.3 | 46.1 | 14.91 |
-| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 118.4 | 54.1 | 22.28 |
-| tt_025C_1v80 | B rise -> Y rise (data) | 86.3 | 46.2 | 14.92 |
-| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 131.9 | 61.2 | 10.85 |
-| ss_100C_1v60 | A rise -> Y rise (data) | 121.5 | 61.1 | 12.08 |
-| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 172.9 | 88.7 | 17.85 |
-| ss_100C_1v60 | B rise -> Y rise (data) | 121.5 | 61.3 | 12.09 |
-| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 70.7 | 39.5 | 15.27 |
-| ff_n40C_1v95 | A rise -> Y rise (data) | 67.3 | 39.6 | 17.19 |
-| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 90.7 | 38.0 | 25.72 |
-| ff_n40C_1v95 | B rise -> Y rise (data) | 67.3 | 39.7 | 17.20 |
+| tt_025C_1v80 | CLK rise -> Y rise (evaluate) | 89.6 | 45.4 | 13.24 |
+| tt_025C_1v80 | A rise -> Y rise (data) | 84.2 | 45.5 | 14.85 |
+| tt_025C_1v80 | CLK fall -> Y fall (precharge) | 114.8 | 52.9 | 21.12 |
+| tt_025C_1v80 | B rise -> Y rise (data) | 84.0 | 45.3 | 14.84 |
+| ss_100C_1v60 | CLK rise -> Y rise (evaluate) | 128.7 | 60.2 | 10.81 |
+| ss_100C_1v60 | A rise -> Y rise (data) | 118.1 | 60.3 | 12.03 |
+| ss_100C_1v60 | CLK fall -> Y fall (precharge) | 167.3 | 87.5 | 16.91 |
+| ss_100C_1v60 | B rise -> Y rise (data) | 118.0 | 60.3 | 12.02 |
+| ff_n40C_1v95 | CLK rise -> Y rise (evaluate) | 69.2 | 39.0 | 15.18 |
+| ff_n40C_1v95 | A rise -> Y rise (data) | 65.6 | 39.2 | 17.10 |
+| ff_n40C_1v95 | CLK fall -> Y fall (precharge) | 88.0 | 37.4 | 24.42 |
+| ff_n40C_1v95 | B rise -> Y rise (data) | 65.5 | 39.2 | 17.10 |
 
-Leakage (nW): tt_025C_1v80 0.96, ss_100C_1v60 2.72, ff_n40C_1v95 0.11
+Leakage (nW): tt_025C_1v80 0.97, ss_100C_1v60 2.57, ff_n40C_1v95 0.09
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 
-margin PASS | tt: keeper 0.033 fight 0.01 share 0.005 noise dc 0.39 pulse 0.4 | ss: keeper 0.032 fight 0.01 share 0.008 noise dc 0.442 pulse 0.5 | hold holds > 10 us (no keeper: 1.92 V at end)
+margin PASS | tt: keeper 0.033 fight 0.01 share 0.006 noise dc 0.389 pulse 0.4 | ss: keeper 0.032 fight 0.01 share 0.008 noise dc 0.441 pulse 0.5 | hold holds > 10 us (no keeper: 1.92 V at end)

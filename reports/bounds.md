@@ -4,16 +4,16 @@ At ss (footed hold: every Liberty corner), on the Magic-extracted (C) netlists; 
 
 | cell | kind | keeper ratio | slowest arc | with keeper ps | no fight ps | slow-down | max over arcs | load fF | dyn ps | out ps | precharge ps | Liberty mpw_low ps | mpw/precharge | hold max VDD (tt/ss/ff) | enforced pass |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| dand2_2 | footed domino | 0.0335 ok | CLK -> Y | 175.1 | 172.9 | +1.29% | +2.91% | 86 | 329.3 ok | 1955.5 | 1955.5 within | 1994.7 | 1.020 | 0.0032/0.0023/0.0033 ok | yes |
+| dand2_2 | footed domino | 0.0335 ok | CLK -> Y | 171.9 | 169.7 | +1.30% | +3.08% | 87 | 318.6 ok | 1958.9 | 1958.9 within | 1998.1 | 1.020 | 0.0038/0.0028/0.0038 ok | yes |
 | dand2_4 | footed domino | 0.0478 ok | CLK -> Y | 168.2 | 165.0 | +1.98% | +2.87% | 220 | 246.4 ok | 1956.2 | 1956.2 within | 1995.4 | 1.020 | 0.0036/0.0034/0.0029 ok | yes |
-| dand3_2 | footed domino | 0.0442 ok | CLK -> Y | 205.3 | 202.4 | +1.46% | +7.58% | 91 | 240.9 ok | 1949.1 | 1949.1 within | 1988.1 | 1.020 | 0.0033/0.004/0.0034 ok | yes |
+| dand3_2 | footed domino | 0.0442 ok | CLK -> Y | 201.5 | 198.7 | +1.41% | +8.19% | 92 | 232.0 ok | 1958.4 | 1958.4 within | 1997.4 | 1.020 | 0.004/0.005/0.004 ok | yes |
 | dand3_4 | footed domino | 0.063 ok | CLK -> Y | 198.6 | 194.1 | +2.34% | +8.62% | 216 | 270.9 ok | 1950.4 | 1950.4 within | 1989.5 | 1.020 | 0.0036/0.0043/0.003 ok | yes |
 | dand4_2 | footed domino | 0.0551 ok | CLK -> Y | 239.5 | 235.7 | +1.65% | +11.88% | 89 | 273.3 ok | 1947.8 | 1947.8 within | 1986.8 | 1.020 | 0.0045/0.0058/0.0042 ok | yes |
 | dand4_4 | footed domino | 0.0787 ok | CLK -> Y | 239.7 | 233.7 | +2.57% | +12.66% | 212 | 309.3 ok | 1957.3 | 1957.3 within | 1996.5 | 1.020 | 0.0037/0.005/0.0031 ok | yes |
-| dbuf_2 | footed domino | 0.0322 ok | CLK -> Y | 156.2 | 154.2 | +1.29% | +1.29% | 91 | 235.7 ok | 1944.4 | 1944.4 within | 1983.3 | 1.020 | 0.0012/0.0017/0.001 ok | yes |
+| dbuf_2 | footed domino | 0.0322 ok | CLK -> Y | 152.4 | 150.2 | +1.47% | +1.47% | 92 | 224.6 ok | 1946.8 | 1946.8 within | 1985.5 | 1.020 | 0.0013/0.0018/0.0011 ok | yes |
 | dbuf_4 | footed domino | 0.033 ok | CLK -> Y | 132.9 | 131.2 | +1.34% | +1.34% | 226 | 208.0 ok | 1960.1 | 1960.1 within | 1999.4 | 1.020 | 0.0013/0.0017/0.0016 ok | yes |
 | dbuf_8 | footed domino | 0.0421 ok | CLK -> Y | 128.6 | 126.4 | +1.70% | +1.70% | 452 | 224.0 ok | 1959.4 | 1959.4 within | 1998.7 | 1.020 | 0.0014/0.0012/0.0014 ok | yes |
-| dbufnf_2 | footless domino | 0.0187 ok | A -> Y | 127.3 | 128.9 | -1.28% | -1.28% | 93 | 200.1 ok | 1951.8 | 1951.8 within | 1990.9 | 1.020 | - | yes |
+| dbufnf_2 | footless domino | 0.0187 ok | A -> Y | 124.9 | 126.8 | -1.45% | -1.45% | 94 | 182.2 ok | 1952.2 | 1952.2 within | 1991.3 | 1.020 | - | yes |
 | dbufnf_4 | footless domino | 0.0193 ok | A -> Y | 104.3 | 105.8 | -1.36% | -1.36% | 230 | 172.4 ok | 1956.8 | 1956.8 within | 1996.0 | 1.020 | - | yes |
 | dbufnf_8 | footless domino | 0.0246 ok | A -> Y | 90.9 | 91.7 | -0.86% | -0.86% | 456 | 199.3 ok | 1950.1 | 1950.1 within | 1989.0 | 1.020 | - | yes |
 | dcmp42_4 | dual-rail domino | 0.0617 ok | CLK -> S_l | 651.4 | 639.0 | +1.94% | +6.66% | 210 | 336.0 ok | 1958.0 | 1958.0 within | 1994.8 | 1.019 | 0.005/0.0051/0.0045 ok | yes |
@@ -21,7 +21,7 @@ At ss (footed hold: every Liberty corner), on the Magic-extracted (C) netlists; 
 | dmaj3_2 | footed domino | 0.0391 ok | CLK -> Y | 205.8 | 203.0 | +1.41% | +9.35% | 93 | 201.4 ok | 1953.9 | 1953.9 within | 1993.0 | 1.020 | 0.0056/0.0047/0.0054 ok | yes |
 | dmaj3_4 | footed domino | 0.0391 ok | CLK -> Y | 193.2 | 190.5 | +1.43% | +6.94% | 232 | 162.6 ok | 1949.4 | 1949.4 within | 1988.5 | 1.020 | 0.0047/0.005/0.0034 ok | yes |
 | dmcc4_2 | footed domino | 0.0322 ok | CLK -> C4 | 717.7 | 672.4 | +6.74% | +6.74% | 89 | 292.9 ok | 1956.5 | 1956.5 within | 1995.7 | 1.020 | 0.0015/0.0015/0.002 ok | yes |
-| dor2_2 | footed domino | 0.0322 ok | CLK -> Y | 166.9 | 164.6 | +1.42% | +1.42% | 97 | 145.2 ok | 1960.0 | 1960.0 within | 1999.1 | 1.020 | 0.0024/0.002/0.0023 ok | yes |
+| dor2_2 | footed domino | 0.0322 ok | CLK -> Y | 163.2 | 161.2 | +1.22% | +1.22% | 97 | 134.5 ok | 1953.9 | 1953.9 within | 1993.0 | 1.020 | 0.0029/0.0026/0.0028 ok | yes |
 | dor2_4 | footed domino | 0.046 ok | CLK -> Y | 162.3 | 159.3 | +1.87% | +1.87% | 236 | 117.7 ok | 1950.4 | 1950.4 within | 1988.6 | 1.020 | 0.0032/0.0038/0.0031 ok | yes |
 | dor4_2 | footed domino | 0.028 ok | CLK -> Y | 171.1 | 169.3 | +1.08% | +1.08% | 97 | 127.6 ok | 1956.9 | 1956.9 within | 1996.0 | 1.020 | 0.0048/0.005/0.004 ok | yes |
 | dor4_4 | footed domino | 0.04 ok | CLK -> Y | 164.8 | 162.5 | +1.42% | +1.42% | 236 | 118.1 ok | 1945.1 | 1945.1 within | 1984.2 | 1.020 | 0.0045/0.0058/0.0041 ok | yes |

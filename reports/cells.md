@@ -13,16 +13,16 @@ sharing both rails): Magic DRC in drc(full) style and the kit's KLayout deck
 | clkbuf_16 | 15 | 37.54 | 20 | 0 errors | 0 errors | match |
 | clkbuf_4 | 8 | 20.02 | 6 | 0 errors | 0 errors | match |
 | clkbuf_8 | 10 | 25.02 | 10 | 0 errors | 0 errors | match |
-| dand2_2 | 6 | 15.01 | 7 | 0 errors | 0 errors | match |
+| dand2_2 | 7 | 17.52 | 7 | 0 errors | 0 errors | match |
 | dand2_4 | 7 | 17.52 | 7 | 0 errors | 0 errors | match |
 | dand3_2 | 7 | 17.52 | 8 | 0 errors | 0 errors | match |
 | dand3_4 | 7 | 17.52 | 8 | 0 errors | 0 errors | match |
 | dand4_2 | 8 | 20.02 | 9 | 0 errors | 0 errors | match |
 | dand4_4 | 8 | 20.02 | 9 | 0 errors | 0 errors | match |
-| dbuf_2 | 6 | 15.01 | 6 | 0 errors | 0 errors | match |
+| dbuf_2 | 7 | 17.52 | 6 | 0 errors | 0 errors | match |
 | dbuf_4 | 7 | 17.52 | 6 | 0 errors | 0 errors | match |
 | dbuf_8 | 8 | 20.02 | 8 | 0 errors | 0 errors | match |
-| dbufnf_2 | 6 | 15.01 | 5 | 0 errors | 0 errors | match |
+| dbufnf_2 | 7 | 17.52 | 5 | 0 errors | 0 errors | match |
 | dbufnf_4 | 7 | 17.52 | 5 | 0 errors | 0 errors | match |
 | dbufnf_8 | 8 | 20.02 | 7 | 0 errors | 0 errors | match |
 | dcmp42_4 | 232 | 580.56 | 140 | 0 errors | 0 errors | match |
@@ -36,7 +36,7 @@ sharing both rails): Magic DRC in drc(full) style and the kit's KLayout deck
 | dmaj3_2 | 9 | 22.52 | 10 | 0 errors | 0 errors | match |
 | dmaj3_4 | 9 | 22.52 | 10 | 0 errors | 0 errors | match |
 | dmcc4_2 | 51 | 127.62 | 31 | 0 errors | 0 errors | match |
-| dor2_2 | 6 | 15.01 | 7 | 0 errors | 0 errors | match |
+| dor2_2 | 7 | 17.52 | 7 | 0 errors | 0 errors | match |
 | dor2_4 | 7 | 17.52 | 7 | 0 errors | 0 errors | match |
 | dor4_2 | 8 | 20.02 | 9 | 0 errors | 0 errors | match |
 | dor4_4 | 8 | 20.02 | 9 | 0 errors | 0 errors | match |
@@ -59,4 +59,4 @@ sharing both rails): Magic DRC in drc(full) style and the kit's KLayout deck
 | tie_1 | 6 | 15.01 | 2 | 0 errors | 0 errors | match |
 | xor2_1 | 10 | 25.02 | 10 | 0 errors | 0 errors | match |
 
-`vukka verify --all` wall time: 102 s with 3 parallel jobs.
+`vukka verify --all` wall time: 70 s with 2 parallel jobs.
