@@ -130,7 +130,8 @@ def test_full_chain_checker_flags(full_ts):
     assert b["set_by"] == "evaluate", b
     lim = b["limit_ns"]
     assert b["safe_ns"] == pytest.approx(lim * (1 + TS["margin"]), abs=1e-3)
-    assert b["fast_ns"] == pytest.approx(lim * TS["fast_fraction"], abs=1e-3)
+    assert b["fast_ns"] == pytest.approx(b["path_limit_ns"] * TS["fast_fraction"], abs=1e-3)
+    assert b["path_limit_ns"] == lim
     assert b["slack_safe"] > 0 > b["slack_fast"], b
 
 
@@ -153,30 +154,47 @@ def test_full_ring_dividers_divide(full_ts):
 
 # ---- gates just past their limits, on the full-size block -----------------------------
 def _worst(run, corner="tt"):
-    """The worst slew and load of the routed block (OpenSTA's report_check_types)."""
+    """The pins of least slack against max_transition and max_capacitance in the routed
+    block (OpenSTA's report_check_types): {check: (pin, value)}."""
     txt = (run / "sta" / f"ts_block.{corner}.sta.txt").read_text()
     sec = txt.split("== | worst")[1].split("== | end")[0]
-    slew = re.search(r"max slew.*?\n-+\n(\S+)\s+([\d.]+)\s+([\d.]+)\s+(-?[\d.]+)", sec, re.S)
-    cap = re.search(r"max capacitance.*?\n-+\n(\S+)\s+([\d.]+)\s+([\d.]+)\s+(-?[\d.]+)", sec, re.S)
-    return float(slew.group(3)), float(cap.group(3))
+    out = {}
+    for check, head in (("slew", "max slew"), ("cap", "max capacitance")):
+        m = re.search(rf"{head}.*?\n-+\n(\S+)\s+([\d.]+)\s+([\d.]+)\s+(-?[\d.]+)", sec, re.S)
+        out[check] = (m.group(1), float(m.group(3)))
+    return out
 
 
-@pytest.mark.parametrize("check,cmd", [("slew", "set_max_transition"), ("cap", "set_max_capacitance")])
-def test_net_limit_gate_just_past(full_ts, check, cmd):
-    """A limit just below the block's worst slew (load) finds a violator; one just above
-    finds none (the Liberty's own limits are far above both)."""
+@pytest.mark.parametrize("check", ["slew", "cap"])
+def test_net_limit_gate_just_past(full_ts, check, tmp_path):
+    """A limit just below the routed block's worst slew (the worst load against its own
+    pin's max_capacitance) finds a violator; one just above finds none: the slew as a
+    design limit on every pin, the load as that pin's max_capacitance in a copy of the
+    Liberty."""
     rc, log, res, run = full_ts
-    structs = res["structures"]
-    slew, cap = _worst(run)
-    worst = slew if check == "slew" else cap
-    spef = run / "pnr" / "ts_block.nom.spef"
+    pin, worst = _worst(run)[check]
     routed = run / "pnr" / "ts_block.routed.v"
+    inst, port = pin.rsplit("/", 1)
+    master = re.search(rf"^\s*(\w+)\s+{re.escape(inst)}\s*\(", routed.read_text(), re.M).group(1)
     got = {}
     for k, f in (("below", 0.99), ("above", 1.01)):
-        t = tstiming.sta(routed, structs, run / "gate" / check / k, "tt", spef=spef,
-                         limits=f"{cmd} {worst * f:.6f} [current_design]")
+        kw = {}
+        if check == "slew":
+            kw["limits"] = f"set_max_transition {worst * f:.6f} [current_design]"
+        else:
+            text = liberty.lib_path("tt").read_text()
+            c0 = text.index(f'cell ("{master}")')
+            c1 = text.find("\n    cell (", c0 + 1)
+            cell = text[c0:c1 if c1 > 0 else len(text)]
+            p0 = cell.index(f'pin ("{port}")')
+            new = cell[:p0] + re.sub(r"max_capacitance : [\d.]+;", f"max_capacitance : {worst * f:.7f};",
+                                     cell[p0:], count=1)
+            lib = tmp_path / f"{k}.lib"
+            lib.write_text(text.replace(cell, new))
+            kw["lib"] = lib
+        t = tstiming.sta(routed, res["structures"], tmp_path / k, "tt", spef=run / "pnr" / "ts_block.nom.spef", **kw)
         got[k] = t["block"]["violations"]
-    assert got["below"] > 0 and got["above"] == 0, got
+    assert got["below"] > 0 and got["above"] == 0, (pin, master, worst, got)
 
 
 def test_clock_gate_just_past_the_limit(full_ts):
@@ -187,9 +205,9 @@ def test_clock_gate_just_past_the_limit(full_ts):
     structs = res["structures"]
     sdf = run / "sta" / "ts_block.tt.sdf"
     net = run / "pnr" / "ts_block.pwr.v"
-    got = {f: gatesim.chain_run(net, structs, sdf, run / "gate" / "clock", *(2 * [round(b["limit_ns"] * f / 2, 4)]))
+    got = {f: gatesim.chain_run(net, structs, sdf, run / "gate" / "clock", *(2 * [round(b["path_limit_ns"] * f / 2, 4)]))
            for f in (0.97, 1.03)}
-    assert got[1.03]["chain32"] == "0" and got[0.97]["chain32"] == "1", (b["limit_ns"], got)
+    assert got[1.03]["chain32"] == "0" and got[0.97]["chain32"] != "0", (b["path_limit_ns"], got)
 
 
 def test_judge_fails_either_side():
@@ -210,14 +228,15 @@ def test_judge_fails_either_side():
 # ---- carry and compressor chains (one routed block) ----------------------------------
 def test_carry_chain_ripples_through_c(chains_ts):
     """--carry: the evaluate path runs through every stage's C input; the flag stays clear
-    at the safe clock and is set at the fast one."""
+    at the safe clock and is not clear at the fast one (its path limit is the launch flop's
+    Q at the launch gates: too late, the models give x)."""
     rc, log, res, run = chains_ts
     assert rc == 0, log[-3000:]
     ev = (run / "sta" / "ts_block.tt.sta.txt").read_text().split("== carry4 | evaluate")[1].split("==")[0]
     for k in range(1, 4):
         assert f"^ carry4_s{k}/C (dmaj3_2)" in ev, ev
     b = res["benches"]["carry4"]
-    assert b["safe"] == "0" and b["fast"] == "1", b
+    assert b["safe"] == "0" and b["fast"] in ("1", "x") and b["pass_safe"] and b["fail_fast"], b
 
 
 def test_compressor_chain_runs_through_both_adders(chains_ts):
@@ -272,11 +291,12 @@ def test_block_checks_catch_damage(chains_ts, damage, tmp_path):
 
 
 # ---- the benches' own checks can fail (pre-layout netlists, SDF of the Liberty) -------
-def _prelayout(st, tmp_path):
+def _prelayout(st, tmp_path, edit=lambda v: v):
+    """The netlist as written (edited), its SDF from OpenSTA with the Liberty alone."""
     v = tmp_path / "ts_block.v"
-    v.write_text(ts.verilog(st))
+    v.write_text(edit(ts.verilog(st)))
     pw = tmp_path / "ts_block.pwr.v"
-    pw.write_text(ts.verilog(st, power=True))
+    pw.write_text(edit(ts.verilog(st, power=True)))
     t = tstiming.sta(v, st, tmp_path / "sta", "tt", sdf=True)
     return pw, t["sdf"]
 
@@ -288,8 +308,7 @@ def test_array_readout_catches_swapped_rails(tmp_path):
     swap = lambda v: v.replace(".S_h(arr2x2_y1_1_S_h), .S_l(arr2x2_y1_1_S_l)",
                                ".S_h(arr2x2_y1_1_S_l), .S_l(arr2x2_y1_1_S_h)")
     assert swap(ts.verilog(st)) != ts.verilog(st)
-    pw, sdf = _prelayout(st, tmp_path)
-    pw.write_text(swap(pw.read_text()))
+    pw, sdf = _prelayout(st, tmp_path, swap)
     got = gatesim.array_run(pw, st, sdf, tmp_path / "sim", 4.0)
     assert got["arr2x2"]["errors"] > 0
 

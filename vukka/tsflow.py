@@ -93,8 +93,7 @@ def build(structs, out=None):
     progress(f"ts: {name}: OpenSTA at {', '.join(LIB_CORNERS)} with the routed wires ...")
     sta = {c: tstiming.sta(routed, structs, run / "sta", c, spef=tstiming.corner_spef(blk["spef"], c),
                            sdf=(c == BENCH_CORNER)) for c in LIB_CORNERS}
-    res["timing"] = {c: {"checks": t["checks"], "pulse": t["block"]["pulse"],
-                         "net_violations": t["block"]["violations"]} for c, t in sta.items()}
+    res["timing"] = {c: {"checks": t["checks"], "net_violations": t["block"]["violations"]} for c, t in sta.items()}
     for c, t in sta.items():
         if t["block"]["violations"]:
             P.append(f"{c}: {t['block']['violations']} net(s) past the Liberty's max_transition or max_capacitance:\n"
@@ -106,27 +105,29 @@ def build(structs, out=None):
         if s["kind"] not in ("chain", "array"):
             continue
         n = s["name"]
-        T_lim, by = tstiming.limit(sta[BENCH_CORNER]["checks"], sta[BENCH_CORNER]["block"], n)
-        safe, fast = tstiming.clocks(T_lim)
-        progress(f"ts: {n}: STA limit {T_lim:.4f} ns ({by}); gate-level at {safe} ns and {fast} ns ...")
+        T_lim, by = tstiming.limit(sta[BENCH_CORNER]["checks"], n)
+        T_path, by_path = tstiming.limit(sta[BENCH_CORNER]["checks"], n, paths_only=True)
+        safe, fast = tstiming.clocks(T_lim)[0], tstiming.clocks(T_path)[1]
+        progress(f"ts: {n}: STA limit {T_lim:.4f} ns ({by}), path limit {T_path:.4f} ns ({by_path}); "
+                 f"gate-level at {safe} ns and {fast} ns ...")
         at = {T: tstiming.sta(routed, structs, run / "sta", BENCH_CORNER, period=T,
                               spef=tstiming.corner_spef(blk["spef"], BENCH_CORNER)) for T in (safe, fast)}
         got = {T: bench(structs, s, netlist, sdf, run / "gatesim", T) for T in (safe, fast)}
         ok_safe, ok_fast = judge(s, got[safe], got[fast])
-        path = sta[BENCH_CORNER]["checks"][n].get(by, {})
-        where = f"the {by} path" + (f" {path['start']} -> {path['end']}" if path else "")
-        b = benches[n] = {"limit_ns": T_lim, "set_by": by, "safe_ns": safe, "fast_ns": fast,
+        chk = sta[BENCH_CORNER]["checks"][n]
+        where = lambda c: f"the {c} check {chk[c]['start']} -> {chk[c]['end']}"
+        b = benches[n] = {"limit_ns": T_lim, "set_by": by, "path_limit_ns": T_path, "path_set_by": by_path,
+                          "safe_ns": safe, "fast_ns": fast,
                           "safe": got[safe], "fast": got[fast], "pass_safe": ok_safe, "fail_fast": ok_fast,
-                          "slack_safe": _slack_at(at[safe], n, by) if path else None,
-                          "slack_fast": _slack_at(at[fast], n, by) if path else None,
+                          "slack_safe": _slack_at(at[safe], n, by), "slack_fast": _slack_at(at[fast], n, by_path),
                           "worst_safe": min(p["slack"] for c, p in at[safe]["checks"][n].items() if p["scale"])}
         if not ok_safe:
-            P.append(f"{n}: fails at the safe clock {safe} ns ({_what(s, got[safe])}); {where}: "
+            P.append(f"{n}: fails at the safe clock {safe} ns ({_what(s, got[safe])}); {where(by)}: "
                      f"STA slack {b['slack_safe']:+.4f} ns at that clock (tt)")
         if not ok_fast:
-            P.append(f"{n}: does not fail at the fast clock {fast} ns, {TS['fast_fraction']} x the STA limit "
-                     f"{T_lim:.4f} ns ({_what(s, got[fast])}); {where}: STA slack {b['slack_fast']:+.4f} ns at that "
-                     "clock: the gate-level run misses what the STA times")
+            P.append(f"{n}: does not fail at the fast clock {fast} ns, {TS['fast_fraction']} x the STA's path limit "
+                     f"{T_path:.4f} ns ({_what(s, got[fast])}); {where(by_path)}: STA slack {b['slack_fast']:+.4f} ns "
+                     "at that clock: the gate-level run misses what the STA times")
     rings = [s for s in structs if s["kind"] == "ring"]
     if rings:
         progress(f"ts: {name}: rings ...")

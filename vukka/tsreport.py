@@ -22,8 +22,8 @@ def text(res):
          "the routed wires with the kit's rules of each corner's RC; OpenSTA times the block at "
          f"{', '.join(LIB_CORNERS)} with them. Each bench's clock (period, 50 % duty) comes from the STA "
          f"at {TS['corner']}: its limit is the shortest period at which every check of the structure has "
-         f"slack >= 0; the gate-level run (Icarus, the cell models, the SDF of the routed block) must pass "
-         f"at limit x {1 + TS['margin']:.2f} and must fail at limit x {TS['fast_fraction']:.2f}.", "",
+         f"slack >= 0, its path limit the same for its paths alone; the gate-level run (Icarus, the cell models, the SDF of the routed block) must pass "
+         f"at limit x {1 + TS['margin']:.2f} and must fail at path limit x {TS['fast_fraction']:.2f}.", "",
          "## Block", "",
          "| instances | area (um^2) | router violations | Magic DRC | KLayout DRC | LVS | nets past max_transition or max_capacitance |",
          "|---|---|---|---|---|---|---|",
@@ -37,7 +37,8 @@ def text(res):
     L += [f"| (clock tree, buffers, taps, decaps, fill) | | | {c['cells']} | {c['area_um2']} |", "",
           "## Paths with the routed wires (OpenSTA, ns)", "",
           "Arrival from the clock edge that launches the path at the clock port (the clock tree "
-          "included); slack at the SDC's clock; need = the half period (or period) it needs.", "",
+          "included); slack at the SDC's clock. For pulse width, the arrival column holds the width the "
+          "Liberty requires of the cell's clock pin.", "",
           "| structure | check | path | " + " | ".join(f"{c} arrival | {c} slack" for c in LIB_CORNERS) + " |",
           "|---|---|---|" + "---|---|" * len(LIB_CORNERS)]
     t0 = res["timing"][LIB_CORNERS[0]]["checks"]
@@ -48,18 +49,20 @@ def text(res):
                 q = res["timing"][c]["checks"][n][check]
                 cells += [_f(q["arrival"]), _f(q["slack"])]
             L.append(f"| {n} | {check} | {p['start']} -> {p['end']} | " + " | ".join(cells) + " |")
-    pw = " ".join(f"{c}: {t['pulse']['need']:.4f} ns ({t['pulse']['pin']} {t['pulse']['phase']})"
-                  for c, t in res["timing"].items() if t["pulse"])
-    L += ["", f"Widest min_pulse_width: {pw}." if pw else "No clocked cell.", ""]
+    L.append("")
     if res["benches"]:
         L += [f"## Clocks ({TS['corner']}, gate-level)", "",
-              "| structure | STA limit (ns) | set by | passes at (ns) | STA slack there | fails at (ns) | STA slack there | at the fast clock |",
-              "|---|---|---|---|---|---|---|---|"]
+              "The fast clock is taken below the limit of the structure's paths (the cell models do not act on "
+              "min_pulse_width); the safe one above the limit of all its checks. The slack at each is of the "
+              "check that sets the limit it is taken from.", "",
+              "| structure | STA limit (ns) | set by | path limit (ns) | set by | passes at (ns) | STA slack there | fails at (ns) | STA slack there | at the fast clock |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
         for n, bch in res["benches"].items():
             s = next(x for x in res["structures"] if x["name"] == n)
             fast = f"fail flag {bch['fast']}" if s["kind"] == "chain" else \
                 f"{bch['fast']['errors']} of {bch['fast']['checks']} reads wrong"
-            L.append(f"| {n} | {bch['limit_ns']:.4f} | {bch['set_by']} | {bch['safe_ns']}"
+            L.append(f"| {n} | {bch['limit_ns']:.4f} | {bch['set_by']} | {bch['path_limit_ns']:.4f} | "
+                     f"{bch['path_set_by']} | {bch['safe_ns']}"
                      f"{'' if bch['pass_safe'] else ' (FAILS)'} | {_f(bch['slack_safe'])} | {bch['fast_ns']}"
                      f"{'' if bch['fail_fast'] else ' (PASSES)'} | {_f(bch['slack_fast'])} | {fast} |")
         L.append("")

@@ -13,12 +13,13 @@ A tester sweeps one clock: period T, 50 % duty. The checks that bound it, per st
   outputs (all low before CLK rises: T/2); "address", from the address and reference
   select (set as CLK falls) to the outputs read at the next fall (T);
 - every clocked structure: "launch", the launch flops' Q (taken at CLK's fall) settled at
-  the launch gates before CLK rises (T/2); "pulse width", every clocked cell's
-  min_pulse_width (T/2).
+  the launch gates before CLK rises (T/2); "pulse width", the min_pulse_width of its
+  clocked cells (T/2; the Liberty's bound, which the cell models do not act on).
 One STA run at the SDC's period T0 gives each check's slack s: a check at CLK's fall
 needs T/2 >= T0/2 - s, one at the next rise T >= T0 - s (a latch's slack counts the time
-it may still borrow). The largest need is the structure's limit; its bench passes at
-limit x (1 + TS margin) and must fail at limit x TS fast_fraction (vukka/spec.py TS)."""
+it may still borrow). The largest need is the structure's limit, the largest of its
+paths' its path limit; its bench passes at limit x (1 + TS margin) and must fail at path limit x
+TS fast_fraction (vukka/spec.py TS)."""
 import math
 import re
 from pathlib import Path
@@ -38,7 +39,7 @@ def queries(structs):
         n = s["name"]
         if s["kind"] == "chain":
             q += [(n, "evaluate", HALF, f"report_checks -path_delay max -rise_from [get_clocks clk] "
-                                        f"-to [get_pins {n}_cap/D] -format full_clock_expanded"),
+                                        f"-to [get_pins {n}_cap/D] -format full_clock_expanded -fields {{input_pins}}"),
                   (n, "checker", FULL, f"report_checks -path_delay max -to [get_pins {n}_ff/D]"),
                   (n, "precharge", None, f"report_checks -path_delay min -fall_from [get_pins {ts.last_stage(s)}/CLK] "
                                          f"-to [get_pins {n}_cap/D]")]
@@ -64,7 +65,7 @@ def script(netlist, lib, sdc_file, spef, qs, sdf=None, limits=""):
         L.append(limits)
     for n, check, _, cmd in qs:
         L += [f'puts "== {n} | {check}"', f"{cmd} -digits 4"]
-    L += ['puts "== | pulse width"', "report_check_types -min_pulse_width -digits 4",
+    L += ['puts "== | pulse width"', "report_check_types -min_pulse_width -max_count 1000000 -digits 4",
           'puts "== | limits"', "report_check_types -max_slew -max_capacitance -violators -digits 4",
           'puts "== | worst"', "report_check_types -max_slew -max_capacitance -digits 4", 'puts "== | end"']
     if sdf:
@@ -112,8 +113,8 @@ def parse(out, qs, period):
             if t is None:
                 raise VukkaError(f"OpenSTA's launch path of {n} does not reach a launch gate's Q")
             p.update(arrival=round(t - half, 4), slack=round(half - (t - half), 4), end="launch gate Q")
-        elif check == "precharge":
-            p["arrival"] = round(p["arrival"] - half, 4)       # from CLK's fall
+        elif check in ("precharge", "address"):
+            p["arrival"] = round(p["arrival"] - half, 4)       # launched as CLK falls
         elif check == "readout precharge":
             # launched at CLK's fall: all low before the next rise, half a period later
             p.update(arrival=round(p["arrival"] - half, 4), slack=round(half - (p["arrival"] - half), 4))
@@ -123,18 +124,24 @@ def parse(out, qs, period):
             p["need"] = round(period - p["slack"], 4)
         p["scale"] = scale
         res.setdefault(n, {})[check] = p
+    # min_pulse_width: per structure its clocked cells' pin with the least slack
     pw = re.findall(r"^(\S+) \((low|high)\)\s+([\d.]+)\s+([\d.]+)\s+(-?[\d.]+)", secs.get("| pulse width", ""), re.M)
-    widest = max(pw, key=lambda w: float(w[2])) if pw else None
+    for n in {q[0] for q in qs}:
+        mine = [w for w in pw if w[0].startswith(f"{n}_")]
+        if mine:
+            pin, phase, req, _, slack = min(mine, key=lambda w: float(w[4]))
+            res[n]["pulse width"] = {"start": pin, "end": f"{phase} phase", "arrival": float(req),
+                                     "slack": float(slack), "need": round(half - float(slack), 4),
+                                     "scale": HALF, "pulse": True}
     viol = secs.get("| limits", "")
-    worst = secs.get("| worst", "")
-    return res, {"pulse": {"pin": widest[0], "phase": widest[1], "need": float(widest[2])} if widest else None,
-                 "violations": len(re.findall(r"\(VIOLATED\)", viol)), "violators": viol.strip(),
-                 "worst": worst.strip()}
+    return res, {"violations": len(re.findall(r"\(VIOLATED\)", viol)), "violators": viol.strip(),
+                 "worst": secs.get("| worst", "").strip()}
 
 
-def sta(netlist, structs, wd, corner, spef=None, period=None, sdf=False, limits=""):
-    """OpenSTA on the block at a corner (and the bench clock `period`, default the SDC's);
-    returns {"checks": {structure: {check: path}}, "block": ..., "sdc", "sdf", "text"}."""
+def sta(netlist, structs, wd, corner, spef=None, period=None, sdf=False, limits="", lib=None):
+    """OpenSTA on the block at a corner (and the bench clock `period`, default the SDC's;
+    lib: another Liberty than the corner's, limits: Tcl that tightens the design's limits,
+    for tests of the gates); returns {"checks": {structure: {check: path}}, "block": ..., "sdc", "sdf", "text"}."""
     wd = Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
     ins, outs = ts.ports(structs)
@@ -145,7 +152,7 @@ def sta(netlist, structs, wd, corner, spef=None, period=None, sdf=False, limits=
     sdc_file = sdc.write(BENCH, wd / f"{BENCH}.{tag}.sdc", inputs=ins, outputs=readouts, period=period)
     qs = queries(structs)
     sdf_file = wd / f"{BENCH}.{corner}.sdf" if sdf else None
-    text = script(netlist, liberty.lib_path(corner), sdc_file, spef, qs, sdf_file, limits)
+    text = script(netlist, lib or liberty.lib_path(corner), sdc_file, spef, qs, sdf_file, limits)
     atomic_write(wd / f"{BENCH}.{tag}.sta.tcl", text)
     p = run([tool("sta"), "-no_init", "-no_splash", "-exit"], cwd=wd, stdin=text, split_stderr=True)
     out = p.stdout + p.stderr
@@ -162,13 +169,12 @@ def sta(netlist, structs, wd, corner, spef=None, period=None, sdf=False, limits=
     return {"checks": checks, "block": block, "sdc": sdc_file, "sdf": sdf_file, "text": out, "period": T}
 
 
-def limit(checks, block, structure):
+def limit(checks, structure, paths_only=False):
     """(the shortest period, ns, at which every check of the structure has slack >= 0, the
-    check that sets it)."""
+    check that sets it). paths_only: its paths alone, without min_pulse_width (a Liberty
+    bound that the cell models do not act on: the gate-level run cannot fail on it)."""
     needs = [(2 * p["need"] if p["scale"] == HALF else p["need"], c) for c, p in checks[structure].items()
-             if p["scale"]]
-    if block["pulse"]:
-        needs.append((2 * block["pulse"]["need"], "pulse width"))
+             if p["scale"] and not (paths_only and p.get("pulse"))]
     return max(needs)
 
 
