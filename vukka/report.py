@@ -36,7 +36,7 @@ GATE = [
      [("test_cells", r"foundation|pins_on_grid|width|area|device_types"),
       ("test_model", r"every_cell_has_a_model|ports_match|specify")]),
     ("2. Magic full DRC and the kit's KLayout deck: 0 on each cell between taps and in the abutment array",
-     [("test_cells", r"drc")]),
+     [("test_cells", r"drc|vt_")]),
     ("3. netgen LVS against the hand-written schematic (and schematic = model)",
      [("test_cells", r"lvs"), ("test_model", r"schematic")]),
     ("8. damaged copies and planted faults caught",

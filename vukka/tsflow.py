@@ -119,8 +119,7 @@ def build(structs, out=None):
         b = benches[n] = {"limit_ns": T_lim, "set_by": by, "path_limit_ns": T_path, "path_set_by": by_path,
                           "safe_ns": safe, "fast_ns": fast,
                           "safe": got[safe], "fast": got[fast], "pass_safe": ok_safe, "fail_fast": ok_fast,
-                          "slack_safe": _slack_at(at[safe], n, by), "slack_fast": _slack_at(at[fast], n, by_path),
-                          "worst_safe": min(p["slack"] for c, p in at[safe]["checks"][n].items() if p["scale"])}
+                          "slack_safe": _slack_at(at[safe], n, by), "slack_fast": _slack_at(at[fast], n, by_path)}
         if not ok_safe:
             P.append(f"{n}: fails at the safe clock {safe} ns ({_what(s, got[safe])}); {where(by)}: "
                      f"STA slack {b['slack_safe']:+.4f} ns at that clock (tt)")
