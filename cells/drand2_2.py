@@ -1,11 +1,16 @@
-"""Dual-rail domino AND/NAND (DCVS), drive 2: Y_h = A & B, Y_l = !(A & B)."""
-from vukka.domino import dand2_dual
+"""Dual-rail domino AND/NAND (DCVS), drive 2: Y_h = A & B, Y_l = !(A & B), on one shared
+tree: DYN_Y_h falls through A_h and B_h in series, DYN_Y_l through B_l, or through A_l
+onto the node N between A_h and B_h (B high)."""
+from vukka.dcvs import build as dcvs, branch, FOOT
 
 
 KIND = "dual-rail domino"
 FOOTED = True
 FUNCTION = {"Y": "A & B"}
+TREE = [branch("N", "B_h", FOOT), branch("DYN_Y_l", "B_l", FOOT),
+        branch("DYN_Y_h", "A_h", "N"), branch("DYN_Y_l", "A_l", "N")]
 
 
 def build():
-    return dand2_dual("drand2_2", w_and=1.12, w_or=0.84, w_pre_and=0.42, w_pre_or=0.84, n_inv=1, w_inv_n=0.42, w_inv_p=1.26)
+    return dcvs("drand2_2", TREE, (("DYN_Y_h", "Y_h"), ("DYN_Y_l", "Y_l")), w_eval=1.0, w_pre=0.42, w_keep=0.42,
+                n_inv=1, w_inv_n=0.42, w_inv_p=1.26)

@@ -5,8 +5,8 @@
 // A_l B_l is (!(A ^ B)); each then holds 1 until CLK falls. With valid codes (one rail of a pair high)
 // exactly one of Y_h, Y_l rises. Inputs falling in evaluate do not lower an output.
 // An input x/z in evaluate while an output is still 0: that output is x.
-// Supplies: VPWR VGND are inout ports (functional with power pins, as the other Vukka
-// models), named and ordered as in the CDL subckt; the cell's own taps tie the bodies.
+// Supplies: VPWR VGND VPB VNB are inout ports (functional with power pins, as the
+// other Vukka models), named and ordered as in the CDL subckt.
 // Timing arcs: CLK rise -> output rise, input rise -> output rise, CLK fall -> output fall.
 // Placeholder values.
 `timescale 1ns / 1ps
@@ -18,6 +18,8 @@ module drxor2_2 (
     input wire B_l,
     input wire CLK,
     inout wire VGND,
+    inout wire VNB,
+    inout wire VPB,
     inout wire VPWR,
     output wire Y_h,
     output wire Y_l

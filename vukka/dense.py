@@ -118,6 +118,24 @@ def junction():
     return ("x",)
 
 
+def clocked_offsets(first_w, w_pre, w_inv_n, w_inv_p):
+    """(g_clk, g_inv): from a rail column shared by an output inverter (left) and a
+    clocked pair, footer under precharge (right), to the clocked gates and to the
+    inverter's gates. first_w: the nmos gate beside the column (the footer, or a
+    footless cell's first input). A narrower gate than the column keeps poly.4 from it;
+    the CLK pad (lower channel) and the inverter's pad (upper channel) side by side keep
+    poly.2; the lvt footer and the inverter's nfet keep the Vt markers' spacing."""
+    g_clk = max(_cg_wide() if max(w_inv_n, first_w) > first_w + 1e-9 else _cg(),
+                _cg_wide() if max(w_inv_p, w_pre) > w_pre + 1e-9 else _cg())
+    g_inv = max(_cg_wide() if max(w_inv_n, first_w) > w_inv_n + 1e-9 else _cg(),
+                _cg_wide() if max(w_inv_p, w_pre) > w_inv_p + 1e-9 else _cg())
+    ph = _pad_half()[0]
+    need = max(2 * ph + r("poly.space"), r("poly.width") + r("vt.fet_space"), r("poly.width") + r("vt.sd_space"))
+    if g_clk + g_inv < need - 1e-9:
+        g_clk = snap(need - g_inv)
+    return snap(g_clk), snap(g_inv)
+
+
 class Frame:
     """Positions (x relative to the shared rail column) of one single-rail cell."""
 
@@ -132,19 +150,7 @@ class Frame:
         ph, pv, lh, lv = _pad_half()
         if self.ya + lv + r("licon.poly_diff") > self.nb + 1e-9:
             raise ValueError(f"nmos width {max(w_eval, self.w_foot)} leaves no pad track under the nmos (licon.14)")
-        # the gates beside the shared rail column: the clocked pair on the right, the
-        # inverter on the left; a narrower gate than the column keeps poly.4 from it
-        first_w = self.w_foot if footed else w_eval
-        g_clk = max(_cg_wide() if max(w_inv_n, first_w) > first_w + 1e-9 else _cg(),
-                    _cg_wide() if max(w_inv_p, w_pre) > w_pre + 1e-9 else _cg())
-        g_inv = max(_cg_wide() if max(w_inv_n, first_w) > w_inv_n + 1e-9 else _cg(),
-                    _cg_wide() if max(w_inv_p, w_pre) > w_inv_p + 1e-9 else _cg())
-        # the CLK pad (lower channel) and the inverter's pad (upper channel) side by side
-        # keep poly.2; the lvt footer and the inverter's nfet keep the Vt markers' spacing
-        need = max(2 * ph + r("poly.space"), L0 + r("vt.fet_space"), L0 + r("vt.sd_space"))
-        if g_clk + g_inv < need - 1e-9:
-            g_clk = snap(need - g_inv)
-        self.g_clk, self.g_inv = snap(g_clk), snap(g_inv)
+        self.g_clk, self.g_inv = clocked_offsets(self.w_foot if footed else w_eval, w_pre, w_inv_n, w_inv_p)
         cg = _cg()
         # the inverter, leftwards: Y, and for two fingers a second gate and a rail column
         self.x_y = snap(-self.g_inv - cg)

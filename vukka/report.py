@@ -44,7 +44,8 @@ GATE = [
       ("test_views", r"halved_delay|moved_lef_pin"), ("test_ts", r"catches_swapped|outrun"),
       ("test_anticopy", r"must_catch")]),
     ("4. ngspice on the extracted netlists vs the Verilog models at tt and ss; stated supply test; "
-     "domino behaviours; margins", [("test_sim", r""), ("test_spice", r""), ("test_model", r"")]),
+     "domino behaviours; margins", [("test_sim", r""), ("test_spice", r""), ("test_model", r""),
+                                     ("test_dcvs", r"")]),
     ("6. committed LEF and Liberty equal the regenerated ones; one arc a cell re-simulated within 10 %",
      [("test_views", r"committed_equals|resimulated")]),
     ("5. OpenSTA and Yosys read the Liberty; OpenROAD blocks (every row cell; the test structures) "

@@ -73,6 +73,12 @@ def load_grid(drive_um, lib=LIBERTY, cmax=None):
 # at the bench (vukka sim, tt): its slowest clock arc (evaluate, precharge) and its
 # slowest data arc no more than 5 % slower, its energy per cycle not higher
 REDRAWN = {"arc_ratio_max": 1.05, "energy_ratio_max": 1.0}
+# --- the dual-rail cells redrawn on shared DCVS trees against the same cells before
+# (issue 17; tests/cases/issue17_before.json, vukka/redraw.py): every data and clock arc
+# of the tt Liberty at the bench's input slew and load no more than 10 % slower, and the
+# energy per cycle with the clock input counted (vukka sim at tt: supply energy plus the
+# clock source's C*V^2) at least 30 % lower
+REDRAWN_DCVS = {"arc_ratio_max": 1.10, "energy_ratio_max": 0.70}
 
 # --- vukka sim: the stated bench -------------------------------------------------
 SIM = {
@@ -91,6 +97,11 @@ SIM = {
     "latch_pre": 0.15e-9,
     "latch_step": 10e-12,
     "latch_span": 0.25e-9,
+    # the every-order dual-rail bench (vukka/orders.py): in each evaluate phase the input
+    # pairs' high rails arrive one after another, the first data_lag after CLK rises and
+    # the last at this fraction of the phase (the rest of the phase is the cell's to
+    # evaluate; 1.0 ns of 2 ns: three pairs 0.4 ns apart, two pairs 0.8 ns)
+    "order_spread": 0.5,
     # cells with no logic (tap, fill, decap) get a stated supply test instead:
     "leak_max": 1e-6,      # A: DC current from VPWR at VDD; catches a short or a conducting path
                            # (device leakage is nA: decap_4 draws 2.4 nA at tt, reported as measured)

@@ -1,0 +1,596 @@
+"""Dual-rail domino (DCVS) cells on one shared pull-down tree.
+
+A cell script gives the tree as branches, (upper node, gate, lower node) each, a branch
+into the footer ending at FOOT, and the two rails it discharges; this module finds how
+to lay the tree out as few unbroken diffusion strips as it can, places and wires it:
+
+    pmos  Y_a | inv_a | VPWR | CLK | DYN_a | keeper_a | VPWR | keeper_b | DYN_b | CLK | VPWR | inv_b | Y_b
+    nmos  Y_a | inv_a | VGND | CLK | F1 | tree strips ........................ F2 | CLK | VGND | inv_b | Y_b
+
+The two branches into the footer get a footer each (split footers), each sharing its
+VGND contact with a rail's output inverter, the precharge device over it; the keepers
+(long pfet_01v8_hvt) sit together between the precharge devices. Between the footers
+the tree's strips follow one another: the first starts at F1, the last ends at F2.
+Wiring:
+- DYN_a: the nmos contact of DYN_a nearest the a side and the precharge drain reach the
+  upper channel, where one li1 run joins them to inverter a's gate pad (b mirrored);
+  any other nmos contact of a rail, and every internal node with two contacts, joins on
+  met1 over the nmos, one level per overlapping join.
+- CLK: footer and precharge gates are straight poly lines; a poly bar above the pmos
+  joins the two, with the pad on a track.
+- Inputs: each gate's pad under the nmos or in the lower channel; an input with several
+  gates joins them on li1 under the nmos where nothing lies between, else on met2.
+- Y: the inverter's drains join on met1, which runs over the pmos to the keeper's gate
+  pad; the pin is the nmos drain strap carried down to the pad track.
+No tap inside: the row's tap cells keep every diffusion within latch-up reach.
+"""
+import itertools
+
+from .draw import Cell, devrow, wire_rails, poly_pad, strap_to, m1_via, m1_wire, join_straps_m1, track_clear_of_rail
+from .dense import (_cg, _cg_wide, _pad_half, _strap_span, _gap, _Shapes, _reach, _close, clocked_offsets,
+                    KEEPER_L, STEP, MAX_STEPS)
+from .rules import r, snap
+
+FOOT = "FOOT"
+MAX_ARRANGEMENTS = 4000     # trails enumerated (a count bounds the search)
+PLACED = 200                # arrangements placed, best estimate first
+TRIED = 24                  # placements drawn, narrowest first
+
+
+def branch(upper, gate, lower):
+    """One nfet_01v8_lvt of the tree: channel between two nodes, gated by an input."""
+    return (upper, gate, lower)
+
+
+# ---- arrangement: the tree as strips of diffusion -----------------------------------------
+def _trails_from(edges, start, used, limit):
+    """Every trail (node, gate, node, ...) from start over unused edges, longest first
+    within each branch of the search; at most `limit`."""
+    out = []
+
+    def walk(node, path, used):
+        if len(out) >= limit:
+            return
+        ext = False
+        for k, (a, g, b) in enumerate(edges):
+            if k in used or node not in (a, b):
+                continue
+            nxt = b if node == a else a
+            ext = True
+            walk(nxt, path + [(g, k), nxt], used | {k})
+        if len(path) > 1:
+            out.append((path, used))
+    walk(start, [start], used)
+    return out
+
+
+def _decompose(edges, used, limit):
+    """Ways to cover the unused edges with maximal trails (each from an odd node while
+    there is one); at most `limit` ways."""
+    left = [k for k in range(len(edges)) if k not in used]
+    if not left:
+        return [[]]
+    deg = {}
+    for k in left:
+        for n in (edges[k][0], edges[k][2]):
+            deg[n] = deg.get(n, 0) + 1
+    odd = sorted(n for n, d in deg.items() if d % 2)
+    starts = odd[:1] if odd else sorted(deg)[:1]
+    out = []
+    for s in starts:
+        for path, u in _trails_from(edges, s, used, limit):
+            end = path[-1]
+            if any(k not in u and end in (edges[k][0], edges[k][2]) for k in left):
+                continue                      # maximal trails only: each runs until stuck
+            for rest in _decompose(edges, u, limit):
+                out.append([path] + rest)
+                if len(out) >= limit:
+                    return out
+    return out
+
+
+def arrangements(tree):
+    """Candidate orders of the tree between the footers: lists of strips, each a list
+    [node, (gate, k), node, ...]; the first starts at F1, the last ends at F2."""
+    feet = [i for i, b in enumerate(tree) if b[2] == FOOT]
+    if len(feet) != 2:
+        raise ValueError(f"a DCVS tree has two branches into the footer (split footers), not {len(feet)}")
+    edges = [(a, g, ("F1" if i == feet[0] else "F2") if b == FOOT else b) for i, (a, g, b) in enumerate(tree)]
+    out = []
+    for lp, lu in _trails_from(edges, "F1", frozenset(), MAX_ARRANGEMENTS):
+        if "F2" in lp[2::2]:
+            if len(lu) == len(edges) and lp[-1] == "F2":
+                out.append([lp])
+            continue
+        for rp, ru in _trails_from(edges, "F2", lu, MAX_ARRANGEMENTS):
+            rp = _reverse(rp)
+            for mid in _decompose(edges, ru, 50):
+                for order in itertools.permutations(mid):
+                    for flips in itertools.product((False, True), repeat=len(order)):
+                        out.append([lp] + [_reverse(m) if f else m for m, f in zip(order, flips)] + [rp])
+                        if len(out) >= MAX_ARRANGEMENTS:
+                            return edges, out
+    return edges, out
+
+
+def _reverse(path):
+    return list(reversed(path))
+
+
+# ---- the frame ------------------------------------------------------------------------------
+class Frame:
+    """Positions of one DCVS cell (x from the a side's rail column, VGND under VPWR)."""
+
+    def __init__(self, strips, rails, w_eval, w_pre, w_keep, n_inv, w_inv_n, w_inv_p, sides=None):
+        self.strips, self.rails = strips, rails            # rails: ((dyn_a, y_a), (dyn_b, y_b))
+        self.sides = sides or {}                           # input -> "below" | "above" (else the nearer)
+        self.w_eval, self.w_pre, self.w_keep = w_eval, w_pre, w_keep
+        self.w_inv_n, self.w_inv_p = w_inv_n, w_inv_p
+        if n_inv != 1:
+            raise ValueError("the DCVS frame draws one-finger output inverters")
+        self.ya, self.lo, self.hi = track_clear_of_rail(), r("chan.low"), r("chan.high")
+        ph, pv, lh, lv = _pad_half()
+        if self.ya + lv + r("licon.poly_diff") > snap(r("ndiff.top") - w_eval) + 1e-9:
+            raise ValueError(f"nmos width {w_eval} leaves no pad track under the nmos (licon.14)")
+        self.g_clk, self.g_inv = clocked_offsets(w_eval, w_pre, w_inv_n, w_inv_p)
+        # the pmos between the precharge gates: DYN | keeper | VPWR | keeper | DYN
+        kh, L0, cg = KEEPER_L / 2, r("poly.width"), _cg()
+        d_dyn = _cg_wide() if w_keep > w_pre + 1e-9 else cg
+        k_from_dyn = _cg_wide(KEEPER_L) if w_pre > w_keep + 1e-9 else _cg(KEEPER_L)
+        self.k_off = snap(max(d_dyn + k_from_dyn, L0 / 2 + r("vt.fet_space") + kh))   # CLK gate to keeper
+        self.d_dyn = snap(d_dyn)
+        self.p_span = snap(2 * (self.k_off + _cg(KEEPER_L)))                          # CLK1 to CLK2
+        self.contacts = self._contacts()
+        self.place()
+
+    def _contacts(self):
+        """Strip nodes that take a contact: a strip's ends (but the footer nodes), a rail,
+        and a node met more than once; any other node is uncontacted diffusion between two
+        series gates."""
+        seen = {}
+        for s in self.strips:
+            for i in range(0, len(s), 2):
+                seen[s[i]] = seen.get(s[i], 0) + 1
+        need = set()
+        for si, s in enumerate(self.strips):
+            for i in range(0, len(s), 2):
+                n = s[i]
+                if n in ("F1", "F2"):
+                    continue
+                if i in (0, len(s) - 1) or seen[n] > 1 or n.startswith("DYN"):
+                    need.add((si, i))
+        return need
+
+    def place(self):
+        """x of every nmos item between the footers, left to right, each as close to
+        the one before as its poly, pads and li1 allow; a rail's contact nearest its
+        inverter rises to the upper channel."""
+        (dyn_a, _), (dyn_b, _) = self.rails
+        order = [(si, i) for si, s in enumerate(self.strips) for i in range(0, len(s), 2) if (si, i) in self.contacts]
+        rail_c = {d: [k for k in order if self.strips[k[0]][k[1]] == d] for d in (dyn_a, dyn_b)}
+        if not rail_c[dyn_a] or not rail_c[dyn_b]:
+            raise ValueError("each rail needs a contact in the tree")
+        self.riser = {dyn_a: rail_c[dyn_a][0], dyn_b: rail_c[dyn_b][-1]}
+        if order.index(self.riser[dyn_a]) >= order.index(self.riser[dyn_b]):
+            raise ValueError("the a rail's riser lies right of the b rail's")
+        inputs = {}
+        for s in self.strips:
+            for i in range(1, len(s), 2):
+                inputs.setdefault(s[i][0], []).append(s[i][1])
+        self.multi = {g for g, ks in inputs.items() if len(ks) > 1}
+        cg, L0 = _cg(), r("poly.width")
+        series = snap(L0 + r("poly.space"))
+        self.clk1 = self.g_clk
+        shapes = _Shapes()
+        shapes.add(self._clk_shapes(self.clk1) + self._vgnd_shapes(0.0))
+        self.items = []                    # (kind, net, x, extra): "c" contacts, "g" gates, "b" breaks
+        x_prev, prev = self.clk1, "g"
+        for si, s in enumerate(self.strips):
+            if si:
+                self.items.append(("b", None, None, None))
+                prev = "b"
+            for i, it in enumerate(s):
+                if i % 2 == 0:
+                    node = it
+                    if (si, i) not in self.contacts:
+                        continue
+                    up = self.riser.get(node) == (si, i)
+                    if prev == "b":
+                        d = snap(2 * (r("licon.size") / 2 + r("licon.diff_enc")) + r("diff.space"))
+                        x_prev = self.items[-2][2]
+                    else:
+                        d = cg
+                    x = snap(x_prev + d)
+                    for _ in range(MAX_STEPS):
+                        sh = self._contact_shapes(node, up, x)
+                        if shapes.clear_of(sh):
+                            break
+                        x = snap(x + STEP)
+                    else:
+                        raise ValueError(f"no room for contact {node} within {MAX_STEPS} steps")
+                    shapes.add(sh)
+                    self.items.append(("c", node, x, up))
+                    x_prev, prev = x, "c"
+                else:
+                    g = it[0]
+                    d = cg if prev == "c" else series
+                    best = None
+                    side = self.sides.get(g)
+                    for pad in (side,) if side else ("below", "above"):
+                        x = snap(x_prev + d)
+                        for _ in range(MAX_STEPS):
+                            sh = self._gate_shapes(g, pad, x)
+                            if shapes.clear_of(sh):
+                                break
+                            x = snap(x + STEP)
+                        else:
+                            continue
+                        if best is None or x < best[0] - 1e-9:
+                            best = (x, pad, sh)
+                    if best is None:
+                        raise ValueError(f"no room for gate {g} within {MAX_STEPS} steps")
+                    shapes.add(best[2])
+                    self.items.append(("g", g, best[0], best[1]))
+                    x_prev, prev = best[0], "g"
+        # the last strip ends at F2 (a junction): the second footer a series step on,
+        # at least the pmos span from the first; slack moves the last strip right when a
+        # break lies before it, else it lengthens the F2 junction
+        clk2 = snap(max(x_prev + series, self.clk1 + self.p_span))
+        slack = snap(clk2 - (x_prev + series))
+        kb = max((k for k, it in enumerate(self.items) if it[0] == "b"), default=None)
+        if slack > 1e-9 and kb is not None:
+            moved = self.items[:kb + 1] + [(k, n, snap(x + slack), e) for k, n, x, e in self.items[kb + 1:]]
+            sh = self._shapes_of(moved)
+            if sh is not None:
+                self.items, shapes = moved, sh
+        for _ in range(MAX_STEPS):
+            sh = self._clk_shapes(clk2) + self._vgnd_shapes(snap(clk2 + self.g_clk))
+            if shapes.clear_of(sh):
+                break
+            clk2 = snap(clk2 + STEP)
+        else:
+            raise ValueError(f"no room for the second footer within {MAX_STEPS} steps")
+        self.clk2 = clk2
+        # the b side: VGND column, inverter, Y
+        self.x_vb = snap(self.clk2 + self.g_clk)
+        self.x_inv_b = snap(self.x_vb + self.g_inv)
+        self.x_yb = snap(self.x_inv_b + cg)
+        self.x_inv_a = -self.g_inv
+        self.x_ya = snap(-self.g_inv - cg)
+        # the pmos between the precharge gates
+        self.x_dpa = snap(self.clk1 + self.d_dyn)
+        self.x_ka = snap(self.clk1 + self.k_off)
+        self.x_vc = snap((self.clk1 + self.clk2) / 2)
+        self.x_kb = snap(self.clk2 - self.k_off)
+        self.x_dpb = snap(self.clk2 - self.d_dyn)
+
+    # shapes an item puts beside its neighbours
+    def _gate_shapes(self, net, pad, x):
+        L0 = r("poly.width")
+        ph, pv, lh, lv = _pad_half()
+        ec = r("poly.endcap")
+        y0, y1 = snap(r("ndiff.top") - self.w_eval) - ec, r("ndiff.top") + ec
+        out = []
+        if pad == "below":
+            y0 = self.ya - pv
+            out += [("poly", net, (x - ph, self.ya - pv, x + ph, self.ya + pv)),
+                    ("li", net, (x - lh, self.ya - lv, x + lh, self.ya + lv))]
+        else:
+            y1 = self.lo + pv
+            out += [("poly", net, (x - ph, self.lo - pv, x + ph, self.lo + pv)),
+                    ("li", net, (x - lh, self.lo - lv, x + lh, self.lo + lv))]
+        out.append(("poly", net, (x - L0 / 2, y0, x + L0 / 2, y1)))
+        return out
+
+    def _contact_shapes(self, net, up, x):
+        h = r("li.width") / 2
+        s0, s1 = _strap_span("n", self.w_eval)
+        if up:
+            s1 = self.hi + h
+        return [("li", net, (x - h, s0, x + h, s1))]
+
+    def _shapes_of(self, items):
+        """The shapes of the footers and items, or None if two come too close."""
+        shapes = _Shapes()
+        shapes.add(self._clk_shapes(self.clk1) + self._vgnd_shapes(0.0))
+        for k, n, x, e in items:
+            if k == "b":
+                continue
+            sh = self._contact_shapes(n, e, x) if k == "c" else self._gate_shapes(n, e, x)
+            if not shapes.clear_of(sh):
+                return None
+            shapes.add(sh)
+        return shapes
+
+    def _vgnd_shapes(self, x):
+        """A VGND column's strap, down to the rail."""
+        h = r("li.width") / 2
+        return [("li", "VGND", (x - h, 0.0, x + h, _strap_span("n", self.w_eval)[1]))]
+
+    def _clk_shapes(self, x):
+        """The first footer: its line runs up through both channels."""
+        L0 = r("poly.width")
+        return [("poly", "CLK", (x - L0 / 2, snap(r("ndiff.top") - self.w_eval) - r("poly.endcap"),
+                                 x + L0 / 2, r("pdiff.bottom")))]
+
+    def joins(self):
+        """Nets joined on met1 over the nmos: [(net, [x of each contact])]: an internal
+        node met more than once, a rail's contacts besides its riser."""
+        cs = {}
+        for k, n, x, e in self.items:
+            if k == "c":
+                cs.setdefault(n, []).append(x)
+        return [(n, xs) for n, xs in sorted(cs.items()) if len(xs) > 1]
+
+    def input_joins(self):
+        """How each input with several gates joins them: {net: "li" | "bar"}; ValueError
+        when one cannot (li1 along its pads' track blocked by another net's pad or a
+        riser, and the one poly bar level under the pads taken or its pads above)."""
+        ph, pv, lh, lv = _pad_half()
+        h = r("li.width") / 2
+        pads = {}
+        for k, n, x, e in self.items:
+            if k == "g":
+                pads.setdefault(n, []).append((x, e))
+        risers = [x for k, n, x, e in self.items if k == "c" and e]
+        out, bars = {}, []
+        for n in sorted(pads, key=lambda n: (min(p[0] for p in pads[n]), n)):
+            ps = pads[n]
+            if len(ps) < 2:
+                continue
+            side = {e for _, e in ps}
+            if len(side) > 1:
+                raise ValueError(f"the gates of {n} have pads on both sides of the nmos")
+            side = side.pop()
+            x0, x1 = min(x for x, _ in ps), max(x for x, _ in ps)
+            lim = lambda x, w: x0 - lh - r("li.space") - w < x < x1 + lh + r("li.space") + w
+            block = [x for m, qs in pads.items() if m != n for x, e in qs if e == side and lim(x, lh)]
+            if side == "above":
+                block += [x for x in risers if lim(x, h)]
+            if not block:
+                out[n] = "li"
+            elif side == "below" and all(x0 - b1 >= r("poly.space") + r("poly.width") - 1e-9 or
+                                         b0 - x1 >= r("poly.space") + r("poly.width") - 1e-9 for b0, b1 in bars):
+                out[n] = "bar"
+                bars.append((x0, x1))
+            else:
+                raise ValueError(f"no way to join the gates of {n}: li1 blocked, the poly bar level taken")
+        return out
+
+    def nmos_items(self):
+        """devrow items of the nmos row, from Y_a to Y_b."""
+        L0 = r("poly.width")
+        (dyn_a, y_a), (dyn_b, y_b) = self.rails
+        its = [("c", y_a, self.x_ya), ("g", dyn_a, self.x_inv_a, self.w_inv_n, L0, "nfet"), ("c", "VGND", 0.0),
+               ("g", "CLK", self.clk1, self.w_eval, L0, "nfet_lvt")]
+        for k, n, x, e in self.items:
+            if k == "b":
+                its.append(("b",))
+            elif k == "c":
+                its.append(("c", n, x))
+            else:
+                its.append(("g", n, x, self.w_eval, L0, "nfet_lvt"))
+        its += [("g", "CLK", self.clk2, self.w_eval, L0, "nfet_lvt"), ("c", "VGND", self.x_vb),
+                ("g", dyn_b, self.x_inv_b, self.w_inv_n, L0, "nfet"), ("c", y_b, self.x_yb)]
+        return its
+
+    def pmos_items(self):
+        L0 = r("poly.width")
+        (dyn_a, y_a), (dyn_b, y_b) = self.rails
+        return [("c", y_a, self.x_ya), ("g", dyn_a, self.x_inv_a, self.w_inv_p, L0, "pfet"), ("c", "VPWR", 0.0),
+                ("g", "CLK", self.clk1, self.w_pre, L0, "pfet"), ("c", dyn_a, self.x_dpa),
+                ("g", y_a, self.x_ka, self.w_keep, KEEPER_L, "pfet_hvt"), ("c", "VPWR", self.x_vc),
+                ("g", y_b, self.x_kb, self.w_keep, KEEPER_L, "pfet_hvt"), ("c", dyn_b, self.x_dpb),
+                ("g", "CLK", self.clk2, self.w_pre, L0, "pfet"), ("c", "VPWR", self.x_vb),
+                ("g", dyn_b, self.x_inv_b, self.w_inv_p, L0, "pfet"), ("c", y_b, self.x_yb)]
+
+
+# ---- wiring -----------------------------------------------------------------------------
+def _levels(f, joins):
+    """met1 levels over the nmos for joins [(net, [x, ...])]: the first level just under
+    the straps' tops, each further one a landing lower; {net: y} or ValueError."""
+    hs = r("mcon.size") / 2
+    s0, s1 = _strap_span("n", f.w_eval)
+    land = 2 * (hs + r("m1.mcon_enc1")) + r("m1.space")
+    ys = []
+    # the first level keeps a met1 landing on a lower-channel pad clear (its pin's)
+    y = snap(min(s1 - hs, f.lo - land))
+    for _ in range(8):                      # a count: the straps hold few levels
+        if y - hs < s0 - 1e-9:
+            break
+        ys.append(y)
+        y = snap(y - land)
+    half = hs + r("m1.mcon_enc")
+    used = {y: [] for y in ys}
+    out = {}
+    for net, xs in sorted(joins, key=lambda j: (min(j[1]), j[0])):
+        a, b = min(xs) - half, max(xs) + half
+        for y in ys:
+            if all(a - q1 >= r("m1.space") - 1e-9 or q0 - b >= r("m1.space") - 1e-9 for q0, q1 in used[y]):
+                used[y].append((a, b))
+                out[net] = y
+                break
+        else:
+            raise ValueError(f"no met1 level over the nmos for {net} among {len(ys)}")
+    return out
+
+
+def build(name, tree, rails, w_eval, w_pre, w_keep, n_inv, w_inv_n, w_inv_p):
+    """A DCVS cell: tree = [branch(...)], rails = ((dyn_a, y_a), (dyn_b, y_b)) (either
+    order is tried: a on the left). Every arrangement of the tree, rail order and side of
+    the pads of each input with several gates is placed; the narrowest whose joins work
+    are drawn in turn until one draws."""
+    edges, cands = arrangements(tree)
+    cands = sorted(cands, key=_estimate)[:PLACED]
+    frames, why = [], []
+    for strips in cands:
+        multi = sorted({g for s in strips for g, _ in s[1::2]
+                        if sum(1 for t in strips for h, _ in t[1::2] if h == g) > 1})
+        for rs in (rails, rails[::-1]):
+            for sides in itertools.product(("below", "above"), repeat=len(multi)):
+                try:
+                    f = Frame(strips, rs, w_eval, w_pre, w_keep, n_inv, w_inv_n, w_inv_p, dict(zip(multi, sides)))
+                    f.input_joins()
+                    _levels(f, f.joins())
+                except ValueError as e:
+                    why.append(str(e))
+                    continue
+                frames.append((snap(f.x_yb - f.x_ya), len(frames), f))
+    frames.sort(key=lambda t: t[:2])
+    for _, _, f in frames[:TRIED]:
+        try:
+            return _build(name, f)
+        except ValueError as e:
+            why.append(str(e))
+    raise ValueError(f"{name}: no arrangement of the tree draws: {sorted(set(why))[:6]}")
+
+
+def _estimate(strips):
+    """Rough nmos length of an arrangement (gates, breaks), for the order of the search."""
+    return (sum(len(s) // 2 for s in strips) + 1.3 * (len(strips) - 1), len(strips))
+
+
+def _build(name, f):
+    diff_edge = snap(r("licon.size") / 2 + r("licon.diff_enc") + r("diff.space") / 2)
+    span = f.x_yb - f.x_ya + 2 * diff_edge
+    sites = int(span / r("site.width") - 1e-9) + 1
+    for _ in range(3):                      # a count: a site more when no margin suits
+        room = snap(sites * r("site.width") - span)
+        for k in range(int(room / STEP + 1e-9) + 1):
+            m = snap(diff_edge + k * STEP)
+            c = _draw(name, f, sites, snap(m - f.x_ya))
+            if c is not None:
+                return c
+        sites += 1
+    raise ValueError(f"{name}: no left margin lets pin {getattr(f, 'unreached', '?')} reach a site/track crossing")
+
+
+def _draw(name, f, sites, X):
+    c = Cell(name, sites)
+    c.frame()
+    L0 = r("poly.width")
+    hs = r("mcon.size") / 2
+    ph, pv, lh, lv = _pad_half()
+    (dyn_a, y_a), (dyn_b, y_b) = f.rails
+    nrow = devrow(c, "n", X, f.nmos_items())
+    prow = devrow(c, "p", X, f.pmos_items())
+    wire_rails(c, nrow)
+    wire_rails(c, prow)
+    for x, net, st in nrow["contacts"] + prow["contacts"]:
+        c.li(*st, net)
+    lo, hi, ya = f.lo, f.hi, f.ya
+    m1 = []                                  # (net, box) of met1 drawn here
+    ax = lambda x: snap(X + x)
+    # inverters: gates straight through, the pad in the upper channel
+    for dyn, xi in ((dyn_a, f.x_inv_a), (dyn_b, f.x_inv_b)):
+        gn = [g for g in nrow["gates"] if g[1] == dyn and abs(g[0] - ax(xi)) < 1e-6][0]
+        gp = [g for g in prow["gates"] if g[1] == dyn and abs(g[0] - ax(xi)) < 1e-6][0]
+        c.box("poly", gn[0] - L0 / 2, gn[3][1], gn[0] + L0 / 2, gp[3][0])
+        poly_pad(c, ax(xi), hi, dyn)
+    # DYN: riser and precharge drain to the upper channel, one li1 run to the pad
+    ncont = {}
+    for x, net, s in nrow["contacts"]:
+        ncont.setdefault(net, []).append((x, s))
+    pcont = {}
+    for x, net, s in prow["contacts"]:
+        pcont.setdefault(net, []).append((x, s))
+    runs = []
+    for dyn, xi in ((dyn_a, f.x_inv_a), (dyn_b, f.x_inv_b)):
+        rk = [x for k, n, x, up in f.items if k == "c" and n == dyn and up][0]
+        rs = [(x, s) for x, s in ncont[dyn] if abs(x - ax(rk)) < 1e-6][0]
+        strap_to(c, rs[1], hi, dyn)
+        xs = [ax(xi), rs[0]]
+        for x, s in pcont[dyn]:
+            strap_to(c, s, hi, dyn)
+            xs.append(x)
+        runs.append((min(xs), max(xs)))
+        c.li_wire(min(xs), hi, max(xs), hi, dyn)
+        c.text("li1.label", dyn, snap((min(xs) + max(xs)) / 2), hi)
+    joins = [(n, [ax(x) for x in xs]) for n, xs in f.joins()]
+    lv_y = _levels(f, joins)
+    for net, xs in joins:
+        y = lv_y[net]
+        for x in xs:
+            m1.append((net, m1_via(c, x, y)))
+        m1.append((net, m1_wire(c, min(xs), y, max(xs), y)))
+    # CLK: footer and precharge lines, joined by a bar above the pmos, the pad on it
+    nclk = sorted(g for g in nrow["gates"] if g[1] == "CLK")
+    pclk = sorted(g for g in prow["gates"] if g[1] == "CLK")
+    ykp = snap(r("pdiff.bottom") + f.w_keep + r("licon.poly_pdiff") + hs)        # keeper pads
+    bar_min = max(ykp + pv + r("poly.space") + L0 / 2,
+                  r("pdiff.bottom") + f.w_pre + r("poly.space_diff") + L0 / 2)
+    tp = r("track.pitch")
+    yb = snap(r("pin.y0") + tp * max(0, -(-(bar_min - r("pin.y0") - 1e-9) // tp)))
+    for gn, gp in zip(nclk, pclk):
+        c.box("poly", gn[0] - L0 / 2, gn[3][1], gn[0] + L0 / 2, gp[3][0])
+        c.poly_wire(gp[0], gp[3][1], gp[0], yb)
+    c.poly_wire(pclk[0][0], yb, pclk[-1][0], yb)
+    pins = {"CLK": [poly_pad(c, pcont[dyn_a][0][0], yb, "CLK")]}
+    # inputs: pads, then joins
+    ng_at = {round(g[0], 3): g for g in nrow["gates"]}
+    pads = {}
+    for k, n, x, pad in f.items:
+        if k != "g":
+            continue
+        g = ng_at[round(ax(x), 3)]
+        if pad == "below":
+            c.poly_wire(g[0], g[3][0], g[0], ya)
+            pads.setdefault(n, []).append(("below", g[0], poly_pad(c, g[0], ya, n)))
+        else:
+            c.poly_wire(g[0], g[3][1], g[0], lo)
+            pads.setdefault(n, []).append(("above", g[0], poly_pad(c, g[0], lo, n)))
+    # an input with several gates joins them on li1 along its pads' track, where no other
+    # net's li1 lies between, else on a poly bar under the pads (one level: bars of
+    # different inputs keep poly.2 along it)
+    ybar = snap(ya - pv - r("poly.space") - L0 / 2)
+    how = f.input_joins()
+    for n, ps in pads.items():
+        pins[n] = [p[2] for p in ps]          # any of them may carry the pin
+        if n not in how:
+            continue
+        x0, x1 = min(p[1] for p in ps), max(p[1] for p in ps)
+        if how[n] == "li":
+            yt = ya if ps[0][0] == "below" else lo
+            c.li(x0 - lh, yt - lv, x1 + lh, yt + lv, n)
+        else:
+            for x in (p[1] for p in ps):
+                c.poly_wire(x, ya, x, ybar)
+            c.poly_wire(x0, ybar, x1, ybar)
+    # Y: drains on met1, over the pmos to the keeper's pad; the pin carried down
+    for y, xk in ((y_a, f.x_ka), (y_b, f.x_kb)):
+        yn = [s for x, s in ncont[y]][0]
+        yp = [s for x, s in pcont[y]][0]
+        xy = [x for x, s in ncont[y]][0]
+        join_straps_m1(c, xy, yn, yp, y)
+        kg = [g for g in prow["gates"] if g[1] == y][0]
+        c.box("poly", kg[0] - ph, kg[3][1], kg[0] + ph, ykp)
+        poly_pad(c, kg[0], ykp, y)
+        m1.append((y, m1_via(c, kg[0], ykp)))
+        if yp[3] < ykp + hs - 1e-9:
+            c.li(yp[0], yp[1], yp[2], snap(ykp + hs + r("li.enc1")), y)
+        m1.append((y, m1_via(c, xy, ykp)))
+        m1.append((y, m1_wire(c, xy, snap(yp[1] + hs), xy, ykp)))
+        m1.append((y, m1_wire(c, xy, ykp, kg[0], ykp)))
+        m1.append((y, m1_wire(c, xy, snap(yn[3] - hs), xy, snap(yp[1] + hs))))
+        pins[y] = [c.li(yn[0], snap(ya - r("li.width") / 2), yn[2], yn[3], y)]
+    _close(c, "npc", "npc.space")
+    _close(c, "lvtn", "vt.space")
+    _close(c, "hvtp", "vt.space")
+    edge = r("li.space") / 2
+    for net, boxes in pins.items():
+        ok = False
+        for i, b in enumerate(boxes):
+            ext = _reach(c, b, net, m1, edge)
+            if ext is not None:
+                if ext != b:
+                    c.li(*ext, net)
+                boxes[i] = ext
+                ok = True
+                break
+        if not ok:
+            f.unreached = net
+            return None
+    for net, boxes in pins.items():
+        for b in boxes:
+            c.pin(net, b)
+    return c

@@ -171,6 +171,8 @@ the clocks, the ring periods, wall time and peak memory) are in reports/ts.md.
     vukka/status.py     vukka status: the rows the last test run did not prove; vukka/release.py
     vukka/sim.py        vukka sim; vukka/margin.py: vukka margin; vukka/bounds.py: the keeper's
                         slow-down, the precharge time and the footed hold (one ngspice session)
+    vukka/redraw.py     a redrawn cell against its figures before (issue 17: every tt Liberty arc
+                        at the bench point, energy with the clock's C*V^2; tests/cases/issue17_before.json)
     vukka/compare.py    the comparison with the kit's cells
     vukka/characterize.py, liberty.py, lef.py, datasheet.py   the views (lib/, docs/)
     vukka/pnr.py, flow/pnr.tcl   OpenROAD place and route, GDS merge, block DRC and LVS
