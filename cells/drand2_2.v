@@ -1,9 +1,10 @@
 // drand2_2: dual-rail (DCVS) domino AND/NAND, drive 2.
 // Pins: A_h/A_l, B_h/B_l dual-rail inputs (data), CLK input (clock), Y_h/Y_l dual-rail output.
 // Precharge (CLK = 0): Y_h = Y_l = 0.
-// Evaluate (CLK = 1): Y_h rises when A_h and B_h are 1 (A & B), Y_l when A_l or B_l is 1
-// (!(A & B)); each then holds 1 until CLK falls. With valid codes (one rail of a pair high)
-// exactly one of Y_h, Y_l rises. Inputs falling in evaluate do not lower an output.
+// Evaluate (CLK = 1): Y_h rises when A_h and B_h are 1 (A & B), Y_l when B_l is 1, or A_l
+// once B has arrived on B_h (!(A & B): the rails share one tree, A_l discharges Y_l's node
+// through B_h's); each then holds 1 until CLK falls. With valid codes (one rail of a pair
+// high) exactly one of Y_h, Y_l rises. Inputs falling in evaluate do not lower an output.
 // An input x/z in evaluate while an output is still 0: that output is x.
 // Supplies: VPWR VGND VPB VNB are inout ports (functional with power pins, as the
 // other Vukka models), named and ordered as in the CDL subckt.
@@ -36,7 +37,7 @@ module drand2_2 (
         else begin
             if (A_h === 1'b1 && B_h === 1'b1) yh = 1'b1;
             else if (!ok && yh !== 1'b1) yh = 1'bx;
-            if (A_l === 1'b1 || B_l === 1'b1) yl = 1'b1;
+            if (B_l === 1'b1 || (A_l === 1'b1 && B_h === 1'b1)) yl = 1'b1;
             else if (!ok && yl !== 1'b1) yl = 1'bx;
         end
 

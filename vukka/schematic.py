@@ -46,7 +46,7 @@ def inner(cell):
 def paths(cell, dyn):
     """Pull-down paths of a dynamic node: the gate nets (CLK left out) of each chain of
     nfet channels from it to VGND, through the dynamic nodes of a multiple-output chain
-    too; minimal sets, sorted."""
+    too; minimal sets, sorted. Paths needing both rails of a dual-rail input are left out."""
     nf = [(d, g, s) for _, d, g, s, b, m, p in devices(cell) if "nfet" in m]
     found = set()
 
@@ -58,6 +58,9 @@ def paths(cell, dyn):
             if k not in seen and node in (d, s):
                 walk(s if node == d else d, seen | {k}, gates | {g})
     walk(dyn, frozenset(), frozenset())
+    # a path through another rail of a shared (DCVS) tree that needs both rails of one
+    # input pair high never conducts under a valid code
+    found = {p for p in found if not any(g.endswith("_h") and g[:-2] + "_l" in p for g in p)}
     return tuple(sorted((p for p in found if not any(q < p for q in found)), key=lambda p: (len(p), sorted(p))))
 
 
