@@ -12,5 +12,5 @@ TREE = [branch("N", "B_h", FOOT), branch("DYN_Y_l", "B_l", FOOT),
 
 
 def build():
-    return dcvs("drand2_2", TREE, (("DYN_Y_h", "Y_h"), ("DYN_Y_l", "Y_l")), w_eval=1.0, w_pre=0.42, w_keep=0.42,
+    return dcvs("drand2_2", TREE, (("DYN_Y_h", "Y_h"), ("DYN_Y_l", "Y_l")), w_eval=1.0, w_pre=0.66, w_keep=0.42,
                 n_inv=1, w_inv_n=0.42, w_inv_p=1.26)
