@@ -6,8 +6,8 @@
 // when it is 0; each then holds 1 until CLK falls. With valid codes exactly one rail
 // rises. Inputs falling in evaluate do not lower an output.
 // An input x/z in evaluate while an output is still 0: that output is x.
-// Supplies: VPWR VGND are inout ports (functional with power pins, as the other Vukka
-// models), named and ordered as in the CDL subckt; the cell's own taps tie the bodies.
+// Supplies: VPWR VGND VPB VNB are inout ports (functional with power pins, as the
+// other Vukka models), named and ordered as in the CDL subckt.
 // Timing arcs: CLK rise -> output rise, input rise -> output rise, CLK fall -> output fall.
 // Placeholder values.
 `timescale 1ns / 1ps
@@ -21,6 +21,8 @@ module drxor3_2 (
     input wire C_l,
     input wire CLK,
     inout wire VGND,
+    inout wire VNB,
+    inout wire VPB,
     inout wire VPWR,
     output wire S_h,
     output wire S_l

@@ -24,6 +24,7 @@ Wiring:
   pad; the pin is the nmos drain strap carried down to the pad track.
 No tap inside: the row's tap cells keep every diffusion within latch-up reach.
 """
+import functools
 import itertools
 
 from .draw import Cell, devrow, wire_rails, poly_pad, strap_to, m1_via, m1_wire, join_straps_m1, track_clear_of_rail
@@ -33,7 +34,7 @@ from .rules import r, snap
 
 FOOT = "FOOT"
 MAX_ARRANGEMENTS = 4000     # trails enumerated (a count bounds the search)
-PLACED = 200                # arrangements placed, best estimate first
+PLACED = 800                # arrangements placed, best estimate first
 TRIED = 24                  # placements drawn, narrowest first
 
 
@@ -334,6 +335,12 @@ class Frame:
                 pads.setdefault(n, []).append((x, e))
         risers = [x for k, n, x, e in self.items if k == "c" and e]
         out, bars = {}, []
+        tp = r("track.pitch")
+        # met2 tracks: on the pads under the nmos and one up; over the channels from the
+        # pads in the lower channel (the upper channel and one up)
+        tracks = {"below": [self.ya, snap(self.ya + tp)], "above": [self.hi, snap(self.hi + tp)]}
+        e2 = r("via.size") / 2 + r("m2.via_enc1")
+        used = {t: [] for ts in tracks.values() for t in ts}
         for n in sorted(pads, key=lambda n: (min(p[0] for p in pads[n]), n)):
             ps = pads[n]
             if len(ps) < 2:
@@ -354,7 +361,14 @@ class Frame:
                 out[n] = "bar"
                 bars.append((x0, x1))
             else:
-                raise ValueError(f"no way to join the gates of {n}: li1 blocked, the poly bar level taken")
+                a, b = x0 - e2, x1 + e2
+                t = next((t for t in tracks[side] if all(a - q1 >= r("m2.space") - 1e-9 or q0 - b >= r("m2.space") - 1e-9
+                                                         for q0, q1 in used[t])), None)
+                if t is None:
+                    raise ValueError(f"no way to join the gates of {n}: li1 blocked, the poly bar level and "
+                                     "the met2 tracks taken")
+                used[t].append((a, b))
+                out[n] = ("m2", t)
         return out
 
     def nmos_items(self):
@@ -386,9 +400,17 @@ class Frame:
 
 
 # ---- wiring -----------------------------------------------------------------------------
+def _via_half():
+    """Half sizes (x, y) of the met1 landing that a via stacked on an mcon needs."""
+    hv = r("via.size") / 2
+    return hv + r("m1.via_enc"), hv + r("m1.via_enc1")
+
+
 def _levels(f, joins):
-    """met1 levels over the nmos for joins [(net, [x, ...])]: the first level just under
-    the straps' tops, each further one a landing lower; {net: y} or ValueError."""
+    """Levels over the nmos for joins [(net, [x, ...])]: the first just under the straps'
+    tops, each further one a landing lower. A join runs on met1 at a level, or on met2
+    (a via on each contact's mcon) where the level's met1 is taken: landings keep
+    m1.space from other nets' runs and landings. {net: (y, "met1" | "met2")} or ValueError."""
     hs = r("mcon.size") / 2
     s0, s1 = _strap_span("n", f.w_eval)
     land = 2 * (hs + r("m1.mcon_enc1")) + r("m1.space")
@@ -401,48 +423,75 @@ def _levels(f, joins):
         ys.append(y)
         y = snap(y - land)
     half = hs + r("m1.mcon_enc")
-    used = {y: [] for y in ys}
+    vx = _via_half()[0]
+    e2 = r("via.size") / 2 + r("m2.via_enc1")
+    sp1, sp2 = r("m1.space"), r("m2.space")
+    apart = lambda a, b, sp: all(a0 - b1 >= sp - 1e-9 or b0 - a1 >= sp - 1e-9 for a0, a1 in a for b0, b1 in b)
+    runs1 = {y: [] for y in ys}             # met1 runs (with their landings)
+    lands = {y: [] for y in ys}             # met1 landings of met2 joins
+    runs2 = {y: [] for y in ys}
     out = {}
     for net, xs in sorted(joins, key=lambda j: (min(j[1]), j[0])):
-        a, b = min(xs) - half, max(xs) + half
-        for y in ys:
-            if all(a - q1 >= r("m1.space") - 1e-9 or q0 - b >= r("m1.space") - 1e-9 for q0, q1 in used[y]):
-                used[y].append((a, b))
-                out[net] = y
-                break
+        run = [(min(xs) - half, max(xs) + half)]
+        pts = [(x - vx, x + vx) for x in xs]
+        for y, layer in [(y, "met1") for y in ys] + [(y, "met2") for y in ys]:
+            if layer == "met1" and apart(run, runs1[y], sp1) and apart(run, lands[y], sp1):
+                runs1[y] += run
+            elif layer == "met2" and apart(pts, runs1[y], sp1) and apart(pts, lands[y], sp1) and \
+                    apart([(min(xs) - e2, max(xs) + e2)], runs2[y], sp2):
+                lands[y] += pts
+                runs2[y].append((min(xs) - e2, max(xs) + e2))
+            else:
+                continue
+            out[net] = (y, layer)
+            break
         else:
-            raise ValueError(f"no met1 level over the nmos for {net} among {len(ys)}")
+            raise ValueError(f"no level over the nmos for {net} among {len(ys)} (met1, met2)")
     return out
 
 
 def build(name, tree, rails, w_eval, w_pre, w_keep, n_inv, w_inv_n, w_inv_p):
     """A DCVS cell: tree = [branch(...)], rails = ((dyn_a, y_a), (dyn_b, y_b)) (either
-    order is tried: a on the left). Every arrangement of the tree, rail order and side of
-    the pads of each input with several gates is placed; the narrowest whose joins work
-    are drawn in turn until one draws."""
-    edges, cands = arrangements(tree)
-    cands = sorted(cands, key=_estimate)[:PLACED]
-    frames, why = [], []
-    for strips in cands:
-        multi = sorted({g for s in strips for g, _ in s[1::2]
-                        if sum(1 for t in strips for h, _ in t[1::2] if h == g) > 1})
-        for rs in (rails, rails[::-1]):
-            for sides in itertools.product(("below", "above"), repeat=len(multi)):
-                try:
-                    f = Frame(strips, rs, w_eval, w_pre, w_keep, n_inv, w_inv_n, w_inv_p, dict(zip(multi, sides)))
-                    f.input_joins()
-                    _levels(f, f.joins())
-                except ValueError as e:
-                    why.append(str(e))
-                    continue
-                frames.append((snap(f.x_yb - f.x_ya), len(frames), f))
-    frames.sort(key=lambda t: t[:2])
-    for _, _, f in frames[:TRIED]:
+    order is tried: a on the left). Arrangements of the tree (fewest strips first), rail
+    orders and the side of the pads of each input with several gates are placed; the
+    narrowest whose joins work are drawn in turn until one draws."""
+    sizes = (w_eval, w_pre, w_keep, n_inv, w_inv_n, w_inv_p)
+    why = []
+    for f in _frames(tuple(tree), tuple(rails), sizes):
         try:
             return _build(name, f)
         except ValueError as e:
             why.append(str(e))
-    raise ValueError(f"{name}: no arrangement of the tree draws: {sorted(set(why))[:6]}")
+    raise ValueError(f"{name}: no arrangement of the tree draws{': ' + why[0] if why else ''}")
+
+
+@functools.lru_cache(maxsize=None)
+def _frames(tree, rails, sizes):
+    """The placements worth drawing, narrowest first (at most TRIED). An arrangement whose
+    rails' risers cross or whose joins over the nmos find no level with its pads where
+    they fall first is not tried with other pad sides (the sides move items a little)."""
+    edges, cands = arrangements(list(tree))
+    frames = []
+    for strips in sorted(cands, key=_estimate)[:PLACED]:
+        multi = sorted({g for s in strips for g, _ in s[1::2]
+                        if sum(1 for t in strips for h, _ in t[1::2] if h == g) > 1})
+        for rs in (rails, rails[::-1]):
+            try:
+                f = Frame(strips, rs, *sizes)
+                _levels(f, f.joins())
+            except ValueError:
+                continue
+            for sides in itertools.product(("below", "above"), repeat=len(multi)):
+                try:
+                    f = Frame(strips, rs, *sizes, sides=dict(zip(multi, sides)))
+                    f.input_joins()
+                    _levels(f, f.joins())
+                except ValueError:
+                    continue
+                frames.append((snap(f.x_yb - f.x_ya), len(frames), f))
+    if not frames:
+        raise ValueError(f"none of {min(len(cands), PLACED)} arrangements of the tree places with its joins")
+    return [f for _, _, f in sorted(frames, key=lambda t: t[:2])[:TRIED]]
 
 
 def _estimate(strips):
@@ -509,10 +558,13 @@ def _draw(name, f, sites, X):
     joins = [(n, [ax(x) for x in xs]) for n, xs in f.joins()]
     lv_y = _levels(f, joins)
     for net, xs in joins:
-        y = lv_y[net]
+        y, layer = lv_y[net]
         for x in xs:
             m1.append((net, m1_via(c, x, y)))
-        m1.append((net, m1_wire(c, min(xs), y, max(xs), y)))
+        if layer == "met1":
+            m1.append((net, m1_wire(c, min(xs), y, max(xs), y)))
+        else:
+            _m2_run(c, net, xs, y, m1)
     # CLK: footer and precharge lines, joined by a bar above the pmos, the pad on it
     nclk = sorted(g for g in nrow["gates"] if g[1] == "CLK")
     pclk = sorted(g for g in prow["gates"] if g[1] == "CLK")
@@ -552,10 +604,19 @@ def _draw(name, f, sites, X):
         if how[n] == "li":
             yt = ya if ps[0][0] == "below" else lo
             c.li(x0 - lh, yt - lv, x1 + lh, yt + lv, n)
-        else:
+        elif how[n] == "bar":
             for x in (p[1] for p in ps):
                 c.poly_wire(x, ya, x, ybar)
             c.poly_wire(x0, ybar, x1, ybar)
+        else:
+            t = how[n][1]
+            yp = ya if ps[0][0] == "below" else lo
+            xs = [p[1] for p in ps]
+            for x in xs:
+                m1.append((n, m1_via(c, x, yp)))
+                if abs(t - yp) > 1e-9:
+                    m1.append((n, m1_wire(c, x, yp, x, t)))
+            _m2_run(c, n, xs, t, m1)
     # Y: drains on met1, over the pmos to the keeper's pad; the pin carried down
     for y, xk in ((y_a, f.x_ka), (y_b, f.x_kb)):
         yn = [s for x, s in ncont[y]][0]
@@ -594,3 +655,17 @@ def _draw(name, f, sites, X):
         for b in boxes:
             c.pin(net, b)
     return c
+
+
+def _m2_run(c, net, xs, y, m1):
+    """A via (and its landings) at each x on track y, one met2 wire across."""
+    hv = r("via.size") / 2
+    vx, vy = _via_half()
+    for x in xs:
+        c.cut("via", x, y)
+        m1.append((net, c.box("met1", x - vx, y - vy, x + vx, y + vy)))
+        e, e1 = r("m2.via_enc"), r("m2.via_enc1")
+        c.box("met2", x - hv - e1, y - hv - e, x + hv + e1, y + hv + e)
+    h = r("m2.width") / 2
+    e2 = hv + r("m2.via_enc1")
+    c.box("met2", min(xs) - e2, y - h, max(xs) + e2, y + h)
