@@ -3,12 +3,13 @@
 // C_h/C_l (carry) dual-rail outputs.
 // Precharge (CLK = 0): every output 0.
 // Evaluate (CLK = 1): S_h rises when A ^ B (A_h B_l or A_l B_h), S_l when !(A ^ B), C_h when
-// A & B (A_h B_h), C_l when !(A & B) (A_l or B_l); each then holds 1 until CLK falls. With
+// A & B (A_h B_h), C_l when !(A & B): on B_l, or on A_l once B has arrived on B_h (the carry's
+// rails share one tree, A_l discharges C_l's node through B_h's); each then holds 1 until CLK falls. With
 // valid codes exactly one rail of each output pair rises. Inputs falling in evaluate do
 // not lower an output.
 // An input x/z in evaluate while an output is still 0: that output is x.
-// Supplies: VPWR VGND are inout ports (functional with power pins, as the other Vukka
-// models), named and ordered as in the CDL subckt; the cell's own taps tie the bodies.
+// Supplies: VPWR VGND VPB VNB are inout ports (functional with power pins, as the
+// other Vukka models), named and ordered as in the CDL subckt.
 // Timing arcs: CLK rise -> output rise, input rise -> output rise, CLK fall -> output fall.
 // Placeholder values.
 `timescale 1ns / 1ps
@@ -20,6 +21,8 @@ module drha_2 (
     input wire B_l,
     input wire CLK,
     inout wire VGND,
+    inout wire VNB,
+    inout wire VPB,
     inout wire VPWR,
     output wire S_h,
     output wire S_l,
@@ -44,7 +47,7 @@ module drha_2 (
             else if (!ok && sl !== 1'b1) sl = 1'bx;
             if (A_h === 1'b1 && B_h === 1'b1) ch = 1'b1;
             else if (!ok && ch !== 1'b1) ch = 1'bx;
-            if (A_l === 1'b1 || B_l === 1'b1) cl = 1'b1;
+            if (B_l === 1'b1 || (A_l === 1'b1 && B_h === 1'b1)) cl = 1'b1;
             else if (!ok && cl !== 1'b1) cl = 1'bx;
         end
 

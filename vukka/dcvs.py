@@ -457,7 +457,7 @@ def build(name, tree, rails, w_eval, w_pre, w_keep, n_inv, w_inv_n, w_inv_p):
     narrowest whose joins work are drawn in turn until one draws."""
     sizes = (w_eval, w_pre, w_keep, n_inv, w_inv_n, w_inv_p)
     why = []
-    for f in _frames(tuple(tree), tuple(rails), sizes):
+    for f in _frames(tuple(tree), tuple(rails), sizes)[:TRIED]:
         try:
             return _build(name, f)
         except ValueError as e:
@@ -466,15 +466,17 @@ def build(name, tree, rails, w_eval, w_pre, w_keep, n_inv, w_inv_n, w_inv_p):
 
 
 @functools.lru_cache(maxsize=None)
-def _frames(tree, rails, sizes):
-    """The placements worth drawing, narrowest first (at most TRIED). An arrangement whose
-    rails' risers cross or whose joins over the nmos find no level with its pads where
-    they fall first is not tried with other pad sides (the sides move items a little)."""
+def _frames(tree, rails, sizes, every=False):
+    """The placements worth drawing, narrowest first. An arrangement whose rails' risers
+    cross or whose joins over the nmos find no level with its pads where they fall first
+    is not tried with other pad sides (the sides move items a little). every: the side of
+    every input's pads is chosen (for a pair of gates, whose shared inputs join on tracks
+    of either side), else only of those with several gates."""
     edges, cands = arrangements(list(tree))
     frames = []
     for strips in sorted(cands, key=_estimate)[:PLACED]:
         multi = sorted({g for s in strips for g, _ in s[1::2]
-                        if sum(1 for t in strips for h, _ in t[1::2] if h == g) > 1})
+                        if every or sum(1 for t in strips for h, _ in t[1::2] if h == g) > 1})
         for rs in (rails, rails[::-1]):
             try:
                 f = Frame(strips, rs, *sizes)
@@ -491,7 +493,7 @@ def _frames(tree, rails, sizes):
                 frames.append((snap(f.x_yb - f.x_ya), len(frames), f))
     if not frames:
         raise ValueError(f"none of {min(len(cands), PLACED)} arrangements of the tree places with its joins")
-    return [f for _, _, f in sorted(frames, key=lambda t: t[:2])[:TRIED]]
+    return [f for _, _, f in sorted(frames, key=lambda t: t[:2])]
 
 
 def _estimate(strips):
@@ -515,8 +517,18 @@ def _build(name, f):
 
 
 def _draw(name, f, sites, X):
+    """Draw one frame with its rail column at x = X; None if a pin cannot reach the grid."""
     c = Cell(name, sites)
     c.frame()
+    m1 = []                                  # (net, box) of met1 drawn here
+    pins, _, _ = _draw_frame(c, f, X, m1)
+    return _finish(c, f, pins, m1)
+
+
+def _draw_frame(c, f, X, m1):
+    """Everything of one frame at x = X but the pins' reach: returns (pins {net: [li1
+    boxes that may carry the pin]}, pads {input: [(side, x, li1 box)]}, the CLK pad
+    (x, y))."""
     L0 = r("poly.width")
     hs = r("mcon.size") / 2
     ph, pv, lh, lv = _pad_half()
@@ -528,7 +540,6 @@ def _draw(name, f, sites, X):
     for x, net, st in nrow["contacts"] + prow["contacts"]:
         c.li(*st, net)
     lo, hi, ya = f.lo, f.hi, f.ya
-    m1 = []                                  # (net, box) of met1 drawn here
     ax = lambda x: snap(X + x)
     # inverters: gates straight through, the pad in the upper channel
     for dyn, xi in ((dyn_a, f.x_inv_a), (dyn_b, f.x_inv_b)):
@@ -578,6 +589,7 @@ def _draw(name, f, sites, X):
         c.poly_wire(gp[0], gp[3][1], gp[0], yb)
     c.poly_wire(pclk[0][0], yb, pclk[-1][0], yb)
     pins = {"CLK": [poly_pad(c, pcont[dyn_a][0][0], yb, "CLK")]}
+    clk_at = (pcont[dyn_a][0][0], yb)
     # inputs: pads, then joins
     ng_at = {round(g[0], 3): g for g in nrow["gates"]}
     pads = {}
@@ -634,6 +646,12 @@ def _draw(name, f, sites, X):
         m1.append((y, m1_wire(c, xy, ykp, kg[0], ykp)))
         m1.append((y, m1_wire(c, xy, snap(yn[3] - hs), xy, snap(yp[1] + hs))))
         pins[y] = [c.li(yn[0], snap(ya - r("li.width") / 2), yn[2], yn[3], y)]
+    return pins, pads, clk_at
+
+
+def _finish(c, f, pins, m1):
+    """Merge the markers, let every pin reach a site/track crossing (None if one
+    cannot: f.unreached names it), mark the pins."""
     _close(c, "npc", "npc.space")
     _close(c, "lvtn", "vt.space")
     _close(c, "hvtp", "vt.space")
@@ -669,3 +687,121 @@ def _m2_run(c, net, xs, y, m1):
     h = r("m2.width") / 2
     e2 = hv + r("m2.via_enc1")
     c.box("met2", min(xs) - e2, y - h, max(xs) + e2, y + h)
+
+
+# ---- two gates in one cell ----------------------------------------------------------------
+def build_pair(name, gates, w_eval, w_pre, w_keep, n_inv, w_inv_n, w_inv_p):
+    """Two DCVS gates side by side in one cell (a half adder's sum and carry): gates =
+    [(tree, rails), (tree, rails)]. Each is a frame as build() finds it; inputs that both
+    take, and CLK, join on met2 (a via on one pad in each frame, on a track that the
+    frames' own met2 leaves free). Either order, the narrowest pair that draws."""
+    sizes = (w_eval, w_pre, w_keep, n_inv, w_inv_n, w_inv_p)
+    fs = [_frames(tuple(t), tuple(rs), sizes, every=True) for t, rs in gates]
+    gap = snap(2 * (r("licon.size") / 2 + r("licon.diff_enc")) + r("diff.space"))
+    combos = sorted(((a.x_yb - a.x_ya + b.x_yb - b.x_ya, i, j, k) for i, a in enumerate(fs[0][:PAIRED])
+                     for j, b in enumerate(fs[1][:PAIRED]) for k in (0, 1)))
+    why, drawn = [], 0
+    for _, i, j, k in combos:
+        pair = [fs[0][i], fs[1][j]][::(1 if k == 0 else -1)]
+        try:
+            _pair_joins(pair, gap)
+        except ValueError as e:
+            why.append(str(e))
+            continue
+        try:
+            return _build_pair(name, pair)
+        except ValueError as e:
+            why.append(str(e))
+        drawn += 1
+        if drawn >= TRIED:
+            break
+    raise ValueError(f"{name}: no pair of arrangements draws{': ' + why[0] if why else ''}")
+
+
+PAIRED = 120                # placements of each gate paired
+
+
+def _build_pair(name, pair):
+    gap = snap(2 * (r("licon.size") / 2 + r("licon.diff_enc")) + r("diff.space"))
+    diff_edge = snap(r("licon.size") / 2 + r("licon.diff_enc") + r("diff.space") / 2)
+    f1, f2 = pair
+    span = (f1.x_yb - f1.x_ya) + gap + (f2.x_yb - f2.x_ya) + 2 * diff_edge
+    sites = int(span / r("site.width") - 1e-9) + 1
+    plan = _pair_joins(pair, gap)           # ValueError when the tracks do not suffice
+    for _ in range(2):                      # a count: a site more when no margin suits
+        room = snap(sites * r("site.width") - span)
+        for k in range(int(room / STEP + 1e-9) + 1):
+            m = snap(diff_edge + k * STEP)
+            X1 = snap(m - f1.x_ya)
+            X2 = snap(X1 + f1.x_yb + gap - f2.x_ya)
+            c = _draw_pair(name, pair, (X1, X2), sites, plan)
+            if c is not None:
+                return c
+        sites += 1
+    raise ValueError(f"{name}: no left margin lets pin {getattr(f1, 'unreached', '?')} reach a site/track crossing")
+
+
+def _pair_joins(pair, gap):
+    """For each input both frames take: the pad of each frame it joins from and the met2
+    track (x relative to the first frame's rail column). A track is free where neither
+    frame's own met2 runs."""
+    f1, f2 = pair
+    off2 = snap(f1.x_yb + gap - f2.x_ya)
+    e2 = r("via.size") / 2 + r("m2.via_enc1")
+    tp = r("track.pitch")
+    tracks = {"below": [f1.ya, snap(f1.ya + tp)], "above": [f1.hi, snap(f1.hi + tp)]}
+    used = {t: [] for ts in tracks.values() for t in ts}
+    pads = []
+    for f, off in ((f1, 0.0), (f2, off2)):
+        p = {}
+        for k, n, x, e in f.items:
+            if k == "g":
+                p.setdefault(n, []).append((e, snap(x + off)))
+        pads.append(p)
+        for n, how in f.input_joins().items():
+            if how not in ("li", "bar"):
+                xs = [x for _, x in p[n]]
+                used[how[1]].append((min(xs) - e2, max(xs) + e2))
+    plan = {}
+    shared = sorted(set(pads[0]) & set(pads[1]))
+    for n in shared:
+        best = None
+        for s1, x1 in pads[0][n]:
+            for s2, x2 in pads[1][n]:
+                if s1 != s2:
+                    continue
+                a, b = min(x1, x2) - e2, max(x1, x2) + e2
+                for t in tracks[s1]:
+                    if all(a - q1 >= r("m2.space") - 1e-9 or q0 - b >= r("m2.space") - 1e-9 for q0, q1 in used[t]):
+                        if best is None or b - a < best[0]:
+                            best = (b - a, t, (s1, x1), (s2, x2), (a, b))
+                        break
+        if best is None:
+            raise ValueError(f"no met2 track joins {n} across the two gates")
+        used[best[1]].append(best[4])
+        plan[n] = best[1:4]
+    return plan
+
+
+def _draw_pair(name, pair, Xs, sites, plan):
+    c = Cell(name, sites)
+    c.frame()
+    m1, pins, clks = [], {}, []
+    for f, X in zip(pair, Xs):
+        p, _, clk_at = _draw_frame(c, f, X, m1)
+        clks.append(clk_at)
+        for n, bs in p.items():
+            pins.setdefault(n, []).extend(bs)
+    # CLK: a via on each frame's pad, one met2 wire along the pad track
+    _m2_run(c, "CLK", [x for x, _ in clks], clks[0][1], m1)
+    # the inputs both gates take: from one pad in each frame up (or on) a track
+    X1 = Xs[0]
+    for n, (t, (s1, x1), (s2, x2)) in plan.items():
+        yp = pair[0].ya if s1 == "below" else pair[0].lo
+        xs = [snap(X1 + x1), snap(X1 + x2)]
+        for x in xs:
+            m1.append((n, m1_via(c, x, yp)))
+            if abs(t - yp) > 1e-9:
+                m1.append((n, m1_wire(c, x, yp, x, t)))
+        _m2_run(c, n, xs, t, m1)
+    return _finish(c, pair[0], pins, m1)
