@@ -5,8 +5,9 @@
 * C_l from F2 to M2; from M1 (C high) B_h leads to P and B_l to Q, from M2 (C low) B_l to
 * P and B_h to Q (P: B ^ C low, Q: B ^ C high); from P A_h discharges DYN_S_h and A_l
 * DYN_S_l, from Q A_l discharges DYN_S_h and A_h DYN_S_l. Per rail one precharge pmos, a
-* long hvt keeper and a HI-skew output inverter. No tap inside: the row's taps tie VPB
-* and VNB.
+* long hvt keeper and a HI-skew output inverter; P and Q each precharged by a pmos of their
+* own (a low state joins a rail to nodes an earlier evaluate discharged). No tap inside:
+* the row's taps tie VPB and VNB.
 .subckt drxor3_2 A_h A_l B_h B_l C_h C_l CLK VGND VNB VPB VPWR S_h S_l
 XMF1 F1 CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15
 XMF2 F2 CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15
@@ -28,4 +29,6 @@ XMLP DYN_S_l CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
 XMLK DYN_S_l S_l VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.0
 XMLN S_l DYN_S_l VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMLI S_l DYN_S_l VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+XMPP P CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPQ Q CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 .ends

@@ -36,6 +36,7 @@ FOOT = "FOOT"
 MAX_ARRANGEMENTS = 4000     # trails enumerated (a count bounds the search)
 PLACED = 800                # arrangements placed, best estimate first
 TRIED = 24                  # placements drawn, narrowest first
+BEYOND = 60                 # arrangements placed past the first that places
 
 
 def branch(upper, gate, lower):
@@ -122,8 +123,13 @@ def _reverse(path):
 class Frame:
     """Positions of one DCVS cell (x from the a side's rail column, VGND under VPWR)."""
 
-    def __init__(self, strips, rails, w_eval, w_pre, w_keep, n_inv, w_inv_n, w_inv_p, sides=None):
+    def __init__(self, strips, rails, w_eval, w_pre, w_keep, n_inv, w_inv_n, w_inv_p, sides=None, inner=()):
         self.strips, self.rails = strips, rails            # rails: ((dyn_a, y_a), (dyn_b, y_b))
+        # tree nodes precharged by a pmos of their own (charge sharing): (node, w), at most
+        # one beside each keeper
+        self.inner = tuple(inner)
+        if len(self.inner) > 2:
+            raise ValueError("the DCVS frame precharges at most two tree nodes")
         self.sides = sides or {}                           # input -> "below" | "above" (else the nearer)
         self.w_eval, self.w_pre, self.w_keep = w_eval, w_pre, w_keep
         self.w_inv_n, self.w_inv_p = w_inv_n, w_inv_p
@@ -141,6 +147,12 @@ class Frame:
         self.k_off = snap(max(d_dyn + k_from_dyn, L0 / 2 + r("vt.fet_space") + kh))   # CLK gate to keeper
         self.d_dyn = snap(d_dyn)
         self.p_span = snap(2 * (self.k_off + _cg(KEEPER_L)))                          # CLK1 to CLK2
+        # an inner precharge device shares the keeper's VPWR contact: keeper | VPWR | CLK |
+        # node (its unmarked gate vt.fet_space from the keeper's); two keep a break apart
+        self.i_off = snap(max(_cg(KEEPER_L) + cg, L0 / 2 + r("vt.fet_space") + kh))    # keeper to its CLK gate
+        if self.inner:
+            gap = 2 * (r("licon.size") / 2 + r("licon.diff_enc")) + r("diff.space")
+            self.p_span = snap(2 * (self.k_off + self.i_off + cg) + gap)
         self.contacts = self._contacts()
         self.place()
 
@@ -264,6 +276,12 @@ class Frame:
         self.x_vc = snap((self.clk1 + self.clk2) / 2)
         self.x_kb = snap(self.clk2 - self.k_off)
         self.x_dpb = snap(self.clk2 - self.d_dyn)
+        # inner precharge devices: (node, w, x of the VPWR contact, of the CLK gate, of the node's contact)
+        self.x_inner = []
+        for k, (node, w) in enumerate(self.inner):
+            sgn, xk = (1, self.x_ka) if k == 0 else (-1, self.x_kb)
+            xg = snap(xk + sgn * self.i_off)
+            self.x_inner.append((node, w, snap(xk + sgn * _cg(KEEPER_L)), xg, snap(xg + sgn * cg)))
 
     # shapes an item puts beside its neighbours
     def _gate_shapes(self, net, pad, x):
@@ -321,6 +339,8 @@ class Frame:
         for k, n, x, e in self.items:
             if k == "c":
                 cs.setdefault(n, []).append(x)
+        for node, w, xv, xg, xc in self.x_inner:      # down from its pmos contact
+            cs.setdefault(node, []).append(xc)
         return [(n, xs) for n, xs in sorted(cs.items()) if len(xs) > 1]
 
     def input_joins(self):
@@ -367,6 +387,12 @@ class Frame:
                 if t is None:
                     raise ValueError(f"no way to join the gates of {n}: li1 blocked, the poly bar level and "
                                      "the met2 tracks taken")
+                # the stubs up from pads in the lower channel keep m1.space from a line
+                # that comes down from an inner precharge device
+                if side == "above":
+                    reach = _via_half()[0] + r("mcon.size") / 2 + r("m1.mcon_enc") + r("m1.space")
+                    if any(abs(x - xc) < reach - 1e-9 for x, _ in ps for *_, xc in self.x_inner):
+                        raise ValueError(f"the met2 join of {n} comes down beside an inner precharge line")
                 used[t].append((a, b))
                 out[n] = ("m2", t)
         return out
@@ -391,9 +417,19 @@ class Frame:
     def pmos_items(self):
         L0 = r("poly.width")
         (dyn_a, y_a), (dyn_b, y_b) = self.rails
+        if not self.inner:
+            mid = [("c", "VPWR", self.x_vc)]
+        else:
+            ins = self.x_inner
+            mid = [("c", "VPWR", ins[0][2]), ("g", "CLK", ins[0][3], ins[0][1], L0, "pfet"), ("c", ins[0][0], ins[0][4])]
+            if len(ins) > 1:
+                mid += [("b",), ("c", ins[1][0], ins[1][4]), ("g", "CLK", ins[1][3], ins[1][1], L0, "pfet"),
+                        ("c", "VPWR", ins[1][2])]
+            else:
+                mid += [("b",), ("c", "VPWR", snap(self.x_kb - _cg(KEEPER_L)))]
         return [("c", y_a, self.x_ya), ("g", dyn_a, self.x_inv_a, self.w_inv_p, L0, "pfet"), ("c", "VPWR", 0.0),
                 ("g", "CLK", self.clk1, self.w_pre, L0, "pfet"), ("c", dyn_a, self.x_dpa),
-                ("g", y_a, self.x_ka, self.w_keep, KEEPER_L, "pfet_hvt"), ("c", "VPWR", self.x_vc),
+                ("g", y_a, self.x_ka, self.w_keep, KEEPER_L, "pfet_hvt")] + mid + [
                 ("g", y_b, self.x_kb, self.w_keep, KEEPER_L, "pfet_hvt"), ("c", dyn_b, self.x_dpb),
                 ("g", "CLK", self.clk2, self.w_pre, L0, "pfet"), ("c", "VPWR", self.x_vb),
                 ("g", dyn_b, self.x_inv_b, self.w_inv_p, L0, "pfet"), ("c", y_b, self.x_yb)]
@@ -406,7 +442,7 @@ def _via_half():
     return hv + r("m1.via_enc"), hv + r("m1.via_enc1")
 
 
-def _levels(f, joins):
+def _levels(f, joins, off=0.0):
     """Levels over the nmos for joins [(net, [x, ...])]: the first just under the straps'
     tops, each further one a landing lower. A join runs on met1 at a level, or on met2
     (a via on each contact's mcon) where the level's met1 is taken: landings keep
@@ -415,8 +451,9 @@ def _levels(f, joins):
     s0, s1 = _strap_span("n", f.w_eval)
     land = 2 * (hs + r("m1.mcon_enc1")) + r("m1.space")
     ys = []
-    # the first level keeps a met1 landing on a lower-channel pad clear (its pin's)
-    y = snap(min(s1 - hs, f.lo - land))
+    # the first level keeps a via's landing on it clear of a met1 landing on a
+    # lower-channel pad (its pin's)
+    y = snap(min(s1 - hs, f.lo - (hs + r("m1.mcon_enc1")) - r("m1.space") - _via_half()[1]))
     for _ in range(8):                      # a count: the straps hold few levels
         if y - hs < s0 - 1e-9:
             break
@@ -427,22 +464,32 @@ def _levels(f, joins):
     e2 = r("via.size") / 2 + r("m2.via_enc1")
     sp1, sp2 = r("m1.space"), r("m2.space")
     apart = lambda a, b, sp: all(a0 - b1 >= sp - 1e-9 or b0 - a1 >= sp - 1e-9 for a0, a1 in a for b0, b1 in b)
-    runs1 = {y: [] for y in ys}             # met1 runs (with their landings)
-    lands = {y: [] for y in ys}             # met1 landings of met2 joins
-    runs2 = {y: [] for y in ys}
+    met1 = {y: [] for y in ys}              # x intervals of met1 at each level (runs, landings, verticals)
+    met2 = {y: [] for y in ys}
+    down = {n: snap(xc + off) for n, w, xv, xg, xc in f.x_inner}   # a met1 line comes down from the pmos at xc
     out = {}
-    for net, xs in sorted(joins, key=lambda j: (min(j[1]), j[0])):
-        run = [(min(xs) - half, max(xs) + half)]
-        pts = [(x - vx, x + vx) for x in xs]
+    for net, xs in sorted(joins, key=lambda j: (j[0] not in down, min(j[1]), j[0])):
         for y, layer in [(y, "met1") for y in ys] + [(y, "met2") for y in ys]:
-            if layer == "met1" and apart(run, runs1[y], sp1) and apart(run, lands[y], sp1):
-                runs1[y] += run
-            elif layer == "met2" and apart(pts, runs1[y], sp1) and apart(pts, lands[y], sp1) and \
-                    apart([(min(xs) - e2, max(xs) + e2)], runs2[y], sp2):
-                lands[y] += pts
-                runs2[y].append((min(xs) - e2, max(xs) + e2))
+            above = [u for u in ys if u > y + 1e-9]
+            if net in down:
+                vert = [(down[net] - half, down[net] + half)]
+                if not all(apart(vert, met1[u], sp1) for u in above):
+                    continue
+            if layer == "met1":
+                new1 = [(min(xs) - half, max(xs) + half)]
+                if not apart(new1, met1[y], sp1):
+                    continue
+                met1[y] += new1
             else:
-                continue
+                pts = [(x - vx, x + vx) for x in xs]
+                run = [(min(xs) - e2, max(xs) + e2)]
+                if not (apart(pts, met1[y], sp1) and apart(run, met2[y], sp2)):
+                    continue
+                met1[y] += pts
+                met2[y] += run
+            if net in down:
+                for u in above:
+                    met1[u].append((down[net] - half, down[net] + half))
             out[net] = (y, layer)
             break
         else:
@@ -450,14 +497,15 @@ def _levels(f, joins):
     return out
 
 
-def build(name, tree, rails, w_eval, w_pre, w_keep, n_inv, w_inv_n, w_inv_p):
+def build(name, tree, rails, w_eval, w_pre, w_keep, n_inv, w_inv_n, w_inv_p, inner=()):
     """A DCVS cell: tree = [branch(...)], rails = ((dyn_a, y_a), (dyn_b, y_b)) (either
     order is tried: a on the left). Arrangements of the tree (fewest strips first), rail
     orders and the side of the pads of each input with several gates are placed; the
-    narrowest whose joins work are drawn in turn until one draws."""
+    narrowest whose joins work are drawn in turn until one draws. inner: ((node, w), ...)
+    tree nodes that get a precharge pmos of their own (at most two)."""
     sizes = (w_eval, w_pre, w_keep, n_inv, w_inv_n, w_inv_p)
     why = []
-    for f in _frames(tuple(tree), tuple(rails), sizes)[:TRIED]:
+    for f in _frames(tuple(tree), tuple(rails), sizes, inner=tuple(inner))[:TRIED]:
         try:
             return _build(name, f)
         except ValueError as e:
@@ -466,26 +514,30 @@ def build(name, tree, rails, w_eval, w_pre, w_keep, n_inv, w_inv_n, w_inv_p):
 
 
 @functools.lru_cache(maxsize=None)
-def _frames(tree, rails, sizes, every=False):
+def _frames(tree, rails, sizes, every=False, inner=()):
     """The placements worth drawing, narrowest first. An arrangement whose rails' risers
     cross or whose joins over the nmos find no level with its pads where they fall first
     is not tried with other pad sides (the sides move items a little). every: the side of
     every input's pads is chosen (for a pair of gates, whose shared inputs join on tracks
     of either side), else only of those with several gates."""
     edges, cands = arrangements(list(tree))
-    frames = []
-    for strips in sorted(cands, key=_estimate)[:PLACED]:
+    frames, first = [], None
+    for n, strips in enumerate(sorted(cands, key=_estimate)[:PLACED]):
+        if first is not None and n - first >= BEYOND:
+            break                           # enough arrangements past the first that placed
+        if frames and first is None:
+            first = n
         multi = sorted({g for s in strips for g, _ in s[1::2]
                         if every or sum(1 for t in strips for h, _ in t[1::2] if h == g) > 1})
         for rs in (rails, rails[::-1]):
             try:
-                f = Frame(strips, rs, *sizes)
+                f = Frame(strips, rs, *sizes, inner=inner)
                 _levels(f, f.joins())
             except ValueError:
                 continue
             for sides in itertools.product(("below", "above"), repeat=len(multi)):
                 try:
-                    f = Frame(strips, rs, *sizes, sides=dict(zip(multi, sides)))
+                    f = Frame(strips, rs, *sizes, sides=dict(zip(multi, sides)), inner=inner)
                     f.input_joins()
                     _levels(f, f.joins())
                 except ValueError:
@@ -507,13 +559,33 @@ def _build(name, f):
     sites = int(span / r("site.width") - 1e-9) + 1
     for _ in range(3):                      # a count: a site more when no margin suits
         room = snap(sites * r("site.width") - span)
-        for k in range(int(room / STEP + 1e-9) + 1):
-            m = snap(diff_edge + k * STEP)
-            c = _draw(name, f, sites, snap(m - f.x_ya))
-            if c is not None:
-                return c
+        X0 = snap(diff_edge - f.x_ya)
+        shift = _margin(lambda c, m1: _draw_frame(c, f, X0, m1)[0], name, sites, room, f)
+        if shift is not None:
+            c = _draw(name, f, sites, snap(X0 + shift))
+            if c is None:
+                raise ValueError(f"{name}: pin {f.unreached} found a crossing at shift {shift} but not once drawn there")
+            return c
         sites += 1
     raise ValueError(f"{name}: no left margin lets pin {getattr(f, 'unreached', '?')} reach a site/track crossing")
+
+
+def _margin(draw, name, sites, room, f):
+    """The least shift (a multiple of STEP within room, within one site: the grid repeats)
+    at which every pin of the cell drawn by draw(c, m1) -> pins reaches a crossing; None
+    if there is none (f.unreached names a pin that did not)."""
+    c = Cell(name, sites)
+    c.frame()
+    m1 = []
+    pins = draw(c, m1)
+    edge = r("li.space") / 2
+    for k in range(int(min(room, r("site.width")) / STEP + 1e-9) + 1):
+        d = snap(k * STEP)
+        bad = next((n for n, bs in pins.items() if all(_reach(c, b, n, m1, edge, d) is None for b in bs)), None)
+        if bad is None:
+            return d
+        f.unreached = bad
+    return None
 
 
 def _draw(name, f, sites, X):
@@ -567,11 +639,13 @@ def _draw_frame(c, f, X, m1):
         c.li_wire(min(xs), hi, max(xs), hi, dyn)
         c.text("li1.label", dyn, snap((min(xs) + max(xs)) / 2), hi)
     joins = [(n, [ax(x) for x in xs]) for n, xs in f.joins()]
-    lv_y = _levels(f, joins)
+    lv_y = _levels(f, joins, X)
+    downs = {ax(xc) for _, _, _, _, xc in f.x_inner}
     for net, xs in joins:
         y, layer = lv_y[net]
         for x in xs:
-            m1.append((net, m1_via(c, x, y)))
+            if x not in downs:              # (the line down from a pmos contact has no strap here)
+                m1.append((net, m1_via(c, x, y)))
         if layer == "met1":
             m1.append((net, m1_wire(c, min(xs), y, max(xs), y)))
         else:
@@ -584,9 +658,17 @@ def _draw_frame(c, f, X, m1):
                   r("pdiff.bottom") + f.w_pre + r("poly.space_diff") + L0 / 2)
     tp = r("track.pitch")
     yb = snap(r("pin.y0") + tp * max(0, -(-(bar_min - r("pin.y0") - 1e-9) // tp)))
-    for gn, gp in zip(nclk, pclk):
-        c.box("poly", gn[0] - L0 / 2, gn[3][1], gn[0] + L0 / 2, gp[3][0])
+    for gp in pclk:
+        gn = [g for g in nclk if abs(g[0] - gp[0]) < 1e-6]
+        if gn:                               # a footer under its precharge device
+            c.box("poly", gn[0][0] - L0 / 2, gn[0][3][1], gn[0][0] + L0 / 2, gp[3][0])
         c.poly_wire(gp[0], gp[3][1], gp[0], yb)
+    # an inner precharge device's drain: met1 down to its node's join at the top level
+    for node, w, xv, xg, xc in f.x_inner:
+        st = [s_ for x, s_ in pcont[node] if abs(x - ax(xc)) < 1e-6][0]
+        y0 = snap(st[1] + hs)
+        m1.append((node, m1_via(c, ax(xc), y0)))
+        m1.append((node, m1_wire(c, ax(xc), y0, ax(xc), lv_y[node][0])))
     c.poly_wire(pclk[0][0], yb, pclk[-1][0], yb)
     pins = {"CLK": [poly_pad(c, pcont[dyn_a][0][0], yb, "CLK")]}
     clk_at = (pcont[dyn_a][0][0], yb)
@@ -728,15 +810,20 @@ def _build_pair(name, pair):
     span = (f1.x_yb - f1.x_ya) + gap + (f2.x_yb - f2.x_ya) + 2 * diff_edge
     sites = int(span / r("site.width") - 1e-9) + 1
     plan = _pair_joins(pair, gap)           # ValueError when the tracks do not suffice
+    X1 = snap(diff_edge - f1.x_ya)
+    X2 = snap(X1 + f1.x_yb + gap - f2.x_ya)
     for _ in range(2):                      # a count: a site more when no margin suits
         room = snap(sites * r("site.width") - span)
-        for k in range(int(room / STEP + 1e-9) + 1):
-            m = snap(diff_edge + k * STEP)
-            X1 = snap(m - f1.x_ya)
-            X2 = snap(X1 + f1.x_yb + gap - f2.x_ya)
-            c = _draw_pair(name, pair, (X1, X2), sites, plan)
-            if c is not None:
-                return c
+        shift = _margin(lambda c, m1: _draw_pair_shapes(c, pair, (X1, X2), plan, m1), name, sites, room, f1)
+        if shift is not None:
+            c = Cell(name, sites)
+            c.frame()
+            m1 = []
+            pins = _draw_pair_shapes(c, pair, (snap(X1 + shift), snap(X2 + shift)), plan, m1)
+            c = _finish(c, f1, pins, m1)
+            if c is None:
+                raise ValueError(f"{name}: pin {f1.unreached} found a crossing at shift {shift} but not once drawn there")
+            return c
         sites += 1
     raise ValueError(f"{name}: no left margin lets pin {getattr(f1, 'unreached', '?')} reach a site/track crossing")
 
@@ -783,10 +870,9 @@ def _pair_joins(pair, gap):
     return plan
 
 
-def _draw_pair(name, pair, Xs, sites, plan):
-    c = Cell(name, sites)
-    c.frame()
-    m1, pins, clks = [], {}, []
+def _draw_pair_shapes(c, pair, Xs, plan, m1):
+    """Both frames at Xs and the joins between them; returns the pins."""
+    pins, clks = {}, []
     for f, X in zip(pair, Xs):
         p, _, clk_at = _draw_frame(c, f, X, m1)
         clks.append(clk_at)
@@ -804,4 +890,4 @@ def _draw_pair(name, pair, Xs, sites, plan):
             if abs(t - yp) > 1e-9:
                 m1.append((n, m1_wire(c, x, yp, x, t)))
         _m2_run(c, n, xs, t, m1)
-    return _finish(c, pair[0], pins, m1)
+    return pins

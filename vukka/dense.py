@@ -323,10 +323,12 @@ def _keeper_strip(c, f, X):
     return [(xv, "VPWR", contact_column(c, xv, y0, y1)), (xd, "DYN", contact_column(c, xd, y0, y1))]
 
 
-def _reach(c, box, net, m1_obs, edge):
+def _reach(c, box, net, m1_obs, edge, shift=0.0):
     """Extend a pin's li1 box along x to hold an mcon square on a site/track crossing
     whose met1 landing clears the rails and every met1 of the cell; None if no
-    crossing is reachable without coming within li.space of another net's li1."""
+    crossing is reachable without coming within li.space of another net's li1.
+    shift: the cell's shapes as drawn will move right by it (the crossings, and the
+    cell's edges, lie that much further left of them)."""
     hs = r("mcon.size") / 2
     lo_t = track_clear_of_rail()
     hi_t = r("height") - lo_t
@@ -337,9 +339,9 @@ def _reach(c, box, net, m1_obs, edge):
         if not (lo_t - 1e-9 <= t <= hi_t + 1e-9 and box[1] <= t - hs + 1e-9 and t + hs <= box[3] + 1e-9):
             continue
         for k in range(c.sites):
-            s = snap(r("pin.x0") + k * r("site.width"))
+            s = snap(r("pin.x0") + k * r("site.width") - shift)
             ext = (min(box[0], s - hs), box[1], max(box[2], s + hs), box[3])
-            if ext[0] < edge - 1e-9 or ext[2] > c.W - edge + 1e-9:
+            if ext[0] < edge - shift - 1e-9 or ext[2] > c.W - edge - shift + 1e-9:
                 continue
             if any(n2 != net and _gap(ext, b2) < r("li.space") - 1e-9 for n2, b2 in c._li):
                 continue
