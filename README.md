@@ -118,13 +118,22 @@ the clocks, the ring periods, wall time and peak memory) are in reports/ts.md.
   shared tree (DYN-A-B, DYN-C-(A|B)) over one footer
 - boundary latch dlatch_2: transparent while CLK is high, holds through precharge
   (setup/hold in reports/compare.md)
-- dual-rail (DCVS): drand2_2 (AND/NAND), drxor2_2 (XOR/XNOR), drxor3_2 (sum, 3-input
-  XOR), drha_2 (half adder: sum and carry pairs), dfa_4 (full adder: sum and carry-out
-  pairs); every rail a footed sum of products, each product with its own footer; rails
-  side by side with a tap column between them (so no VPB/VNB pins; an outer rail wider
-  than half the latch-up reach gets a tap column at the cell edge too), inputs that
-  several rails or gates use joined on met2 tracks allocated by x span; vukka sim applies
-  every valid dual-rail code and fails a cell if both rails of an output pair rise
+- dual-rail (DCVS) on shared trees (vukka/dcvs.py): drand2_2 (AND/NAND, 12 sites),
+  drxor2_2 (XOR/XNOR, 14), drxor3_2 (sum, 3-input XOR, 18), drha_2 (half adder: the sum's
+  and the carry's trees side by side, 25). The cell script gives the pull-down as one tree
+  of branches that both rails' dynamic nodes discharge through (XOR2: 6 evaluate devices and
+  2 footers for 12 and 4), two branches into split footers that share VGND with the output
+  inverters, the precharge devices over them and the keepers between; the frame searches
+  the tree's layout as unbroken diffusion strips (fewest breaks first), places each item
+  as close as the rule table allows, joins internal nodes on met1 or met2 levels over the
+  nmos and inputs with several gates on li1, a poly bar or met2 tracks, and draws the
+  narrowest arrangement whose pins all reach the grid. No tap inside (VPB/VNB pins: the
+  row's taps). A tree node can have a precharge pmos of its own (drxor3_2's P and Q:
+  without them a low state shared 0.47 VDD of its rail's charge with nodes an earlier
+  evaluate discharged). dfa_4 and dcmp42_4 still draw every rail as a footed sum of
+  products, rails side by side with a tap column between them; inputs that several rails
+  use joined on met2. vukka sim applies every valid dual-rail code and fails a cell if
+  both rails of an output pair rise
 - dmcc4_2: 4-bit Manchester carry chain in multiple-output domino (C1..C4 from G0..G3,
   P0..P3, CI): every carry node precharged and kept, pass devices joining neighbouring
   nodes on met2
@@ -154,6 +163,7 @@ the clocks, the ring periods, wall time and peak memory) are in reports/ts.md.
     vukka/verify.py     the verify command; vukka/anticopy.py: XOR against sky130_fd_sc_hd
     vukka/domino.py     domino cells (series/parallel/majority pull-downs; buffers are one-input ANDs)
     vukka/dense.py      the dense single-rail frame those pull-downs are placed in
+    vukka/dcvs.py       dual-rail cells on one shared pull-down tree: arrangement, placement, wiring
     vukka/precharge.py  a domino cell's precharge at a load: its outputs' max_capacitance (the
                         largest load precharged within the clock's low phase at ss) and CLK's
                         min_pulse_width_low (that precharge at each corner, with a guard band)
