@@ -40,10 +40,10 @@ sharing both rails): Magic DRC in drc(full) style and the kit's KLayout deck
 | dor2_4 | 7 | 17.52 | 7 | 0 errors | 0 errors | match |
 | dor4_2 | 8 | 20.02 | 9 | 0 errors | 0 errors | match |
 | dor4_4 | 8 | 20.02 | 9 | 0 errors | 0 errors | match |
-| drand2_2 | 24 | 60.06 | 16 | 0 errors | 0 errors | match |
-| drha_2 | 59 | 147.64 | 38 | 0 errors | 0 errors | match |
-| drxor2_2 | 34 | 85.08 | 22 | 0 errors | 0 errors | match |
-| drxor3_2 | 74 | 185.18 | 42 | 0 errors | 0 errors | match |
+| drand2_2 | 12 | 30.03 | 14 | 0 errors | 0 errors | match |
+| drha_2 | 25 | 62.56 | 30 | 0 errors | 0 errors | match |
+| drxor2_2 | 14 | 35.03 | 16 | 0 errors | 0 errors | match |
+| drxor3_2 | 18 | 45.04 | 22 | 0 errors | 0 errors | match |
 | fill_1 | 1 | 2.50 | 0 | 0 errors | 0 errors | match (no devices; ports equal) |
 | fill_2 | 2 | 5.00 | 0 | 0 errors | 0 errors | match (no devices; ports equal) |
 | fill_4 | 4 | 10.01 | 0 | 0 errors | 0 errors | match (no devices; ports equal) |
@@ -59,4 +59,4 @@ sharing both rails): Magic DRC in drc(full) style and the kit's KLayout deck
 | tie_1 | 6 | 15.01 | 2 | 0 errors | 0 errors | match |
 | xor2_1 | 10 | 25.02 | 10 | 0 errors | 0 errors | match |
 
-`vukka verify --all` wall time: 70 s with 2 parallel jobs.
+`vukka verify --all` wall time: 102 s with 2 parallel jobs.
