@@ -18,12 +18,12 @@ import itertools
 import re
 from pathlib import Path
 
-from . import ts
+from . import ts, tools
 from .tools import CELLS, VukkaError, run, tool
 
 
 def masters(netlist_text):
-    return sorted(set(re.findall(r"^\s*(\w+)\s+\\?[\w\[\].$]+\s*\(", netlist_text, re.M)) - {"module"})
+    return tools.masters(netlist_text)
 
 
 def powered(netlist_text):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import library, drc, lvs, lef, liberty
+from . import library, drc, lvs, lef, liberty, tools
 from .rules import r, snap
 from .spec import CORNERS, LIB_CORNERS, PNR, density
 from .tools import VukkaError, pdk, tool, run, workdir, progress
@@ -33,7 +33,7 @@ def write_lef(path):
 
 
 def masters(verilog):
-    return sorted(set(re.findall(r"^\s*(\w+)\s+\w+\s*\(", verilog, re.M)) - {"module"})
+    return tools.masters(verilog)
 
 
 def floorplan(verilog, utilisation, min_width=0.0):
@@ -41,10 +41,8 @@ def floorplan(verilog, utilisation, min_width=0.0):
     core on the site/row grid (the core origin a multiple of the site and row), at least
     min_width wide."""
     area = 0.0
-    counts = re.findall(r"^\s*(\w+)\s+\w+\s*\(", verilog, re.M)
-    for m in counts:
-        if m != "module":
-            area += library.build(m).W * r("height")
+    for m, _ in tools.instances(verilog):
+        area += library.build(m).W * r("height")
     area /= utilisation
     sw, H = r("site.width"), r("height")
     rows = max(2, math.ceil(math.sqrt(area) / H))
@@ -184,8 +182,7 @@ def run_block(top, verilog, name=None, utilisation=PNR["utilisation"], tap_dista
                     + with_spacers((out / f"{top}.cdl").read_text(), (out / f"{top}.def").read_text(), top))
     sp = lvs.extract(gds, top, out)
     res["lvs_ok"], res["lvs"], _ = lvs.netgen_lvs(sp, top, full, out)
-    cells = re.findall(r"^\s*(\w+)\s+\w+\s*\(", (out / f"{top}.routed.v").read_text(), re.M)
-    res["instances"] = len([c for c in cells if c != "module"])
+    res["instances"] = len(tools.instances((out / f"{top}.routed.v").read_text()))
     x = [float(v) for v in die.split()]
     res["area_um2"] = round((x[2] - x[0]) * (x[3] - x[1]), 1)
     res["seconds"] = round(time.time() - t0, 1)

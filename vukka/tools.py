@@ -238,3 +238,17 @@ def cpus():
         return len(os.sched_getaffinity(0))
     except AttributeError:
         return os.cpu_count() or 2
+
+
+def instances(verilog):
+    """(master, instance) of every cell instance of a structural Verilog netlist (ours or
+    OpenROAD's, whose instance names may be escaped: \\a.b[0] )."""
+    import re
+    return [(m, i) for m, i in re.findall(r"^\s*(\w+)\s+\\?([\w\[\].$]+)\s*\(", verilog, re.M)
+            if m != "module"]
+
+
+def masters(verilog):
+    """The cells a structural Verilog netlist instantiates, sorted."""
+    return sorted({m for m, _ in instances(verilog)})
+

@@ -49,6 +49,7 @@ import re
 import sys
 
 from . import library, model
+from .tools import masters
 from .tools import VukkaError
 
 RING_DRIVES = ["inv_1", "buf_4", "buf_8", "buf_16"]
@@ -387,7 +388,7 @@ def ports(structs):
 
 
 def cells_of(structs):
-    return sorted({m for m in re.findall(r"^\s+(\w+) \w+ \(", verilog(structs), re.M)})
+    return masters(verilog(structs))
 
 
 # ---- the pipe -----------------------------------------------------------------------

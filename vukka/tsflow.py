@@ -13,7 +13,7 @@ from pathlib import Path
 
 from . import gatesim, library, pnr, sdc, ts, tstiming
 from .spec import LIB_CORNERS, TS
-from .tools import BUILD, VukkaError, atomic_write, progress
+from .tools import BUILD, VukkaError, atomic_write, instances, progress
 from .rules import r
 
 BENCH_CORNER = TS["corner"]
@@ -154,15 +154,12 @@ def _what(s, got):
 def cell_counts(structs, routed_text):
     """Per structure (its instances are named after it) and for the rest of the block
     (clock tree, buffers, taps, decaps, fill): instances and cell area (um^2)."""
-    import re
-    insts = re.findall(r"^\s*(\w+)\s+\\?([\w\[\].$]+)\s*\(", routed_text, re.M)
+    insts = instances(routed_text)
     out = {s["name"]: {"cells": 0, "area_um2": 0.0} for s in structs}
     out["block"] = {"cells": 0, "area_um2": 0.0}
     names = sorted((s["name"] for s in structs), key=len, reverse=True)
     area = {}
     for m, inst in insts:
-        if m == "module":
-            continue
         if m not in area:
             area[m] = library.build(m).W * r("height")
         key = next((n for n in names if inst.startswith(n + "_")), "block")
