@@ -737,18 +737,18 @@ def _finish(c, f, pins, m1):
     _close(c, "npc", "npc.space")
     _close(c, "lvtn", "vt.space")
     _close(c, "hvtp", "vt.space")
+    # one pin shape a net: the first box that reaches a crossing (a net's other pads are
+    # joined inside the cell, which LVS then proves: same-named pin labels would merge them)
     edge = r("li.space") / 2
     for net, boxes in pins.items():
-        ok = False
-        for i, b in enumerate(boxes):
+        for b in boxes:
             ext = _reach(c, b, net, m1, edge)
             if ext is not None:
                 if ext != b:
                     c.li(*ext, net)
-                boxes[i] = ext
-                ok = True
+                pins[net] = [ext]
                 break
-        if not ok:
+        else:
             f.unreached = net
             return None
     for net, boxes in pins.items():
@@ -878,7 +878,9 @@ def _draw_pair_shapes(c, pair, Xs, plan, m1):
         clks.append(clk_at)
         for n, bs in p.items():
             pins.setdefault(n, []).extend(bs)
-    # CLK: a via on each frame's pad, one met2 wire along the pad track
+    # CLK: an mcon and a via on each frame's pad, one met2 wire along the pad track
+    for x, y in clks:
+        m1.append(("CLK", m1_via(c, x, y)))
     _m2_run(c, "CLK", [x for x, _ in clks], clks[0][1], m1)
     # the inputs both gates take: from one pad in each frame up (or on) a track
     X1 = Xs[0]
