@@ -56,7 +56,7 @@ def test_bad_corner():
 
 @pytest.mark.parametrize("cell", DOMINO)
 def test_margins_pass(cell):
-    rep = margin.run(cell, "tt,ss,ff")
+    rep = _margin(cell)
     assert rep["pass"], margin.table(rep)
 
 
@@ -330,3 +330,190 @@ def test_max_capacitance_is_the_largest_load_precharged_in_the_phase():
                         workdir("precharge", cell, "largest"))[slow]
     assert t[0] is not None and t[0] <= precharge.limit(), t
     assert t[1] is not None and t[1] > precharge.limit(), t
+
+
+# ---- issue 17: every input order on the dual-rail cells; charge sharing on the tree's internal nodes ----
+import itertools                                   # noqa: E402
+
+from vukka import orders, schematic               # noqa: E402
+from vukka.spec import SIM                         # noqa: E402
+
+DCVS = ("drand2_2", "drxor2_2", "drxor3_2", "drha_2")
+_MARGINS = {}
+
+
+def _margin(cell):
+    """vukka margin of a cell at tt, ss and ff, run once per session (test_margins_pass
+    and the internal-node test read the same run)."""
+    if cell not in _MARGINS:
+        _MARGINS[cell] = margin.run(cell, "tt,ss,ff")
+    return _MARGINS[cell]
+
+
+@pytest.mark.parametrize("cell", DCVS)
+def test_every_order_dual_rail(cell, figure):
+    """Every valid input code in every order in which its input pairs arrive (staggered in
+    one evaluate phase), at tt, ss and ff on the extracted netlist: the rail of each output
+    pair that must stay low stays below MARGIN glitch_max, the other ends above SIM high.
+    The bench applied every code in every order (none left out), and measured every case."""
+    rep = orders.run(cell, "tt,ss,ff")
+    prs = model.pairs(cell)
+    codes = [r for r in model.truth(cell) if r.get("phase") == "eval"]
+    assert rep["codes"] == len(codes) == 2 ** len(prs)
+    want = {(orders.code_name(cell, {n: r[n] for n in model.pins(cell)[0]}), ",".join(o))
+            for r in codes for o in itertools.permutations(prs)}
+    for c, r in rep["corners"].items():
+        assert {(x["code"], x["order"]) for x in r["cases"]} == want, c
+        assert len(r["cases"]) == len(want) and r["wrong_max"] is not None and r["right_min"] is not None, c
+    figure(f"orders_low_rail.{cell}", max(r["wrong_max"] for r in rep["corners"].values()), "VDD")
+    assert set(rep["corners"]) == {"tt", "ss", "ff"} and rep["pass"], orders.table(rep)
+
+
+def test_every_order_gate_at_its_limits():
+    """One case's verdict on its figures: the low rail just below glitch_max passes, at it
+    and just above fails (the limit is exclusive, as vukka margin's sharing criterion);
+    the rising rail just above SIM high passes, at it (not read as a 1) and below fails;
+    a figure not measured fails."""
+    g, h = MARGIN["glitch_max"], SIM["high"]
+    ok = lambda w, r: orders.verdict({"wrong": w, "right": r}) == []
+    assert ok(g * 0.999, h * 1.001) and ok(0.0, 1.0)
+    assert not ok(g, h * 1.001) and not ok(g * 1.001, h * 1.001)
+    assert not ok(g * 0.999, h) and not ok(g * 0.999, h * 0.999)
+    assert not ok(None, h * 1.001) and not ok(g * 0.999, None)
+
+
+def _waits_for_second_input(cell):
+    """Planted: a pull-down on one rail's dynamic node that conducts only while the first
+    input pair's high rail is up and the second pair has not arrived (a NOR of its two
+    rails gates it): the rail of the first output pair that must stay low for some code
+    with that high rail (the low rail if it is such a rail). Only an order in which the
+    first pair arrives before the second can discharge it. Returns (edit of the extracted
+    netlist, victim rail, first pair, second pair)."""
+    first, second = list(model.pairs(cell))[:2]
+    (ah, _), (bh, bl) = model.pairs(cell)[first], model.pairs(cell)[second]
+    _, h, l = orders.watched(cell)[0]
+    stays_low = lambda r: any(c[ah] and not e[r] for c, _, e in orders.cases(cell))
+    victim = l if stays_low(l) else h
+    dyn = {y: d for d, y in schematic.rails(cell)}[victim]
+    plant = [f"XVKNOR1 VPWR {bh} vknor1 VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15",
+             f"XVKNOR2 vknor1 {bl} vkwait VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15",
+             f"XVKNOR3 vkwait {bh} VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+             f"XVKNOR4 vkwait {bl} VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+             f"XVKSNEAK1 {dyn} {ah} vksneak VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15",
+             f"XVKSNEAK2 vksneak vkwait VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15"]
+    return _in_subckt(cell, plant), victim, first, second
+
+
+def _in_subckt(cell, lines):
+    """An edit of a netlist text: `lines` added at the end of subckt `cell`."""
+    def edit(text):
+        head, tail = text.split(f".subckt {cell} ", 1)
+        body, rest = tail.split(".ends", 1)
+        assert f"\n{lines[0].split()[0]} " not in body
+        return head + f".subckt {cell} " + body + "\n".join(lines) + "\n.ends" + rest
+    return edit
+
+
+def test_planted_order_fault_fails_one_order_only():
+    """Planted (_waits_for_second_input) in drxor2_2's extracted netlist: the real bench
+    fails it at every corner, and only in cases where the first input pair arrives before
+    the second: there the low rail rises as high as the right one (both rails of the pair
+    up), while the same code in every other order passes."""
+    cell = "drxor2_2"
+    edit, victim, first, second = _waits_for_second_input(cell)
+    rep = orders.run(cell, "tt,ss,ff", edit=edit)
+    assert not rep["pass"], orders.table(rep)
+    pair = orders.watched(cell)[0][0]
+    for c, r in rep["corners"].items():
+        bad = [x for x in r["cases"] if not x["pass"]]
+        assert bad and not r["pass"], (c, orders.table(rep))
+        for x in bad:
+            o = x["order"].split(",")
+            assert o.index(first) < o.index(second), (c, x)
+            f = x["pairs"][pair]
+            assert f["rising"] != victim and f["wrong"] > SIM["high"] and f["right"] > SIM["high"], (c, x)
+            same = [y for y in r["cases"] if y["code"] == x["code"] and y["order"] != x["order"]]
+            assert same and all(y["pass"] for y in same), (c, x["code"], same)
+
+
+@pytest.mark.parametrize("cell", DCVS)
+def test_internal_nodes_found_in_extraction(cell, tmp_path):
+    """The tree's internal nodes come from the schematic (nets on nfet channels that are no
+    pin, dynamic node, rail output or gate) and are each found in the extraction, device by
+    device; an extraction with one internal node's device moved to another net is refused
+    (no node silently unmeasured)."""
+    nodes = margin.internal_nodes(cell)
+    assert nodes
+    dyn = schematic.rails(cell)[0][0]
+    sp, ports = margin.netlist(cell, dyn=dyn, nodes=True)
+    assert [p for p in ports if p.startswith(margin.NODE_PREFIX)] == [margin.NODE_PREFIX + n for n in nodes]
+    text = lvs.extract(library.gds(cell), cell, tmp_path, mode="c", cdl=library.cdl(cell)).read_text()
+    found = margin.tree_nets(cell, text)
+    assert sorted(found) == sorted(nodes) and len(set(found.values())) == len(nodes)
+    net = found[nodes[0]]
+    line = next(ln for ln in text.splitlines() if ln.startswith("X") and net in ln.split()[1:4:2])
+    t = line.split()
+    cut = " ".join(t[:1] + ["vkcut" if x == net else x for x in t[1:4]] + t[4:])
+    with pytest.raises(VukkaError, match="internal node"):
+        margin.tree_nets(cell, text.replace(line, cut, 1))
+
+
+@pytest.mark.parametrize("cell", DCVS)
+def test_sharing_covers_internal_nodes(cell, figure):
+    """vukka margin's charge sharing on every rail and every internal node of the tree at
+    tt, ss and ff: each rail has its worst droop and glitch measured; every internal node
+    has its levels; each node that a low state joins to a dynamic node was left discharged
+    (below SIM low) by the sequences before that low state and took charge in it (above
+    SIM low), unless it has a precharge device of its own (then it starts above SIM high);
+    the criteria (share_droop_max, glitch_max) hold on every rail."""
+    rep = _margin(cell)
+    nodes = margin.internal_nodes(cell)
+    pre = margin.precharged_nodes(cell)
+    joined = {n for d, y in schematic.rails(cell) for st, _ in margin.sharing_sequences(cell, d, y)
+              for n in margin.joined(cell, d, st)}
+    assert joined, "no low state joins an internal node: the sharing bench would not reach the tree"
+    per = rep.get("rails") or {rep["rail"]: rep}
+    assert set(per) == {y for _, y in schematic.rails(cell)}
+    for c in ("tt", "ss", "ff"):
+        r = rep["corners"][c]
+        assert list(r["internal"]) == nodes, c
+        for n, v in r["internal"].items():
+            assert v["start"] is not None and v["peak"] is not None, (c, n, v)
+            assert v["joined"] == (n in joined), (c, n, v)
+            if n in joined and n in pre:
+                assert v["start"] > SIM["high"], (c, n, v)
+            elif n in joined:
+                assert v["start"] < SIM["low"] < v["peak"], (c, n, v)
+        for y, q in per.items():
+            s = q["corners"][c]
+            assert s["share_droop"] is not None and s["share_glitch"] is not None and s["share_worst"], (c, y, s)
+            assert margin.sharing_ok(s["share_droop"], s["share_glitch"]), margin.table(rep)
+    figure(f"share_droop.{cell}", max(rep["corners"][c]["share_droop"] for c in ("tt", "ss", "ff")), "VDD")
+    figure(f"share_glitch.{cell}", max(rep["corners"][c]["share_glitch"] for c in ("tt", "ss", "ff")), "VDD")
+
+
+def test_sharing_gates_at_their_limits():
+    """The sharing criterion on measured figures: droop and glitch just below their limits
+    pass; at or just above either limit, or not measured, fails."""
+    d, g = MARGIN["share_droop_max"], MARGIN["glitch_max"]
+    assert margin.sharing_ok(d * 0.999, g * 0.999) and margin.sharing_ok(0.0, 0.0)
+    assert not margin.sharing_ok(d, g * 0.999) and not margin.sharing_ok(d * 1.001, g * 0.999)
+    assert not margin.sharing_ok(d * 0.999, g) and not margin.sharing_ok(d * 0.999, g * 1.001)
+    assert not margin.sharing_ok(None, 0.0) and not margin.sharing_ok(0.0, None)
+    assert margin.glitch_ok(g * 0.999) and not margin.glitch_ok(g) and not margin.glitch_ok(None)
+
+
+def test_planted_internal_capacitance_fails_sharing():
+    """Planted: 50 fF on the first internal node that a low state of drxor2_2 joins to a
+    dynamic node (in the extracted netlist): the sharing bench's droop on that rail passes
+    share_droop_max at tt and ss and the cell fails on sharing; the node is reported as
+    joined."""
+    cell = "drxor2_2"
+    y, node = next((y, sorted(j)[0]) for d, y in schematic.rails(cell) for st, _ in margin.sharing_sequences(cell, d, y)
+                   for j in [margin.joined(cell, d, st)] if j)
+    rep = margin.run(cell, "tt,ss", edit=_in_subckt(cell, [f"CVKPLANT {margin.NODE_PREFIX}{node} VGND 50f"]))
+    assert not rep["pass"]
+    for c in ("tt", "ss"):
+        s = rep["rails"][y]["corners"][c]
+        assert s["share_droop"] > MARGIN["share_droop_max"] and "sharing" in s["failed"], (c, s)
+        assert s["internal"][node]["joined"], (c, s["internal"])

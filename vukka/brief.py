@@ -10,7 +10,7 @@ test that would prove it: no such test runs, so the row stays open.
 from dataclasses import dataclass, field
 
 from . import library
-from .spec import MARGIN
+from .spec import MARGIN, REDRAWN_DCVS
 
 # ---- values the brief states, word for word where it gives numbers -----------------
 # ("The template has its own SITE: 16 tracks of 0.34 um, so 5.44 um high. The site is
@@ -315,6 +315,21 @@ ROWS += [
 ]
 ROWS += _width_rows("issue 17", {"drand2_2": 13, "drxor2_2": 15, "drxor3_2": 24, "drha_2": 27})
 ROWS += [_area_row("drxor2_2", 4.5, "issue 17"), _area_row("drha_2", 5.5, "issue 17")]
+# the redrawn dual-rail cells against the same cells before (tests/cases/issue17_before.json)
+_DCVS = ("drand2_2", "drxor2_2", "drxor3_2", "drha_2")
+ROWS += [Item("redrawn.dcvs", "check",
+              "No data or clock arc of drand2_2, drxor2_2, drxor3_2 or drha_2 at tt more than 10 % slower at the "
+              "bench load than before the shared DCVS trees (every arc of the tt Liberty; none missing), and "
+              "their energy per cycle, C*V^2 of the clock input counted, at least 30 % lower",
+              _t("tests/test_dcvs.py::test_before_taken_at_the_bench_point",
+                 "tests/test_dcvs.py::test_arcs_against_before[*]", "tests/test_dcvs.py::test_energy_against_before[*]",
+                 "tests/test_dcvs.py::test_dcvs_criteria_at_their_limits[*]"),
+              figures=tuple(Figure(f"dcvs_ratio.{k}.{c}", "<=", REDRAWN_DCVS[lim], "x", f"tests/test_dcvs.py::{t}[{c}]")
+                            for c in _DCVS for k, lim, t in (
+                                ("clock", "arc_ratio_max", "test_arcs_against_before"),
+                                ("data", "arc_ratio_max", "test_arcs_against_before"),
+                                ("energy", "energy_ratio_max", "test_energy_against_before"))),
+              source="issue 17")]
 ROWS += [Item("bench", "check",
               "An independent bench confirms every Liberty entry type (delay, transition, power, "
               "capacitance, leakage, constraints, pulse width) and every reported figure at tt and ss",
@@ -334,6 +349,38 @@ ROWS += [
          _t("tests/test_compare.py::test_self_loaded_chains"),
          figures=(Figure("chain.dcmp42_4.speedup", ">=", 2.5, "x", "tests/test_compare.py::test_self_loaded_chains"),),
          source="issue 19"),
+]
+
+# issue 17, item 2: every input order on the dual-rail cells; charge sharing on the tree's internal nodes
+_ORDERED = ("drand2_2", "drxor2_2", "drxor3_2", "drha_2")
+ROWS += [
+    Item("dualrail.every_order", "check",
+         "Both rails of a pair never rise in one evaluate under any valid input code and any order of input "
+         "arrival (every permutation of the input pairs, staggered in one evaluate, every output pair) at tt, ss "
+         "and ff on the extracted netlists of drand2_2, drxor2_2, drxor3_2 and drha_2; a pair that rises together "
+         "for one input order only must fail, the gate just past its limit on each side must fail",
+         _t("tests/test_sim.py::test_every_order_dual_rail[*]", "tests/test_sim.py::test_every_order_gate_at_its_limits",
+            "tests/test_sim.py::test_planted_order_fault_fails_one_order_only"),
+         figures=tuple(Figure(f"orders_low_rail.{c}", "<", MARGIN["glitch_max"], "VDD",
+                              f"tests/test_sim.py::test_every_order_dual_rail[{c}]") for c in _ORDERED),
+         source="issue 17"),
+    Item("margin.shared_nodes", "check",
+         "vukka margin measures every rail and every internal node of the pull-down tree at tt, ss and ff after "
+         "the worst input sequences that leave internal nodes discharged (all inputs high, and the valid code "
+         "that discharges the most of them), then every low state of the rail: DYN droop and output glitch "
+         "within share_droop_max and glitch_max; a planted internal-node capacitance and the gates just past "
+         "their limits must fail",
+         _t("tests/test_sim.py::test_sharing_covers_internal_nodes[*]",
+            "tests/test_sim.py::test_internal_nodes_found_in_extraction[*]",
+            "tests/test_sim.py::test_sharing_gates_at_their_limits",
+            "tests/test_sim.py::test_planted_internal_capacitance_fails_sharing",
+            *(f"tests/test_sim.py::test_margins_pass[{c}]" for c in _ORDERED)),
+         figures=tuple(f for c in _ORDERED for f in (
+             Figure(f"share_droop.{c}", "<", MARGIN["share_droop_max"], "VDD",
+                    f"tests/test_sim.py::test_sharing_covers_internal_nodes[{c}]"),
+             Figure(f"share_glitch.{c}", "<", MARGIN["glitch_max"], "VDD",
+                    f"tests/test_sim.py::test_sharing_covers_internal_nodes[{c}]"))),
+         source="issue 17"),
 ]
 
 

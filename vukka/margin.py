@@ -2,8 +2,11 @@
 in vukka/spec.py (MARGIN):
 - keeper: keeper current against the weakest pull-down path (ratio), and the DC fight
   (pull-down on, keeper fully on): DYN must fall low at the slow corner;
-- charge sharing: internal stack nodes discharged by an earlier evaluate, then every
-  input state whose output must stay low: worst DYN droop and output glitch;
+- charge sharing: every rail after the sequences that leave the pull-down tree's internal
+  nodes discharged (an evaluate with every input high, and the valid code that discharges
+  the most of the nodes the low state joins), then every input state whose output must
+  stay low: worst DYN droop and output glitch per rail, and each internal node's level
+  (the nodes found in the schematic, any tree, and in the extraction: tree_nets);
 - input noise: the largest quasi-static level on a low input (where Y starts to rise) and the largest pulse that does not glitch the output;
 - hold: DYN with and without the keeper over a long evaluate at the hot fast corner;
 - with bounds=True (`vukka margin`) also vukka/bounds.py's: the keeper's slow-down of the
@@ -27,10 +30,12 @@ DC_STEPS = 200        # the quasi-static noise ramp in at least this many time s
                       # steps gave levels within 6 mV of these on dfa_4, four times slower)
 
 
-def netlist(cell, edit=None, gds=None, dyn=DYN, y=None):
+def netlist(cell, edit=None, gds=None, dyn=DYN, y=None, nodes=False):
     """Extracted (C) netlist with the dynamic node `dyn` (and an inner output y) brought
     out as ports, optionally edited or from another GDS (damaged copies for tests).
-    Returns (path, ports)."""
+    nodes=True also brings out every internal node of the pull-down tree (internal_nodes:
+    the schematic's names, found in the extraction by tree_nets), each as the port
+    NODE_PREFIX + its schematic name. Returns (path, ports)."""
     if gds is None:
         library.draw(cell)
     wd = workdir("margin", cell)
@@ -42,13 +47,124 @@ def netlist(cell, edit=None, gds=None, dyn=DYN, y=None):
     for n in extra[1:]:
         if not re.search(rf"\b{n}\b", text.split(".subckt", 1)[1]):
             raise VukkaError(f"{cell}: no node named {n} in the extraction (its label is missing)")
+    if nodes:
+        for name, net in tree_nets(cell, text).items():
+            text = re.sub(rf"(?<![\w#$.\[\]]){re.escape(net)}(?![\w#$\[\]])", NODE_PREFIX + name, text)
+            extra.append(NODE_PREFIX + name)
     text = re.sub(rf"^(\.subckt {cell} .*)$", rf"\1 {' '.join(extra)}", text, count=1, flags=re.M)
     if edit:
         text = edit(text)
-    out = wd / f"{cell}.{dyn}.margin.spice"
+    out = wd / f"{cell}.{dyn}{'.nodes' if nodes else ''}.margin.spice"
     out.write_text(text)
     ports, _ = lvs._subckt(out, cell)
     return out, ports
+
+
+NODE_PREFIX = "VKN_"     # an internal node brought out as a bench port: VKN_<its schematic name>
+SUPPLIES = ("VGND", "VPWR", "VNB", "VPB")
+
+
+def _cdl_ports(cell):
+    return set(lvs._subckt(library.cdl(cell), cell)[0])
+
+
+def internal_nodes(cell):
+    """The pull-down tree's internal nodes, from the schematic (any CDL: separate stacks,
+    a shared DCVS tree, a chain): every net on an nfet channel that is no pin, no dynamic
+    node (DYN*), no rail output, no supply and the gate of no device (a stack's inner
+    nodes and footer nodes, the nodes a shared tree's rails have in common; an
+    internal-node precharge pfet may join one). In schematic order."""
+    devs = schematic.devices(cell)
+    named = {n for r in schematic.rails(cell) for n in r} | _cdl_ports(cell) | set(SUPPLIES)
+    gated = {g for _, d, g, s, b, m, p in devs}
+    chan = dict.fromkeys(n for _, d, g, s, b, m, p in devs if "nfet" in m for n in (d, s))
+    return [n for n in chan if n not in named and n not in gated and not n.startswith(DYN)]
+
+
+def precharged_nodes(cell):
+    """The internal nodes with a precharge device of their own in the schematic (a pfet
+    from VPWR gated by the clock): no sequence leaves them discharged."""
+    clk = model.pins(cell)[2]
+    inner = set(internal_nodes(cell))
+    return {n for _, d, g, s, b, m, p in schematic.devices(cell) if "pfet" in m and g == clk
+            for n, o in ((d, s), (s, d)) if n in inner and o == "VPWR"}
+
+
+def _spice_devices(text, cell):
+    """[(d, g, s, model)] of the kit devices in subckt `cell` of a SPICE text (an
+    extraction or a CDL)."""
+    out, inside = [], False
+    for ln in text.replace("\n+", " ").splitlines():
+        t = ln.split()
+        if not t:
+            continue
+        if t[0].lower() == ".subckt":
+            inside = t[1] == cell
+        elif t[0].lower() == ".ends":
+            inside = False
+        elif inside and t[0][0] in "Xx" and len(t) >= 6 and "sky130_fd_pr__" in t[5]:
+            out.append((t[1], t[2], t[3], t[5]))
+    return out
+
+
+def tree_nets(cell, text):
+    """{schematic name: extracted net} of every internal node (internal_nodes) in the
+    extraction `text`. Nets named alike on both sides (pins, labelled nets) are fixed
+    points; the others are told apart by colour refinement (the devices on a net: their
+    model, the nets at their gate and other terminal), both netlists refined together
+    with one table of colours, so an unnamed net's colour is what it connects to, not
+    its name (a named net keeps its own).
+    Nets the schematic cannot tell apart (a symmetry of the circuit) are paired in name
+    order. Raises if a node has no single counterpart: no internal node goes unmeasured."""
+    want = internal_nodes(cell)
+    if not want:
+        return {}
+    sides = [[(d, g, s, m) for _, d, g, s, b, m, p in schematic.devices(cell)], _spice_devices(text, cell)]
+    nets = [{n for dev in devs for n in dev[:3]} for devs in sides]
+    known = (nets[0] & nets[1]) - set(want)
+    table = {}
+    col = [{n: table.setdefault(("=", n) if n in known else ("?",), len(table)) for n in ns} for ns in nets]
+    adj = []
+    for devs in sides:
+        a = {}
+        for d, g, s, m in devs:
+            a.setdefault(d, []).append(("c", m, g, s))
+            a.setdefault(s, []).append(("c", m, g, d))
+            a.setdefault(g, []).append(("g", m, d, s))
+        adj.append(a)
+    classes = -1
+    for _ in range(sum(map(len, nets)) + 1):      # each round that changes splits a class
+        new = []
+        for k in (0, 1):
+            c = col[k]
+            sig = {n: (c[n], tuple(sorted({(t, m, c[x], c[y]) if t == "c" else (t, m) + tuple(sorted((c[x], c[y])))
+                                           for t, m, x, y in adj[k].get(n, ())})))
+                   for n in nets[k] if n not in known}
+            # a named net keeps its colour: a difference elsewhere (a damaged keeper, a
+            # planted device) does not move the nodes that do not touch it
+            new.append({n: c[n] if n in known else table.setdefault(sig[n], len(table)) for n in nets[k]})
+        col = new
+        n_cls = len({v for c in col for v in c.values()})
+        if n_cls == classes:
+            break
+        classes = n_cls
+    out = {}
+    for n in want:
+        same = lambda k: sorted(x for x in nets[k] if col[k][x] == col[0][n] and x not in known)
+        mine, theirs = same(0), same(1)
+        if len(mine) != len(theirs):
+            raise VukkaError(f"{cell}: internal node {n} of the schematic has {len(theirs)} counterparts "
+                             f"in the extraction for {len(mine)} (is the layout LVS clean?)")
+        out[n] = theirs[mine.index(n)]
+    # the pairing holds device by device: each node's channels (model, gate, other end)
+    # are the same in both netlists, the other ends named through the pairing
+    name = lambda x: out.get(x, x)
+    for n, x in out.items():
+        chans = lambda k, m_: {(m, g, s if v == d else d) for d, g, s, m in sides[k] for v in (d, s) if v == m_}
+        if {(m, name(g), name(o)) for m, g, o in chans(0, n)} != chans(1, x):
+            raise VukkaError(f"{cell}: internal node {n} of the schematic and {x} of the extraction "
+                             f"join different devices (is the layout LVS clean?)")
+    return out
 
 
 def _load(cell, y, node, tag=""):
@@ -112,6 +228,60 @@ def low_states(cell, y):
     return [lows[s] for s in sorted(lows, key=sorted) if not any(s < t for t in lows)]
 
 
+def _reach(cell, high, start):
+    """The nets joined to `start` through nfet channels that are on in evaluate with the
+    input nets `high` high (CLK high, every rail output at its level), start included."""
+    clk = model.pins(cell)[2]
+    on = set(high) | {o for o, v in schematic.levels(cell, set(high)).items() if v} | {clk}
+    edges = [(d, s) for _, d, g, s, b, m, p in schematic.devices(cell) if "nfet" in m and g in on]
+    seen, todo = {start}, [start]
+    while todo:
+        n = todo.pop()
+        for d, s in edges:
+            for a, b in ((d, s), (s, d)):
+                if a == n and b not in seen:
+                    seen.add(b)
+                    todo.append(b)
+    return seen
+
+
+def discharged(cell, code):
+    """Internal nodes an evaluate with input code {pin: 0/1} joins to VGND."""
+    return set(internal_nodes(cell)) & _reach(cell, {n for n, v in code.items() if v}, "VGND")
+
+
+def joined(cell, dyn, code):
+    """Internal nodes an evaluate with input code joins to the dynamic node dyn (with a
+    low state: the nodes that share its charge)."""
+    return set(internal_nodes(cell)) & _reach(cell, {n for n, v in code.items() if v}, dyn)
+
+
+def code_name(code):
+    return ",".join(n for n, v in code.items() if v) or "all low"
+
+
+def sharing_sequences(cell, dyn, y):
+    """[(low state, [(name, code) of each evaluate before it])]: every low state of rail
+    y (low_states) after (a) an evaluate with every input high, which discharges every
+    internal node, and (b) the valid input code (model.truth's evaluate rows: one rail
+    of each dual-rail pair high) that discharges the most of the internal nodes the low
+    state joins to dyn, then the most internal nodes in all (the first such code in the
+    truth table's order); (b) is left out where it is the all-high code itself, and where
+    the low state joins no internal node to dyn (no node shares its charge, whatever came
+    before)."""
+    ins = model.pins(cell)[0]
+    codes = [{n: r[n] for n in ins} for r in model.truth(cell) if r.get("phase") == "eval"]
+    high = {n: 1 for n in ins}
+    out = []
+    for st in low_states(cell, y):
+        if dyn in _reach(cell, {n for n, v in st.items() if v}, "VGND"):
+            raise VukkaError(f"{cell}: low state {code_name(st)} of {y} joins {dyn} to VGND in the schematic")
+        j = joined(cell, dyn, st)
+        best = max(codes, key=lambda c: (len(discharged(cell, c) & j), len(discharged(cell, c))))
+        out.append((st, [("all high", high)] + ([(code_name(best), best)] if j and best != high else [])))
+    return out
+
+
 def rails(cell):
     """(dynamic node, output) of each rail, from the schematic: DYN/Y, DYN_<output> for
     each output of a dual-rail or multiple-output cell, and the inner rails of a cascade."""
@@ -142,6 +312,18 @@ def keeper_bench(cell, ports, ins, y, dyn):
     meas.append("let vfight = v(dynf)")
     names = ["ikeep", "vfight"] + [f"ipd{k}" for k in range(len(paths))]
     return lines, "op\n" + "\n".join(meas), names, len(paths)
+
+
+def glitch_ok(level, m=MARGIN):
+    """An output that must stay low (a fraction of VDD) stays below the glitch limit:
+    charge sharing, input noise and the every-order dual-rail bench (vukka/orders.py)."""
+    return level is not None and level < m["glitch_max"]
+
+
+def sharing_ok(droop, glitch, m=MARGIN):
+    """Charge sharing passes: the dynamic node's worst droop below share_droop_max and
+    the output's worst glitch below glitch_max (fractions of VDD; None: not measured)."""
+    return droop is not None and droop < m["share_droop_max"] and glitch_ok(glitch, m)
 
 
 def keeper_ratio_ok(ratio, m=MARGIN):
@@ -183,6 +365,21 @@ def run(cell, corners="tt,ss,ff", edit=None, gds=None, bounds=False):
                                  for k, f in worst.items()}
             rep["corners"][c]["pass"] = all(r["pass"] for r in rs)
             rep["corners"][c]["failed"] = sorted({f for r in rs for f in r["failed"]})
+            # each internal node over every rail's sequences: the lowest level a sequence
+            # left it at, the highest it reached in a low state's evaluate
+            # (over the rails that join it, if any)
+            inner = {}
+            for nd in internal_nodes(cell):
+                vs = [r["internal"][nd] for r in rs if nd in r["internal"]]
+                vs = [v for v in vs if v["joined"]] or vs or [{"joined": False, "start": None, "peak": None}]
+                st, pk = [v["start"] for v in vs], [v["peak"] for v in vs]
+                inner[nd] = {"joined": vs[0]["joined"], "start": None if None in st else min(st),
+                             "peak": None if None in pk else max(pk)}
+            rep["corners"][c]["internal"] = inner
+            rd = [(y, r["corners"][c]) for y, r in reps.items()]
+            if all(r["share_droop"] is not None for _, r in rd):
+                y, r = max(rd, key=lambda yr: (yr[1]["share_droop"], yr[1]["share_glitch"]))
+                rep["corners"][c]["share_worst"] = f"{y}: {r['share_worst']}"
     if bounds:
         from . import bounds as bounds_mod
         if edit is not None:
@@ -196,7 +393,7 @@ def run(cell, corners="tt,ss,ff", edit=None, gds=None, bounds=False):
 def run_rail(cell, corners, dyn, y, edit=None, gds=None):
     """Margins of one rail (dynamic node dyn, output y)."""
     ins, outs, clk = model.pins(cell)
-    sp, ports = netlist(cell, edit, gds, dyn, y)
+    sp, ports = netlist(cell, edit, gds, dyn, y, nodes=True)
     rins = noise_inputs(cell, y)                                # the inputs of this rail's pull-down
     wd = workdir("margin", cell, dyn)
     # 1. keeper
@@ -204,15 +401,22 @@ def run_rail(cell, corners, dyn, y, edit=None, gds=None):
     # one operating point of a copy per pull-down path: KLU (same currents to 6 digits)
     kres = spice.run_corners("\n".join(lines), corners, ctl, wd / "keeper", includes=[sp], names=names,
                              options=("klu",))
-    # 2+3. charge sharing and input noise in one transient
-    tr_lines, tr_ctl, tr_names, plan = noise_bench(cell, ports, ins, rins, clk, y, dyn)
+    # 2+3. charge sharing (every rail and internal node) and input noise in one transient
+    # each internal node is measured in the sequences whose low state joins it to the
+    # dynamic node; a node that no low state of any rail joins, in every sequence of the
+    # first rail's bench (its level is reported all the same)
+    nodes = internal_nodes(cell)
+    reached = set().union(*(joined(cell, d, st) for d, o in rails(cell) for st in low_states(cell, o)))
+    spare = [n for n in nodes if n not in reached] if dyn == rails(cell)[0][0] else []
+    tr_lines, tr_ctl, tr_names, plan, plan_seq = noise_bench(cell, ports, ins, rins, clk, y, dyn,
+                                                             nodes=nodes, spare=spare)
     tres = spice.run_corners("\n".join(tr_lines), corners, tr_ctl, wd / "noise", includes=[sp], names=tr_names)
     # the higher pulses only for inputs that passed every height so far at some corner
     # (above the first height that glitches, none changes the result)
     rest = [n for n in rins if any(plan_pulse([q for q in plan if q[0] == n], tres[c], spice.corner(c)[1])
                                    >= PULSES[LADDER - 1] for c in corners)]
     if rest:
-        hi_lines, hi_ctl, hi_names, hi_plan = noise_bench(cell, ports, ins, rest, clk, y, dyn,
+        hi_lines, hi_ctl, hi_names, hi_plan, _ = noise_bench(cell, ports, ins, rest, clk, y, dyn,
                                                           PULSES[LADDER:], sharing=False)
         hres = spice.run_corners("\n".join(hi_lines), corners, hi_ctl, wd / "noise_high", includes=[sp],
                                  names=hi_names)
@@ -233,20 +437,41 @@ def run_rail(cell, corners, dyn, y, edit=None, gds=None):
         ratio = k["ikeep"] / min(ipd) if k.get("ikeep") and all(ipd) else None
         fight = k["vfight"] / vdd if k.get("vfight") is not None else None
         t = tres[c]
-        droop = max((vdd - t[n]) / vdd for n in tr_names if n.startswith("dmin") and t.get(n) is not None) \
-            if any(n.startswith("dmin") for n in tr_names) else 0.0
-        glitch = max(t[n] / vdd for n in tr_names if n.startswith("ymax") and t.get(n) is not None)
+        # per sequence: the dynamic node's droop and the output's glitch (a measurement
+        # that failed leaves the figure None: the sharing check fails)
+        seqs = [n[4:] for n in tr_names if n.startswith("dmin")]
+        per = {q: (None if t.get("dmin" + q) is None else (vdd - t["dmin" + q]) / vdd,
+                   None if t.get("ymax" + q) is None else t["ymax" + q] / vdd) for q in seqs}
+        lost = any(None in v for v in per.values())
+        droop = None if lost else max((v[0] for v in per.values()), default=0.0)
+        glitch = None if lost else max((v[1] for v in per.values()), default=0.0)
+        worst = None if lost or not seqs else plan_seq[max(seqs, key=lambda q: per[q])]["what"]
+        # each internal node over the sequences whose low state joins it to the dynamic
+        # node (it shares charge; a spare node over every sequence): the lowest level a
+        # sequence left it at, the highest it reached in the low state's evaluate
+        inner = {}
+        for i, nd in enumerate(nodes):
+            on = [q for q in seqs if nd in plan_seq[q]["joined"]]
+            if not on and nd not in spare:
+                continue
+            st = [t.get(f"ns{q}_{i}") for q in on or seqs]
+            pk = [t.get(f"nx{q}_{i}") for q in on or seqs]
+            inner[nd] = {"joined": bool(on),
+                         "start": None if None in st or not st else round(min(st) / vdd, 3),
+                         "peak": None if None in pk or not pk else round(max(pk) / vdd, 3)}
         pulse = plan_pulse(plan, t, vdd)
         dcn = min((dres[c][n] / vdd for n in dc_names if dres[c].get(n) is not None), default=None)
         r = {"keeper_ratio": None if ratio is None else round(ratio, 3),
              "fight_dyn": None if fight is None else round(fight, 3),
-             "share_droop": round(droop, 3), "share_glitch": round(glitch, 3),
+             "share_droop": None if droop is None else round(droop, 3) + 0.0,
+             "share_glitch": None if glitch is None else round(glitch, 3) + 0.0,
+             "share_worst": worst, "internal": inner,
              "noise_dc": None if dcn is None else round(dcn, 3),
              "noise_pulse": pulse}
         checks = {
             "keeper": fight is not None and keeper_ratio_ok(ratio)
                       and (c != MARGIN["slow_corner"] or fight < MARGIN["fight_dyn_max"]),
-            "sharing": glitch < MARGIN["glitch_max"] and droop < MARGIN["share_droop_max"],
+            "sharing": sharing_ok(droop, glitch),
             "noise": dcn is not None and dcn >= MARGIN["noise_dc_min"],
         }
         r["pass"] = all(checks.values())
@@ -261,35 +486,49 @@ PULSES = [round(0.1 * i, 1) for i in range(1, 11)]    # pulse heights, fractions
 LADDER = 6          # the first bench climbs this many of them; the rest only where all passed
 
 
-def noise_bench(cell, ports, ins, rins, clk, y, dyn, levels=PULSES[:LADDER], sharing=True):
-    """One transient: (a) a discharge cycle (all inputs high), then each low state in
-    evaluate: charge sharing; (b) pulses of rising height on each input alone in evaluate
-    (`levels`: {input: heights} or heights for every input)."""
+def noise_bench(cell, ports, ins, rins, clk, y, dyn, levels=PULSES[:LADDER], sharing=True, nodes=(), spare=()):
+    """One transient: (a) charge sharing: each sequence of sharing_sequences (an evaluate
+    that discharges internal nodes: every input high, or the worst valid code; a
+    precharge; then an evaluate with a low state of the rail), measuring the lowest
+    dynamic node, the highest output, and each internal node in `nodes` (brought out as
+    NODE_PREFIX + name) that the low state joins to the dynamic node, or that is in
+    `spare`: its level as the low state's evaluate begins and its highest in it; (b)
+    pulses of rising height on each input alone in evaluate (`levels`: {input: heights}
+    or heights for every input). Returns (lines, control, names, pulse plan, {sequence
+    key: what it applied and the internal nodes its low state joins})."""
     ph, lag = SIM["phase"], SIM["data_lag"]
     wave = Wave(ins + [clk])
-    t, ctl, names, plan = 0.0, [], [], []
-    for k, st in enumerate(low_states(cell, y) if sharing else []):
-        # discharge every stack node: evaluate with all inputs high
-        wave.set(clk, t, 1)
-        for n in ins:
-            wave.set(n, t + lag, 1)
-        t += ph
-        for n in ins:
-            wave.set(n, t, 0)
-        wave.set(clk, t + lag, 0)
-        t += ph
-        # evaluate with the low state
-        t0 = wave.set(clk, t, 1)
-        for n in ins:
-            wave.set(n, t + lag, st[n])
-        t += ph
-        ctl += [f"meas tran dmin{k} min v(dyn) from={t0 + SIM['slew']:.6e} to={t - lag:.6e}",
-                f"meas tran ymax{k} max v({y}) from={t0 + SIM['slew']:.6e} to={t - lag:.6e}"]
-        names += []
-        for n in ins:
-            wave.set(n, t, 0)
-        wave.set(clk, t + lag, 0)
-        t += ph
+    t, ctl, names, plan, seqs = 0.0, [], [], [], {}
+    for k, (st, before) in enumerate(sharing_sequences(cell, dyn, y) if sharing else []):
+        for j, (what, code) in enumerate(before):
+            # an evaluate that leaves internal nodes discharged, then precharge (inputs
+            # fall before the clock: the nodes keep their charge)
+            wave.set(clk, t, 1)
+            for n in ins:
+                wave.set(n, t + lag, code[n])
+            t += ph
+            for n in ins:
+                wave.set(n, t, 0)
+            wave.set(clk, t + lag, 0)
+            t += ph
+            # evaluate with the low state
+            t0 = wave.set(clk, t, 1)
+            for n in ins:
+                wave.set(n, t + lag, st[n])
+            t += ph
+            q = f"{k}_{j}"
+            seqs[q] = {"what": f"{code_name(st)} after {what}", "joined": joined(cell, dyn, st)}
+            win = f"from={t0 + SIM['slew']:.6e} to={t - lag:.6e}"
+            ctl += [f"meas tran dmin{q} min v(dyn) {win}", f"meas tran ymax{q} max v({y}) {win}"]
+            for i, nd in enumerate(nodes):
+                if nd not in seqs[q]["joined"] and nd not in spare:
+                    continue
+                ctl += [f"meas tran ns{q}_{i} find v({NODE_PREFIX}{nd}) at={t0:.6e}",
+                        f"meas tran nx{q}_{i} max v({NODE_PREFIX}{nd}) {win}"]
+            for n in ins:
+                wave.set(n, t, 0)
+            wave.set(clk, t + lag, 0)
+            t += ph
     # pulses: each input alone, 0.1..1.0 VDD in steps, 200 ps wide, others at the
     # state that would pass it on (the rest of its path high)
     width = 0.2e-9
@@ -317,7 +556,7 @@ def noise_bench(cell, ports, ins, rins, clk, y, dyn, levels=PULSES[:LADDER], sha
     lines.append(_inst(cell, ports, "1", conn))
     lines += _load(cell, y, y)
     names = [m.split()[2] for m in ctl]
-    return lines, f"tran {SIM['slew'] / 10:.3e} {t:.6e} 0 {SIM['tmax']:.3e}\n" + "\n".join(ctl), names, plan
+    return lines, f"tran {SIM['slew'] / 10:.3e} {t:.6e} 0 {SIM['tmax']:.3e}\n" + "\n".join(ctl), names, plan, seqs
 
 
 def plan_pulse(plan, res, vdd):
@@ -325,9 +564,9 @@ def plan_pulse(plan, res, vdd):
     best = {}
     for n, lv, key in plan:
         v = res.get(key)
-        if v is not None and v / vdd < MARGIN["glitch_max"]:
+        if v is not None and glitch_ok(v / vdd):
             if best.get(n, -1) < lv and all(
-                    (res.get(k2) or 0) / vdd < MARGIN["glitch_max"] for n2, l2, k2 in plan if n2 == n and l2 <= lv):
+                    glitch_ok((res.get(k2) or 0) / vdd) for n2, l2, k2 in plan if n2 == n and l2 <= lv):
                 best[n] = lv
     return min(best.values()) if best else 0.0
 
@@ -348,7 +587,8 @@ def dc_noise_bench(cell, ports, ins, rins, clk, y, dyn):
     ctl, names = [f"tran {SIM['slew']:.3e} {t_ramp + ramp:.6e} 0 {ramp / DC_STEPS:.3e}"], []
     for k, n in enumerate(rins):
         path = next(p for p in paths if n in p)
-        conn = {p: p for p in ports}
+        # an internal node brought out as a port stays each copy's own (_inst)
+        conn = {p: p for p in ports if not p.startswith(NODE_PREFIX)}
         conn.update({m: ("pth" if m in path else "lo") for m in ins})
         conn.update({n: "sw", clk: "clkr", y: f"y{k}", dyn: f"dyn{k}"})
         lines.append(_inst(cell, ports, f"n{k}", conn))
@@ -412,6 +652,17 @@ def table(rep):
         lines.append(f"{c:<7} {str(r['keeper_ratio']):>12}  {str(r['fight_dyn']):>13}  {r['share_droop']:>11}  "
                      f"{r['share_glitch']:>12}  {str(r['noise_dc']):>12}  {r['noise_pulse']:>15}  "
                      f"{'yes' if r['pass'] else 'NO ' + ','.join(r['failed'])}")
+    lines.append("charge sharing per rail (droop / glitch, fractions of VDD; worst sequence); internal nodes: "
+                 "lowest level a sequence left / highest reached in the evaluate of a low state that joins "
+                 "the node to its rail ((-): none does, over every sequence; (p): precharged by a device of its own):")
+    for c, r in rep["corners"].items():
+        per = rep.get("rails") or {rep.get("rail"): rep}
+        lines.append(f"  {c}: " + "; ".join(f"{y} {q['corners'][c]['share_droop']} / {q['corners'][c]['share_glitch']}"
+                                            f" ({q['corners'][c]['share_worst']})" for y, q in per.items()))
+        if r.get("internal"):
+            pre = precharged_nodes(rep["cell"])
+            lines.append(f"  {c} nodes: " + ", ".join(f"{n}{'' if v['joined'] else '(-)'}{'(p)' if n in pre else ''} "
+                                                      f"{v['start']}/{v['peak']}" for n, v in r["internal"].items()))
     h = rep["hold"]
     wo = (f"falls to {MARGIN['hold_dyn_min']} VDD after {h['without_keeper_s']:.3g} s" if h["without_keeper_s"]
           else f"still at {h['without_keeper_dyn_end']:.3f} V after {MARGIN['hold_time_min'] * 10 * 1e6:g} us")
