@@ -587,8 +587,9 @@ def dc_noise_bench(cell, ports, ins, rins, clk, y, dyn):
     ctl, names = [f"tran {SIM['slew']:.3e} {t_ramp + ramp:.6e} 0 {ramp / DC_STEPS:.3e}"], []
     for k, n in enumerate(rins):
         path = next(p for p in paths if n in p)
-        # an internal node brought out as a port stays each copy's own (_inst)
-        conn = {p: p for p in ports if not p.startswith(NODE_PREFIX)}
+        # supplies shared; the other outputs and an internal node brought out as a port
+        # stay each copy's own (_inst): tied across copies they would fight
+        conn = {p: p for p in ports if p in SUPPLY_V}
         conn.update({m: ("pth" if m in path else "lo") for m in ins})
         conn.update({n: "sw", clk: "clkr", y: f"y{k}", dyn: f"dyn{k}"})
         lines.append(_inst(cell, ports, f"n{k}", conn))

@@ -10,9 +10,9 @@ Function: S_h = ((A_h&B_l)|(A_l&B_h))&CLK, S_l = ((A_h&B_h)|(A_l&B_l))&CLK, C_h 
 |---|---|---|
 | A_h | input | 5.20 / 4.58 |
 | A_l | input | 5.64 / 4.95 |
-| B_h | input | 4.56 / 3.86 |
-| B_l | input | 4.57 / 3.95 |
-| CLK | input (clock) | 10.53 / 10.37 |
+| B_h | input | 4.58 / 3.87 |
+| B_l | input | 4.58 / 3.96 |
+| CLK | input (clock) | 11.31 / 11.13 |
 | S_h | output | |
 | S_l | output | |
 | C_h | output | |
@@ -42,18 +42,18 @@ At input slew 0.053 ns and load 2.85 fF (delays 50-50 %, transitions 20-80 %, in
 
 | corner | arcs (kind) | delay (ps) | slowest | transition (ps) | energy (fJ) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 4 (evaluate) | 83.3 - 103.4 | CLK -> S_l | 45.1 - 49.8 | 11.02 - 12.67 |
-| tt_025C_1v80 | 13 (data) | 89.2 - 102.6 | B_l -> S_l | 47.3 - 49.9 | 14.37 - 20.80 |
-| tt_025C_1v80 | 4 (precharge) | 130.6 - 137.0 | CLK -> S_l | 55.8 - 58.2 | 23.53 - 25.14 |
-| ss_100C_1v60 | 4 (evaluate) | 118.2 - 153.7 | CLK -> S_l | 59.3 - 67.2 | 9.12 - 10.33 |
-| ss_100C_1v60 | 13 (data) | 125.6 - 150.2 | B_l -> S_l | 63.4 - 67.3 | 11.71 - 17.08 |
-| ss_100C_1v60 | 4 (precharge) | 192.9 - 202.8 | CLK -> S_l | 91.9 - 94.8 | 18.86 - 20.22 |
-| ff_n40C_1v95 | 4 (evaluate) | 64.6 - 77.5 | CLK -> S_l | 39.0 - 42.1 | 12.58 - 14.51 |
+| tt_025C_1v80 | 4 (evaluate) | 83.3 - 103.4 | CLK -> S_l | 45.1 - 49.7 | 10.31 - 11.90 |
+| tt_025C_1v80 | 13 (data) | 89.1 - 102.6 | B_l -> S_l | 47.3 - 49.9 | 14.37 - 20.80 |
+| tt_025C_1v80 | 4 (precharge) | 130.7 - 137.0 | CLK -> S_l | 56.2 - 58.3 | 24.37 - 26.01 |
+| ss_100C_1v60 | 4 (evaluate) | 118.2 - 153.7 | CLK -> S_l | 59.3 - 67.0 | 8.53 - 9.72 |
+| ss_100C_1v60 | 13 (data) | 125.6 - 150.2 | B_l -> S_l | 63.8 - 67.3 | 11.71 - 17.08 |
+| ss_100C_1v60 | 4 (precharge) | 193.2 - 203.1 | CLK -> S_l | 92.5 - 94.8 | 19.54 - 20.91 |
+| ff_n40C_1v95 | 4 (evaluate) | 64.6 - 77.4 | CLK -> S_l | 39.0 - 42.0 | 11.72 - 13.57 |
 | ff_n40C_1v95 | 13 (data) | 68.8 - 78.0 | B_l -> S_l | 40.2 - 42.3 | 16.47 - 23.53 |
-| ff_n40C_1v95 | 4 (precharge) | 96.7 - 101.1 | CLK -> S_l | 39.5 - 40.8 | 27.19 - 28.96 |
+| ff_n40C_1v95 | 4 (precharge) | 96.7 - 101.1 | CLK -> S_l | 39.4 - 40.8 | 28.19 - 29.95 |
 
-Leakage (nW): tt_025C_1v80 13.31, ss_100C_1v60 23.91, ff_n40C_1v95 9.79
+Leakage (nW): tt_025C_1v80 13.09, ss_100C_1v60 24.61, ff_n40C_1v95 9.39
 
 ## Margins (vukka margin, criteria in vukka/spec.py)
 
-margin PASS | tt: keeper 0.027 fight 0.012 share 0.007 noise dc 0.385 pulse 0.4 | ss: keeper 0.026 fight 0.012 share 0.01 noise dc 0.433 pulse 0.5 | hold holds > 10 us (no keeper: 1.95 V at end)
+margin PASS | tt: keeper 0.027 fight 0.012 share 0.008 noise dc 0.385 pulse 0.4 | ss: keeper 0.026 fight 0.012 share 0.011 noise dc 0.433 pulse 0.5 | hold holds > 10 us (no keeper: 1.95 V at end)
