@@ -26,6 +26,6 @@ At ss (footed hold: every Liberty corner), on the Magic-extracted (C) netlists; 
 | dor4_2 | footed domino | 0.028 ok | CLK -> Y | 171.1 | 169.3 | +1.08% | +1.08% | 97 | 127.6 ok | 1956.9 | 1956.9 within | 1996.0 | 1.020 | 0.0048/0.005/0.004 ok | yes |
 | dor4_4 | footed domino | 0.04 ok | CLK -> Y | 164.8 | 162.5 | +1.42% | +1.42% | 236 | 118.1 ok | 1945.1 | 1945.1 within | 1984.2 | 1.020 | 0.0045/0.0058/0.0041 ok | yes |
 | drand2_2 | dual-rail domino | 0.0383 ok | CLK -> Y_l | 185.4 | 182.8 | +1.40% | +9.38% | 92 | 215.6 ok | 1948.7 | 1948.7 within | 1987.6 | 1.020 | 0.0035/0.003/0.0038 ok | yes |
-| drha_2 | dual-rail domino | 0.0383 ok | CLK -> S_h | 188.8 | 186.3 | +1.31% | +9.92% | 92 | 220.2 ok | 1957.7 | 1957.7 within | 1997.2 | 1.020 | 0.0102/0.0124/0.0093 ok | yes |
+| drha_2 | dual-rail domino | 0.0383 ok | CLK -> S_h | 188.7 | 186.2 | +1.31% | +9.87% | 92 | 220.2 ok | 1957.4 | 1957.4 within | 1996.9 | 1.020 | 0.0095/0.0112/0.0089 ok | yes |
 | drxor2_2 | dual-rail domino | 0.0383 ok | CLK -> Y_l | 187.1 | 184.6 | +1.36% | +10.25% | 92 | 222.9 ok | 1958.8 | 1958.8 within | 1998.1 | 1.020 | 0.0052/0.0042/0.005 ok | yes |
 | drxor3_2 | dual-rail domino | 0.0506 ok | C_l -> S_l | 258.8 | 265.6 | -2.55% | +1.20% | 93 | 198.1 ok | 1945.7 | 1945.7 within | 1983.9 | 1.020 | 0.0062/0.0074/0.0054 ok | yes |

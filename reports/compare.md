@@ -20,7 +20,7 @@ Vukka's own static buffers on the same bench:
 | cell | area um^2 | Cin fF | A->Y rise ps | A->Y fall ps | energy fJ/cycle |
 |---|---|---|---|---|---|
 | buf_4 | 20.0 | 2.53 | 88.4 | 106.6 | 83.48 |
-| buf_8 | 25.0 | 4.45 | 74.6 | 98.6 | 130.96 |
+| buf_8 | 25.0 | 4.45 | 74.6 | 98.6 | 131.01 |
 | buf_16 | 37.5 | 8.89 | 66.6 | 91.9 | 224.46 |
 
 ### ss (1.6 V, 100 C)
@@ -64,7 +64,7 @@ Static kit cells: the worst arc over their inputs (the others at the level that 
 | sky130_fd_sc_hd__and2_1 | 6.3 | 1.63 | rise 168.7 / fall 182.9 | 52.8 | | |
 | drxor2_2 | 35.0 | 2.46 | CLK 126.5 / A 117.6 | 138.3 | 2.00x faster | 4.0x |
 | sky130_fd_sc_hd__xor2_1 | 8.8 | 4.43 | rise 253.6 / fall 187.9 | 61.9 | | |
-| drha_2 | 62.6 | 4.05 | CLK 127.2 / A 119.2 | 278.6 | 2.55x faster | 5.0x |
+| drha_2 | 62.6 | 4.05 | CLK 127.1 / A 119.2 | 281.5 | 2.55x faster | 5.0x |
 | sky130_fd_sc_hd__ha_1 | 12.5 | 3.12 | rise 175.3 / fall 324.4 | 55.5 | | |
 
 ### ss
@@ -85,7 +85,7 @@ Static kit cells: the worst arc over their inputs (the others at the level that 
 | sky130_fd_sc_hd__and2_1 | 6.3 | 1.58 | rise 264.2 / fall 290.8 | 42.1 | | |
 | drxor2_2 | 35.0 | 2.42 | CLK 179.3 / A 166.1 | 113.3 | 2.09x faster | 4.0x |
 | sky130_fd_sc_hd__xor2_1 | 8.8 | 4.33 | rise 374.7 / fall 283.4 | 49.7 | | |
-| drha_2 | 62.6 | 4.04 | CLK 181.6 / A 168.2 | 227.5 | 2.99x faster | 5.0x |
+| drha_2 | 62.6 | 4.04 | CLK 181.5 / A 168.3 | 229.9 | 2.99x faster | 5.0x |
 | sky130_fd_sc_hd__ha_1 | 12.5 | 3.02 | rise 275.6 / fall 542.6 | 44.0 | | |
 
 ## Dual-rail adders and carry chains against sky130_fd_sc_hd adders
@@ -99,7 +99,7 @@ One path per row on one bench: the other inputs held at a valid code that lets t
 | full adder, carry-in -> sum | dfa_4 | 295.3 | 13.71 | 166.8 / 169.4 | 159.2 | fa_1 | 20.0 | 4.77 | 426.4 / 561.9 | 87.2 | 3.37x faster | 14.8x |
 | full adder, carry-in -> carry | dfa_4 | 295.3 | 13.71 | 137.2 / 164.1 | 159.3 | fa_1 | 20.0 | 4.77 | 212.3 / 405.5 | 87.3 | 2.96x faster | 14.8x |
 | full adder, A -> sum | dfa_4 | 295.3 | 15.28 | 181.5 / 195.8 | 171.6 | fa_1 | 20.0 | 7.18 | 189.5 / 542.9 | 60.3 | 2.99x faster | 14.8x |
-| half adder, A -> carry | drha_2 | 62.6 | 5.13 | 113.4 / 156.0 | 106.3 | ha_1 | 12.5 | 3.37 | 194.0 / 226.8 | 77.2 | 2.00x faster | 5.0x |
+| half adder, A -> carry | drha_2 | 62.6 | 5.13 | 113.4 / 156.0 | 106.6 | ha_1 | 12.5 | 3.37 | 194.0 / 226.8 | 77.2 | 2.00x faster | 5.0x |
 | sum (3-input XOR), C -> S | drxor3_2 | 45.0 | 1.63 | 165.7 / 191.0 | 91.5 | fa_1 | 20.0 | 4.77 | 426.4 / 561.9 | 87.2 | 3.39x faster | 2.2x |
 | 4-bit carry chain, carry-in -> C4 | dmcc4_2 | 127.6 | 1.40 | 414.2 / 221.9 | 202.5 | 4 x fa_1 (CIN -> COUT) | 80.1 | 4.77 | 794.7 / 1541.9 | 294.8 | 3.72x faster | 1.6x |
 | 4:2 compressor, X3 -> S (through both adders) | dcmp42_4 | 580.6 | 15.12 | 376.7 / 215.5 | 355.6 | 2 x fa_1 (CIN -> SUM) | 40.0 | 4.77 | 968.0 / 967.2 | 156.1 | 2.57x faster | 14.5x |
@@ -111,7 +111,7 @@ One path per row on one bench: the other inputs held at a valid code that lets t
 | full adder, carry-in -> sum | dfa_4 | 295.3 | 13.56 | 257.1 / 250.2 | 128.1 | fa_1 | 20.0 | 4.82 | 738.2 / 965.1 | 69.1 | 3.75x faster | 14.8x |
 | full adder, carry-in -> carry | dfa_4 | 295.3 | 13.57 | 207.2 / 241.1 | 128.1 | fa_1 | 20.0 | 4.81 | 342.8 / 691.5 | 69.1 | 3.34x faster | 14.8x |
 | full adder, A -> sum | dfa_4 | 295.3 | 15.21 | 285.7 / 288.2 | 138.0 | fa_1 | 20.0 | 6.99 | 299.2 / 937.1 | 47.8 | 3.28x faster | 14.8x |
-| half adder, A -> carry | drha_2 | 62.6 | 5.08 | 158.2 / 239.5 | 85.1 | ha_1 | 12.5 | 3.27 | 310.5 / 362.1 | 61.4 | 2.29x faster | 5.0x |
+| half adder, A -> carry | drha_2 | 62.6 | 5.08 | 158.2 / 239.5 | 85.2 | ha_1 | 12.5 | 3.27 | 310.5 / 362.1 | 61.4 | 2.29x faster | 5.0x |
 | sum (3-input XOR), C -> S | drxor3_2 | 45.0 | 1.58 | 249.4 / 288.7 | 73.2 | fa_1 | 20.0 | 4.82 | 738.2 / 965.1 | 69.1 | 3.87x faster | 2.2x |
 | 4-bit carry chain, carry-in -> C4 | dmcc4_2 | 127.6 | 1.29 | 697.6 / 339.6 | 160.0 | 4 x fa_1 (CIN -> COUT) | 80.1 | 4.82 | 1319.9 / 2666.6 | 233.1 | 3.82x faster | 1.6x |
 | 4:2 compressor, X3 -> S (through both adders) | dcmp42_4 | 580.6 | 14.98 | 585.3 / 316.6 | 285.3 | 2 x fa_1 (CIN -> SUM) | 40.0 | 4.82 | 1680.2 / 1683.1 | 123.5 | 2.88x faster | 14.5x |
