@@ -133,7 +133,11 @@ the clocks, the ring periods, wall time and peak memory) are in reports/ts.md.
   evaluate discharged). dfa_4 and dcmp42_4 still draw every rail as a footed sum of
   products, rails side by side with a tap column between them; inputs that several rails
   use joined on met2. vukka sim applies every valid dual-rail code and fails a cell if
-  both rails of an output pair rise
+  both rails of an output pair rise; vukka/orders.py applies every valid code in every
+  order of the input pairs' arrival (tt, ss, ff) and fails a rail that must stay low past
+  the glitch limit; vukka margin's charge sharing starts each low state after an
+  all-high evaluate and after the valid code that discharges most of the tree's
+  internal nodes, and reports every internal node's levels
 - dmcc4_2: 4-bit Manchester carry chain in multiple-output domino (C1..C4 from G0..G3,
   P0..P3, CI): every carry node precharged and kept, pass devices joining neighbouring
   nodes on met2
@@ -164,6 +168,7 @@ the clocks, the ring periods, wall time and peak memory) are in reports/ts.md.
     vukka/domino.py     domino cells (series/parallel/majority pull-downs; buffers are one-input ANDs)
     vukka/dense.py      the dense single-rail frame those pull-downs are placed in
     vukka/dcvs.py       dual-rail cells on one shared pull-down tree: arrangement, placement, wiring
+    vukka/orders.py     every valid dual-rail code in every order of input arrival
     vukka/precharge.py  a domino cell's precharge at a load: its outputs' max_capacitance (the
                         largest load precharged within the clock's low phase at ss) and CLK's
                         min_pulse_width_low (that precharge at each corner, with a guard band)
