@@ -22,7 +22,7 @@ The keeper shares the precharge device's width (a wider neighbour would come wit
 poly.4 of the keeper's endcap); its length sets its strength.
 """
 from .draw import (Cell, devrow, wire_rails, poly_pad, strap_to, m1_via, m1_wire, track_clear_of_rail,
-                   join_straps_m1, m1_line, m2_tracks, m2_join, tap_column)
+                   join_straps_m1, m1_line, m2_tracks, m2_join, tap_column, on_grid)
 from . import dense
 from .families import sites_for
 from .rules import r, snap
@@ -338,9 +338,10 @@ def _place(name, rails):
     c = Cell(name, sites_for(draw(Cell(name, 1), ends)[1]))
     c.frame(body_pins=len(rails) == 1)     # a tapped (multi-rail) cell's bodies are its rails
     pins, _, _ = draw(c, ends)
+    # one pin shape a net: a net's other pads are joined inside the cell (on met2), which
+    # LVS then proves (same-named pin labels would merge them whatever the joins)
     for net, boxes in pins.items():
-        for b in boxes:
-            c.pin(net, b)
+        c.pin(net, next((b for b in boxes if on_grid(c, b)), boxes[0]))
     return c
 
 

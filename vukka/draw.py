@@ -155,6 +155,22 @@ def sites_past(last_x):
     return int(math.ceil((last_x + edge_margin()) / r("site.width") - 1e-9))
 
 
+def on_grid(c, box):
+    """Whether an li1 box holds an mcon square centred on a site/track crossing whose met1
+    landing clears both rails (what a router needs of a pin shape)."""
+    lo = track_clear_of_rail()
+    h = r("mcon.size") / 2
+    x0, y0, x1, y1 = box
+    for k in range(c.sites):
+        x = r("pin.x0") + k * r("site.width")
+        for j in range(r("tracks") + 1):
+            y = r("pin.y0") + j * r("track.pitch")
+            if lo - 1e-9 <= y <= r("height") - lo + 1e-9 and x0 <= x - h + 1e-9 and x + h <= x1 + 1e-9 \
+                    and y0 <= y - h + 1e-9 and y + h <= y1 + 1e-9:
+                return True
+    return False
+
+
 def pin_track_in(y0, y1, highest=False):
     """The lowest (or highest) pin track whose centre lies within [y0, y1] (e.g. a contact
     strap) and on which a pin's met1 landing clears the rails."""
