@@ -90,6 +90,19 @@ module dmcc4_2 (
         (posedge P2 => (C3 +: P2)) = td_y;
         (posedge P2 => (C4 +: P2)) = td_y;
         (posedge P3 => (C4 +: P3)) = td_y;
+        // the pass devices conduct either way: a later generate or propagate reaches an earlier carry
+        (posedge G1 => (C1 +: G1)) = td_y;
+        (posedge G2 => (C1 +: G2)) = td_y;
+        (posedge G2 => (C2 +: G2)) = td_y;
+        (posedge G3 => (C1 +: G3)) = td_y;
+        (posedge G3 => (C2 +: G3)) = td_y;
+        (posedge G3 => (C3 +: G3)) = td_y;
+        (posedge P1 => (C1 +: P1)) = td_y;
+        (posedge P2 => (C1 +: P2)) = td_y;
+        (posedge P2 => (C2 +: P2)) = td_y;
+        (posedge P3 => (C1 +: P3)) = td_y;
+        (posedge P3 => (C2 +: P3)) = td_y;
+        (posedge P3 => (C3 +: P3)) = td_y;
         (negedge CLK => (C1 -: CLK)) = tpre_y;
         (negedge CLK => (C2 -: CLK)) = tpre_y;
         (negedge CLK => (C3 -: CLK)) = tpre_y;

@@ -49,6 +49,7 @@ module drand2_2 (
         (posedge B_h => (Y_h +: B_h)) = tb_y;
         (posedge A_l => (Y_l +: A_l)) = ta_y;
         (posedge B_l => (Y_l +: B_l)) = tb_y;
+        (posedge B_h => (Y_l +: B_h)) = tb_y;
         (negedge CLK => (Y_h -: CLK)) = tpre_y;
         (negedge CLK => (Y_l -: CLK)) = tpre_y;
     endspecify

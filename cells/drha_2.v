@@ -69,6 +69,7 @@ module drha_2 (
         (posedge B_h => (C_h +: B_h)) = tb_y;
         (posedge A_l => (C_l +: A_l)) = ta_y;
         (posedge B_l => (C_l +: B_l)) = tb_y;
+        (posedge B_h => (C_l +: B_h)) = tb_y;
         (negedge CLK => (S_h -: CLK)) = tpre_y;
         (negedge CLK => (S_l -: CLK)) = tpre_y;
         (negedge CLK => (C_h -: CLK)) = tpre_y;

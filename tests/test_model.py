@@ -1,4 +1,5 @@
 """Verilog models (cells/X.v) run in Icarus through vukka.model."""
+import functools
 import subprocess
 
 import pytest
@@ -106,6 +107,36 @@ def test_model_has_specify(cell):
     need = [p for p in ins if not (library.is_flop(cell) and p == "D")] + ([clk] if clk else [])
     assert set(need) <= srcs, (cell, paths)
     assert set(outs) <= dsts, (cell, paths)
+
+
+@pytest.mark.parametrize("cell", library.names())
+def test_liberty_arcs_are_specify_paths(cell):
+    """Every delay arc of the committed tt Liberty is a path of the model's specify block
+    (an SDF from OpenSTA annotates an arc only where the model has its path)."""
+    arcs = _liberty_arcs()
+    paths = specify_paths((CELLS / f"{cell}.v").read_text()) or set()
+    assert arcs.get(cell, set()) <= paths, (cell, sorted(arcs.get(cell, set()) - paths))
+
+
+@functools.lru_cache(maxsize=None)
+def _liberty_arcs():
+    """{cell: {(related pin, pin)}} of the delay arcs (not the checks) of the tt Liberty."""
+    from vukka import liberty
+    out = {}
+    for g in liberty.parse(liberty.lib_path("tt").read_text()).groups:
+        if g.kind != "cell":
+            continue
+        for p in g.groups:
+            if p.kind != "pin":
+                continue
+            for t in p.groups:
+                if t.kind == "timing" and t.attrs.get("timing_type", "combinational") in DELAY_TYPES:
+                    out.setdefault(g.arg, set()).add((t.attrs["related_pin"], p.arg))
+    return out
+
+
+DELAY_TYPES = ("combinational", "combinational_rise", "combinational_fall", "rising_edge", "falling_edge",
+               "preset", "clear")
 
 
 def test_specify_check_catches_a_missing_path():
