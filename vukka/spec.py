@@ -207,7 +207,8 @@ SDC = {
 # fail (the checker flag set, the readout wrong) at limit x fast_fraction.
 # An array's launch gate drives as many elements as load its output up to launch_fill of
 # its max_capacitance at that corner's Liberty (the rest is left to the wire).
-TS = {"margin": 0.10, "fast_fraction": 0.80, "corner": "tt", "launch_fill": 0.5}
+TS = {"margin": 0.10, "fast_fraction": 0.80, "corner": "tt", "launch_fill": 0.5,
+      "cap_rows": 100000}       # loads the STA lists against max_capacitance (a count above the block's pins)
 
 
 # ---- place and route (vukka/pnr.py passes these to vukka/flow/pnr.tcl as VK_*) ---------

@@ -66,7 +66,11 @@ def script(netlist, lib, sdc_file, spef, qs, sdf=None, limits=""):
     for n, check, _, cmd in qs:
         L += [f'puts "== {n} | {check}"', f"{cmd} -digits 4"]
     L += ['puts "== | pulse width"', "report_check_types -min_pulse_width -max_count 1000000 -digits 4",
-          'puts "== | limits"', "report_check_types -max_slew -max_capacitance -violators -digits 4",
+          # -violators leaves out a load less than 1 fF past its max_capacitance (OpenSTA
+          # compares capacitance in farads, fuzzily to 1e-15): the loads are listed worst
+          # first instead and every VIOLATED one counted
+          'puts "== | limits"', "report_check_types -max_slew -violators -digits 4",
+          f"report_check_types -max_capacitance -max_count {TS['cap_rows']} -digits 4",
           'puts "== | worst"', "report_check_types -max_slew -max_capacitance -digits 4", 'puts "== | end"']
     if sdf:
         L.append(f"write_sdf -include_typ -no_timestamp -digits 4 {sdf}")
@@ -133,7 +137,7 @@ def parse(out, qs, period):
             res[n]["pulse width"] = {"start": pin, "end": f"{phase} phase", "arrival": float(req),
                                      "slack": float(slack), "need": round(half - float(slack), 4),
                                      "scale": HALF, "pulse": True}
-    viol = secs.get("| limits", "")
+    viol = "\n".join(ln for ln in secs.get("| limits", "").splitlines() if "(VIOLATED)" in ln)
     return res, {"violations": len(re.findall(r"\(VIOLATED\)", viol)), "violators": viol.strip(),
                  "worst": secs.get("| worst", "").strip()}
 
