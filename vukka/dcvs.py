@@ -29,7 +29,7 @@ import itertools
 
 from .draw import Cell, devrow, wire_rails, poly_pad, strap_to, m1_via, m1_wire, join_straps_m1, track_clear_of_rail
 from .dense import (_cg, _cg_wide, _pad_half, _strap_span, _gap, _Shapes, _reach, _close, clocked_offsets,
-                    KEEPER_L, STEP, MAX_STEPS)
+                    first_clear, KEEPER_L, STEP, MAX_STEPS)
 from .rules import r, snap
 
 FOOT = "FOOT"
@@ -213,14 +213,10 @@ class Frame:
                         x_prev = self.items[-2][2]
                     else:
                         d = cg
-                    x = snap(x_prev + d)
-                    for _ in range(MAX_STEPS):
-                        sh = self._contact_shapes(node, up, x)
-                        if shapes.clear_of(sh):
-                            break
-                        x = snap(x + STEP)
-                    else:
+                    got = first_clear(shapes, lambda x: self._contact_shapes(node, up, x), snap(x_prev + d))
+                    if got is None:
                         raise ValueError(f"no room for contact {node} within {MAX_STEPS} steps")
+                    x, sh = got
                     shapes.add(sh)
                     self.items.append(("c", node, x, up))
                     x_prev, prev = x, "c"
@@ -230,16 +226,9 @@ class Frame:
                     best = None
                     side = self.sides.get(g)
                     for pad in (side,) if side else ("below", "above"):
-                        x = snap(x_prev + d)
-                        for _ in range(MAX_STEPS):
-                            sh = self._gate_shapes(g, pad, x)
-                            if shapes.clear_of(sh):
-                                break
-                            x = snap(x + STEP)
-                        else:
-                            continue
-                        if best is None or x < best[0] - 1e-9:
-                            best = (x, pad, sh)
+                        got = first_clear(shapes, lambda x: self._gate_shapes(g, pad, x), snap(x_prev + d))
+                        if got is not None and (best is None or got[0] < best[0] - 1e-9):
+                            best = (got[0], pad, got[1])
                     if best is None:
                         raise ValueError(f"no room for gate {g} within {MAX_STEPS} steps")
                     shapes.add(best[2])
@@ -256,14 +245,10 @@ class Frame:
             sh = self._shapes_of(moved)
             if sh is not None:
                 self.items, shapes = moved, sh
-        for _ in range(MAX_STEPS):
-            sh = self._clk_shapes(clk2) + self._vgnd_shapes(snap(clk2 + self.g_clk))
-            if shapes.clear_of(sh):
-                break
-            clk2 = snap(clk2 + STEP)
-        else:
+        got = first_clear(shapes, lambda x: self._clk_shapes(x) + self._vgnd_shapes(snap(x + self.g_clk)), clk2)
+        if got is None:
             raise ValueError(f"no room for the second footer within {MAX_STEPS} steps")
-        self.clk2 = clk2
+        self.clk2 = got[0]
         # the b side: VGND column, inverter, Y
         self.x_vb = snap(self.clk2 + self.g_clk)
         self.x_inv_b = snap(self.x_vb + self.g_inv)

@@ -99,6 +99,17 @@ class _Shapes:
             self.by[lay].append((net, b))
 
 
+def first_clear(shapes, shapes_at, x):
+    """(x', shapes_at(x')) for the first x' = x, x + STEP, ... at which the shapes keep
+    clear of those placed (at most MAX_STEPS steps: a count), else None."""
+    for _ in range(MAX_STEPS):
+        sh = shapes_at(x)
+        if shapes.clear_of(sh):
+            return x, sh
+        x = snap(x + STEP)
+    return None
+
+
 # ---- the pull-down items ----------------------------------------------------------------
 def gate(net, pad="below"):
     """An nmos gate of the pull-down; pad: "below" (under the nmos), "above" (lower
@@ -283,17 +294,17 @@ class Frame:
             else:
                 d = _cg_wide() if w > gw(prev) + 1e-9 else cg
             x = snap(x_prev + d)
-            for _ in range(MAX_STEPS):
-                sh = self._gate_shapes(it[1], it[2], x, w) if it[0] == "g" else self._contact_shapes(it[1], it[2], x, w)
-                if it[0] == "g" and it[2] == "clk":
-                    if abs(x - self.g_clk) > 1e-9:
-                        raise ValueError("the footer sits first, under the precharge gate")
-                    break
-                if shapes.clear_of(sh):
-                    break
-                x = snap(x + STEP)
+            at = (lambda x: self._gate_shapes(it[1], it[2], x, w)) if it[0] == "g" else \
+                (lambda x: self._contact_shapes(it[1], it[2], x, w))
+            if it[0] == "g" and it[2] == "clk":
+                if abs(x - self.g_clk) > 1e-9:
+                    raise ValueError("the footer sits first, under the precharge gate")
+                sh = at(x)                   # the footer's place is fixed: under the precharge gate
             else:
-                raise ValueError(f"no room for {it} within {MAX_STEPS} steps")
+                got = first_clear(shapes, at, x)
+                if got is None:
+                    raise ValueError(f"no room for {it} within {MAX_STEPS} steps")
+                x, sh = got
             shapes.add(sh)
             self.items.append((it, x))
             prev, x_prev = it, x
