@@ -30,17 +30,30 @@ DC_STEPS = 200        # the quasi-static noise ramp in at least this many time s
                       # steps gave levels within 6 mV of these on dfa_4, four times slower)
 
 
+def extracted(cell, wd, gds=None):
+    """The text of the cell's extracted (C) netlist (of its own GDS, drawn now, or of gds)."""
+    if gds is None:
+        library.draw(cell)
+    return lvs.extract(gds or library.gds(cell), cell, wd, mode="c", cdl=library.cdl(cell)).read_text()
+
+
+def bench_netlist(cell, text, out, edit=None):
+    """Write a bench's copy of the netlist, optionally edited (a planted fault); (path, ports)."""
+    if edit:
+        text = edit(text)
+    out.write_text(text)
+    ports, _ = lvs._subckt(out, cell)
+    return out, ports
+
+
 def netlist(cell, edit=None, gds=None, dyn=DYN, y=None, nodes=False):
     """Extracted (C) netlist with the dynamic node `dyn` (and an inner output y) brought
     out as ports, optionally edited or from another GDS (damaged copies for tests).
     nodes=True also brings out every internal node of the pull-down tree (internal_nodes:
     the schematic's names, found in the extraction by tree_nets), each as the port
     NODE_PREFIX + its schematic name. Returns (path, ports)."""
-    if gds is None:
-        library.draw(cell)
     wd = workdir("margin", cell)
-    sp = lvs.extract(gds or library.gds(cell), cell, wd, mode="c", cdl=library.cdl(cell))
-    text = sp.read_text()
+    text = extracted(cell, wd, gds)
     if not re.search(rf"\b{dyn}\b", text.split(".subckt", 1)[1]):
         raise VukkaError(f"{cell}: no node named {dyn} in the extraction (is it a domino cell?)")
     extra = [dyn] + ([y] if y in schematic.inner(cell) else [])
@@ -52,12 +65,7 @@ def netlist(cell, edit=None, gds=None, dyn=DYN, y=None, nodes=False):
             text = re.sub(rf"(?<![\w#$.\[\]]){re.escape(net)}(?![\w#$\[\]])", NODE_PREFIX + name, text)
             extra.append(NODE_PREFIX + name)
     text = re.sub(rf"^(\.subckt {cell} .*)$", rf"\1 {' '.join(extra)}", text, count=1, flags=re.M)
-    if edit:
-        text = edit(text)
-    out = wd / f"{cell}.{dyn}{'.nodes' if nodes else ''}.margin.spice"
-    out.write_text(text)
-    ports, _ = lvs._subckt(out, cell)
-    return out, ports
+    return bench_netlist(cell, text, wd / f"{cell}.{dyn}{'.nodes' if nodes else ''}.margin.spice", edit)
 
 
 NODE_PREFIX = "VKN_"     # an internal node brought out as a bench port: VKN_<its schematic name>

@@ -21,8 +21,8 @@ import json
 import re
 import time
 
-from . import library, lvs, model, schematic, spice
-from .margin import glitch_ok
+from . import library, model, schematic, spice
+from .margin import bench_netlist, extracted, glitch_ok
 from .sim import SUPPLY_V, Wave
 from .spec import SIM
 from .tools import VukkaError, workdir, atomic_write
@@ -80,22 +80,14 @@ def verdict(fig, high=SIM["high"]):
 def netlist(cell, edit=None, gds=None):
     """The extracted (C) netlist of the cell (or of another GDS of it), optionally edited
     (a planted fault). Returns (path, ports)."""
-    if gds is None:
-        library.draw(cell)
     wd = workdir("orders", cell)
-    sp = lvs.extract(gds or library.gds(cell), cell, wd, mode="c", cdl=library.cdl(cell))
-    text = sp.read_text()
+    text = extracted(cell, wd, gds)
     body = text.split(".subckt", 1)[1]
     for _, h, l in watched(cell):
         for n in (h, l):
             if n in schematic.inner(cell) and not re.search(rf"\b{n}\b", body):
                 raise VukkaError(f"{cell}: no node named {n} in the extraction (its label is missing)")
-    if edit:
-        text = edit(text)
-    out = wd / f"{cell}.orders.spice"
-    out.write_text(text)
-    ports, _ = lvs._subckt(out, cell)
-    return out, ports
+    return bench_netlist(cell, text, wd / f"{cell}.orders.spice", edit)
 
 
 def bench(cell, ports):
